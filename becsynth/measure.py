@@ -1,0 +1,234 @@
+"""Waveform measurements for the PA benches"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+CARRIER_HZ = 1.95e9
+LOAD_OHM = 50.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors share one time axis."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such data file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if len(values) != 2 * len(names):
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
+            rows.append(values)
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    for index in range(1, len(names)):
+        if not np.allclose(data[:, 2 * index], time, rtol=0, atol=1e-15):
+            raise MeasureError(f"{path}: vector {names[index]} has its own time axis")
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+    return time, columns
+
+
+def whole_cycles(time, cycles=None, frequency=CARRIER_HZ):
+    """Mask of the last whole number of carrier cycles in the record."""
+    period = 1.0 / frequency
+    available = int(math.floor((time[-1] - time[0]) / period + 1e-9))
+    if available < 1:
+        raise MeasureError("the record is shorter than one carrier cycle")
+    count = available if cycles is None else cycles
+    if count > available:
+        raise MeasureError(f"{count} cycles asked, {available} recorded")
+    start = time[-1] - count * period
+    return time >= start - 1e-15, count
+
+
+def mean_over(time, values, mask):
+    span = time[mask][-1] - time[mask][0]
+    return float(np.trapezoid(values[mask], time[mask]) / span)
+
+
+def harmonic(time, values, mask, order, frequency=CARRIER_HZ):
+    """Peak amplitude of one harmonic, by a Fourier integral over whole cycles."""
+    t = time[mask]
+    v = values[mask]
+    omega = 2 * math.pi * frequency * order
+    span = t[-1] - t[0]
+    cosine = np.trapezoid(v * np.cos(omega * t), t) * 2 / span
+    sine = np.trapezoid(v * np.sin(omega * t), t) * 2 / span
+    return float(math.hypot(cosine, sine))
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    if amplitude <= 0:
+        raise MeasureError("no carrier at the load")
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def rising_crossings(time, values, level):
+    """Times where values rise through level, by linear interpolation."""
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def turn_on_share(time, gate_source, drain_source, mask):
+    """Largest drain-source voltage at a gate turn-on, as a share of the peak.
+
+    The gate's mid-level is taken between its extremes in the window, every
+    rising crossing in the window is judged, and the worst is returned,
+    never below 0."""
+    gate = gate_source[mask]
+    drain = drain_source[mask]
+    t = time[mask]
+    middle = 0.5 * (gate.min() + gate.max())
+    if gate.max() - gate.min() < 0.1:
+        raise MeasureError("the gate does not switch")
+    crossings = rising_crossings(t, gate, middle)
+    if len(crossings) == 0:
+        raise MeasureError("no gate turn-on in the window")
+    at_turn_on = np.interp(crossings, t, drain)
+    peak = drain.max()
+    if peak <= 0:
+        raise MeasureError("the drain never rises")
+    return max(0.0, float(at_turn_on.max() / peak * 100))
+
+
+def settle_time(time, output, start, tolerance_db=1.0, frequency=CARRIER_HZ):
+    """Time from start until the output's cycle power stays within tolerance of its last value."""
+    period = 1.0 / frequency
+    edges = np.arange(start, time[-1] - period + 1e-15, period)
+    if len(edges) < 4:
+        raise MeasureError("fewer than four cycles after the start")
+    powers = []
+    for begin in edges:
+        mask = (time >= begin) & (time <= begin + period)
+        if mask.sum() < 8:
+            raise MeasureError("too few points in a cycle")
+        powers.append(harmonic(time, output, mask, 1, frequency) ** 2)
+    powers = np.array(powers)
+    final = powers[-3:].mean()
+
+    # check that the end of the run is flat, not a slow ramp
+    span = int(round(5e-9 * frequency))
+    if len(powers) < 2 * span + 3:
+        raise MeasureError("too short a run after the start to judge the settled power")
+    drift = abs(10 * math.log10(powers[-span:].mean() / powers[-2 * span:-span].mean()))
+    if drift > 0.1:
+        raise MeasureError(f"the output still moves {drift:.2f} dB in the last 5 ns")
+    if final <= 0:
+        raise MeasureError("no output at the end of the run")
+    error = np.abs(10 * np.log10(np.maximum(powers, 1e-30) / final))
+    outside = np.nonzero(error > tolerance_db)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] >= len(powers) - 3:
+        raise MeasureError("the output has not settled by the end of the run")
+    return float(edges[outside[-1] + 1] + period - start)
+
+
+TRAN_VECTORS = ["rf_out", "drain", "gate", "pgnd", "vdd", "vdrain", "idd", "idrain"]
+
+
+def tran_figures(path, cycles=20):
+    """Figures of the settled pa_tran window."""
+    time, column = read_columns(path, TRAN_VECTORS)
+    mask, _ = whole_cycles(time, cycles)
+    drain_source = column["drain"] - column["pgnd"]
+    gate_source = column["gate"] - column["pgnd"]
+    gate_drain = column["drain"] - column["gate"]
+
+    # output and harmonics
+    first = harmonic(time, column["rf_out"], mask, 1)
+    second = harmonic(time, column["rf_out"], mask, 2)
+    pout_dbm = power_dbm(first)
+    pout_mw = 10 ** (pout_dbm / 10)
+
+    # supply powers, printed positive
+    vdd_mw = mean_over(time, column["vdd"] * column["idd"], mask) * 1e3
+    vdrain_mw = mean_over(time, column["vdrain"] * column["idrain"], mask) * 1e3
+    if vdrain_mw <= 0:
+        raise MeasureError("the drain supply delivers no power")
+
+    return {
+        "pout_dbm": pout_dbm,
+        "drain_eff_pct": 100 * pout_mw / vdrain_mw,
+        "vds_peak": float(drain_source[mask].max()),
+        "vgd_peak": float(gate_drain[mask].max()),
+        "vgs_max": float(gate_source[mask].max()),
+        "vgs_min": float(gate_source[mask].min()),
+        "supply_mw": vdd_mw + vdrain_mw,
+        "vdd_mw": vdd_mw,
+        "vdrain_mw": vdrain_mw,
+        "von_pct": turn_on_share(time, gate_source, drain_source, mask),
+        "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
+    }
+
+
+START_VECTORS = ["rf_out", "drain", "pgnd", "idrain"]
+
+
+def start_figures(path, enable_s, disable_s, off_until_s):
+    """Start-up time, the burst's peak drain voltage and the disabled drain current."""
+    time, column = read_columns(path, START_VECTORS)
+    if not time[0] < off_until_s < enable_s < disable_s < time[-1]:
+        raise MeasureError("enable, disable and the off window do not fit the record")
+    run = time <= disable_s
+    ton = settle_time(time[run], column["rf_out"][run], enable_s)
+    off = time <= off_until_s
+    drain_source = column["drain"] - column["pgnd"]
+    return {
+        "ton_ns": ton * 1e9,
+        "vds_burst_peak": float(drain_source.max()),
+        "idrain_off_ua": abs(mean_over(time, column["idrain"], off)) * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m becsynth.measure", description=__doc__)
+    parser.add_argument("bench", choices=["pa_tran", "startup"])
+    parser.add_argument("--data", help="data file (default: the bench's file in $SIGNOFF_DIR)")
+    parser.add_argument("--enable-ns", type=float, default=10.0)
+    parser.add_argument("--disable-ns", type=float, default=230.0)
+    parser.add_argument("--off-until-ns", type=float, default=9.0)
+    args = parser.parse_args(argv)
+
+    path = args.data
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no --data and no SIGNOFF_DIR")
+        path = os.path.join(folder, f"{args.bench}.txt")
+    print(f"reading {path}", file=sys.stderr)
+    try:
+        if args.bench == "pa_tran":
+            figures = tran_figures(path)
+        else:
+            figures = start_figures(path, args.enable_ns * 1e-9, args.disable_ns * 1e-9, args.off_until_ns * 1e-9)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+* Class-E PA start-up from the enable edge
+
+.include ../circuits/pa_top.spice
+.include ../circuits/pa_input.spice
+.include ../circuits/pa_driver.spice
+.include ../circuits/pa_drvlast.spice
+.include ../circuits/pa_gate.spice
+.include ../circuits/pa_switch.spice
+.include ../circuits/pa_outcaps.spice
+.include ../circuits/det_peak.spice
+.include ../circuits/det_pair.spice
+.include ../circuits/det_buf.spice
+.include pa_fixture.spice
+
+* board supplies, pa_en raised at 10 ns and dropped at 230 ns
+Vvdd vdd_board 0 {vdd}
+Vvdrain vdrain_board 0 {vdrain}
+Vpaen pa_en_board 0 pwl(0 0 10n 0 10.1n {vdd} 230n {vdd} 230.1n 0)
+Vdeten det_en_board 0 pwl(0 0 10n 0 10.1n {vdd})
+
+Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd pa_top
+Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
++ vdd_board vdrain_board pa_en_board det_en_board pa_fixture
+
+.control
+save rf_out xpa.drain pgnd vvdrain#branch
+tran 2p 245n
+linearize
+let idrain = -i(Vvdrain)
+wrdata startup.txt v(rf_out) v(xpa.drain) v(pgnd) idrain
+.endc
+.end

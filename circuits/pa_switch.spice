@@ -1,0 +1,31 @@
+* Class-E switch and shunt capacitor
+
+.subckt pa_switch gate drain pgnd
+* switch
+* Eighteen devices of 100 um rather than one of 1.8 mm, because the kit's model puts
+* one fixed gate resistance in every instance and a single device turns off 60 ps late.
+XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; r_on 1.9 ohm at tt with a 1.4 V gate
+XM2 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM3 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM4 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM5 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM6 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM7 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM8 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM9 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM10 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM11 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM12 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM13 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM14 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM15 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM16 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM17 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM18 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+
+* shunt capacitance beyond the switch's own output capacitance
+XCsh drain pgnd cap_cmim w=26u l=26u   ; 1.0 pF
+
+* drain wire load
+XCw drain pgnd cparasitic c=40f
+.ends pa_switch

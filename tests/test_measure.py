@@ -1,0 +1,175 @@
+"""Waveform measurements on signals with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from becsynth import measure
+
+FREQUENCY = measure.CARRIER_HZ
+PERIOD = 1 / FREQUENCY
+
+
+def record(path, time, columns):
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write(" ".join(f"{t:.9e} {column[index]:.9e}" for column in columns) + "\n")
+    return path
+
+
+def square(time, duty=0.5, low=0.3, high=1.4, delay=0.0):
+    phase = ((time - delay) / PERIOD) % 1.0
+    return np.where(phase < duty, high, low)
+
+
+def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrain=0.02, vdrain=0.8):
+    time = np.arange(0, 30 * PERIOD, PERIOD / 400)
+    omega = 2 * math.pi * FREQUENCY
+    rf_out = amplitude * np.sin(omega * time) + second * np.cos(2 * omega * time)
+    gate = square(time)
+    # drain: zero while on, a half sine while off, a fixed level at the turn-on instant
+    phase = (time / PERIOD) % 1.0
+    drain = np.where(phase < 0.5, 0.0, 2.5 * np.sin(2 * math.pi * (phase - 0.5)))
+    drain = np.where((phase > 0.99) | (phase < 0.003), drain_at_turn_on, np.maximum(drain, 0))
+    drain = np.where((phase > 0.5) & (phase < 0.99), 2.5 * np.sin(math.pi * (phase - 0.5) / 0.49), drain)
+    zeros = np.zeros_like(time)
+    columns = [rf_out, drain, gate, zeros, zeros + 1.2, zeros + vdrain, zeros + 0.01, zeros + idrain]
+    return record(tmp_path / "pa_tran.txt", time, columns)
+
+
+def test_power_of_known_sine(tmp_path):
+    figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0))
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_factor_of_two_in_amplitude_is_six_db(tmp_path):
+    one = measure.tran_figures(tran_record(tmp_path, amplitude=1.0))["pout_dbm"]
+    two = measure.tran_figures(tran_record(tmp_path, amplitude=2.0))["pout_dbm"]
+    assert two - one == pytest.approx(6.02, abs=0.01)
+
+
+def test_second_harmonic(tmp_path):
+    figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0, second=0.1))
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_efficiency_and_supply_powers(tmp_path):
+    figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0, idrain=0.02, vdrain=0.8))
+    assert figures["vdrain_mw"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["vdd_mw"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["supply_mw"] == pytest.approx(28.0, rel=1e-3)
+    assert figures["drain_eff_pct"] == pytest.approx(62.5, rel=1e-3)
+
+
+def test_supply_current_sign_is_checked(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.tran_figures(tran_record(tmp_path, idrain=-0.02))
+
+
+def test_turn_on_share_known_value(tmp_path):
+    figures = measure.tran_figures(tran_record(tmp_path, drain_at_turn_on=0.25))
+    assert figures["vds_peak"] == pytest.approx(2.5, abs=0.01)
+    assert figures["von_pct"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_turn_on_share_takes_the_rising_edge():
+    time = np.arange(0, 4 * PERIOD, PERIOD / 400)
+    gate = square(time)
+    phase = (time / PERIOD) % 1.0
+    # 1.0 V where the gate falls, 0.2 V where it rises
+    drain = np.where(np.abs(phase - 0.5) < 0.01, 1.0, np.where((phase > 0.98) | (phase < 0.02), 0.2, 0.5))
+    mask = np.ones_like(time, dtype=bool)
+    share = measure.turn_on_share(time, gate, drain, mask)
+    assert share == pytest.approx(20.0, abs=1.0)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.4), (0.4, 0.1)])
+def test_turn_on_share_takes_the_worst_cycle(order):
+    time = np.arange(0, 2 * PERIOD, PERIOD / 400)
+    gate = square(time, delay=PERIOD / 4)
+    first, second = order
+    cycle = np.floor(time / PERIOD)
+    drain = np.where(cycle == 0, first, second) + np.where(np.abs((time / PERIOD) % 1 - 0.6) < 0.05, 1.0, 0.0)
+    mask = np.ones_like(time, dtype=bool)
+    peak = drain.max()
+    assert measure.turn_on_share(time, gate, drain, mask) == pytest.approx(100 * 0.4 / peak, rel=0.02)
+
+
+def test_turn_on_share_never_below_zero():
+    time = np.arange(0, 3 * PERIOD, PERIOD / 400)
+    gate = square(time)
+    phase = (time / PERIOD) % 1.0
+    drain = np.where((phase > 0.5) & (phase < 0.9), 2.0, -0.3)
+    mask = np.ones_like(time, dtype=bool)
+    assert measure.turn_on_share(time, gate, drain, mask) == 0.0
+
+
+def test_settle_time_of_known_envelope():
+    time = np.arange(0, 200e-9, PERIOD / 100)
+    start = 10e-9
+    # amplitude reaches 1 dB below final (0.891) 40 ns after start
+    envelope = np.where(time < start, 0.0, np.minimum(1.0, (time - start) / 40e-9 * 0.891))
+    envelope = np.where(time - start > 40e-9, np.minimum(1.0, 0.891 + (time - start - 40e-9) / 40e-9), envelope)
+    output = envelope * np.sin(2 * math.pi * FREQUENCY * time)
+    settle = measure.settle_time(time, output, start)
+    assert settle == pytest.approx(40e-9, abs=1.5 * PERIOD)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.arange(0, 100e-9, PERIOD / 100)
+    output = (time / 100e-9) * np.sin(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, output, 5e-9)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.tran_figures(tmp_path / "absent.txt")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tran_record(tmp_path)
+    lines = open(path).read().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tran_figures(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tran_record(tmp_path)
+    lines = open(path).read().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-2])
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tran_figures(path)
+
+
+def test_command_line_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pa_tran"]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+def test_command_line_prints_figures(tmp_path, monkeypatch, capsys):
+    tran_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pa_tran"]) == 0
+    out = capsys.readouterr().out
+    assert "pout_dbm = " in out and "von_pct = " in out
+
+
+def test_start_figures(tmp_path):
+    time = np.arange(0, 60e-9, PERIOD / 50)
+    enable, disable = 10e-9, 50e-9
+    running = (time > enable) & (time < disable)
+    output = np.where(running, np.sin(2 * math.pi * FREQUENCY * time), 0.0)
+    drain = np.where(running, 2.0, 0.8)
+    drain[np.argmin(np.abs(time - 52e-9))] = 3.1
+    idrain = np.where(time < enable, 2e-6, 0.02)
+    path = record(tmp_path / "startup.txt", time, [output, drain, np.zeros_like(time), idrain])
+    figures = measure.start_figures(path, enable, disable, 9e-9)
+    assert figures["ton_ns"] < 1.5
+    assert figures["vds_burst_peak"] == pytest.approx(3.1)
+    assert figures["idrain_off_ua"] == pytest.approx(2.0, rel=1e-3)
