@@ -18,11 +18,11 @@ XMbias bias_top en_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 XRtop bias_top bias vss rppd w=2u l=14u   ; carries only the rectifier currents, so bias sits near vdd - 0.17 V
 XMbias_off bias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XCbias bias vss cap_cmim w=50u l=50u
-XRa bias a vss rppd w=2u l=7.5u   ; R_a (C1 + C2 + C_h) near 0.8 ns
-XRb1 bias b vss rppd w=2u l=7.5u   ; four units carry the replica's four times larger current at the same drop
-XRb2 bias b vss rppd w=2u l=7.5u
-XRb3 bias b vss rppd w=2u l=7.5u
-XRb4 bias b vss rppd w=2u l=7.5u
+XRa bias a vss rppd w=2u l=23u   ; R_a (C1 + C2 + C_h) near 2 ns, and about 1 % of the output power
+XRb1 bias b vss rppd w=2u l=23u   ; four units carry the replica's four times larger current at the same drop
+XRb2 bias b vss rppd w=2u l=23u
+XRb3 bias b vss rppd w=2u l=23u
+XRb4 bias b vss rppd w=2u l=23u
 
 * hold capacitors
 XCha ha vss cap_cmim w=7u l=7u

@@ -1,0 +1,40 @@
+* Class-E PA enabled with no carrier
+
+.include ../circuits/pa_top.spice
+.include ../circuits/pa_input.spice
+.include ../circuits/pa_driver.spice
+.include ../circuits/pa_drvlast.spice
+.include ../circuits/pa_gate.spice
+.include ../circuits/pa_switch.spice
+.include ../circuits/pa_outcaps.spice
+.include ../circuits/det_peak.spice
+.include ../circuits/det_pair.spice
+.include ../circuits/det_buf.spice
+.include pa_fixture.spice
+
+* board supplies, enables raised at 2 ns, no RF
+Vvdd vdd_board 0 {vdd}
+Vvdrain vdrain_board 0 {vdrain}
+Vpaen pa_en_board 0 pwl(0 0 2n 0 2.1n {vdd})
+Vdeten det_en_board 0 pwl(0 0 2n 0 2.1n {vdd})
+
+Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd pa_top
+Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
++ vdd_board vdrain_board pa_en_board det_en_board pa_fixture rf_amp=0
+
+.control
+save xpa.gate pgnd vvdd#branch vvdrain#branch
+tran 10p 300n
+let idd = -i(Vvdd)
+let idrain = -i(Vvdrain)
+let vgs = v(xpa.gate) - v(pgnd)
+meas tran idrain_avg avg idrain from=250n to=300n
+meas tran idd_avg avg idd from=250n to=300n
+meas tran vgs_avg avg vgs from=250n to=300n
+let idrain_ua = abs(idrain_avg)*1e6
+let idd_ma = abs(idd_avg)*1e3
+echo "idle_idrain_ua = $&idrain_ua"
+echo "idle_idd_ma = $&idd_ma"
+echo "idle_vgs = $&vgs_avg"
+.endc
+.end
