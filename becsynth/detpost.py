@@ -37,7 +37,7 @@ def evaluate(run_dir, corner_temperature, law_path=None):
     if abs(trim_temperature - tester.TRIM_TEMPERATURE_C) > TEMPERATURE_TOLERANCE_C:
         raise tester.ProcedureError(
             f"{trim_path}: trim run at {trim_temperature:g} C, not {tester.TRIM_TEMPERATURE_C:g} C")
-    if abs(trim_vdd - tester.TRIM_VDD_V) > 1e-6:
+    if abs(trim_vdd - tester.TRIM_VDD_V) > 1e-3:
         raise tester.ProcedureError(f"{trim_path}: trim run at vdd {trim_vdd:g} V, not {tester.TRIM_VDD_V:g} V")
 
     # trim, estimate and compare

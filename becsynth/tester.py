@@ -73,12 +73,15 @@ def max_error_db(law, steps, trim):
 
 
 def check_steps(steps):
+    # require each supply step exactly once
     found = sorted(round(step.vdrain, 3) for step in steps)
     for vdrain in STEPS_V:
         if found.count(vdrain) == 0:
             raise ProcedureError(f"step {vdrain} V is missing")
         if found.count(vdrain) > 1:
             raise ProcedureError(f"step {vdrain} V appears more than once")
+
+    # reject extra steps and dead outputs
     extra = sorted(set(found) - set(STEPS_V))
     if extra:
         raise ProcedureError(f"unexpected step {extra[0]} V")
@@ -148,8 +151,10 @@ def parse_trim(text, source="trim"):
     for key in ("temperature", "vdd", "trim"):
         if key not in values:
             raise ProcedureError(f"{source}: '{key}' line is missing")
+
+    # accept only the 0.8 V trim point
     trim = values["trim"]
-    if abs(trim.vdrain - TRIM_VDRAIN_V) > 1e-9:
+    if abs(trim.vdrain - TRIM_VDRAIN_V) > 1e-3:
         raise ProcedureError(f"{source}: trim ran at {trim.vdrain} V, not {TRIM_VDRAIN_V} V")
     if trim.power <= 0:
         raise ProcedureError(f"{source}: trim power {trim.power} W is not positive")
@@ -193,6 +198,8 @@ def main(argv=None):
     parser.add_argument("trim", help="trim-run file (det_trim.txt)")
     parser.add_argument("--law", default=str(default_law_path()), help="detector law (CSV)")
     args = parser.parse_args(argv)
+
+    # read, trim and compare
     try:
         law = parse_law(read_text(args.law), args.law)
         _, steps = parse_steps(read_text(args.steps), args.steps)
@@ -202,6 +209,7 @@ def main(argv=None):
     except ProcedureError as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
+    # report each step, then the worst
     for step, error in zip(steps, errors):
         print(f"step {step.vdrain:.1f} V: reading {step.reading:.4f} V, error {error:+.3f} dB")
     print(f"err_db = {max(abs(error) for error in errors):.4f}")

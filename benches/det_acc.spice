@@ -42,7 +42,7 @@ Vvdrain vdrain_board 0 pwl(
 + {tstart+4*tstep} {0.9-0.1*trim})
 
 .control
-save v(rf_out) v(det_p) v(det_n)
+save v(rf_out) v(det_p) v(det_n) v(vdrain_board) v(vdd_board)
 let period = 1/1.95e9
 let tend = tstart + 4*tstep
 
@@ -70,7 +70,7 @@ foreach k 0 1 2 3 4
   let amplitude = 2*sqrt(step_cos^2 + step_sin^2)/(8*period)
   let step_power = amplitude^2/(2*50)
   let slope = (late_reading - early_reading)*1e3/3
-  let step_vdrain = 0.5 + 0.1*$k
+  meas tran step_vdrain find v(vdrain_board) at=$&step_end
   echo "step $&step_vdrain $&step_reading $&step_power $&slope" >> det_steps.txt
 end
 
@@ -85,13 +85,15 @@ let rf_cos = v(rf_out)*cos(2*pi*1.95e9*time)
 let rf_sin = v(rf_out)*sin(2*pi*1.95e9*time)
 let trim_temperature = @r.xfix.rload[temp]
 let window = tstart - 8*period
+meas tran trim_vdrain find v(vdrain_board) at=$&tstart
+meas tran trim_vdd find v(vdd_board) at=$&tstart
 meas tran trim_reading avg reading from=$&window to=$&tstart
 meas tran trim_cos integ rf_cos from=$&window to=$&tstart
 meas tran trim_sin integ rf_sin from=$&window to=$&tstart
 let amplitude = 2*sqrt(trim_cos^2 + trim_sin^2)/(8*period)
 let trim_power = amplitude^2/(2*50)
 echo "temperature $&trim_temperature" > det_trim.txt
-echo "vdd 1.2" >> det_trim.txt
-echo "trim 0.8 $&trim_reading $&trim_power" >> det_trim.txt
+echo "vdd $&trim_vdd" >> det_trim.txt
+echo "trim $&trim_vdrain $&trim_reading $&trim_power" >> det_trim.txt
 .endc
 .end

@@ -1,7 +1,7 @@
 * Gate coupling and DC restorer
 
 .subckt pa_gate in gate en vdd pgnd
-* coupling, 44 pF
+* coupling, 44 pF, about eight times the switch's gate charge per volt
 * Bottom plates face the driver, so their substrate load is driven hard.
 Xcc1 gate in cap_cmim w=70u l=70u
 Xcc2 gate in cap_cmim w=70u l=70u
@@ -38,6 +38,6 @@ Xpd gate pgnd pgnd rhigh w=0.5u l=1.4u  ; 5 kohm, sets the clamp current and wit
 XMoff gate en_b pgnd pgnd sg13_hv_nmos w=20u l=0.45u ng=4
 
 * estimated wire loads
-Xwire_in in pgnd cparasitic c=250f      ; coupling bottom plates and the route from the last stage
-Xwire_gate gate pgnd cparasitic c=150f  ; route to the twelve switch devices
+Xwire_in in pgnd cparasitic c=300f      ; coupling bottom plates and the route from the last stage
+Xwire_gate gate pgnd cparasitic c=200f  ; route across the switch array
 .ends pa_gate

@@ -85,6 +85,15 @@ def test_garbled_line_fails(capsys):
     assert "err_db" not in out
 
 
+def test_trim_at_corner_supply_fails(tmp_path, capsys):
+    good = os.path.join(CASES, "det_good")
+    (tmp_path / "det_steps.txt").write_text(open(os.path.join(good, "det_steps.txt")).read())
+    (tmp_path / "det_trim.txt").write_text("temperature 27\nvdd 1.14\ntrim 0.8 0.45 0.00605\n")
+    code = detpost.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "85"}, law_path=LAW)
+    assert code != 0
+    assert "trim run at vdd 1.14 V, not 1.2 V" in capsys.readouterr().err
+
+
 def test_missing_folder_fails(capsys):
     code, out, err = run_post("det_no_such_case", capsys=capsys)
     assert code != 0

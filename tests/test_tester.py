@@ -110,6 +110,11 @@ def test_repeated_step_fails():
         parse_steps(steps_text(GOOD_ROWS + [GOOD_ROWS[1]]))
 
 
+def test_extra_step_fails():
+    with pytest.raises(ProcedureError, match="unexpected step 1.0 V"):
+        parse_steps(steps_text(GOOD_ROWS + [(1.0, 0.6, 0.005)]))
+
+
 def test_non_numeric_reading_fails():
     text = steps_text(GOOD_ROWS).replace("step 0.7 0.35", "step 0.7 0.3S")
     with pytest.raises(ProcedureError, match=r"steps:4: '0.3S' is not a number"):

@@ -8,4 +8,4 @@ With the bias of nodes `a` and `b` taken from a divider at 0.76 vdd, `det_n` sat
 
 ## Fix
 
-The bias is now taken from vdd through one resistor that carries only the rectifier currents, so it sits about 0.17 V below vdd. `det_n` is 0.23 V at slow_cold and 0.43 V at fast and hot on the stand-in testbench.
+The bias is now taken from vdd through one resistor that carries only the rectifier currents, so it sits about 0.17 V below vdd. On the stand-in testbench `det_n` is now 0.21 V at slow_cold and 0.32 V at tt, and the whole circuit sits at 0.33 V at tt.
