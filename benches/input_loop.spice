@@ -4,28 +4,28 @@
 .include ../circuits/pa_driver.spice
 .include ../circuits/pa_drvlast.spice
 
-* supplies through the package leads
+* feed the supplies through the package leads
 Vsupply vdd_board 0 {vdd}
 Llead vdd_board vdd_lead 1n
 Rlead vdd_lead vdd 0.1
 Rvss vss 0 0.01
 Xreturn pgnd 0 ind_q15 l=0.2n
 
-* source impedance and pad at rf_in
+* terminate rf_in as the test board does
 Rsource rf_in 0 50
 Cpad rf_in 0 150f
 
-* input stage with the driver behind it
+* load the input stage with the driver
 Xinput rf_in vdd in_out vdd vss pa_input
 Xdriver in_out drv_out vdd vss pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast
 
-* test currents at both ends of the feedback path
+* inject test currents at both ends of the feedback path
 Iinput 0 xinput.x dc 0 ac 1
 Ioutput 0 in_out dc 0 ac 0
 
 .control
-* open-circuit impedances of the two loop nodes, one injection at a time
+* measure the loop nodes' impedances, one injection at a time
 ac dec 40 1k 100g
 alter @Iinput[acmag] = 0
 alter @Ioutput[acmag] = 1
@@ -43,7 +43,7 @@ let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 
-* unity crossing and phase there
+* find the unity crossing and the phase there
 let ugf = 0
 let dc_deg = 180
 meas ac dc_deg find loop_deg at=10k

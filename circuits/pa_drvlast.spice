@@ -1,8 +1,10 @@
 * Last driver stage
 
 .subckt pa_drvlast in out vdd pgnd
-XMp out in vdd vdd sg13_lv_pmos w=528u l=0.13u ng=88
-XMn out in pgnd pgnd sg13_lv_nmos w=300u l=0.13u ng=60
+XMp1 out in vdd vdd sg13_lv_pmos w=352u l=0.13u ng=44   ; two devices a side, each with its own gate resistance
+XMp2 out in vdd vdd sg13_lv_pmos w=352u l=0.13u ng=44
+XMn1 out in pgnd pgnd sg13_lv_nmos w=200u l=0.13u ng=40
+XMn2 out in pgnd pgnd sg13_lv_nmos w=200u l=0.13u ng=40
 
 * local decoupling, 121 pF
 * With the 1 nH supply lead it resonates near 460 MHz, below the carrier and

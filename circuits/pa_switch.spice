@@ -2,9 +2,9 @@
 
 .subckt pa_switch gate drain pgnd
 * switch
-* Eighteen devices of 100 um rather than one of 1.8 mm, because the kit's model puts
+* Twenty-four devices of 100 um rather than one of 2.4 mm, because the kit's model puts
 * one fixed gate resistance in every instance and a single device turns off 60 ps late.
-XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; r_on 1.9 ohm at tt with a 1.4 V gate
+XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.4 mm in all, r_on 1.5 ohm at tt and 2.05 ohm at slow_hot with a 1.4 V gate
 XM2 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM3 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM4 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
@@ -22,9 +22,15 @@ XM15 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM16 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM17 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM18 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM19 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM20 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM21 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM22 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM23 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM24 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 
 * shunt capacitance beyond the switch's own output capacitance
-XCsh drain pgnd cap_cmim w=26u l=26u   ; 1.0 pF
+XCsh drain pgnd cap_cmim w=22u l=22u   ; 0.73 pF, the rest of the 1.9 pF shunt capacitance is the switch's own
 
 * drain wire load
 XCw drain pgnd cparasitic c=40f

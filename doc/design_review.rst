@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R1
      - At a 1.2 V gate the hv switch saturates below the class-E peak current (35 to 66 uA/um needed, 23 to 35 uA/um available at the slow corners).
      - blocks pout, drain_efficiency
-     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.25 V, so the gate swings to about 1.4 V. The switch is 1.8 mm, so the peak current density stays near 40 uA/um.
+     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.25 V, so the gate swings to about 1.4 V. The switch is 2.4 mm, so the sized peak current (79 mA) stays well under its 152 mA saturation current at slow_hot.
      - ``--isat`` check of ``becsynth.classe design``; pout and drain_efficiency at slow_hot.
    * - R2
      - Choke equations with a finite feed give 3.8 V peaks and -1 V dips.
@@ -60,12 +60,12 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R10
      - Q 15 inductors and the feed's DC drop cost about 1 dB that the plan did not carry.
      - costs margin
-     - Finite feed near omega L_feed = 0.75 R_L, loaded Q 1.2, a 35 ohm network with a small L match, and a 1.8 mm switch.
+     - Finite feed near omega L_feed = 0.75 R_L, loaded Q 1.2, a 35 ohm network with a small L match, and a 2.4 mm switch.
      - pout and drain_efficiency.
    * - R11
      - At slow_hot r_on rises 1.5 to 2 times and costs 1 to 2.5 dB.
      - blocks pout at slow_hot
-     - 1.8 mm switch and lifted gate levels.
+     - 2.4 mm switch and lifted gate levels (see the failure note on slow_hot).
      - pout at slow_hot.
    * - R12
      - The gate-drain and drain-source peaks exceed the model card's 3.0 V level at 0.9 V.

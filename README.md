@@ -9,7 +9,7 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
                 |                                                            |   60 pF to pgnd
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
-             ^ en          (vss)          (pgnd)       C_c, clamp |       1.8 mm hv NMOS + MIM     pa_outcaps                 |
+             ^ en          (vss)          (pgnd)       C_c, clamp |       2.4 mm hv NMOS + MIM     pa_outcaps                 |
              |                                         pull-down  |             |                                     C_m 0.92 pF
           pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
@@ -44,7 +44,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | `pa_driver` | tapered sg13_lv inverters | vss |
 | `pa_drvlast` | last inverter with its local vdd decoupling | pgnd |
 | `pa_gate` | coupling MIM, clamp that sets the gate's low level, pull-down while disabled | pgnd |
-| `pa_switch` | eighteen 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
+| `pa_switch` | twenty-four 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
 | `pa_outcaps` | series resonator capacitor, match capacitor, vdrain decoupling | pgnd, vss |
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |
 | `det_pair` | diode-connected rectifier and its unexcited replica | vss |

@@ -22,15 +22,15 @@ The follower's gate capacitance also kicked the reference by 0.24 V peak to peak
 - The replica's source stands on a 6 kohm and 0.9 kohm divider, its feed is a 4.5 kohm rppd, and the reference has 3 pF, a time constant of 15 ns.
 - The follower went to 160 um to lower its burst current density.
 
-The gate's low level is judged as its plateau, the median of the low half-cycle, because that is what the restorer sets. The plateau sits 68 to 71 mV above the divider tap at every corner, while the dip below it depends on the drain waveform. Levels from a 120 ns transient of `pa_top` on the test board, with the 1.8 mm switch, 0 dBm drive, the detector off and vdrain at the corner's value (the last 10 ns):
+The gate's low level is judged as its plateau, the median of the low half-cycle, because that is what the restorer sets. The plateau sits 92 to 106 mV above the divider tap at every corner, while the dip below it depends on the drain waveform. Levels from a 120 ns transient of `pa_top` on the test board, with the 1.8 mm switch, 0 dBm drive, the detector off and vdrain at the corner's value (the last 10 ns):
 
 | Corner | Low plateau | Lowest point | High plateau | Highest point | Duty cycle | Rise, fall (20 to 80 %) |
 |---|---|---|---|---|---|---|
-| tt | 0.316 V | 0.236 V | 1.379 V | 1.430 V | 50.7 % | 31 ps, 39 ps |
-| slow_cold | 0.297 V | 0.183 V | 1.314 V | 1.385 V | 52.0 % | 33 ps, 47 ps |
-| slow_hot | 0.286 V | 0.203 V | 1.284 V | 1.364 V | 50.5 % | 38 ps, 49 ps |
-| fast_cold | 0.344 V | 0.269 V | 1.443 V | 1.485 V | 49.6 % | 23 ps, 30 ps |
+| tt | 0.316 V | 0.236 V | 1.377 V | 1.428 V | 50.7 % | 31 ps, 40 ps |
+| slow_cold | 0.297 V | 0.185 V | 1.311 V | 1.383 V | 52.0 % | 33 ps, 47 ps |
+| slow_hot | 0.286 V | 0.203 V | 1.281 V | 1.362 V | 50.4 % | 39 ps, 50 ps |
+| fast_cold | 0.344 V | 0.269 V | 1.441 V | 1.484 V | 49.6 % | 23 ps, 30 ps |
 
 The gate idles a little above its running low level, because the follower then carries only the pull-down's current. That excess drains through the pull-down with a time constant of 250 ns at tt and 350 ns at slow_cold. At slow_cold the lowest point moves from 0.25 V, when the drive arrives, to 0.18 V, and the output is within 0.6 dB of its final power 60 ns after the enable edge.
 
-About half of the remaining spread of the plateau is the divider's share of vdd (1.14 to 1.26 V). A tighter level would need a reference that does not follow vdd.
+The divider tap moves by 48 mV over the corners, with vdd (1.14 to 1.26 V) and with the replica's current, and accounts for most of the 58 mV spread of the plateau. A tighter level would need a reference that follows neither.
