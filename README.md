@@ -21,7 +21,26 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| RESULTS | | | | | | |
+| function_typ (0.8 V) | at least 9 dBm | 10.87 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.87 | 10.38 | 9.24 | 11.54 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 51.7 | 48.3 | 42.3 | 56.3 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 3.18 | 3.04 | 2.75 | 3.42 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 53.4 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 3.2 | 3.8 | 10.0 | 3.5 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.022 | 0.192 | 0.141 | 0.196 | `det_acc` |
+| startup | at most 200 ns | 31.8 | 59.0 | 49.7 | 23.6 | `startup` |
+| input_stability | at least 45 deg | 92.2 | 74.5 | 85.1 | 98.1 | `input_loop` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 3.18 | 3.05 | 2.75 | 3.42 | `startup` |
+| disabled_drain_current | at most 10 uA | 0.15 | 0.13 | 0.12 | 0.08 | `startup` |
+| idle_drain_current | at most 100 uA | 1.0 | 0.0001 | 0.85 | 1.0 | `no_drive` |
+| drain_efficiency_typ (stretch) | 55 % | 51.7 | | | | `pa_tran`, missed |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -16.4 | -16.9 | -16.8 | -15.4 | `pa_tran`, missed |
+| model_pout | at most 0.7 dB | | | | | not built, pending |
+| logic and flow rows | | | | | | not built, pending |
+
+The figures are those of one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF OPEN), which took 14 minutes of wall time on 8 cores. One `det_acc` run takes about 96 s at tt, and its 40 runs take about 64 core-minutes. The supply power at tt and 0.9 V splits into 23.3 mW of vdd and 30.1 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.85 V at tt and 3.07 V at fast_cold, so at fast_cold it exceeds the model card's 3.0 V warning level. The drain-source peak at fast_cold (3.42 V) meets the specification's 3.6 V but exceeds the 3.3 V rating that the process specification gives the hv device for a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take 70 % of the shunt capacitance and its gate charge would nearly double. The second harmonic misses its stretch row by about 14 dB because the series branch's loaded Q is only 1.2.
+
+Two pytest cases are listed misses (`xfail`): the published C_x of the sizing example, which the printed equations reproduce only to 8.8 % (`doc/failures/sizing_published_cx.md`), and a finite-feed case at omega L_feed = 30 R, where the solver is still 5 to 10 % from the choke values (`doc/failures/sizing_feed_tie.md`).
 
 ## Commands
 
