@@ -1,15 +1,6 @@
 * Class-E PA enabled with no carrier
 
 .include ../circuits/pa_top.spice
-.include ../circuits/pa_input.spice
-.include ../circuits/pa_driver.spice
-.include ../circuits/pa_drvlast.spice
-.include ../circuits/pa_gate.spice
-.include ../circuits/pa_switch.spice
-.include ../circuits/pa_outcaps.spice
-.include ../circuits/det_peak.spice
-.include ../circuits/det_pair.spice
-.include ../circuits/det_buf.spice
 .include pa_fixture.spice
 
 * board supplies, enables raised at 2 ns, no RF

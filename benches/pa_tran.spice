@@ -1,15 +1,6 @@
 * Class-E PA settled transient
 
 .include ../circuits/pa_top.spice
-.include ../circuits/pa_input.spice
-.include ../circuits/pa_driver.spice
-.include ../circuits/pa_drvlast.spice
-.include ../circuits/pa_gate.spice
-.include ../circuits/pa_switch.spice
-.include ../circuits/pa_outcaps.spice
-.include ../circuits/det_peak.spice
-.include ../circuits/det_pair.spice
-.include ../circuits/det_buf.spice
 .include pa_fixture.spice
 
 * board supplies and enables

@@ -1,5 +1,16 @@
 * Class-E power amplifier with detector
 
+* leaf blocks
+.include pa_input.spice
+.include pa_driver.spice
+.include pa_drvlast.spice
+.include pa_gate.spice
+.include pa_switch.spice
+.include pa_outcaps.spice
+.include det_peak.spice
+.include det_pair.spice
+.include det_buf.spice
+
 .subckt pa_top rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 * drive chain
 Xinput rf_in pa_en in_out vdd vss pa_input

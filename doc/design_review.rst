@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R1
      - At a 1.2 V gate the hv switch saturates below the class-E peak current (35 to 66 uA/um needed, 23 to 35 uA/um available at the slow corners).
      - blocks pout, drain_efficiency
-     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.25 V, so the gate swings to about 1.4 V. The switch is 2.4 mm, so the sized peak current (79 mA) stays well under its 152 mA saturation current at slow_hot.
+     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.25 V, so the gate swings to about 1.4 V. The switch is 2.4 mm, so the sized peak current (79 mA, from the sizing script) stays well under its 152 mA saturation current at slow_hot (``switch_char`` on the schematic, both in ``doc/design_run.md``).
      - ``--isat`` check of ``becsynth.classe design``; pout and drain_efficiency at slow_hot.
    * - R2
      - Choke equations with a finite feed give 3.8 V peaks and -1 V dips.
