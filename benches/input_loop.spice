@@ -1,5 +1,6 @@
 * Input stage self-bias loop gain
 
+.include ../circuits/pa_supply.spice
 .include ../circuits/pa_input.spice
 .include ../circuits/pa_driver.spice
 .include ../circuits/pa_drvlast.spice
@@ -8,7 +9,7 @@
 Vsupply vdd_board 0 {vdd}
 Llead vdd_board vdd_lead 1n
 Rlead vdd_lead vdd 0.1
-Rvss vss 0 0.01
+Xvss_return vss 0 ind_q15 l=0.5n
 Xreturn pgnd 0 ind_q15 l=0.2n
 
 * terminate rf_in as the test board does
@@ -16,8 +17,9 @@ Rsource rf_in 0 50
 Cpad rf_in 0 150f
 
 * load the input stage with the driver
-Xinput rf_in vdd in_out vdd vss pa_input
-Xdriver in_out drv_out vdd vss pa_driver
+Xsupply vdd vdd_quiet vss pa_supply
+Xinput rf_in vdd in_out vdd_quiet vss pa_input
+Xdriver in_out drv_out vdd pgnd pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast
 
 * inject test currents at both ends of the feedback path

@@ -1,7 +1,7 @@
 * Test board around the PA
 
 * The tester's side of the die: 0 dBm from 50 ohm, supply leads, pads, the
-* 0.2 nH ground return and a 50 ohm load. Enables arrive through two real
+* two ground returns and a 50 ohm load. Enables arrive through two real
 * inverters on vdd, so they have real edges and a real drive.
 .subckt pa_fixture rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 + vdd_board vdrain_board pa_en_board det_en_board rf_amp=0.6325
@@ -16,7 +16,9 @@ Lvdd vdd_board vdd_lead 1n
 Rvdd vdd_lead vdd 0.1
 Lvdrain vdrain_board vdrain_lead 1n
 Rvdrain vdrain_lead vdrain 0.1
-Rvss vss 0 0.01
+
+* vss leaves the die on two bond wires of its own
+Xlvss vss 0 ind_q15 l=0.5n
 
 * ground return shared by the switch and the shunt capacitor
 Xlgnd pgnd 0 ind_q15 l=0.2n

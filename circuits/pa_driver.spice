@@ -1,14 +1,14 @@
 * Tapered driver
 
-.subckt pa_driver in out vdd vss
+.subckt pa_driver in out vdd pgnd
 * first stage
 * Its trip point sits 18 to 41 mV below the input stage's, so a chain with no
 * drive rests at the rails. With matched trip points an idle chain sits at
 * mid-rail and oscillates near 0.8 GHz through the supply and ground leads.
 XMp1 mid in vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10
-XMn1 mid in vss vss sg13_lv_nmos w=36u l=0.13u ng=9
+XMn1 mid in pgnd pgnd sg13_lv_nmos w=36u l=0.13u ng=9
 
 * second stage
 XMp2 out mid vdd vdd sg13_lv_pmos w=224u l=0.13u ng=28   ; P to N ratio sets the gate duty cycle near 50 %
-XMn2 out mid vss vss sg13_lv_nmos w=128u l=0.13u ng=16
+XMn2 out mid pgnd pgnd sg13_lv_nmos w=128u l=0.13u ng=16
 .ends pa_driver
