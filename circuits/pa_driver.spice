@@ -10,5 +10,5 @@ XMn1 mid in pgnd pgnd sg13_lv_nmos w=36u l=0.13u ng=9
 
 * second stage
 XMp2 out mid vdd vdd sg13_lv_pmos w=224u l=0.13u ng=28   ; P to N ratio sets the gate duty cycle near 50 %
-XMn2 out mid pgnd pgnd sg13_lv_nmos w=128u l=0.13u ng=16
+XMn2 out mid pgnd pgnd sg13_lv_nmos w=192u l=0.13u ng=24
 .ends pa_driver

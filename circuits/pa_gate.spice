@@ -1,7 +1,7 @@
 * Gate coupling and DC restorer
 
 .subckt pa_gate in gate en vdd pgnd
-* coupling, 59 pF, about eight times the switch's gate charge per volt
+* coupling, 88 pF, about ten times the switch's gate charge per volt
 * Bottom plates face the driver, so their substrate load is driven hard.
 Xcc1 gate in cap_cmim w=70u l=70u
 Xcc2 gate in cap_cmim w=70u l=70u
@@ -11,6 +11,10 @@ Xcc5 gate in cap_cmim w=70u l=70u
 Xcc6 gate in cap_cmim w=70u l=70u
 Xcc7 gate in cap_cmim w=70u l=70u
 Xcc8 gate in cap_cmim w=70u l=70u
+Xcc9 gate in cap_cmim w=70u l=70u
+Xcc10 gate in cap_cmim w=70u l=70u
+Xcc11 gate in cap_cmim w=70u l=70u
+Xcc12 gate in cap_cmim w=70u l=70u
 
 * enable inverter
 XMenp en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u

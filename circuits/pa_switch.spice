@@ -2,9 +2,9 @@
 
 .subckt pa_switch gate drain pgnd
 * switch
-* Twenty-four devices of 100 um rather than one of 2.4 mm, because the kit's model puts
+* Twenty-eight devices of 100 um rather than one of 2.8 mm, because the kit's model puts
 * one fixed gate resistance in every instance and a single device turns off 60 ps late.
-XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.4 mm in all, r_on 1.5 ohm at tt and 2.05 ohm at slow_hot with a 1.4 V gate
+XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.8 mm in all
 XM2 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM3 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM4 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
@@ -28,9 +28,13 @@ XM21 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM22 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM23 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM24 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM25 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM26 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM27 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
+XM28 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 
 * shunt capacitance beyond the switch's own output capacitance
-XCsh drain pgnd cap_cmim w=22u l=22u   ; 0.73 pF, the rest of the 1.9 pF shunt capacitance is the switch's own
+XCsh drain pgnd cap_cmim w=22u l=22u   ; 0.73 pF, the rest of the 2.1 pF shunt capacitance is the switch's own
 
 * drain wire load
 XCw drain pgnd cparasitic c=40f
