@@ -4,7 +4,7 @@
 * switch
 * Twenty-four devices of 100 um rather than one of 2.4 mm, because the kit's model puts
 * one fixed gate resistance in every instance and a single device turns off 60 ps late.
-XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.4 mm in all, r_on 1.5 ohm at tt and 2.05 ohm at slow_hot with a 1.4 V gate
+XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.4 mm in all, r_on 1.54 ohm at tt (1.36 V gate) and 2.57 ohm at slow_hot (1.26 V gate)
 XM2 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM3 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM4 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
