@@ -15,7 +15,7 @@ Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 
 * switch cell on DC sources, grounded during the transient
 * One cell gives all three DC and AC figures in turn, because every cell in the
-* deck adds its 24 devices to each step of the transient.
+* deck adds its 28 devices to each step of the transient.
 Vgate_dc gate_dc 0 0
 Vdrain_dc drain_dc 0 dc 0 ac 1
 Xcell gate_dc drain_dc 0 pa_switch
@@ -23,7 +23,7 @@ Xcell gate_dc drain_dc 0 pa_switch
 .control
 * save the gate, the cell's drain source and each switch device's channel current
 save xpa.gate pgnd vdrain_dc#branch
-foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
   save @n.xpa.xswitch.xm{$device}.nsg13_hv_nmos[ids]
 end
 
@@ -34,9 +34,9 @@ end
 * of a 1 ps limit and moves no figure by more than 0.1 %.
 tran 2p 100n 89.74359n
 
-* add the channel currents of the 24 devices
+* add the channel currents of the 28 devices
 let iswitch = 0 * time
-foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
   let iswitch = iswitch + @n.xpa.xswitch.xm{$device}.nsg13_hv_nmos[ids]
 end
 let ipeak = vecmax(iswitch) * 1e3

@@ -4,7 +4,7 @@ The switch and the load network come from one run of the sizing script, fed with
 
 ## Switch figures
 
-The `switch_char` bench first runs the whole circuit on the test board for 100 ns, with both enables high from the start and the drain supply at 0.8 V, and reads the last 20 carrier cycles. The gate's high and low plateaus are the medians of the gate-source samples above and below its mid-level, and the peak switch current is the largest sum of the channel currents of the 24 devices. A separate `pa_switch` cell on DC sources is then set to those levels. With its gate at the high plateau it gives r_on (50 mV across the cell) and the saturation current at 2 V, and with its gate at the low plateau and 1 V on the drain it gives the cell's shunt capacitance at 1.95 GHz. The margin is the saturation current over the transient's peak switch current at the same corner.
+The `switch_char` bench first runs the whole circuit on the test board for 100 ns, with both enables high from the start and the drain supply at 0.8 V, and reads the last 20 carrier cycles. The gate's high and low plateaus are the medians of the gate-source samples above and below its mid-level, and the peak switch current is the largest sum of the channel currents of the 28 devices. A separate `pa_switch` cell on DC sources is then set to those levels. With its gate at the high plateau it gives r_on (50 mV across the cell) and the saturation current at 2 V, and with its gate at the low plateau and 1 V on the drain it gives the cell's shunt capacitance at 1.95 GHz. The margin is the saturation current over the transient's peak switch current at the same corner.
 
 The channel current is the `ids` operating-point variable of the kit's PSP model, saved for each device (`@n.xpa.xswitch.xm1.nsg13_hv_nmos[ids]` and so on). It leaves out the devices' junction and overlap currents, which the sizing counts as shunt capacitance. The current into the cell's drain is not read, because `pa_top` has no probe there. Once `pa_switch` has a layout, run the bench with `--schematic`, because the extracted devices are renumbered and the bench then stops with "no switch current".
 
