@@ -77,9 +77,10 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | rf_out | output | about 1 V peak into 50 ohm | RF output |
 | pa_en, det_en | input | CMOS on vdd | enable the chain, power the detector |
 | det_p, det_n | output | analog | detector reading, differential |
-| vdd, vss | supply | 1.14 to 1.26 V | input stage, driver, detector |
+| vdd | supply | 1.14 to 1.26 V | input stage and detector (through the on-die filter to `vdd_quiet`), driver, last stage, gate bias; 1 nH lead |
+| vss | ground | | input stage, its 50 ohm termination and the detector; two bond wires of its own, 0.5 nH |
 | vdrain | supply | 0.8 to 0.9 V, 0.5 to 0.9 V in test | drain supply through L_feed |
-| pgnd | ground | | switch, shunt capacitor and last-stage return |
+| pgnd | ground | | switch, shunt capacitor, driver, last stage, gate bias, output capacitors and vdrain decoupling; 0.2 nH downbonds, never joined to vss on die |
 
 ## Benches
 
