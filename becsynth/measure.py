@@ -144,7 +144,46 @@ def settle_time(time, output, start, tolerance_db=1.0, frequency=CARRIER_HZ):
     return float(edges[outside[-1] + 1] + period - start)
 
 
-TRAN_VECTORS = ["rf_out", "drain", "gate", "pgnd", "vdd", "vdrain", "idd", "idrain"]
+TRAN_VECTORS = ["rf_out", "drain", "gate", "pgnd", "vdd_board", "vdrain_board", "idd", "idrain",
+                "vdd", "vss", "vdd_quiet", "in_out", "driver_mid", "drv_out", "last_out", "det_p", "det_n"]
+
+# supply and ground of each lv domain, die side
+LV_DOMAINS = [("vdd", "pgnd"), ("vdd_quiet", "vss")]
+
+# inverter and follower outputs with the rails of their devices
+LV_OUTPUTS = [
+    ("in_out", "vdd_quiet", "vss"),
+    ("driver_mid", "vdd", "pgnd"),
+    ("drv_out", "vdd", "pgnd"),
+    ("last_out", "vdd", "pgnd"),
+    ("det_p", "vdd_quiet", "vss"),
+    ("det_n", "vdd_quiet", "vss"),
+]
+
+
+def supply_stress(column, mask):
+    """Largest supply-to-ground voltage of any lv domain in the window."""
+    worst = -math.inf
+    for supply, ground in LV_DOMAINS:
+        across = column[supply][mask] - column[ground][mask]
+        if across.mean() <= 0:
+            raise MeasureError(f"{supply} does not sit above {ground}")
+        worst = max(worst, float(across.max()))
+    return worst
+
+
+def output_stress(column, mask):
+    """Largest drain-source voltage of the lv output devices in the window.
+
+    The p device of an output sees its supply minus the output, and the n
+    device the output minus its ground."""
+    worst = -math.inf
+    for node, supply, ground in LV_OUTPUTS:
+        output = column[node][mask]
+        high = column[supply][mask] - output
+        low = output - column[ground][mask]
+        worst = max(worst, float(high.max()), float(low.max()))
+    return worst
 
 
 def tran_figures(path, cycles=20):
@@ -161,15 +200,18 @@ def tran_figures(path, cycles=20):
     pout_dbm = power_dbm(first)
     pout_mw = 10 ** (pout_dbm / 10)
 
-    # supply powers, printed positive
-    vdd_mw = mean_over(time, column["vdd"] * column["idd"], mask) * 1e3
-    vdrain_mw = mean_over(time, column["vdrain"] * column["idrain"], mask) * 1e3
+    # supply powers at the board, printed positive
+    vdd_mw = mean_over(time, column["vdd_board"] * column["idd"], mask) * 1e3
+    vdrain_mw = mean_over(time, column["vdrain_board"] * column["idrain"], mask) * 1e3
     if vdrain_mw <= 0:
         raise MeasureError("the drain supply delivers no power")
+    if vdd_mw <= 0:
+        raise MeasureError("the vdd supply delivers no power")
 
     return {
         "pout_dbm": pout_dbm,
         "drain_eff_pct": 100 * pout_mw / vdrain_mw,
+        "pae_pct": 100 * pout_mw / (vdd_mw + vdrain_mw),
         "vds_peak": float(drain_source[mask].max()),
         "vgd_peak": float(gate_drain[mask].max()),
         "vgs_max": float(gate_source[mask].max()),
@@ -179,6 +221,8 @@ def tran_figures(path, cycles=20):
         "vdrain_mw": vdrain_mw,
         "von_pct": turn_on_share(time, gate_source, drain_source, mask),
         "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
+        "vdd_vss_max": supply_stress(column, mask),
+        "lv_vds_max": output_stress(column, mask),
     }
 
 

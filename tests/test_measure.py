@@ -23,7 +23,7 @@ def square(time, duty=0.5, low=0.3, high=1.4, delay=0.0):
     return np.where(phase < duty, high, low)
 
 
-def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrain=0.02, vdrain=0.8):
+def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrain=0.02, vdrain=0.8, **nodes):
     time = np.arange(0, 30 * PERIOD, PERIOD / 400)
     omega = 2 * math.pi * FREQUENCY
     rf_out = amplitude * np.sin(omega * time) + second * np.cos(2 * omega * time)
@@ -34,8 +34,29 @@ def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrai
     drain = np.where((phase > 0.99) | (phase < 0.003), drain_at_turn_on, np.maximum(drain, 0))
     drain = np.where((phase > 0.5) & (phase < 0.99), 2.5 * np.sin(math.pi * (phase - 0.5) / 0.49), drain)
     zeros = np.zeros_like(time)
-    columns = [rf_out, drain, gate, zeros, zeros + 1.2, zeros + vdrain, zeros + 0.01, zeros + idrain]
+
+    # die rails and lv outputs, all inside their rails unless overridden
+    column = {
+        "rf_out": rf_out, "drain": drain, "gate": gate, "pgnd": zeros,
+        "vdd_board": zeros + 1.2, "vdrain_board": zeros + vdrain, "idd": zeros + 0.01, "idrain": zeros + idrain,
+        "vdd": zeros + 1.19, "vss": zeros, "vdd_quiet": zeros + 1.17,
+        "in_out": square(time, low=0.2, high=1.0), "driver_mid": square(time, low=0.0, high=1.19),
+        "drv_out": square(time, low=0.05, high=1.15), "last_out": square(time, low=0.1, high=1.1),
+        "det_p": zeros + 0.5, "det_n": zeros + 0.45,
+    }
+    for name, values in nodes.items():
+        column[name] = values(time) if callable(values) else values
+    columns = [column[name] for name in measure.TRAN_VECTORS]
     return record(tmp_path / "pa_tran.txt", time, columns)
+
+
+def spike(level, at, base=0.0):
+    """A one-sample excursion to level at time at, on a flat base."""
+    def shape(time):
+        values = np.full_like(time, base)
+        values[np.argmin(np.abs(time - at))] = level
+        return values
+    return shape
 
 
 def test_power_of_known_sine(tmp_path):
@@ -65,6 +86,67 @@ def test_efficiency_and_supply_powers(tmp_path):
 def test_supply_current_sign_is_checked(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.tran_figures(tran_record(tmp_path, idrain=-0.02))
+
+
+def test_overall_efficiency(tmp_path):
+    # 10 mW out, 12 mW from vdd and 16 mW from vdrain
+    figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0, idrain=0.02, vdrain=0.8))
+    assert figures["pae_pct"] == pytest.approx(100 * 10 / 28, rel=1e-3)
+    assert figures["pae_pct"] < figures["drain_eff_pct"]
+
+
+def test_rails_inside_give_the_supply(tmp_path):
+    figures = measure.tran_figures(tran_record(tmp_path))
+    assert figures["vdd_vss_max"] == pytest.approx(1.19, abs=1e-6)
+    assert figures["lv_vds_max"] == pytest.approx(1.19, abs=1e-6)
+
+
+@pytest.mark.parametrize("pgnd_dip, vss_dip", [(0.15, 0.05), (0.05, 0.15)])
+def test_supply_stress_takes_the_worst_domain(tmp_path, pgnd_dip, vss_dip):
+    middle = 25 * PERIOD
+    path = tran_record(tmp_path, pgnd=spike(-pgnd_dip, middle), vss=spike(-vss_dip, middle + PERIOD))
+    expected = max(1.19 + pgnd_dip, 1.17 + vss_dip)
+    assert measure.tran_figures(path)["vdd_vss_max"] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("undershoot, overshoot", [(0.3, 0.2), (0.2, 0.3)])
+def test_output_stress_takes_the_worst_device(tmp_path, undershoot, overshoot):
+    # last_out below pgnd loads its p device, det_p above vdd_quiet its n device
+    middle = 25 * PERIOD
+    path = tran_record(tmp_path, last_out=spike(-undershoot, middle, base=0.6),
+                       det_p=spike(1.17 + overshoot, middle, base=0.5))
+    expected = max(1.19 + undershoot, 1.17 + overshoot)
+    assert measure.tran_figures(path)["lv_vds_max"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_output_stress_follows_the_die_supply(tmp_path):
+    # drv_out held low while vdd rings up to 1.6 V
+    middle = 25 * PERIOD
+    path = tran_record(tmp_path, drv_out=np.zeros_like, vdd=spike(1.6, middle, base=1.19))
+    figures = measure.tran_figures(path)
+    assert figures["lv_vds_max"] == pytest.approx(1.6, abs=1e-6)
+    assert figures["vdd_vss_max"] == pytest.approx(1.6, abs=1e-6)
+
+
+def test_output_stress_ignores_stale_windows(tmp_path):
+    # an excursion before the last 20 cycles is not in the window
+    path = tran_record(tmp_path, last_out=spike(-0.5, 2 * PERIOD, base=0.6))
+    assert measure.tran_figures(path)["lv_vds_max"] == pytest.approx(1.19, abs=1e-6)
+
+
+def test_swapped_rails_fail(tmp_path):
+    path = tran_record(tmp_path, vss=np.ones_like, vdd_quiet=np.zeros_like)
+    with pytest.raises(measure.MeasureError, match="vdd_quiet does not sit above vss"):
+        measure.tran_figures(path)
+
+
+def test_record_without_rails_fails(tmp_path):
+    path = tran_record(tmp_path)
+    lines = open(path).read().splitlines()
+    short = [" ".join(line.split()[:16]) for line in lines]
+    open(path, "w").write("\n".join(short) + "\n")
+    with pytest.raises(measure.MeasureError, match="16 columns, expected 34"):
+        measure.tran_figures(path)
 
 
 def test_turn_on_share_known_value(tmp_path):
