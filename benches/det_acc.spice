@@ -4,7 +4,10 @@
 .include pa_fixture.spice
 
 * step timing and the trim switch
-.param tstart=40n tstep=20n tedge=1n trim=0
+* A step holds 15 ns because the reading needs about 8 ns at slow_hot to come
+* within 0.5 mV, and the last 4 ns are averaged. At 12 ns the late slope turns
+* positive. The first step and the trim run get 24 ns from the operating point.
+.param tstart=24n tstep=15n tedge=1n trim=0
 .csparam tstart={tstart}
 .csparam tstep={tstep}
 
@@ -38,7 +41,8 @@ let period = 1/1.95e9
 let tend = tstart + 4*tstep
 
 * stepped run at the corner
-tran 2p $&tend
+* A 4 ps step moves err_db by less than 0.003 dB from a 2 ps run.
+tran 4p $&tend
 let reading = v(det_p) - v(det_n)
 let rf_cos = v(rf_out)*cos(2*pi*1.95e9*time)
 let rf_sin = v(rf_out)*sin(2*pi*1.95e9*time)
@@ -61,7 +65,8 @@ foreach k 0 1 2 3 4
   let amplitude = 2*sqrt(step_cos^2 + step_sin^2)/(8*period)
   let step_power = amplitude^2/(2*50)
   let slope = (late_reading - early_reading)*1e3/3
-  meas tran step_vdrain find v(vdrain_board) at=$&step_end
+  * A find at the last time point can fall outside the run, so average instead.
+  meas tran step_vdrain avg v(vdrain_board) from=$&window to=$&step_end
   echo "step $&step_vdrain $&step_reading $&step_power $&slope" >> det_steps.txt
 end
 
@@ -70,14 +75,14 @@ alterparam trim=1
 alterparam vdd=1.2
 reset
 option temp=27
-tran 2p $&tstart
+tran 4p $&tstart
 let reading = v(det_p) - v(det_n)
 let rf_cos = v(rf_out)*cos(2*pi*1.95e9*time)
 let rf_sin = v(rf_out)*sin(2*pi*1.95e9*time)
 let trim_temperature = @r.xfix.rload[temp]
 let window = tstart - 8*period
-meas tran trim_vdrain find v(vdrain_board) at=$&tstart
-meas tran trim_vdd find v(vdd_board) at=$&tstart
+meas tran trim_vdrain avg v(vdrain_board) from=$&window to=$&tstart
+meas tran trim_vdd avg v(vdd_board) from=$&window to=$&tstart
 meas tran trim_reading avg reading from=$&window to=$&tstart
 meas tran trim_cos integ rf_cos from=$&window to=$&tstart
 meas tran trim_sin integ rf_sin from=$&window to=$&tstart
