@@ -15,7 +15,13 @@ Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 
 .control
 save xpa.gate pgnd vvdd#branch vvdrain#branch
-tran 10p 300n
+
+* enable edge, then the idle state
+* The gate creeps up to its rest level, and the idle drain current still rises
+* by 0.4 % in 25 ns at 250 ns (slow_hot). The average therefore starts at 250 ns.
+* A 25 ps step still takes 50 points a cycle of the 0.8 GHz oscillation that an
+* idle chain at mid-rail can start.
+tran 25p 300n
 let idd = -i(Vvdd)
 let idrain = -i(Vvdrain)
 let vgs = v(xpa.gate) - v(pgnd)
