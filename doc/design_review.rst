@@ -102,3 +102,43 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - blocks device stress
      - ``startup`` records the drain-source peak from before the enable edge until after the disable edge, at 0.9 V drain supply.
      - burst_vds_peak.
+   * - D1
+     - The test board grounded vss ideally; with 0.5 nH the output power at slow_hot fell and vss moved by 0.4 V, because the driver's currents crossed from vdd (decoupled to pgnd) to vss through the bond wires.
+     - blocks pout
+     - vss leaves the die on two bond wires of its own (0.5 nH, Q 15 in ``pa_fixture``), pgnd keeps its 0.2 nH. Only the input stage and the detector return to vss, fed from ``vdd_quiet`` (``pa_supply``). The driver, last stage, gate block and match capacitor return to pgnd, and the gate's duty cycle was brought back near 50 % (``doc/failures/package_vss_return.md``).
+     - Every bench through ``pa_fixture``; pout, drain_efficiency and zvs.
+   * - D2
+     - Best-case resistors and MIM against slow transistors at 85 C cost 0.95 dB (8.69 dBm).
+     - blocks pout at a crossing
+     - Partly fixed. The network is centred on the MIM tolerance (best-case MIM alone now costs 0.02 dB), and the 2.8 mm switch, 88 pF coupling and the duty cycle raise the crossing to 9.30 dBm. The gate's levels still rest on absolute resistances (0.32 dB), listed as ``gate_bias`` in ``signoff/pending``.
+     - pout_passive_crossing in ``signoff/pa_crossings.toml``; ``doc/failures/pout_slow_crossing.md``.
+   * - D3
+     - With no carrier the gate idles near 0.4 V, so the idle drain current fast and hot nears 100 uA and fails with mismatch.
+     - costs margin, fails with mismatch
+     - Not fixed. The row is kept with 10 samples at ff, 85 C, both vdd limits, and fails there (41 to 150 uA); it stands in ``signoff/pending``.
+     - idle_drain_current_fast_hot in ``signoff/pa_crossings.toml``.
+   * - D4
+     - MIM devices of 90 x 90 um and 200 x 200 um exceed the kit's 75 x 75 um a device, and the IP held 97 % of a chip's recommended MIM area.
+     - blocks DRC
+     - Bulk decoupling is lv NMOS in inversion (25 pF a device, 1 um channel), and every remaining MIM is 75 x 75 um or less. The MIM area fell from about 169,000 to about 68,000 um2.
+     - Reading of ``circuits/``; DRC comes with the drawn blocks.
+   * - D5
+     - vdd - vss swung up to 1.52 V at fast_cold, above the lv card's 1.5 V.
+     - process risk
+     - Each supply is decoupled to the ground of the blocks it feeds (vdd to pgnd in ``pa_drvlast``, ``vdd_quiet`` to vss in ``pa_supply``). ``pa_tran`` prints ``vdd_vss_max`` and ``lv_vds_max``.
+     - lv_supply_stress and lv_drain_source_stress.
+   * - D6
+     - ``switch_char`` drove the gate to 1.4 V, which slow_hot never reaches.
+     - costs margin
+     - ``switch_char`` runs the whole circuit, measures the gate's plateaus and the peak channel current, then r_on and the saturation current at the measured high level (``doc/design_run.md``).
+     - ``switch_char``; the sizing run's saturation check.
+   * - D7
+     - CI ran 208 core-minutes of ngspice on a slow machine.
+     - CI risk
+     - ``pa_tran`` starts from the enabled operating point, and the windows and steps of ``det_acc``, ``startup`` and ``no_drive`` were sized from their measured settling, to about 45 % of the core time (``doc/bench_time.md``).
+     - The README's bench times and CI time.
+   * - D8
+     - Margins of 0.24 dB (pout, slow_hot) and 0.18 V (vds_peak, fast_cold) would not survive drawing.
+     - costs margin
+     - 2.8 mm switch with 88 pF coupling and a duty cycle near 50 %: 9.70 dBm at slow_hot, 3.18 V at fast_cold, 54.6 mW at tt. The crossing ss_bcs_hot stays at 9.30 dBm (listed). ``pa_tran`` prints ``pae_pct``.
+     - pout, vds_peak, supply_power; ``doc/crossings.md``.
