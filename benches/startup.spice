@@ -19,7 +19,7 @@ Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 save rf_out xpa.drain pgnd vvdrain#branch
 
 * burst and 10 ns after the disable edge
-* A 3 ps step keeps the burst peak within 6 mV of a 2 ps run.
+* A 3 ps step keeps the burst peak within 2 mV of a 2 ps run.
 tran 3p 140n
 let idrain = -i(Vvdrain)
 wrdata startup.txt v(rf_out) v(xpa.drain) v(pgnd) idrain
