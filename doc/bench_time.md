@@ -11,7 +11,7 @@ The four transient benches were shortened to about 45 % of their former core tim
 | `startup` | burst 10 to 230 ns, `tran 2p 245n`, linearized | burst 10 to 130 ns, `tran 3p 140n`, simulator time points |
 | `no_drive` | `tran 10p 300n`, average over 250 to 300 ns | `tran 25p 300n`, same window |
 
-`pa_tran` still measures the last 20 carrier cycles. Starting from the enabled operating point removes the start-up of the chain, but the gate starts at its no-drive rest level, about 0.1 V above its driven low level, and comes down with a time constant near 25 ns at slow_hot. The run is therefore 90 ns long, not much shorter than before. At 1 ps, 3 ps and 4 ps the second harmonic moves by 0, -0.05 and -0.08 dB against 2 ps, which is why the step stays at 2 ps.
+`pa_tran` still measures the last 20 carrier cycles. Starting from the enabled operating point removes the start-up of the chain, but the gate starts at its no-drive rest level, about 0.1 V above its driven low level, and comes down with a time constant near 25 ns at slow_hot. The run is therefore 90 ns long, not much shorter than before. Against a 1 ps run, the second harmonic moves by -0.02 dB at a 2 ps step, -0.05 dB at 3 ps and -0.08 dB at 4 ps, which is why the step is 2 ps.
 
 The `det_acc` step of 15 ns leaves the reading about 8 ns to settle at slow_hot before the last 4 ns are averaged. With 12 ns steps the late slope turns positive (up to +0.23 mV/ns at slow_hot), which shows the reading still rising. With 15 ns steps every slope is negative and follows the slow drift of the output power.
 
@@ -28,7 +28,7 @@ Each pair below was run at the same time at tt, one thread each, and the figure 
 | `startup` (0.85 V) | 138.3 | 56.6 | 8 | 18.4 | 7.5 |
 | `startup` (fast_cold, 0.9 V) | 138.1 | 62.4 | | | |
 | `no_drive` | 22.4 | 9.3 | 4 | 1.5 | 0.6 |
-| Total | | | 60 | 93.5 | 41.3 |
+| Total | | | 60 | 93.5 | 41.4 |
 
 The CI columns take the tt time of each run. On the machine that needed 208 core-minutes for these benches, the same ratio gives about 92 core-minutes. Other runs of the new decks through `signoff sim` took 52 to 57 s for `pa_tran` and 35 to 42 s for `det_acc` at every corner below, and 53 to 73 s for one `startup` run.
 
@@ -78,7 +78,7 @@ The three new figures are defined as follows.
 | slow_hot, 0.9 V | 49.23 / 48.72 | 2.715 / 2.712 | 0.566 / 0.602 |
 | fast_cold, 0.9 V | 24.10 / 24.10 | 3.408 / 3.407 | 2.319 / 2.416 |
 
-The burst now measures start-up times up to about 95 ns. A slower start-up stops the post script with "has not settled", so it cannot pass unseen. The disabled drain current is the average of a ripple of about ±0.73 mA over the first 9 ns, so it moves by up to 0.1 uA with the time step.
+The burst now measures start-up times up to about 100 ns. A slower start-up stops the post script with "has not settled", so it cannot pass unseen. The disabled drain current is the average over the first 9 ns of a ripple of up to ±0.73 mA (fast_cold), so it moves by up to 0.1 uA with the time step.
 
 `no_drive` reads the same to four digits at tt and slow_hot (1.275 and 0.925 uA of idle drain current).
 
