@@ -6,10 +6,10 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ```
              vdd (1.2 V)                                               vdrain (0.8-0.9 V)
-                |                                                            |   60 pF to pgnd
+                |                                                            |   49 pF to pgnd
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
-             ^ en          (vss)          (pgnd)       C_c, clamp |       2.4 mm hv NMOS + MIM     pa_outcaps                 |
+             ^ en          (vss)          (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
              |                                         pull-down  |             |                                     C_m 0.92 pF
           pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
@@ -17,28 +17,47 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet) in the run named beside it. The limits are the specification's. A row that is not met stands in `signoff/pending`.
+Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet), in the run named beside it, from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml` and `signoff run signoff/pa_crossings.toml`, both SIGNOFF OPEN). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typ (0.8 V) | at least 9 dBm | 10.87 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.87 | 10.38 | 9.24 | 11.54 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 51.7 | 48.3 | 42.3 | 56.3 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 3.18 | 3.04 | 2.75 | 3.42 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 53.4 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 3.2 | 3.8 | 10.0 | 3.5 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.022 | 0.192 | 0.141 | 0.196 | `det_acc` |
-| startup | at most 200 ns | 31.8 | 59.0 | 49.7 | 23.6 | `startup` |
-| input_stability | at least 45 deg | 92.2 | 74.5 | 85.1 | 98.1 | `input_loop` |
-| burst_vds_peak (0.9 V) | at most 3.6 V | 3.18 | 3.05 | 2.75 | 3.42 | `startup` |
-| disabled_drain_current | at most 10 uA | 0.15 | 0.13 | 0.12 | 0.08 | `startup` |
-| idle_drain_current | at most 100 uA | 1.0 | 0.0001 | 0.85 | 1.0 | `no_drive` |
-| drain_efficiency_typ (stretch) | 55 % | 51.7 | | | | `pa_tran`, missed |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -16.4 | -16.9 | -16.8 | -15.4 | `pa_tran`, missed |
+| function_typ (0.8 V) | at least 9 dBm | 10.85 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.85 | 10.52 | 9.77 | 11.38 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.0 | 51.6 | 46.9 | 59.7 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 3.01 | 2.91 | 2.70 | 3.18 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 54.7 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 7.2 | 4.9 | 9.1 | 8.0 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.103 | 0.167 | 0.209 | 0.245 | `det_acc` |
+| startup | at most 200 ns | 27.2 | 52.8 | 43.6 | 20.5 | `startup` |
+| input_stability | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | `input_loop` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.89 | 2.68 | 3.18 | `startup` |
+| disabled_drain_current | at most 10 uA | 1.43 | 1.69 | 0.59 | 2.40 | `startup` |
+| idle_drain_current | at most 100 uA | 1.44 | 0.03 | 1.06 | 2.00 | `no_drive` |
+| lv_supply_stress (0.9 V) | at most 1.5 V | 1.216 | 1.154 | 1.153 | 1.280 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.299 | 1.296 | 1.262 | 1.343 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.32 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 41 to 150 at ff_hot_low and ff_hot_high, missed | | | | `no_drive`, `signoff/pa_crossings.toml`, pending |
+| drain_efficiency_typ (stretch) | 55 % | 55.0 (54.98 at 0.9 V) | | | | `pa_tran`, missed by 0.02 points |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
 | model_pout | at most 0.7 dB | | | | | not built, pending |
 | logic and flow rows | | | | | | not built, pending |
 
-The figures are those of one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF OPEN), which took 14 minutes of wall time on 8 cores. One `det_acc` run takes about 96 s at tt, and its 40 runs take about 64 core-minutes. The supply power at tt and 0.9 V splits into 23.3 mW of vdd and 30.1 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.85 V at tt and 3.07 V at fast_cold, so at fast_cold it exceeds the model card's 3.0 V warning level. The drain-source peak at fast_cold (3.42 V) meets the specification's 3.6 V but exceeds the 3.3 V rating that the process specification gives the hv device for a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take 70 % of the shunt capacitance and its gate charge would nearly double. The second harmonic misses its stretch row by about 14 dB because the series branch's loaded Q is only 1.2.
+The supply power at tt and 0.9 V splits into about 26.5 mW of vdd and 28.1 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.84 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
+
+## Run time
+
+That `.ci/run` took 8 min 55 s of wall time on 8 cores and 54 core-minutes (user time), while the crossing runs of `doc/crossings.md` shared the machine. Core-seconds of one run of each bench at tt on this machine:
+
+| Bench | Core-seconds a run | Runs in CI |
+|---|---|---|
+| `pa_tran` | about 55 | 8 in `pa.toml`, 1 in `pa_crossings.toml` |
+| `det_acc` | about 40 | 40 |
+| `startup` | about 57 | 8 |
+| `no_drive` | about 10 | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
+| `input_loop` | under 5 | 4 |
+| planted fault (`zvs`, 8 `pa_tran` runs) | about 440 | 1 |
+
+`doc/bench_time.md` compares the shortened benches with their earlier windows.
 
 Two pytest cases are listed misses (`xfail`): the published C_x of the sizing example, which the printed equations reproduce only to 8.8 % (`doc/failures/sizing_published_cx.md`), and a finite-feed case at omega L_feed = 30 R, where the solver is still 5 to 10 % from the choke values (`doc/failures/sizing_feed_tie.md`).
 
@@ -59,12 +78,13 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 
 | Block | Function | Ground |
 |---|---|---|
+| `pa_supply` | rsil filter from vdd to `vdd_quiet`, MOS decoupling to vss | vss |
 | `pa_input` | 50 ohm termination, AC-coupled inverter self-biased through rhigh, stopped by `en` | vss |
-| `pa_driver` | tapered sg13_lv inverters | vss |
-| `pa_drvlast` | last inverter with its local vdd decoupling | pgnd |
+| `pa_driver` | tapered sg13_lv inverters | pgnd |
+| `pa_drvlast` | last inverter with its vdd decoupling (MOS) | pgnd |
 | `pa_gate` | coupling MIM, clamp that sets the gate's low level, pull-down while disabled | pgnd |
-| `pa_switch` | twenty-four 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
-| `pa_outcaps` | series resonator capacitor, match capacitor, vdrain decoupling | pgnd, vss |
+| `pa_switch` | twenty-eight 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
+| `pa_outcaps` | series resonator capacitor, match capacitor, vdrain decoupling (MOS) | pgnd |
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |
 | `det_pair` | diode-connected rectifier and its unexcited replica | vss |
 | `det_buf` | source-follower pair | vss |
@@ -84,15 +104,16 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. Each one places the die in `benches/pa_fixture.spice`, which holds the 0 dBm, 50 ohm source with its pad, 1 nH and 0.1 ohm supply leads, the 0.2 nH ground return, the 50 ohm load and two real inverters on each enable.
+The benches are plain ngspice decks in `benches/`. Each one places the die in `benches/pa_fixture.spice`, which holds the 0 dBm, 50 ohm source with its pad, 1 nH and 0.1 ohm supply leads, the 0.2 nH pgnd return, the 0.5 nH vss return (two bond wires), the 50 ohm load and two real inverters on each enable.
 
 | Bench | Prints |
 |---|---|
-| `pa_tran` | output power, drain efficiency, drain-source and gate-drain peaks, gate-source extremes, supply powers, turn-on voltage share, second harmonic |
+| `pa_tran` | output power, drain and overall efficiency, drain-source and gate-drain peaks, gate-source extremes, supply powers, turn-on voltage share, second harmonic, largest lv supply and drain-source voltages |
 | `det_acc` | detector error after the one-point trim, the stepped run's temperature, each step's settling slope |
 | `startup` | time from the `pa_en` edge to within 1 dB of the settled output, the burst's drain-source peak, the drain current while disabled |
 | `no_drive` | supply currents and gate level with `pa_en` high and no carrier |
 | `input_loop` | phase margin of the input stage's self-bias loop |
+| `switch_char` | the switch at the gate levels of the whole circuit: r_on, saturation current, peak channel current, shunt capacitance (no row) |
 
 ## Repository
 
