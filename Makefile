@@ -16,8 +16,8 @@ deps:
 sizing: deps
 	@mkdir -p build
 	$(PYTHON) -m becsynth.classe design --frequency 1.95e9 --vdc 0.8 --load 35 \
-	    --r-on 1.54 --c-oss 1.0e-12 --l-gnd 0.2e-9 --q-ind 15 --loaded-q 1.2 \
-	    --feed-ratio 0.75 --isat 0.105 --json build/sizing.json
+	    --r-on 1.30 --c-oss 1.17e-12 --l-gnd 0.2e-9 --q-ind 15 --loaded-q 1.2 \
+	    --feed-ratio 0.75 --isat 0.123 --json build/sizing.json
 
 # whole circuit at the typical corner
 typical: sizing
