@@ -4,7 +4,7 @@
 * switch
 * Twenty-eight devices of 100 um rather than one of 2.8 mm, because the kit's model puts
 * one fixed gate resistance in every instance and a single device turns off 60 ps late.
-XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.8 mm in all
+XM1 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10   ; 2.8 mm in all, r_on 1.30 ohm at tt and 2.19 ohm at slow_hot at the gate levels the driver gives
 XM2 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM3 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM4 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10

@@ -15,7 +15,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - R1
      - At a 1.2 V gate the hv switch saturates below the class-E peak current (35 to 66 uA/um needed, 23 to 35 uA/um available at the slow corners).
      - blocks pout, drain_efficiency
-     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.25 V, so the gate swings to about 1.4 V. The switch is 2.4 mm, so the sized peak current (79 mA, from the sizing script) stays well under its 152 mA saturation current at slow_hot (``switch_char`` on the schematic, both in ``doc/design_run.md``).
+     - ``pa_gate`` couples the last driver through a MIM and restores the gate's low level to about 0.3 V, so the gate swings to 1.26 to 1.45 V over the corners. The switch is 2.8 mm, so the peak channel current at slow_hot (69 mA in ``switch_char``) stays under its 123 mA saturation current at the gate level the driver gives there (``doc/design_run.md``).
      - ``--isat`` check of ``becsynth.classe design``; pout and drain_efficiency at slow_hot.
    * - R2
      - Choke equations with a finite feed give 3.8 V peaks and -1 V dips.
