@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D3
      - With no carrier the gate idles near 0.4 V, so the idle drain current fast and hot nears 100 uA and fails with mismatch.
      - costs margin, fails with mismatch
-     - Not fixed. The row is kept with 10 samples at ff, 85 C, both vdd limits, and fails there (41 to 150 uA); it stands in ``signoff/pending``.
+     - Not fixed. The row is kept with 10 samples at ff, 85 C, both vdd limits, and fails there (41 to 294 uA over 30 samples); it stands in ``signoff/pending``.
      - idle_drain_current_fast_hot in ``signoff/pa_crossings.toml``.
    * - D4
      - MIM devices of 90 x 90 um and 200 x 200 um exceed the kit's 75 x 75 um a device, and the IP held 97 % of a chip's recommended MIM area.

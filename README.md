@@ -36,7 +36,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.216 | 1.154 | 1.153 | 1.280 | `pa_tran` |
 | lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.299 | 1.296 | 1.262 | 1.343 | `pa_tran` |
 | pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.32 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 41 to 150 at ff_hot_low and ff_hot_high, missed | | | | `no_drive`, `signoff/pa_crossings.toml`, pending |
+| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 41 to 294 over ff_hot_low, ff_hot_high and ff_wcs_hot, missed | | | | `no_drive`, `signoff/pa_crossings.toml`, pending |
 | drain_efficiency_typ (stretch) | 55 % | 55.0 (54.98 at 0.9 V) | | | | `pa_tran`, missed by 0.02 points |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
 | model_pout | at most 0.7 dB | | | | | not built, pending |
@@ -46,7 +46,7 @@ The supply power at tt and 0.9 V splits into about 26.5 mW of vdd and 28.1 mW of
 
 ## Run time
 
-That `.ci/run` took 8 min 55 s of wall time on 8 cores and 54 core-minutes (user time), while the crossing runs of `doc/crossings.md` shared the machine. Core-seconds of one run of each bench at tt on this machine:
+The last `.ci/run` took 7 min 46 s of wall time on 8 cores and 56 core-minutes (user time). Core-seconds of one run of each bench at tt on this machine:
 
 | Bench | Core-seconds a run | Runs in CI |
 |---|---|---|
