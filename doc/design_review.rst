@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D2
      - Best-case resistors and MIM against slow transistors at 85 C cost 0.95 dB (8.69 dBm).
      - blocks pout at a crossing
-     - Partly fixed. The network is centred on the MIM tolerance (best-case MIM alone now costs 0.02 dB), and the 2.8 mm switch, 88 pF coupling and the duty cycle raise the crossing to 9.30 dBm. The gate's levels still rest on absolute resistances (0.32 dB), listed as ``gate_bias`` in ``signoff/pending``.
+     - Partly fixed. The network is centred on the MIM tolerance (best-case MIM alone now costs 0.02 dB), and the 2.8 mm switch, 88 pF coupling and the duty cycle raise the crossing to 9.32 dBm. The gate's levels still rest on absolute resistances (0.32 dB), listed as ``gate_bias`` in ``signoff/pending``.
      - pout_passive_crossing in ``signoff/pa_crossings.toml``; ``doc/failures/pout_slow_crossing.md``.
    * - D3
      - With no carrier the gate idles near 0.4 V, so the idle drain current fast and hot nears 100 uA and fails with mismatch.
@@ -140,5 +140,5 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D8
      - Margins of 0.24 dB (pout, slow_hot) and 0.18 V (vds_peak, fast_cold) would not survive drawing.
      - costs margin
-     - 2.8 mm switch with 88 pF coupling and a duty cycle near 50 %: 9.70 dBm at slow_hot, 3.18 V at fast_cold, 54.6 mW at tt. The crossing ss_bcs_hot stays at 9.30 dBm (listed). ``pa_tran`` prints ``pae_pct``.
+     - 2.8 mm switch with 88 pF coupling and a duty cycle near 50 %: 9.77 dBm at slow_hot, 3.18 V at fast_cold and 54.7 mW at tt in the README's CI run. The crossing ss_bcs_hot stays at 9.32 dBm (listed). ``pa_tran`` prints ``pae_pct``.
      - pout, vds_peak, supply_power; ``doc/crossings.md``.
