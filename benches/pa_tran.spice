@@ -5,9 +5,9 @@
 
 * board supplies and enables
 * The enables are high from the operating point on, so the chain and the
-* detector start biased. The gate starts at its no-drive rest level, about
-* 0.1 V above its driven low level, and comes down with a time constant near
-* 25 ns at slow_hot. At 90 ns the output is within 0.03 dB of a 300 ns run.
+* detector start biased. The gate's reference starts when the drive toggles
+* and charges in about 30 ns, then the gate's low level comes up with a time
+* constant near 18 ns. At 90 ns the output is within 0.03 dB of a 300 ns run.
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}
 Vpaen pa_en_board 0 {vdd}

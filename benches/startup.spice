@@ -4,8 +4,8 @@
 .include pa_fixture.spice
 
 * board supplies, pa_en raised at 10 ns and dropped at 130 ns
-* The burst lasts twice the slowest start-up (about 60 ns at slow_cold), so the
-* output has settled well before the disable edge.
+* The burst lasts 120 ns, 1.6 times the slowest start-up (74 ns at slow_cold
+* and 0.9 V), so the output has settled before the disable edge.
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}
 Vpaen pa_en_board 0 pwl(0 0 10n 0 10.1n {vdd} 130n {vdd} 130.1n 0)
