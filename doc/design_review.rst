@@ -110,13 +110,13 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D2
      - Best-case resistors and MIM against slow transistors at 85 C cost 0.95 dB (8.69 dBm).
      - blocks pout at a crossing
-     - Partly fixed. The network is centred on the MIM tolerance (best-case MIM alone now costs 0.02 dB), and the 2.8 mm switch, 88 pF coupling and the duty cycle raise the crossing to 9.32 dBm. The gate's levels still rest on absolute resistances (0.32 dB), listed as ``gate_bias`` in ``signoff/pending``.
-     - pout_passive_crossing in ``signoff/pa_crossings.toml``; ``doc/failures/pout_slow_crossing.md``.
+     - The network is centred on the MIM tolerance (best-case MIM alone costs 0.02 dB). The gate's low level now comes from a diode-connected hv replica on an rppd divider, with every resistor of the restorer rppd, so it rests on ratios and thresholds, not on absolute resistance. With the 2.8 mm switch, 88 pF coupling and a duty cycle near 50 %, the crossing gives 9.69 dBm (``doc/failures/gate_bias.md``).
+     - pout_passive_crossing in ``signoff/pa_crossings.toml``; ``doc/crossings.md``.
    * - D3
-     - With no carrier the gate idles near 0.4 V, so the idle drain current fast and hot nears 100 uA and fails with mismatch.
+     - With no carrier the gate idled near 0.4 V, so the idle drain current fast and hot neared 100 uA and failed with mismatch (41 to 294 uA over 30 samples).
      - costs margin, fails with mismatch
-     - Not fixed. The row is kept with 10 samples at ff, 85 C, both vdd limits, and fails there (41 to 294 uA over 30 samples); it stands in ``signoff/pending``.
-     - idle_drain_current_fast_hot in ``signoff/pa_crossings.toml``.
+     - A drive sense in ``pa_gate`` holds the reference off until the drive toggles, so with no carrier the gate rests at pgnd and the switch draws only its off-state leakage: 2.13 to 2.14 uA over the 30 samples. Start-up is later by about 20 ns at slow_cold (``doc/failures/gate_bias.md``).
+     - idle_drain_current_fast_hot in ``signoff/pa_crossings.toml``; idle_drain_current.
    * - D4
      - MIM devices of 90 x 90 um and 200 x 200 um exceed the kit's 75 x 75 um a device, and the IP held 97 % of a chip's recommended MIM area.
      - blocks DRC
@@ -140,5 +140,5 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D8
      - Margins of 0.24 dB (pout, slow_hot) and 0.18 V (vds_peak, fast_cold) would not survive drawing.
      - costs margin
-     - 2.8 mm switch with 88 pF coupling and a duty cycle near 50 %: 9.77 dBm at slow_hot, 3.18 V at fast_cold and 54.7 mW at tt in the README's CI run. The crossing ss_bcs_hot stays at 9.32 dBm (listed). ``pa_tran`` prints ``pae_pct``.
+     - 2.8 mm switch with 88 pF coupling, a duty cycle near 50 % and the gate's low level from an hv replica: at least 9.69 dBm over the corners and crossings (ss_bcs_hot), 3.18 V at fast_cold and 54.5 mW at tt (``doc/crossings.md``). ``pa_tran`` prints ``pae_pct``.
      - pout, vds_peak, supply_power; ``doc/crossings.md``.

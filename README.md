@@ -50,14 +50,14 @@ The last `.ci/run` took 7 min 46 s of wall time on 8 cores and 56 core-minutes (
 
 | Bench | Core-seconds a run | Runs in CI |
 |---|---|---|
-| `pa_tran` | about 55 | 8 in `pa.toml`, 1 in `pa_crossings.toml` |
-| `det_acc` | about 40 | 40 |
-| `startup` | about 57 | 8 |
+| `pa_tran` | about 65 | 8 in `pa.toml`, 1 in `pa_crossings.toml` |
+| `det_acc` | about 106 | 40 |
+| `startup` | about 76 | 8 |
 | `no_drive` | about 10 | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
 | `input_loop` | under 5 | 4 |
 | planted fault (`zvs`, 8 `pa_tran` runs) | about 440 | 1 |
 
-`doc/bench_time.md` compares the shortened benches with their earlier windows.
+`doc/bench_time.md` compares the shortened benches with their earlier windows, and says why `det_acc` waits 80 ns before its trim and first step.
 
 Two pytest cases are listed misses (`xfail`): the published C_x of the sizing example, which the printed equations reproduce only to 8.8 % (`doc/failures/sizing_published_cx.md`), and a finite-feed case at omega L_feed = 30 R, where the solver is still 5 to 10 % from the choke values (`doc/failures/sizing_feed_tie.md`).
 
@@ -82,7 +82,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | `pa_input` | 50 ohm termination, AC-coupled inverter self-biased through rhigh, stopped by `en` | vss |
 | `pa_driver` | tapered sg13_lv inverters | pgnd |
 | `pa_drvlast` | last inverter with its vdd decoupling (MOS) | pgnd |
-| `pa_gate` | coupling MIM, clamp that sets the gate's low level, pull-down while disabled | pgnd |
+| `pa_gate` | coupling MIM, clamp that sets the gate's low level from an hv replica and an rppd ratio, drive sense that holds the reference off with no carrier, pull-down while disabled | pgnd |
 | `pa_switch` | twenty-eight 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
 | `pa_outcaps` | series resonator capacitor, match capacitor, vdrain decoupling (MOS) | pgnd |
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |

@@ -94,3 +94,7 @@ The figures were made from the worktree root with these commands, the former one
 | `no_drive` | `signoff sim signoff/pa.toml no_drive --corner tt`, and the same at slow_hot |
 
 The core times were taken with `/usr/bin/time -f %U ngspice -b run.sp` in the run folders that these commands leave under `build/signoff/`.
+
+## The restorer's start from the operating point
+
+Since commit 60a9f4a the reference of `pa_gate` starts only when the drive toggles, so every bench that starts from the enabled operating point also waits for the reference (about 30 ns) and for the gate's low level to come up (a time constant near 18 ns). `pa_tran` keeps its 90 ns: a 300 ns run at slow_hot and slow_cold reads within 0.03 dB of it. `det_acc` needed more: with 24 ns before the trim and the first step, its error at slow_cold was 0.42 dB against 0.15 dB with 80 ns (`--samples 0`), so `tstart` is now 80 ns. The first step's late slope is then at most +0.047 mV/ns (slow_hot), about 0.01 dB over the step. One `det_acc` run at tt now takes 106 core-seconds in place of about 40, about 71 core-minutes over the 40 runs in CI (`signoff sim signoff/pa.toml det_acc --corner tt --samples 0`, alone on the machine).

@@ -2,7 +2,7 @@
 
 The crossings are the corners that the specification's ranges allow beyond the four corners of the sign-off: best-case passives against slow transistors and worst-case passives against fast ones, at both ends of the temperature range, and fast transistors at 85 C at both vdd limits. Slow and cold (ss, 1.14 V, -40 C) is the sign-off's own `slow_cold` corner. The kit moves rhigh by 25 %, rppd by 10 % and the MIM by 10 % between its corners, independently of the MOS corner.
 
-Each bench was run once on the schematic, with the circuits as they stand since commit 5ffb0b3, with these commands from the project's root. The configurations are in `signoff/crossings/` and are not run by CI.
+Each bench was run once on the schematic, with the circuits of commit 60a9f4a (the hv replica and the drive sense in `pa_gate`), with these commands from the project's root. The configurations are in `signoff/crossings/` and are not run by CI. The sign-off's four corners were run the same way with `signoff/pa.toml` and stand in the first rows of each table for comparison.
 
 ```
 signoff sim signoff/crossings/passives.toml BENCH --corner CORNER [--at vdrain=0.8,0.9] [--samples 0]
@@ -20,39 +20,55 @@ signoff sim signoff/crossings/fast_hot.toml BENCH --corner CORNER [--at vdrain=0
 
 ## pa_tran
 
-| Corner | pout at 0.8 V | Drain efficiency, worst of 0.8 and 0.9 V | vds_peak at 0.9 V | zvs, worst | vdd_vss_max | lv_vds_max | Supply at 0.9 V |
-|---|---|---|---|---|---|---|---|
-| ss_bcs_hot | 9.32 dBm | 46.4 % | 2.60 V | 15.6 % | 1.153 V | 1.243 V | 44.3 mW |
-| ss_bcs_cold | 10.08 dBm | 50.9 % | 2.80 V | 11.7 % | 1.154 V | 1.267 V | 46.4 mW |
-| ff_wcs_cold | 11.25 dBm | 58.6 % | 3.16 V | 5.4 % | 1.280 V | 1.351 V | 61.0 mW |
-| ff_wcs_hot | 10.85 dBm | 55.0 % | 3.00 V | 8.9 % | 1.279 V | 1.346 V | 61.0 mW |
-| ff_hot_low | 10.71 dBm | 54.2 % | 2.95 V | 10.7 % | 1.156 V | 1.225 V | 52.9 mW |
-| ff_hot_high | 10.97 dBm | 56.5 % | 3.04 V | 10.9 % | 1.279 V | 1.340 V | 60.4 mW |
+| Corner | pout at 0.8 V | Drain efficiency, worst of 0.8 and 0.9 V | vds_peak at 0.9 V | zvs, worst | vdd_vss_max | lv_vds_max | Supply at 0.9 V | Gate levels, 0.8 and 0.9 V | pae at 0.9 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.81 dBm | 54.7 % | 3.00 V | 7.1 % | 1.216 V | 1.294 V | 54.5 mW | 0.209 to 1.424 V | 28.2 % |
+| slow_cold | 10.51 dBm | 51.5 % | 2.90 V | 4.9 % | 1.154 V | 1.286 V | 50.2 mW | 0.178 to 1.402 V | 28.5 % |
+| slow_hot | 9.76 dBm | 46.9 % | 2.69 V | 9.1 % | 1.153 V | 1.256 V | 47.7 mW | 0.190 to 1.377 V | 24.8 % |
+| fast_cold | 11.35 dBm | 59.4 % | 3.18 V | 7.4 % | 1.280 V | 1.338 V | 60.1 mW | 0.210 to 1.450 V | 29.0 % |
+| ss_bcs_hot | 9.69 dBm | 48.1 % | 2.67 V | 14.4 % | 1.153 V | 1.247 V | 46.1 mW | 0.196 to 1.359 V | 25.1 % |
+| ss_bcs_cold | 10.33 dBm | 52.1 % | 2.85 V | 10.9 % | 1.154 V | 1.268 V | 47.8 mW | 0.189 to 1.379 V | 28.4 % |
+| ff_wcs_cold | 11.22 dBm | 58.1 % | 3.16 V | 3.9 % | 1.279 V | 1.344 V | 60.2 mW | 0.209 to 1.472 V | 28.1 % |
+| ff_wcs_hot | 10.80 dBm | 55.1 % | 3.02 V | 7.2 % | 1.278 V | 1.341 V | 59.8 mW | 0.211 to 1.466 V | 25.6 % |
+| ff_hot_low | 10.68 dBm | 54.1 % | 2.95 V | 10.6 % | 1.156 V | 1.222 V | 52.6 mW | 0.195 to 1.326 V | 28.1 % |
+| ff_hot_high | 10.94 dBm | 56.4 % | 3.04 V | 10.4 % | 1.278 V | 1.337 V | 59.8 mW | 0.213 to 1.447 V | 26.4 % |
 
-The supply power is held to 60 mW by the specification only at tt. The output power at ss_bcs_hot meets 9 dBm but misses the 9.5 dBm aimed at before drawing, because best-case resistors lower the gate's levels (`doc/failures/pout_slow_crossing.md`). It is kept as the row pout_passive_crossing in `signoff/pa_crossings.toml`.
+The supply power is held to 60 mW by the specification only at tt; at the fast corners with vdd at 1.26 V it reaches 60.1 to 60.2 mW. Every corner and crossing meets the 9.5 dBm aimed at before drawing; the least is 9.69 dBm at ss_bcs_hot, kept as the row pout_passive_crossing in `signoff/pa_crossings.toml`. The gate's highest level, 1.472 V at ff_wcs_cold, stays under the lv clamp's 1.5 V.
 
 ## startup, input_loop, det_acc
 
-| Corner | ton | Burst drain peak | Disabled drain current | Phase margin | Detector error (no mismatch) |
+| Corner | ton, worst | Burst drain peak | Disabled drain current | Phase margin | Detector error (no mismatch) |
 |---|---|---|---|---|---|
-| ss_bcs_hot | 28.2 ns | 2.32 V | 1.01 uA | 78.8 deg | 0.18 dB |
-| ss_bcs_cold | 32.8 ns | 2.48 V | 2.57 uA | 72.9 deg | 0.24 dB |
-| ff_wcs_cold | 33.3 ns | 3.18 V | 1.24 uA | 99.1 deg | 0.25 dB |
-| ff_wcs_hot | 26.2 ns | 3.02 V | 0.98 uA | 99.7 deg | 0.19 dB |
-| ff_hot_low | 18.5 ns | 2.95 V | 0.28 uA | 94.0 deg | 0.25 dB |
-| ff_hot_high | 16.4 ns | 3.04 V | 0.32 uA | 97.5 deg | 0.20 dB |
+| tt | 37.4 ns | 3.00 V | 1.43 uA | 90.2 deg | 0.08 dB |
+| slow_cold | 73.8 ns | 2.90 V | 1.77 uA | 74.9 deg | 0.15 dB |
+| slow_hot | 60.5 ns | 2.69 V | 0.63 uA | 83.8 deg | 0.19 dB |
+| fast_cold | 25.6 ns | 3.18 V | 2.40 uA | 96.0 deg | 0.22 dB |
+| ss_bcs_hot | 39.0 ns | 2.38 V | 1.01 uA | 78.8 deg | 0.20 dB |
+| ss_bcs_cold | 47.7 ns | 2.53 V | 2.57 uA | 72.9 deg | 0.20 dB |
+| ff_wcs_cold | 41.0 ns | 3.17 V | 1.24 uA | 99.1 deg | 0.23 dB |
+| ff_wcs_hot | 33.3 ns | 3.02 V | 0.98 uA | 99.7 deg | 0.18 dB |
+| ff_hot_low | 24.1 ns | 2.95 V | 0.28 uA | 94.0 deg | 0.25 dB |
+| ff_hot_high | 21.0 ns | 3.04 V | 0.32 uA | 97.5 deg | 0.19 dB |
 
-`startup` runs at the corner's drain supply (0.8 V at the ss crossings, 0.9 V at the ff ones).
+`startup` runs at the corner's drain supply (0.8 V at the ss crossings, 0.9 V at the ff ones) and, at the sign-off's corners, also at 0.9 V. Start-up is longest at slow_cold because the gate's reference starts only when the drive toggles.
 
 ## no_drive
 
 | Corner | Idle drain current | Gate at rest | Idle vdd current |
 |---|---|---|---|
-| ss_bcs_hot | 0.52 uA | 0.303 V | 1.14 mA |
-| ss_bcs_cold | 0.03 uA | 0.300 V | 0.69 mA |
-| ff_wcs_cold | 3.9 uA | 0.419 V | 2.30 mA |
-| ff_wcs_hot | 221 uA | 0.429 V | 3.19 mA |
-| ff_hot_low | 46 uA | 0.358 V | 2.43 mA |
-| ff_hot_high | 113 uA | 0.399 V | 3.44 mA |
+| tt | 0.27 uA | 0.0 mV | 1.26 mA |
+| slow_cold | 0.03 uA | 0.0 mV | 0.34 mA |
+| slow_hot | 0.07 uA | 0.0 mV | 0.71 mA |
+| fast_cold | 0.84 uA | -0.1 mV | 2.13 mA |
+| ss_bcs_hot | 0.07 uA | 0.0 mV | 0.79 mA |
+| ss_bcs_cold | 0.03 uA | 0.0 mV | 0.40 mA |
+| ff_wcs_cold | 0.84 uA | -0.1 mV | 2.04 mA |
+| ff_wcs_hot | 2.14 uA | 0.7 mV | 2.87 mA |
+| ff_hot_low | 2.14 uA | 0.7 mV | 2.02 mA |
+| ff_hot_high | 2.14 uA | 0.7 mV | 2.97 mA |
 
-The idle drain current misses the project's 100 uA at ff_wcs_hot and ff_hot_high. With no carrier the restorer in `pa_gate` lets the gate rest near 0.4 V, and the 2.8 mm switch's subthreshold current rises about a decade per 100 mV there. The case is kept as the row idle_drain_current_fast_hot (10 mismatch samples at ff_hot_low, ff_hot_high and ff_wcs_hot) in `signoff/pa_crossings.toml`, and stands in `signoff/pending` until the restorer's reference is derived from an hv replica or held off until the drive toggles.
+With no carrier the drive sense in `pa_gate` holds the reference off, so the gate rests at pgnd and the idle drain current is the switch's off-state leakage. The row idle_drain_current_fast_hot (10 mismatch samples at ff_hot_low, ff_hot_high and ff_wcs_hot) in `signoff/pa_crossings.toml` gave 2.13 to 2.14 uA in `signoff run signoff/pa_crossings.toml`.
+
+## Before the hv replica
+
+At commit abe679a, with the former restorer, the same runs gave 9.32 dBm at ss_bcs_hot (9.5 dBm missed), and idle drain currents of 221 uA at ff_wcs_hot, 113 uA at ff_hot_high and 46 uA at ff_hot_low, with the gate resting near 0.4 V. `doc/failures/gate_bias.md` has the cause and the fix.

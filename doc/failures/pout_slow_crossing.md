@@ -24,4 +24,8 @@ Each row was run in ngspice on a copy of the deck that `signoff sim signoff/pa.t
 | series inductor 6.8 nH | 8.83 dBm (on the 24 um row) | | 48.6 % |
 | driver stages scaled with the 2.8 mm switch | 9.01 dBm | | 46.3 % |
 
-The kept design gives 9.30 dBm at ss_bcs_hot, 11.89 dBm and 54.9 % at tt and 0.9 V with 54.6 mW of supply power, and a 3.18 V drain peak at fast_cold and 0.9 V. The remaining 0.2 dB against the aim is the gate's level under best-case resistors. It stays listed in `signoff/pending` until the restorer's reference follows ratios or the hv threshold.
+The design kept at that point gave 9.30 dBm at ss_bcs_hot, 11.89 dBm and 54.9 % at tt and 0.9 V with 54.6 mW of supply power, and a 3.18 V drain peak at fast_cold and 0.9 V. The remaining 0.2 dB against the aim was the gate's level under best-case resistors.
+
+## Fix
+
+The restorer's reference in `pa_gate` now comes from a diode-connected hv replica on an rppd divider, and every resistor of the restorer is rppd, so the gate's levels rest on ratios and thresholds (`doc/failures/gate_bias.md`). With it, `signoff sim signoff/crossings/passives.toml pa_tran --corner ss_bcs_hot --at vdrain=0.8,0.9` at commit 60a9f4a gives 9.69 dBm at 0.8 V, and slow_hot gives 9.76 dBm (schematic). Every corner and crossing of `doc/crossings.md` now meets the 9.5 dBm aim.
