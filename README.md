@@ -17,36 +17,36 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet), in the run named beside it, from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml` and `signoff run signoff/pa_crossings.toml`, both SIGNOFF OPEN). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet), in the run named beside it, from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml` and `signoff run signoff/pa_crossings.toml`, SIGNOFF OPEN and SIGNOFF PASS). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typ (0.8 V) | at least 9 dBm | 10.85 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.85 | 10.52 | 9.77 | 11.38 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.0 | 51.6 | 46.9 | 59.7 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 3.01 | 2.91 | 2.70 | 3.18 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 54.7 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 7.2 | 4.9 | 9.1 | 8.0 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.103 | 0.167 | 0.209 | 0.245 | `det_acc` |
-| startup | at most 200 ns | 27.2 | 52.8 | 43.6 | 20.5 | `startup` |
+| function_typ (0.8 V) | at least 9 dBm | 10.81 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.81 | 10.51 | 9.76 | 11.35 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 54.7 | 51.5 | 46.9 | 59.4 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.90 | 2.69 | 3.18 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 54.5 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 7.1 | 4.9 | 9.1 | 7.4 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.091 | 0.156 | 0.206 | 0.229 | `det_acc` |
+| startup | at most 200 ns | 36.9 | 72.3 | 59.5 | 25.6 | `startup` |
 | input_stability | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | `input_loop` |
-| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.89 | 2.68 | 3.18 | `startup` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.90 | 2.69 | 3.18 | `startup` |
 | disabled_drain_current | at most 10 uA | 1.43 | 1.69 | 0.59 | 2.40 | `startup` |
-| idle_drain_current | at most 100 uA | 1.44 | 0.03 | 1.06 | 2.00 | `no_drive` |
-| lv_supply_stress (0.9 V) | at most 1.5 V | 1.216 | 1.154 | 1.153 | 1.280 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.299 | 1.296 | 1.262 | 1.343 | `pa_tran` |
-| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.32 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 41 to 294 over ff_hot_low, ff_hot_high and ff_wcs_hot, missed | | | | `no_drive`, `signoff/pa_crossings.toml`, pending |
-| drain_efficiency_typ (stretch) | 55 % | 55.0 (54.98 at 0.9 V) | | | | `pa_tran`, missed by 0.02 points |
+| idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
+| lv_supply_stress (0.9 V) | at most 1.5 V | 1.216 | 1.153 | 1.152 | 1.279 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.294 | 1.286 | 1.256 | 1.338 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.69 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
+| drain_efficiency_typ (stretch) | 55 % | 54.7 (55.4 at 0.8 V) | | | | `pa_tran`, missed by 0.3 points |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
 | model_pout | at most 0.7 dB | | | | | not built, pending |
 | logic and flow rows | | | | | | not built, pending |
 
-The supply power at tt and 0.9 V splits into about 26.5 mW of vdd and 28.1 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.84 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
+The supply power at tt and 0.9 V splits into about 26.4 mW of vdd and 28.0 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.88 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 
 ## Run time
 
-The last `.ci/run` took 7 min 46 s of wall time on 8 cores and 56 core-minutes (user time). Core-seconds of one run of each bench at tt on this machine:
+The last `.ci/run` took 13 min 9 s of wall time on 8 cores and 95 core-minutes (user time). Core-seconds of one run of each bench at tt on this machine:
 
 | Bench | Core-seconds a run | Runs in CI |
 |---|---|---|
