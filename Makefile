@@ -3,8 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYER_PROPS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+PYTHON_EXE ?= python3
 
-.PHONY: all deps sizing typical pytest signoff test clean
+.PHONY: all deps sizing typical pytest layout layout-png signoff test clean
 
 all: test
 
@@ -23,18 +28,32 @@ sizing: deps
 typical: sizing
 	$(SIGNOFF) sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9
 
+# drawn blocks, one Magic script a block
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+# pictures of the drawn blocks for the docs
+layout-png: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	    $(PYTHON_EXE) layout/render.py $$gds $(LAYER_PROPS) doc/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest layout signoff
 
 clean:
 	rm -rf build
