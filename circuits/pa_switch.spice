@@ -36,6 +36,4 @@ XM28 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 * shunt capacitance beyond the switch's own output capacitance
 XCsh drain pgnd cap_cmim w=22u l=22u   ; 0.73 pF, the rest of the 1.9 pF shunt capacitance is the switch's own
 
-* drain wire load
-XCw drain pgnd cparasitic c=40f
 .ends pa_switch
