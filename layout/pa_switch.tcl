@@ -23,44 +23,48 @@ set pitch_y 13.0
 set right [expr {($columns - 1) * $pitch_x + 9.3}]
 
 # place the devices
+# Each device has its Via1 and Metal2 only on the half of each strip under its own bar,
+# because Metal2 along the whole strips doubled the drain-source wiring capacitance.
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set xc [expr {$column * $pitch_x + 5.0}]
         set yc [expr {$row * $pitch_y}]
         box [expr {$xc - 4.3}]um [expr {$yc - 5.37}]um [expr {$xc - 4.3}]um [expr {$yc - 5.37}]um
         magic::gencell sg13g2::sg13_hv_nmos M[expr {$row * $columns + $column + 1}] \
-            w 10 l 0.45 nf 10 guard 0 gtc 1 gbc 1
+            w 10 l 0.45 nf 10 guard 0 gtc 1 gbc 1 viasrc -48 viadrn +48
     }
 }
 
 # drain and source bars over each row
-# The generator puts the six outer-type strips at 0.83 um steps from the device edge.
-# They go to pgnd and the five inner strips to the drain, because the model's
-# junction areas for an even finger count give the source the two end strips.
+# The generator's six outer-type strips go to pgnd and its five inner strips to the drain,
+# because the model's junction areas for an even finger count give the source the end strips.
+# The bars keep 1.5 um apart to hold down the drain-pgnd sidewall capacitance.
+set bar_inner 0.75
+set bar_outer 4.85
 for {set row 0} {$row < $rows} {incr row} {
     set yc [expr {$row * $pitch_y}]
     foreach layer {metal3 metal4 metal5} {
-        rect $layer 0.4 [expr {$yc + 0.25}] [expr {$right + 0.6}] [expr {$yc + 4.85}]
-        rect $layer 0.4 [expr {$yc - 4.85}] [expr {$right + 0.6}] [expr {$yc - 0.25}]
+        rect $layer 0.4 [expr {$yc + $bar_inner}] [expr {$right + 0.6}] [expr {$yc + $bar_outer}]
+        rect $layer 0.4 [expr {$yc - $bar_outer}] [expr {$right + 0.6}] [expr {$yc - $bar_inner}]
     }
     for {set column 0} {$column < $columns} {incr column} {
         set xc [expr {$column * $pitch_x + 5.0}]
         for {set strip 0} {$strip < 11} {incr strip} {
             set xs [expr {$xc - 4.15 + 0.83 * $strip}]
             if {$strip % 2} {
-                set y1 [expr {$yc + 0.45}]
-                set y2 [expr {$yc + 4.75}]
+                set y1 [expr {$yc + $bar_inner}]
+                set y2 [expr {$yc + $bar_outer}]
             } else {
-                set y1 [expr {$yc - 4.75}]
-                set y2 [expr {$yc - 0.45}]
+                set y1 [expr {$yc - $bar_outer}]
+                set y2 [expr {$yc - $bar_inner}]
             }
-            rect metal2 [expr {$xs - 0.315}] [expr {$y1 - 0.1}] [expr {$xs + 0.315}] [expr {$y2 + 0.1}]
-            rect via2 [expr {$xs - 0.31}] $y1 [expr {$xs + 0.31}] $y2
+            rect metal2 [expr {$xs - 0.315}] $y1 [expr {$xs + 0.315}] $y2
+            rect via2 [expr {$xs - 0.31}] [expr {$y1 + 0.1}] [expr {$xs + 0.31}] [expr {$y2 - 0.1}]
         }
     }
     foreach via {via3 via4} {
-        rect $via 0.5 [expr {$yc + 0.35}] [expr {$right + 0.5}] [expr {$yc + 4.75}]
-        rect $via 0.5 [expr {$yc - 4.75}] [expr {$right + 0.5}] [expr {$yc - 0.35}]
+        rect $via 0.5 [expr {$yc + $bar_inner + 0.1}] [expr {$right + 0.5}] [expr {$yc + $bar_outer - 0.1}]
+        rect $via 0.5 [expr {$yc - $bar_outer + 0.1}] [expr {$right + 0.5}] [expr {$yc - $bar_inner - 0.1}]
     }
 }
 
@@ -68,31 +72,42 @@ for {set row 0} {$row < $rows} {incr row} {
 set rail_x1 -6.0
 set rail_x2 171.0
 set drain_y1 25.0
-set drain_y2 41.0
-set pgnd_y1 -28.0
+set drain_y2 49.0
+set pgnd_y1 -33.0
 set pgnd_y2 -9.0
 foreach layer {metal6 metal7 via6} {
     rect $layer $rail_x1 $drain_y1 $rail_x2 $drain_y2
     rect $layer $rail_x1 $pgnd_y1 $rail_x2 $pgnd_y2
 }
 
-# stripes from the bars to the rails
-# Drain stripes run north from the lower row, pgnd stripes south from the upper row.
-# TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
+# stripes and plates from the bars to the rails
+# Drain stripes run north from the lower row and pgnd stripes south from the upper row.
+# Over the upper row's drain bar and the lower row's pgnd bar only one net passes,
+# so there the top metals become plates across the whole row.
+# The plates stop 3 um short of the rails, so no top metal grows past the 30 um
+# that needs slits. TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
 set top_row [expr {($rows - 1) * $pitch_y}]
+set plate_x1 0.82
+set plate_x2 [expr {$right - 0.12}]
+set drain_plate_y [expr {$top_row + 1.14}]
+set pgnd_plate_y -1.14
+foreach layer {metal6 metal7 via6} {
+    set inset [expr {$layer eq "metal6" ? 0.0 : 0.36}]
+    rect $layer $plate_x1 [expr {$drain_plate_y + $inset}] $plate_x2 [expr {$drain_y1 - 3.0}]
+    rect $layer $plate_x1 [expr {$pgnd_y2 + 3.0}] $plate_x2 [expr {$pgnd_plate_y - $inset}]
+}
+rect via5 [expr {$plate_x1 + 0.32}] [expr {$drain_plate_y + 0.32}] [expr {$plate_x2 - 0.32}] [expr {$top_row + $bar_outer - 0.1}]
+rect via5 [expr {$plate_x1 + 0.32}] [expr {-$bar_outer + 0.1}] [expr {$plate_x2 - 0.32}] [expr {$pgnd_plate_y - 0.32}]
 for {set column 0} {$column < $columns} {incr column} {
     set xc [expr {$column * $pitch_x + 5.0}]
-    rect metal6 [expr {$xc - 4.18}] -0.1 [expr {$xc - 0.82}] $drain_y1
-    rect metal6 [expr {$xc + 0.82}] $pgnd_y2 [expr {$xc + 4.18}] [expr {$top_row + 0.1}]
-    rect metal7 [expr {$xc - 4.0}] 0.25 [expr {$xc - 1.0}] $drain_y1
-    rect metal7 [expr {$xc + 1.0}] $pgnd_y2 [expr {$xc + 4.0}] [expr {$top_row - 0.25}]
-    rect via6 [expr {$xc - 4.0}] 0.25 [expr {$xc - 1.0}] $drain_y1
-    rect via6 [expr {$xc + 1.0}] $pgnd_y2 [expr {$xc + 4.0}] [expr {$top_row - 0.25}]
-    for {set row 0} {$row < $rows} {incr row} {
-        set yc [expr {$row * $pitch_y}]
-        rect via5 [expr {$xc - 3.86}] [expr {$yc + 0.35}] [expr {$xc - 1.14}] [expr {$yc + 4.75}]
-        rect via5 [expr {$xc + 1.14}] [expr {$yc - 4.75}] [expr {$xc + 3.86}] [expr {$yc - 0.35}]
+    rect metal6 [expr {$xc - 4.18}] 0.5 [expr {$xc - 0.82}] $drain_y1
+    rect metal6 [expr {$xc + 0.82}] $pgnd_y2 [expr {$xc + 4.18}] [expr {$top_row - 0.5}]
+    foreach layer {metal7 via6} {
+        rect $layer [expr {$xc - 4.0}] 0.5 [expr {$xc - 1.0}] $drain_y1
+        rect $layer [expr {$xc + 1.0}] $pgnd_y2 [expr {$xc + 4.0}] [expr {$top_row - 0.5}]
     }
+    rect via5 [expr {$xc - 3.86}] [expr {$bar_inner + 0.1}] [expr {$xc - 1.14}] [expr {$bar_outer - 0.1}]
+    rect via5 [expr {$xc + 1.14}] [expr {$top_row - $bar_outer + 0.1}] [expr {$xc + 3.86}] [expr {$top_row - $bar_inner - 0.1}]
 }
 
 # gate bars below, between and above the rows, and the spine that joins them
@@ -168,10 +183,13 @@ rect metal6 [expr {$mim_x + 0.8}] [expr {$mim_y + 21.0}] [expr {$mim_x + 22.4}] 
 rect metal5 $mim_x $pgnd_y1 [expr {$mim_x + 23.2}] [expr {$mim_y + 0.1}]
 rect via5 [expr {$mim_x + 0.32}] [expr {$pgnd_y1 + 0.32}] [expr {$mim_x + 22.88}] [expr {$pgnd_y2 - 0.32}]
 
-# ports at the middle of each rail and at the west end of the gate stub
-set middle [expr {($rail_x1 + $rail_x2) / 2.0}]
-pin drain metal7 [expr {$middle - 1.0}] [expr {$drain_y1 + 7.0}] [expr {$middle + 1.0}] [expr {$drain_y1 + 9.0}]
-pin pgnd metal7 [expr {$middle - 1.0}] [expr {$pgnd_y1 + 8.0}] [expr {$middle + 1.0}] [expr {$pgnd_y1 + 10.0}]
+# ports on the rails at the middle of their stripes, and at the west end of the gate stub
+set drain_x [expr {($columns - 1) * $pitch_x / 2.0 + 2.5}]
+set pgnd_x [expr {($columns - 1) * $pitch_x / 2.0 + 7.5}]
+set drain_middle [expr {($drain_y1 + $drain_y2) / 2.0}]
+set pgnd_middle [expr {($pgnd_y1 + $pgnd_y2) / 2.0}]
+pin drain metal7 [expr {$drain_x - 1.0}] [expr {$drain_middle - 1.0}] [expr {$drain_x + 1.0}] [expr {$drain_middle + 1.0}]
+pin pgnd metal7 [expr {$pgnd_x - 1.0}] [expr {$pgnd_middle - 1.0}] [expr {$pgnd_x + 1.0}] [expr {$pgnd_middle + 1.0}]
 pin gate metal3 -9.0 [expr {$gate_y - 0.5}] -8.0 [expr {$gate_y + 0.5}]
 
 gds write pa_switch.gds
