@@ -128,7 +128,7 @@ rect m3 0 [expr {$y_n + $nmos_height + 0.2}] [expr {$x_n2 + $inv_width - 0.51}] 
 
 # output plate on metal4 and metal5, out to the right edge
 # Metal4 to metal5 vias stay off the drain bands. Where they stacked on the
-# bands' vias, one half of the output came back from GDS unconnected.
+# bands' vias, LVS found one half of the output unconnected.
 set out_bottom [expr {$y_n + 0.9}]
 set out_top [expr {$y_p + 8.65}]
 rect m4 [expr {$x_n1 + 0.3}] $out_bottom $x_right $out_top
