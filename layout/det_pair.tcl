@@ -38,7 +38,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc via {x y} {
     box [expr {$x - 0.11}]um [expr {$y - 0.11}]um [expr {$x + 0.11}]um [expr {$y + 0.11}]um
-    # The kit's via routine reads the box in internal units
+    # Switch to internal units around the kit's via routine, which reads the
+    # box size as internal units and silently skips the via in microns.
     set saved [units]
     units internal
     sg13g2::via1_draw vert
