@@ -72,6 +72,19 @@ With `layout = "build/layout/det_pair.gds"` on the `det_pair` cell in `signoff/p
 
 The pair draws about 60 uA from the detector's supply and hangs off the output through the divider, so the PA figures do not move.
 
+## Detector with the drawn pair
+
+The detector was run once without mismatch at two corners (`signoff sim signoff/pa.toml det_acc --corner CORNER --samples 0`), with the extracted pair and, for comparison, with `--schematic`. The row detector_error itself (10 samples at four corners) was not rerun with the drawn pair.
+
+| Corner | Netlist | Reading at the 0.5 V step (V) | Trim reading (V) | err_db (dB) |
+|---|---|---|---|---|
+| tt | schematic | 0.284 | 0.478 | 0.077 |
+| tt | extracted pair | 0.270 | 0.455 | 0.083 |
+| slow_hot | schematic | 0.252 | 0.459 | 0.193 |
+| slow_hot | extracted pair | 0.239 | 0.437 | 0.212 |
+
+The readings drop by about 5 % with the drawn pair. The 7.27 fF from `a` to `ha` lies in parallel with the rectifier's gate-source capacitance and couples part of the RF swing into the hold node, so the diode sees a smaller peak. The one-point trim takes out most of this, and the error grows by 0.006 dB at tt and 0.019 dB at slow_hot. Note that `becsynth/detector_law.csv` was made from the schematic, so it no longer passes through the drawn pair's readings. At slow_hot the late settling slopes rise from 0.045 to 0.052 mV/ns on the schematic to 0.045 to 0.082 mV/ns with the drawn pair, because `ha` and `hb` carry about 14 fF more than the 74 fF hold capacitors.
+
 ## Planted fault
 
 `tests/faults/pair_finger_swap.patch` types one rectifier unit of the placement order as the replica (ABBA BBBA), a slip that leaves the picture looking regular. The rectifier is then drawn with six fingers and the replica with ten. It is listed as `fault_layout` in `signoff/det_pair.toml` with `fails = "lvs"`, and `signoff run signoff/det_pair.toml` reports it caught by LVS (XMa w = 48 um and XMb w = 80 um in the layout against 64 um in the schematic).
