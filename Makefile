@@ -7,9 +7,10 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYER_PROPS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+REDUCED := $(patsubst layout/%.tcl,build/reduced/%.spice,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-.PHONY: all deps sizing typical pytest layout layout-png signoff test clean
+.PHONY: all deps sizing typical pytest layout extract layout-png signoff test clean
 
 all: test
 
@@ -36,6 +37,16 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
+# extracted blocks with their drawn fingers merged into the schematic's devices
+# The kit's MOS models hold per-device terms (gate resistance, fringe) that a
+# netlist of single fingers would count once a finger.
+extract: $(REDUCED)
+
+build/reduced/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml layout/reduce.py
+	@mkdir -p build/reduced
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice circuits/$*.spice $@
+
 # pictures of the drawn blocks for the docs
 layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
@@ -46,14 +57,14 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration, then the open items
-signoff: layout
+signoff: layout extract
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-test: pytest layout signoff
+test: pytest layout extract signoff
 
 clean:
 	rm -rf build

@@ -34,6 +34,6 @@ XM27 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 XM28 drain gate pgnd pgnd sg13_hv_nmos w=100u l=0.45u ng=10
 
 * shunt capacitance beyond the switch's own output capacitance
-XCsh drain pgnd cap_cmim w=22u l=22u   ; 0.73 pF, the rest of the 1.9 pF shunt capacitance is the switch's own
+XCsh drain pgnd cap_cmim w=16u l=16u   ; 0.39 pF, the drawn drain wiring adds 0.41 pF to pgnd and 0.16 pF to the gate, the rest of the 1.9 pF is the switch's own
 
 .ends pa_switch

@@ -177,11 +177,12 @@ rect via5 [expr {$ring_x1 + 0.32}] [expr {$ring_y1 + 0.1}] [expr {$ring_x2 - 0.3
 # shunt MIM east of the array, top plate up to the drain rail, bottom plate down to pgnd
 set mim_x 147.0
 set mim_y -2.0
+set mim_size 16
 box ${mim_x}um ${mim_y}um ${mim_x}um ${mim_y}um
-magic::gencell sg13g2::cap_cmim Csh w 22 l 22
-rect metal6 [expr {$mim_x + 0.8}] [expr {$mim_y + 21.0}] [expr {$mim_x + 22.4}] $drain_y1
-rect metal5 $mim_x $pgnd_y1 [expr {$mim_x + 23.2}] [expr {$mim_y + 0.1}]
-rect via5 [expr {$mim_x + 0.32}] [expr {$pgnd_y1 + 0.32}] [expr {$mim_x + 22.88}] [expr {$pgnd_y2 - 0.32}]
+magic::gencell sg13g2::cap_cmim Csh w $mim_size l $mim_size
+rect metal6 [expr {$mim_x + 0.8}] [expr {$mim_y + $mim_size - 1.0}] [expr {$mim_x + $mim_size + 0.4}] $drain_y1
+rect metal5 $mim_x $pgnd_y1 [expr {$mim_x + $mim_size + 1.2}] [expr {$mim_y + 0.1}]
+rect via5 [expr {$mim_x + 0.32}] [expr {$pgnd_y1 + 0.32}] [expr {$mim_x + $mim_size + 0.88}] [expr {$pgnd_y2 - 0.32}]
 
 # ports on the rails at the middle of their stripes, and at the west end of the gate stub
 set drain_x [expr {($columns - 1) * $pitch_x / 2.0 + 2.5}]
