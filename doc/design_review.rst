@@ -142,3 +142,28 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - costs margin
      - 2.8 mm switch with 88 pF coupling, a duty cycle near 50 % and the gate's low level from an hv replica: at least 9.69 dBm over the corners and crossings (ss_bcs_hot), 3.18 V at fast_cold and 54.5 mW at tt (``doc/crossings.md``). ``pa_tran`` prints ``pae_pct``.
      - pout, vds_peak, supply_power; ``doc/crossings.md``.
+   * - L1
+     - The drawn switch's drain carries 411 fF to pgnd and 157 fF to its gate, so with the 22 um shunt MIM the turn-on voltage at fast_cold reached 21.6 %.
+     - blocks zvs on the extracted core
+     - Metal2 and Via1 only under each strip's own bar, and the shunt MIM shrunk to 16 x 16 um (``doc/failures/drawn_drain_capacitance.md``).
+     - zvs, pout, vds_peak on the extracted core; ``doc/layout_pa_switch.md``.
+   * - L2
+     - Magic extracts every finger as a device, so the kit's per-device gate resistance is divided by the finger count, and the last stage's 1,176 fingers slow a whole-circuit run more than ten times.
+     - costs accuracy and CI time
+     - ``make extract`` merges the drawn fingers into the schematic's devices and keeps every extracted capacitance (``layout/reduce.py``, ``doc/failures/finger_extraction.md``).
+     - ``tests/test_reduce.py``; LVS of the merged netlists in ``signoff/pa_switch.toml`` and ``signoff/pa_drvlast.toml``.
+   * - L3
+     - The rails of the switch add resistance that a capacitance-only extraction never shows.
+     - costs margin
+     - Rails and top-metal plates drawn for 51 mohm at the worst device, under 5 % of r_on at tt, worked from the drawn via counts (``layout/pa_switch_rails.py``, ``doc/layout_pa_switch.md``).
+     - The rails' calculation in the layout note.
+   * - L4
+     - The drawn pair's 7.3 fF from each drain to its own hold node couples part of the carrier into the hold node, and the readings fall by about 5 %.
+     - costs detector accuracy
+     - None needed: the one-point trim takes out the gain, and detector_error stays within its limit on the extracted pair (``doc/layout_det_pair.md``).
+     - detector_error on the extracted core.
+   * - L5
+     - Magic's via routine read the script's box in internal units, skipped every via of the first pair drawing with only a warning, and still wrote the GDS.
+     - blocks LVS
+     - The script switches units around each via call (``layout/det_pair.tcl``); LVS of each block catches a missing via.
+     - lvs in ``signoff/det_pair.toml``; fault_layout.

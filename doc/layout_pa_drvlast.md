@@ -40,19 +40,19 @@ The output node carries 243 fF of wiring in all, small beside the gate load of a
 
 The block's own row, `drvlast_edge_time` in `signoff/pa_drvlast.toml`, reads `benches/drvlast_edge.spice`. The bench feeds the stage from the board supply through the 1 nH and 0.1 ohm lead and returns `pgnd` through the 0.2 nH downbonds. The input is a 1.95 GHz trapezoid with the second driver stage's edges at each corner, taken from `pa_tran` on the schematic at 0.8 V (for example 93 ps rising and 63 ps falling at tt, 10 to 90 %). The load is 88 pF of coupling in series with 9 pF of switch gate. The kit's model gives the 28 switch devices 3.7 pF of gate charge per volt over a 0 to 1.2 V gate ramp with the drain held at 0.8 V, and 4.2 pF with the drain at 0 V. The 9 pF used here is the design value of `pa_gate` (88 pF is about ten times the switch's gate charge per volt), so it also covers the Miller charge of the drain swing and errs towards a heavier load.
 
-The limit is 150 ps, about 30 % of the 513 ps period. The switch's channel current falls while the gate passes through roughly the upper 60 % of its swing, so a 150 ps edge gives a current fall of about 90 ps. For a linear current fall of t_f, the turn-off loss of a class-E stage is about (omega t_f)^2 / 12 of the output power (*Effects of the Collector Current Fall Time on the Class E Tuned Power Amplifier*), which stays under 10 % at 90 ps. The rising edge is the slower one at every corner, because the gate's load is driven through the PMOS.
+The limit is 150 ps, about 30 % of the 513 ps period. The switch's channel current falls while the gate passes through roughly the upper 60 % of its swing, so a 150 ps edge gives a current fall of about 90 ps. For a linear current fall of t_f, the usual first-order estimate puts the turn-off loss of a class-E stage near (omega t_f)^2 / 12 of the output power, which stays under 10 % at 90 ps. The rising edge is the slower one at every corner, because the gate's load is driven through the PMOS.
 
-| Corner | Schematic (ps) | Extracted layout (ps) |
-|---|---|---|
-| tt | 98.9 | 100.4 |
-| slow_hot | 127.6 | 129.0 |
-| fast_cold | 73.1 | 74.1 |
+| Corner | Schematic (ps) | Extracted, finger by finger (ps) | Extracted, fingers merged (ps) |
+|---|---|---|---|
+| tt | 98.9 | 100.4 | 97.1 |
+| slow_hot | 127.6 | 129.0 | 125.7 |
+| fast_cold | 73.1 | 74.1 | 70.6 |
 
-The schematic column comes from `signoff sim signoff/pa_drvlast.toml drvlast_edge --corner CORNER --schematic`, the extracted column from `signoff run signoff/pa_drvlast.toml`.
+The schematic column comes from `signoff sim signoff/pa_drvlast.toml drvlast_edge --corner CORNER --schematic`, the extracted columns from `signoff run signoff/pa_drvlast.toml`, first with Magic's netlist and then with `extracted = "build/reduced/{cell}.spice"`, which `make extract` writes by merging the drawn fingers into the schematic's nine devices (`layout/reduce.py`). The merged netlist is the one signed off.
 
 ## Whole circuit
 
-`signoff/parts/pa_design.toml` gives `pa_drvlast` its `layout` key, so `signoff/pa.toml` simulates the extracted block inside the whole circuit. The check against the schematic's figures (10.81 dBm and 54.7 % at tt, 9.76 dBm and 46.9 % at slow_hot, a 3.18 V drain-source peak at fast_cold and 0.9 V) has not been completed. The extracted netlist holds every finger as a device of its own (1,176 in all, against 9 in the schematic), and one `pa_tran` run at tt and 0.8 V was still running after 11 minutes on one thread, against about 65 s on the schematic. It was stopped there, so no whole-circuit figure of the extracted layout is given here. Before the key stays in CI, the run time must be brought back, for example by merging the parallel fingers in the extracted netlist.
+Magic's netlist holds every finger as a device of its own (1,176 in all, against 9 in the schematic), and one whole-circuit `pa_tran` run at tt was still running after 11 minutes on one thread, against about 65 s on the schematic. `make extract` therefore merges the drawn fingers into the schematic's devices, keeping every extracted capacitance, and `signoff/parts/pa_design.toml` names that netlist as the block's `extracted` one. The whole circuit's figures with all three drawn blocks are in `doc/layout_pa_switch.md`.
 
 ## Failures met while drawing
 

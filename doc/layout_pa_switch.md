@@ -2,7 +2,7 @@
 
 ![pa_switch layout](layout_pa_switch.png)
 
-The switch is drawn by `layout/pa_switch.tcl` from the kit's own generators: twenty-eight `sg13_hv_nmos` of w = 100 um, l = 0.45 um and ten fingers, and one `cap_cmim` of 22 x 22 um, exactly the devices of `circuits/pa_switch.spice`. You build it with `make layout`, which writes `build/layout/pa_switch.gds`, and you sign it off with `signoff run signoff/pa_switch.toml`.
+The switch is drawn by `layout/pa_switch.tcl` from the kit's own generators: twenty-eight `sg13_hv_nmos` of w = 100 um, l = 0.45 um and ten fingers, and one `cap_cmim` of 16 x 16 um, exactly the devices of `circuits/pa_switch.spice`. You build it with `make layout`, which writes `build/layout/pa_switch.gds`, and you sign it off with `signoff run signoff/pa_switch.toml`.
 
 ## Drawing
 
@@ -17,7 +17,7 @@ Each row carries two bars on Metal3, Metal4 and Metal5, the drain bar over the u
 | gate bars | Metal1 to Metal3, below, between and above the rows | joined by a spine on the west |
 | `gate` port | Metal3 stub across the tie ring | west side, where `pa_gate` meets it |
 | substrate ties | p+ ring around the array, 2 um wide on the south and stacked up to the pgnd rail | pgnd only |
-| shunt MIM | `cap_cmim` 22 x 22 um, top plate in TopMetal1 up to the drain rail, bottom plate in Metal5 down to the pgnd rail | east of the array, beside the drain rail's end |
+| shunt MIM | `cap_cmim` 16 x 16 um, top plate in TopMetal1 up to the drain rail, bottom plate in Metal5 down to the pgnd rail | east of the array, beside the drain rail's end |
 
 Each port label sits on the rail at the middle of its stripes (x = 67.5 um for the drain, 72.5 um for pgnd), where the wiring of the level above is meant to join. The block takes 180 x 82 um, 14,760 um2 (`pa_switch.area_um2` of `signoff run signoff/pa_switch.toml`). No device lies more than about 16 um from the tie ring, inside the 20 um of the latch-up rule.
 
@@ -59,7 +59,7 @@ Note that `signoff sim signoff/pa.toml switch_char --corner slow_hot` stops toda
 
 ## Extracted capacitance
 
-`signoff extract signoff/pa_switch.toml` writes `build/extracted/pa_switch.spice`. It holds the MIM as drawn (`cap_cmim` 22 x 22 um), the 28 devices as 280 one-finger instances with their junction areas, and three wiring capacitors.
+`signoff extract signoff/pa_switch.toml` writes `build/extracted/pa_switch.spice`. It holds the MIM as drawn, the 28 devices as 280 one-finger instances with their junction areas, and three wiring capacitors. `make extract` then merges the fingers back into the schematic's 28 ten-finger devices (`layout/reduce.py`, output `build/reduced/pa_switch.spice`), keeping every capacitance, and that netlist is the one the whole circuit simulates.
 
 | Node pair | Schematic | Extracted layout, first drawing | Extracted layout, as committed |
 |---|---|---|---|
@@ -69,37 +69,23 @@ Note that `signoff sim signoff/pa.toml switch_char --corner slow_hot` stops toda
 
 Most of the drain-to-gate and gate-to-pgnd capacitance is the fringe from the generator's Metal1 strips to the gate poly beside them, which the schematic's model does not hold. The drain-to-pgnd figure is mostly the sidewall between neighbouring drain and pgnd strips.
 
+## Fingers and the model's gate resistance
+
+The kit's MOS models put per-device terms, among them the gate resistance, into every instance. One ten-finger device of 100 um showed 38.9 ohm in series with its gate and its ten one-finger copies 7.3 ohm (scratch AC run at tt, 1.2 V gate, 0 V drain, 1.95 GHz). Simulated finger by finger, the drawn switch therefore turned off faster than the same devices in the schematic, and its efficiencies read optimistic (60.0 % at tt against 54.7 % on the schematic, with the 22 um MIM). The drawn devices are the generator's ten-finger devices, contacted at both ends as the model's `ngcon = 2` assumes, so the merged netlist is the one that matches the model's calibration. It also keeps the last stage's 1,176 fingers from slowing every whole-circuit run by more than ten times.
+
 ## Whole circuit
 
-With `layout = "build/layout/pa_switch.gds"` in the switch's cell entry, every other block stays a schematic and the switch is its extracted netlist. Each figure below comes from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9`.
+Every figure below comes from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9` (and `signoff/crossings/passives.toml` for the crossings) at commit c6cfcce, with all three drawn blocks as merged extracted netlists.
 
-| Figure | tt, schematic | tt, extracted | slow_hot, schematic | slow_hot, extracted | fast_cold, schematic | fast_cold, extracted |
+| Figure | tt | slow_cold | slow_hot | fast_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| pout at 0.8 V (dBm) | 10.81 | 10.48 | 9.76 | 9.53 | 11.35 | 10.98 |
-| drain efficiency, worst of 0.8 and 0.9 V (%) | 54.7 | 60.0 | 46.9 | 52.4 | 59.4 | 64.3 |
-| vds_peak at 0.9 V (V) | 3.00 | 2.64 | 2.69 | 2.43 | 3.18 | 2.76 |
-| zvs, worst (%) | 7.1 | 18.8 | 9.1 | 17.2 | 7.4 | 21.4 |
-
-The extracted switch misses `zvs` (at most 20 %) at fast_cold and 0.8 V, and it comes within 1.2 points of it at tt. The extra 0.37 pF on the drain and 0.16 pF from drain to gate detune the class-E network, so the drain has not fallen to zero when the switch turns on. The output power drops by 0.2 to 0.4 dB and the drain peak by about 0.4 V.
-
-Note that the efficiency rises because the extracted netlist splits every device into ten one-finger instances, and the model puts its gate resistance into every instance. In a scratch AC run at tt (1.2 V gate, 0 V drain, 1.95 GHz), one ten-finger device of 100 um showed 38.9 ohm in series with its gate and its ten one-finger copies 7.3 ohm, so the extracted gate switches faster than the schematic's. With the schematic's devices and the three extracted wiring capacitors added by hand (a scratch copy, `signoff sim ... --corner fast_cold`), `zvs` at fast_cold and 0.8 V is 31.8 % and pout 10.80 dBm. Read the extracted efficiencies as optimistic.
+| pout at 0.8 V (dBm) | 10.76 | 10.44 | 9.67 | 11.26 | 9.54 | 11.23 |
+| drain efficiency, worst of 0.8 and 0.9 V (%) | 55.4 | 51.4 | 46.7 | 60.6 | 49.1 | 58.3 |
+| vds_peak at 0.9 V (V) | 2.95 | 2.88 | 2.67 | 3.07 | 2.58 | 3.16 |
+| zvs, worst (%) | 7.7 | 5.1 | 9.4 | 9.5 | 16.2 | 3.4 |
 
 ## Design failures met while drawing
 
-The first drawing put Metal2 and Via1 along the whole of every strip, as the generator does by default, and held the drain and pgnd bars 0.5 um apart. Its drain carried 784 fF to pgnd, and the whole circuit at tt gave 10.20 dBm at 0.8 V, 61.8 % worst drain efficiency and a 34.3 % turn-on voltage (`zvs`, extracted layout, `signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9`). Via1 and Metal2 now cover only the half of each strip under its bar (`viasrc -48`, `viadrn +48`), and the bars stand 1.5 um apart. That halved the drain capacitance to 411 fF, at the cost of 3.4 mohm more Metal1 strip and 2.7 mohm more Via1 in the rail resistance.
+The first drawing put Metal2 and Via1 along the whole of every strip, as the generator does by default, and held the drain and pgnd bars 0.5 um apart. Its drain carried 784 fF to pgnd, and the whole circuit at tt gave 10.20 dBm at 0.8 V and a 34.3 % turn-on voltage (`zvs`, extracted layout simulated finger by finger, `signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9`). Via1 and Metal2 now cover only the half of each strip under its bar (`viasrc -48`, `viadrn +48`), and the bars stand 1.5 um apart. That halved the drain capacitance to 411 fF, at the cost of 3.4 mohm more Metal1 strip and 2.7 mohm more Via1 in the rail resistance. A further trial with Metal2 and Via2 at the generator's 0.2 um strip width took off only 6 fF and added 5.9 mohm, so it was dropped.
 
-What remains is mostly the generator's strip pattern, which the drawing cannot change. A further trial with Metal2 and Via2 at the generator's 0.2 um strip width took off only 6 fF and added 5.9 mohm, so it was dropped. The fault at fast_cold can therefore only be mended by taking the extra drain capacitance out of the shunt MIM. That changes the circuit, so it was not made on this branch.
-
-## Smaller shunt MIM, not adopted
-
-A scratch copy of this branch with `XCsh` at 16 x 16 um (0.40 pF against 0.74 pF by the generator's area and perimeter values) in both the schematic and the drawing passes its own `signoff run signoff/pa_switch.toml`. The whole circuit with that extracted switch (`signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9` in the copy) gave:
-
-| Figure | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| pout at 0.8 V (dBm) | 10.82 | 9.80 | 11.31 |
-| drain efficiency, worst of 0.8 and 0.9 V (%) | 56.3 | 47.6 | 61.6 |
-| vds_peak at 0.9 V (V) | 2.96 | 2.69 | 3.08 |
-| zvs, worst (%) | 7.1 | 8.2 | 9.4 |
-| supply power at 0.9 V (mW) | 54.6 | 48.3 | 59.6 |
-
-These sit close to the schematic's own figures. They still rest on the extracted netlist's faster gate, and the crossings, `startup`, `det_acc` and the sizing script's shunt capacitance were not rerun for this size.
+With 411 fF left on the drain and 157 fF from drain to gate, the 22 x 22 um shunt MIM was too large: `zvs` at fast_cold and 0.8 V reached 21.6 % (limit 20 %) and 19.2 % at tt, with the merged netlist. The shunt MIM is now 16 x 16 um (about 0.39 pF), which hands the drawn wiring the capacitance it replaced, and `zvs` is back to 9.5 % at worst (table above). `doc/failures/drawn_drain_capacitance.md` has the note.
