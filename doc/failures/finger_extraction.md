@@ -7,4 +7,4 @@ Magic's extraction writes every finger of a generated device as an instance of i
 
 ## Fix
 
-`make extract` runs `signoff extract` and then `layout/reduce.py`, which merges the fingers of each extracted block back into the schematic's devices (same nets, model, length and finger width), keeps every extracted capacitance and every other element, and writes `build/reduced/BLOCK.spice`. Fingers left over, such as the pair's dummies, stay as one device for each net pattern. The script fails, writing nothing, when a schematic device finds fewer drawn fingers on its nets than its `ng`. `signoff/parts/pa_design.toml`, `signoff/pa_switch.toml` and `signoff/pa_drvlast.toml` name the merged netlists as `extracted`, so signoff still compares them with the schematic and with Magic's capacitance. A `pa_tran` run with the three drawn blocks now takes about the schematic's time.
+`make extract` runs `signoff extract` and then `layout/reduce.py`, which merges the fingers of each extracted block back into the schematic's devices (same nets, model, length and finger width), keeps every extracted capacitance and every other element, and writes `build/reduced/BLOCK.spice`. Fingers left over, such as the pair's dummies, stay as one device for each net pattern. The script fails, writing nothing, when a schematic device finds fewer drawn fingers on its nets than its `ng`. `signoff/parts/pa_design.toml`, `signoff/pa_switch.toml` and `signoff/pa_drvlast.toml` name the merged netlists as `extracted`, so signoff still compares them with the schematic and with Magic's capacitance. The README gives the core-seconds of each bench with the merged netlists.
