@@ -42,9 +42,9 @@ build/layout/%.gds: layout/%.tcl
 # netlist of single fingers would count once a finger.
 extract: $(REDUCED)
 
-build/reduced/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml layout/reduce.py
+build/reduced/%.spice: build/layout/%.gds circuits/%.spice signoff/extract/blocks.toml layout/reduce.py
 	@mkdir -p build/reduced
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract signoff/extract/blocks.toml $*
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice circuits/$*.spice $@
 
 # pictures of the drawn blocks for the docs
