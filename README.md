@@ -68,13 +68,24 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, runs the sizing script, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
+| `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
+| `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
+| `make test` | runs the pytest cases, builds and extracts the drawn blocks, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what it needs and calls `make test`.
+`.ci/run` installs what it needs and calls `make test`. Magic must be on PATH for the drawn blocks.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the two Q 15 inductors (`models/ind_q15.spice`).
+Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the two Q 15 inductors (`models/ind_q15.spice`). Three blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone.
+
+| Drawn block | Script | Area | Own row | Note |
+|---|---|---|---|---|
+| `pa_switch` | `layout/pa_switch.tcl` | 180 x 82 um | on-resistance at a 1.266 V gate, at most 2.4 ohm (`signoff/pa_switch.toml`) | [doc/layout_pa_switch.md](doc/layout_pa_switch.md) |
+| `pa_drvlast` | `layout/pa_drvlast.tcl` | 282 x 99 um | slower output edge into the gate's load, at most 150 ps (`signoff/pa_drvlast.toml`) | [doc/layout_pa_drvlast.md](doc/layout_pa_drvlast.md) |
+| `det_pair` | `layout/det_pair.tcl` | 28 x 11 um | pair offset over 10 mismatch samples, at most 5 mV (`signoff/det_pair.toml`) | [doc/layout_det_pair.md](doc/layout_det_pair.md) |
+
+![pa_switch layout](doc/layout_pa_switch.png)
 
 | Block | Function | Ground |
 |---|---|---|
@@ -120,6 +131,8 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 | Folder | Holds |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pa_top.spice` |
+| `layout/` | one Magic script a drawn block, the finger merge of the extracted netlists, the rails' calculation and the picture script |
+| `rtl/` | the enable sequencer `pa_ctrl.sv` |
 | `models/` | the Q 15 inductor model |
 | `benches/` | ngspice decks and the test fixture |
 | `becsynth/` | sizing script, tester procedure, detector law and waveform measurements |
