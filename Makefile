@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 REDUCED := $(patsubst layout/%.tcl,build/reduced/%.spice,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-.PHONY: all deps sizing typical pytest layout extract layout-png signoff test clean
+.PHONY: all deps sizing typical pytest layout extract layout-png flow signoff test clean
 
 all: test
 
@@ -52,6 +52,10 @@ layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 	    $(PYTHON_EXE) layout/render.py $$gds $(LAYER_PROPS) doc/layout_$$(basename $$gds .gds).png || exit 1; \
 	done
+
+# controller through the stock OpenROAD flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -68,6 +68,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, runs the sizing script, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply |
+| `make flow` | takes the controller (`rtl/pa_ctrl.sv`) through the stock OpenROAD flow and prints its violations and slacks ([doc/flow.md](doc/flow.md)) |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`.
