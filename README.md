@@ -71,6 +71,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
+| `make flow` | takes the controller (`rtl/pa_ctrl.sv`) through the stock OpenROAD flow and prints its violations and slacks ([doc/flow.md](doc/flow.md)) |
 | `make test` | runs the pytest cases, builds and extracts the drawn blocks, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`. Magic must be on PATH for the drawn blocks.
