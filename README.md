@@ -39,7 +39,8 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 54.7 (55.4 at 0.8 V) | | | | `pa_tran`, missed by 0.3 points |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
-| model_pout | at most 0.7 dB | | | | | not built, pending |
+| model_pout | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | `signoff sim signoff/pa.toml model_cmp` at each corner, extracted switch, last stage and detector pair ([doc/model.md](doc/model.md)) |
+| driven_switch_ron | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | `signoff sim signoff/pa.toml model_cmp` at each corner |
 | logic and flow rows | | | | | | not built, pending |
 
 The supply power at tt and 0.9 V splits into about 26.4 mW of vdd and 28.0 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.88 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
@@ -68,6 +69,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, runs the sizing script, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply |
+| `make model` | compiles `models/pa_model.va` with OpenVAF into `build/models/pa_model.osdi` |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`.
@@ -114,13 +116,14 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 | `no_drive` | supply currents and gate level with `pa_en` high and no carrier |
 | `input_loop` | phase margin of the input stage's self-bias loop |
 | `switch_char` | the switch at the gate levels of the whole circuit: r_on, saturation current, peak channel current, shunt capacitance (no row) |
+| `model_cmp` | command bench: fits the Verilog-A model to the extracted switch and the gate waveform of the whole circuit, then the output power of the model and of the transistors at 0.8 V and their difference ([doc/model.md](doc/model.md)) |
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | `circuits/` | one subcircuit a block, and `pa_top.spice` |
-| `models/` | the Q 15 inductor model |
+| `models/` | the Q 15 inductor model, the Verilog-A model of the PA and its top level |
 | `benches/` | ngspice decks and the test fixture |
 | `becsynth/` | sizing script, tester procedure, detector law and waveform measurements |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |

@@ -1,0 +1,121 @@
+# Verilog-A model of the PA
+
+The model replaces the transistors of the drive chain, the switch and the detector with three continuous-time Verilog-A modules in `models/pa_model.va`. The load network keeps the kit's MIM capacitors and the Q 15 inductors of `models/ind_q15.spice`, and the benches keep `benches/pa_fixture.spice`. `models/pa_model.spice` holds `pa_model_top`, which has the ports of `pa_top`, so a bench can place either one.
+
+You compile the model with `make model`, which runs OpenVAF and writes `build/models/pa_model.osdi`. A deck loads it with `pre_osdi` in a `.control` block ahead of the netlist, then gives three model cards: `pa_switch_fit` (module `pa_switch_model`), `pa_drive_fit` (`pa_gate_drive`) and `pa_det_fit` (`pa_detector`). The model uses no `transition`, `absdelay`, `cross`, `timer` or `idtmod`, because OpenVAF compiles them and then gives wrong results.
+
+## Equations
+
+### Switch
+
+The channel sees its gate through a lag of time constant t_gate, which stands for the gate resistance against the gate capacitance:
+
+v_gc + t_gate dv_gc/dt = v_gs
+
+The overdrive is rounded at the threshold, and the channel conducts in the linear region and saturates like a velocity-limited device:
+
+| Quantity | Equation |
+|---|---|
+| overdrive | v_ov = v_round ln(1 + exp((v_gc - V_th) / v_round)) |
+| linear-region conductance | g_on = beta v_ov |
+| saturation current | I_sat = k_sat v_ov^alpha (1 + lambda abs(v_ds)) |
+| channel current | i_d = g_on v_ds / (1 + abs(g_on v_ds / I_sat)^n)^(1/n) |
+
+The knee exponent n sets how sharply the channel passes from its on-resistance to its saturation current. The current is odd in v_ds, so the switch conducts in reverse with the same law.
+
+The output capacitance is a junction law, C_oss(v) = C_j0 / (1 + v / phi)^m, charged through a series resistance r_j that carries its loss at the carrier. Below -phi / 2 the charge continues on a straight line, as SPICE's junction does, so a drain that rings below ground gives no overflow. C_oss holds everything that the drain sees with the gate held: the junctions, the gate-drain capacitance and the drawn wiring of the extracted cell. The MIM part of the shunt capacitance stays a kit `cap_cmim`.
+
+### Gate drive
+
+The drive is a sine at 1.95 GHz, limited by a tanh of gain 8 and passed through a first-order lag of time constant tau:
+
+| Quantity | Equation |
+|---|---|
+| limited sine, 0 to 1 | s = (1 + tanh(8 (sin(2 pi f t) - offset)) / tanh(8)) / 2 |
+| target | v_t = en (V_low + (V_high - V_low) s) |
+| lagged level | v_lag + tau dv_lag/dt = v_t |
+
+The offset sets the duty cycle, and en is a smooth step at half of vdd on `pa_en`. The drive sits behind 1 ohm.
+
+### Detector
+
+The detector holds the rectified carrier through a first-order lag of 2 ns and scales its mean by pi / 2, so the held level is the carrier amplitude A. The reading follows the straight line of the detector law, det_p - det_n = en G max(A - A_0, 0), with the maximum rounded over 10 mV. det_n sits at the common-mode level V_cm, and both outputs have 100 ohm.
+
+## Fitting
+
+`model_cmp` is a command bench in `signoff/pa.toml` (`python3 -m becsynth.modelcmp`). At each corner it runs three simulations in the corner's folder under `build/signoff/`, all through the corner's own kit models and the extracted netlists of the drawn blocks:
+
+1. The whole circuit in the conditions of `pa_tran` (0.8 V drain supply, 2 ps step, the last 20 carrier cycles of a 90 ns run). It gives the transistor output power, the gate waveform and the detector reading.
+2. The switch cell alone. The gate levels come from the first run: r_on with 50 mV across the cell for gates from the low plateau to 0.1 V above the high one, the current at 2 V over the same gates, the output curve at the high plateau, the gate admittance midway between the plateaus, and C_oss from 0 to 3 V at the low plateau, less the shunt MIM measured alone.
+3. The model with the fitted parameters, in the same fixture and window as the first run.
+
+The fits are in `becsynth/modelfit.py`:
+
+| Parameter | Taken from |
+|---|---|
+| V_th, beta, v_round | least squares of g_on = beta v_ov to 1 / r_on over the gate sweep |
+| k_sat, alpha | straight line in logarithms of the 2 V current against v_ov, less the lambda rise |
+| lambda | slope of the output curve beyond 1.5 V |
+| n | least squared error of the channel law on the output curve |
+| t_gate | series resistance times capacitance of the gate admittance at 1.95 GHz |
+| C_j0, phi, m | straight line in logarithms for each phi on a grid, the phi of least residual kept |
+| r_j | real part of the output capacitance's impedance at 1 V |
+| V_low, V_high | set so that the model's median levels equal the medians of each side of the transistor gate's mid-level |
+| offset | the share of the cycle that the transistor gate spends above its mid-level |
+| tau | the model's mean 10 to 90 % edge equals the transistor gate's mean of rise and fall |
+| G, A_0, V_cm | A_0 from the straight line of `becsynth/detector_law.csv`, G and V_cm from the transistor reading at the corner |
+
+The bench prints every parameter, the output powers of both simulations and `pout_err_db`, their difference as an absolute value. It exits non-zero when a simulation fails or a fit finds no answer. The pytest cases in `tests/test_modelfit.py` check the fits on inputs with known answers.
+
+## Parameters per corner
+
+The table comes from `signoff sim signoff/pa.toml model_cmp --corner CORNER` for each corner, on the extracted netlists of `pa_switch`, `pa_drvlast` and `det_pair` and the schematics of the other blocks.
+
+| Parameter | Unit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| gate low plateau (median) | V | 0.3067 | 0.3125 | 0.3062 | 0.292 |
+| gate high plateau (median) | V | 1.349 | 1.285 | 1.255 | 1.4 |
+| gate rise, 10 to 90 % | ps | 63.78 | 64.46 | 68.63 | 51.76 |
+| gate fall, 10 to 90 % | ps | 64.36 | 79.32 | 84.58 | 49.87 |
+| share of the cycle above mid-level |  | 0.4929 | 0.4994 | 0.494 | 0.4916 |
+| V_low | V | 0.2922 | 0.2901 | 0.2795 | 0.2868 |
+| V_high | V | 1.365 | 1.308 | 1.284 | 1.406 |
+| offset |  | 0.02236 | 0.001838 | 0.01876 | 0.02626 |
+| tau | ps | 26.94 | 30.86 | 33.23 | 20.21 |
+| r_on at the high plateau | ohm | 1.346 | 1.397 | 2.228 | 0.8417 |
+| current at 2 V, high plateau | mA | 220.2 | 160.6 | 120.1 | 353.5 |
+| V_th | V | 0.7065 | 0.8292 | 0.7356 | 0.6735 |
+| v_round | V | 0.05773 | 0.05773 | 0.06415 | 0.046 |
+| beta | S/V | 1.159 | 1.566 | 0.8622 | 1.642 |
+| k_sat | mA | 382.8 | 396.4 | 271.7 | 511.1 |
+| alpha |  | 1.551 | 1.366 | 1.503 | 1.505 |
+| lambda | 1/V | 0.07124 | 0.08845 | 0.08849 | 0.05908 |
+| n |  | 2.3 | 2.4 | 2.35 | 2.35 |
+| t_gate | ps | 5.869 | 5.448 | 5.496 | 6.318 |
+| C_oss at 0 V | pF | 1.728 | 1.73 | 1.762 | 1.704 |
+| C_oss at 1 V | pF | 1.561 | 1.572 | 1.579 | 1.545 |
+| C_j0 | pF | 1.726 | 1.729 | 1.758 | 1.705 |
+| phi | V | 2.444 | 2.674 | 1.73 | 3.107 |
+| m |  | 0.2954 | 0.303 | 0.2375 | 0.3557 |
+| r_j | ohm | 0.7257 | 0.7701 | 0.7983 | 0.6603 |
+| shunt MIM alone | pF | 0.3866 | 0.4249 | 0.4251 | 0.3481 |
+| G |  | 0.46 | 0.4716 | 0.454 | 0.4646 |
+| A_0 | V | 0.06485 | 0.06485 | 0.06485 | 0.06485 |
+| V_cm | V | 0.3225 | 0.2111 | 0.2843 | 0.3504 |
+
+## Errors against the extracted transistors
+
+| Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
+|---|---|---|---|
+| tt | 10.76 | 11.03 | 0.273 |
+| slow_cold | 10.44 | 10.94 | 0.499 |
+| slow_hot | 9.67 | 10.20 | 0.530 |
+| fast_cold | 11.26 | 11.42 | 0.158 |
+
+The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed at the two slow corners. The model gives more power than the transistors at every corner, and most at the slow corners.
+
+The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB.
+
+## Own row and planted fault
+
+The bench's r_on at the high plateau is judged by the project's row `driven_switch_ron` (at most 2.4 ohm, the limit of the drawn switch's own row). The planted fault `fault_circuit_model` (`tests/faults/gate_divider_length.patch`) types the clamp divider's upper resistor in `circuits/pa_gate.spice` as 1.3 um long instead of 13 um. Both gate plateaus then drop by about 90 mV at slow_hot, and r_on there rises from 2.23 ohm to 2.60 ohm, so the row fails. That figure comes from one `signoff sim signoff/pa.toml model_cmp --corner slow_hot` with the patch applied.
