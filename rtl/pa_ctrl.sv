@@ -1,6 +1,9 @@
 // PA enable sequencer
 
 module pa_ctrl #(
+    // 12 cycles of 50 MHz are 240 ns, about three times the 82 ns of the worst
+    // start-up (74 ns, slow_cold) and detector settling (8 ns, slow_hot), so
+    // the count still covers them with a tester clock of up to 150 MHz.
     parameter int SETTLE_CYCLES = 12
 ) (
     input  logic clk,
@@ -19,6 +22,7 @@ module pa_ctrl #(
     logic [1:0] test_sync;
     logic [2:0] step_sync;
     logic       step_edge;
+    logic       enables_next;
     logic [COUNT_WIDTH-1:0] count;
 
     // synchronise the tester's inputs
@@ -34,7 +38,8 @@ module pa_ctrl #(
         end
     end
 
-    assign step_edge = step_sync[1] & ~step_sync[2];
+    assign step_edge    = step_sync[1] & ~step_sync[2];
+    assign enables_next = tx_sync[1] & test_sync[1];
 
     // enables
     always_ff @(posedge clk or negedge rst_n) begin
@@ -50,11 +55,13 @@ module pa_ctrl #(
     // settle count
     // The count runs only while both enables are high, so it covers the PA's
     // start-up and the detector's settling, and a drain-supply step restarts it.
+    // det_ready is cleared from the enables' next values, so it falls on the
+    // same edge as the enable that drops, not one cycle later.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count     <= '0;
             det_ready <= 1'b0;
-        end else if (!(pa_en && det_en) || step_edge) begin
+        end else if (!(pa_en && det_en) || !enables_next || step_edge) begin
             count     <= '0;
             det_ready <= 1'b0;
         end else if (count == COUNT_WIDTH'(SETTLE_CYCLES)) begin
