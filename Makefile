@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 REDUCED := $(patsubst layout/%.tcl,build/reduced/%.spice,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
 
-.PHONY: all deps sizing typical pytest layout extract layout-png signoff test clean
+.PHONY: all deps sizing typical pytest layout extract layout-png cosim signoff test clean
 
 all: test
 
@@ -47,6 +47,13 @@ build/reduced/%.spice: build/layout/%.gds circuits/%.spice signoff/%.toml layout
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice circuits/$*.spice $@
 
+# controller compiled for the ctrl_cosim bench
+cosim: build/cosim/pa_ctrl_cosim.vvp
+
+build/cosim/pa_ctrl_cosim.vvp: tb/pa_ctrl_cosim.sv rtl/pa_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ tb/pa_ctrl_cosim.sv rtl/pa_ctrl.sv
+
 # pictures of the drawn blocks for the docs
 layout-png: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
@@ -57,7 +64,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration, then the open items
-signoff: layout extract
+signoff: layout extract cosim
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \

@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - S2
      - ``det_ready`` can rise before the PA output and the detector have settled.
      - costs test accuracy
-     - Not built yet. ``pa_ctrl`` must start its settle count when ``pa_en`` and ``det_en`` are both high, clear it when either falls, count the PA's start-up too, and restart after each supply step.
-     - Listed in ``signoff/pending`` with ``pa_ctrl``.
+     - ``pa_ctrl`` starts its settle count when ``pa_en`` and ``det_en`` are both high, clears ``det_ready`` on the edge where either falls, and restarts after each ``supply_step`` pulse. Its 12 cycles at 50 MHz are about three times the worst start-up plus the detector's settling.
+     - logic_bench and logic_reset (``logic_sim``), and ready_after_settling (``ctrl_cosim``, the controller driving the whole circuit).
    * - S3
      - Ideal bench supplies hide the on-die decoupling.
      - costs margin

@@ -23,9 +23,9 @@ module pa_ctrl_reset_tb;
 
     task automatic sample(input string where);
         samples++;
-        if ($isunknown(pa_en)) begin unknown++; $display("unknown pa_en %s at %0t", where, $realtime); end
-        if ($isunknown(det_en)) begin unknown++; $display("unknown det_en %s at %0t", where, $realtime); end
-        if ($isunknown(det_ready)) begin unknown++; $display("unknown det_ready %s at %0t", where, $realtime); end
+        if ($isunknown(pa_en)) begin unknown++; $display("unknown pa_en %s at %0.1f ns", where, $realtime); end
+        if ($isunknown(det_en)) begin unknown++; $display("unknown det_en %s at %0.1f ns", where, $realtime); end
+        if ($isunknown(det_ready)) begin unknown++; $display("unknown det_ready %s at %0.1f ns", where, $realtime); end
     endtask
 
     task automatic sample_edges(input int count, input string where);

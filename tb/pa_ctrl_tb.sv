@@ -44,7 +44,7 @@ module pa_ctrl_tb;
 
     task automatic fail(input string message);
         failures++;
-        $display("FAIL %0t ns: %s", $realtime, message);
+        $display("FAIL %0.1f ns: %s", $realtime, message);
     endtask
 
     // model of the PA and detector
