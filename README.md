@@ -40,7 +40,10 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | drain_efficiency_typ (stretch) | 55 % | 54.7 (55.4 at 0.8 V) | | | | `pa_tran`, missed by 0.3 points |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
 | model_pout | at most 0.7 dB | | | | | not built, pending |
-| logic and flow rows | | | | | | not built, pending |
+| logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim` |
+| logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim` |
+| ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, [doc/pa_ctrl.md](doc/pa_ctrl.md) |
+| flow rows | | | | | | not built, pending |
 
 The supply power at tt and 0.9 V splits into about 26.4 mW of vdd and 28.0 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.88 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 

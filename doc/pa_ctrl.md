@@ -33,3 +33,17 @@ A `supply_step` pulse must be high for at least one clock period. It clears `det
 - `tb/pa_ctrl_reset_tb.sv` resets the controller with the clock stopped and with unknown inputs, releases it, and resets it again during a burst. It prints `unknown_outputs`, the number of output samples that are X or Z.
 
 `ctrl_cosim` (`benches/ctrl_cosim.spice`) runs the compiled controller in ngspice through d_cosim and drives `pa_en` and `det_en` of the whole circuit through the test board's enable buffers. The clock is a 50 MHz source with 200 ps edges, buffered by two inverters. `make cosim` builds the controller's `build/cosim/pa_ctrl_cosim.vvp`, which the bench loads. The bench prints `ready_margin_ns`, the time from the reading settling within 0.1 dB of its final value to `det_ready` rising. The row ready_after_settling requires it to be at least 0 at every corner.
+
+## Results
+
+The figures below come from `signoff sim signoff/pa.toml logic_sim` and `signoff sim signoff/pa.toml ctrl_cosim --corner CORNER`. The ctrl_cosim runs simulate `pa_switch`, `pa_drvlast` and `det_pair` from their extracted layouts and the other blocks from their schematics.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| failures (logic_sim) | at most 0 | 0 | | | |
+| unknown_outputs (logic_sim) | at most 0 | 0 | | | |
+| ready_margin_ns (ctrl_cosim) | at least 0 | 209.7 | 158.9 | 171.2 | 227.1 |
+| reading_settle_ns, from the on-die pa_en edge (ctrl_cosim) | | 50.3 | 101.0 | 88.7 | 32.8 |
+| ready_after_enable_ns (ctrl_cosim) | | 259.9 | 259.9 | 259.9 | 259.9 |
+
+The reading needs 101 ns at slow_cold to come within 0.1 dB, longer than the 82 ns of the model, because the start-up figure is taken at 1 dB. The count still leaves about 159 ns of margin there.
