@@ -17,28 +17,28 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the schematic (no block is drawn yet), in the run named beside it, from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml` and `signoff run signoff/pa_crossings.toml`, SIGNOFF OPEN and SIGNOFF PASS). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF OPEN, and `signoff run signoff/pa_crossings.toml`, SIGNOFF PASS); the model, logic and flow rows name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typ (0.8 V) | at least 9 dBm | 10.81 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.81 | 10.51 | 9.76 | 11.35 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 54.7 | 51.5 | 46.9 | 59.4 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.90 | 2.69 | 3.18 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 54.5 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 7.1 | 4.9 | 9.1 | 7.4 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.091 | 0.156 | 0.206 | 0.229 | `det_acc` |
-| startup | at most 200 ns | 36.9 | 72.3 | 59.5 | 25.6 | `startup` |
+| function_typ (0.8 V) | at least 9 dBm | 10.76 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.76 | 10.44 | 9.67 | 11.26 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.4 | 51.4 | 46.7 | 60.6 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.88 | 2.67 | 3.07 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 53.1 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 7.7 | 5.1 | 9.4 | 9.5 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.068 | 0.156 | 0.193 | 0.221 | `det_acc` |
+| startup | at most 200 ns | 37.4 | 72.8 | 59.5 | 25.1 | `startup` |
 | input_stability | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | `input_loop` |
-| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.90 | 2.69 | 3.18 | `startup` |
-| disabled_drain_current | at most 10 uA | 1.43 | 1.69 | 0.59 | 2.40 | `startup` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | `startup` |
+| disabled_drain_current | at most 10 uA | 1.43 | 1.68 | 0.58 | 2.39 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
-| lv_supply_stress (0.9 V) | at most 1.5 V | 1.216 | 1.153 | 1.152 | 1.279 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.294 | 1.286 | 1.256 | 1.338 | `pa_tran` |
-| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.69 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| lv_supply_stress (0.9 V) | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.282 | 1.261 | 1.240 | 1.330 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.54 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
-| drain_efficiency_typ (stretch) | 55 % | 54.7 (55.4 at 0.8 V) | | | | `pa_tran`, missed by 0.3 points |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran`, missed |
+| drain_efficiency_typ (stretch) | 55 % | 55.4 (56.0 at 0.8 V) | | | | `pa_tran`, met |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -17.2 | -17.7 | -18.0 | -16.6 | `pa_tran`, missed |
 | model_pout | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | `signoff sim signoff/pa.toml model_cmp` at each corner, extracted switch, last stage and detector pair ([doc/model.md](doc/model.md)) |
 | driven_switch_ron | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | `signoff sim signoff/pa.toml model_cmp` at each corner |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim` |
@@ -46,7 +46,7 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 | ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, [doc/pa_ctrl.md](doc/pa_ctrl.md) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.48 ns, hold 0.296 and 0.132 ns (slow, fast) | | | | `logic_flow`, [doc/flow.md](doc/flow.md) |
 
-The supply power at tt and 0.9 V splits into about 26.4 mW of vdd and 28.0 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.88 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
+The supply power at tt and 0.9 V splits into about 25.7 mW of vdd and 27.3 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.86 V at ff_wcs_cold, under the model card's 3.0 V warning level, and its drain-source peak (at most 3.16 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 
 ## Run time
 
