@@ -48,6 +48,8 @@ Every figure below comes from a transistor-level simulation of the schematic (no
 
 The supply power at tt and 0.9 V splits into about 26.4 mW of vdd and 28.0 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.88 V at fast_cold, under the model card's 3.0 V warning level, and its drain-source peak (3.18 V) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 
+The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Run time
 
 The last `.ci/run` took 13 min 9 s of wall time on 8 cores and 95 core-minutes (user time). Core-seconds of one run of each bench at tt on this machine:

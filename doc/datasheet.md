@@ -1,0 +1,265 @@
+# becsynth datasheet
+
+becsynth is a single-ended class-E power amplifier for 1.95 GHz on IHP SG13G2, with an on-die power detector. From a 0.8 V drain supply it delivers about 10.8 dBm into 50 ohm at the typical corner with a drain efficiency of about 56 %. A self-biased input stage takes 0 dBm from a 50 ohm source, a tapered inverter chain drives the gate of a 2.8 mm sg13_hv NMOS switch through a coupling capacitor and a clamp, and a series-tuned network with an L match feeds the load. The detector rectifies a divided copy of the output and gives a differential DC reading that a production tester reads in test mode after a one-point gain trim.
+
+The feed and series inductors are on die. The kit has no inductor model, so every figure here uses the project's lumped model of Q 15 at 1.95 GHz (`models/ind_q15.spice`) for them, and the inductors are not drawn.
+
+## Block diagram
+
+```
+             vdd (1.2 V)                                               vdrain (0.8-0.9 V)
+                |                                                            |   49 pF to pgnd
+                |                                                         L_feed 2.14 nH (Q 15)
+ rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
+             ^ en          (pgnd)         (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
+             |                                         pull-down  |             |                                     C_m 0.92 pF
+          pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
+ rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
+```
+
+The die has two grounds that are never joined on die. The switch, the shunt capacitor, the driver, the last stage, the gate block and the output capacitors return to `pgnd`. The input stage, its 50 ohm termination and the detector return to `vss` and run from `vdd_quiet`, an RC-filtered copy of `vdd` (`pa_supply`, 10.5 ohm and 50 pF to vss).
+
+The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this order: `rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd`. The enable sequencer `pa_ctrl` (`rtl/pa_ctrl.sv`, [pa_ctrl.md](pa_ctrl.md)) lies outside `pa_top` and drives `pa_en` and `det_en` for the tester.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | input | 0 dBm available from 50 ohm, 1.95 GHz | RF drive, terminated on die by 50 ohm to vss and AC-coupled |
+| rf_out | output | about 1.1 V peak into 50 ohm at 0.8 V drain supply | RF output, DC-blocked by the series capacitor |
+| pa_en | input | CMOS on vdd | high enables the drive chain, low pulls the switch's gate to pgnd |
+| det_en | input | CMOS on vdd | high powers the detector |
+| det_p, det_n | output | analog, differential | detector reading det_p - det_n, about 0.28 to 0.54 V over 0.5 to 0.9 V drain supply at tt |
+| vdd | supply | 1.14 to 1.26 V | input stage and detector (through the on-die filter), driver, last stage, gate block |
+| vdrain | supply | 0.8 to 0.9 V, 0.5 to 0.9 V in test | drain supply of the switch through L_feed |
+| vss | ground | | input stage, termination and detector, on two bond wires of its own |
+| pgnd | ground | | switch, shunt capacitor, drive chain, gate block, output capacitors and vdrain decoupling, on the 0.2 nH downbonds |
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| vdd | 1.14 | 1.2 | 1.26 | V |
+| vdrain, transmit | 0.8 | | 0.9 | V |
+| vdrain, test mode steps | 0.5 | | 0.9 | V |
+| temperature | -40 | 27 | 85 | C |
+| carrier frequency | | 1.95 | | GHz |
+| available input power, 50 ohm source | | 0 | | dBm |
+| load | | 50 | | ohm |
+
+The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). Only the typical drive level was simulated, so the figures below hold for 0 dBm available at rf_in.
+
+## Absolute maximum ratings
+
+The IP carries no rating beyond those of its devices and the specification. The table sets each limit against the largest figure simulated inside the operating conditions. No supply above 1.26 V on vdd or 0.9 V on vdrain was simulated, so those are also the highest supplies for which a stress figure exists.
+
+| Stress | Limit | Schematic, worst corner | Extracted core, worst of the corners run |
+|---|---|---|---|
+| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.16 V at ff_wcs_cold, 3.07 V at fast_cold |
+| switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.86 V at ff_wcs_cold, 2.77 V at fast_cold |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.18 V at fast_cold | from the CI run |
+| switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.461 V at ff_wcs_cold |
+| lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.280 V at fast_cold | 1.280 V at fast_cold |
+| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.334 V at ff_wcs_cold |
+
+Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
+
+The schematic column comes from the README's results and [crossings.md](crossings.md). The extracted column comes from `signoff sim signoff/pa.toml pa_tran --corner fast_cold --at vdrain=0.9` and `signoff sim signoff/crossings/passives.toml pa_tran --corner ff_wcs_cold --at vdrain=0.9` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`).
+
+## Electrical characteristics
+
+The extracted core is the whole circuit with the three drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and the other seven blocks from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
+
+Where only the clean-clone CI run (`make test`, which runs `signoff run` on every configuration in `signoff/`) will give a figure on the extracted core, the cell reads "from the CI run". The schematic figures of those rows follow in the next table.
+
+| Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
+|---|---|---|---|---|---|---|---|---|
+| function_typ | 0.8 V | at least 9 dBm | 10.76 | | | | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
+| pout | 0.8 V | at least 9 dBm | 10.76 | 10.44 | 9.67 | 11.26 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
+| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.4 | 51.4 | 46.7 | 60.6 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
+| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.88 | 2.67 | 3.07 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
+| zvs | worst of 0.8 and 0.9 V | at most 20 % | 7.7 | 5.1 | 9.4 | 9.5 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
+| supply_power | 0.9 V, detector on | at most 60 mW | 53.1 | | | | extracted | `pa_tran` sweep below |
+| detector_error | worst of 10 samples | at most 1.5 dB | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `input_loop` |
+| burst_vds_peak | 0.9 V | at most 3.6 V | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
+| disabled_drain_current | pa_en low | at most 10 uA | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
+| idle_drain_current | pa_en high, no carrier | at most 100 uA | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `no_drive` |
+| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | from the CI run | from the CI run | 1.280 | extracted | `pa_tran`, runs of this datasheet |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.282 | from the CI run | from the CI run | 1.330 | extracted | `pa_tran`, runs of this datasheet |
+| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.4 | | | | extracted | `pa_tran`, met |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -17.2 | from the CI run | from the CI run | -16.6 | extracted | `pa_tran`, missed |
+| model_pout | 0.8 V | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | model against extracted | `model_cmp`, [model.md](model.md) |
+| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | extracted | `model_cmp` |
+| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
+| logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
+| flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.04 and 15.48 ns, hold 0.296 and 0.132 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
+
+| Crossing row | Condition | Limit | Figure | Netlist | Run |
+|---|---|---|---|---|---|
+| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.54 | extracted | `pa_tran` in `signoff/crossings/passives.toml`, [layout_pa_switch.md](layout_pa_switch.md) |
+| pout at a crossing | ff_wcs_cold, 0.8 V | at least 9 dBm | 11.23 | extracted | the same |
+| idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | from the CI run | extracted | `no_drive` in `signoff/pa_crossings.toml` |
+
+The pa_tran figures of the four corners and the crossings come from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9`, and from `signoff/crossings/passives.toml` for the crossings, at commit c6cfcce ([layout_pa_switch.md](layout_pa_switch.md)). The circuits have not changed since, and the tt runs of this datasheet repeat them to the last digit given. The supply power, the lv stresses and the second harmonic at tt come from the supply sweep below, and those at fast_cold from the fast_cold run named under the absolute maximum ratings.
+
+### Schematic figures of the rows still to run on the extracted core
+
+These come from the README's results (one `.ci/run` on the schematic) and [crossings.md](crossings.md). Over the corners and crossings where both exist, the drawn blocks moved the output power by at most 0.15 dB, the drain efficiency by 1.2 points, the drain peak by 0.11 V and the turn-on share by 2.1 points.
+
+| Row | tt | slow_cold | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|
+| detector_error (dB) | 0.091 | 0.156 | 0.206 | 0.229 | `det_acc`, 10 samples |
+| startup (ns) | 36.9 | 72.3 | 59.5 | 25.6 | `startup` |
+| input_stability (deg) | 90.2 | 74.9 | 83.8 | 96.0 | `input_loop` |
+| burst_vds_peak (V) | 3.00 | 2.90 | 2.69 | 3.18 | `startup` |
+| disabled_drain_current (uA) | 1.43 | 1.69 | 0.59 | 2.40 | `startup` |
+| idle_drain_current (uA) | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
+| lv_supply_stress (V) | 1.216 | 1.153 | 1.152 | 1.279 | `pa_tran` |
+| lv_drain_source_stress (V) | 1.294 | 1.286 | 1.256 | 1.338 | `pa_tran` |
+| second_harmonic (dBc) | -17.0 | -17.8 | -18.1 | -16.1 | `pa_tran` |
+| idle_drain_current_fast_hot (uA) | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
+
+### Typical figures
+
+The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of `signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.5,0.6,0.7,0.8,0.9`.
+
+| Figure | 0.8 V | 0.9 V | Unit |
+|---|---|---|---|
+| output power into 50 ohm | 10.76 | 11.80 | dBm |
+| drain efficiency | 56.0 | 55.4 | % |
+| power-added efficiency | 25.3 | 28.5 | % |
+| total supply power, detector on | 47.1 | 53.1 | mW |
+| vdd share | 25.8 | 25.7 | mW |
+| vdrain share | 21.3 | 27.3 | mW |
+| switch drain-source peak | 2.61 | 2.95 | V |
+| switch gate-drain peak | 2.30 | 2.64 | V |
+| gate-source levels | 0.223 to 1.411 | 0.221 to 1.412 | V |
+| drain-source voltage at turn-on, share of peak | 7.7 | 6.4 | % |
+| second harmonic | -17.3 | -17.2 | dBc |
+
+The second harmonic misses its stretch row by about 13 dB because the series branch's loaded Q is only 1.2. The vdd share stays near 26 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
+
+### Drawn blocks
+
+| Block | Area | Own row | Limit | tt | slow_hot | fast_cold | Note |
+|---|---|---|---|---|---|---|---|
+| `pa_switch` | 180 x 82 um | on-resistance at a 1.266 V gate | at most 2.4 ohm | 1.535 | 2.184 | 1.016 | [layout_pa_switch.md](layout_pa_switch.md) |
+| `pa_drvlast` | 282 x 99 um | slower output edge into the gate's load | at most 150 ps | 97.1 | 125.7 | 70.6 | [layout_pa_drvlast.md](layout_pa_drvlast.md) |
+| `det_pair` | 28 x 11 um | pair offset, largest of 10 samples | at most 5 mV | 1.109 | 1.080 | 1.140 | [layout_det_pair.md](layout_det_pair.md) |
+
+Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout, which also runs DRC and LVS on the block.
+
+## Typical curves
+
+`doc/plots.py` draws the curves from the folders of `signoff sim` runs. You make them from the project's root after `make layout extract`:
+
+```
+signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8 --out build/ds_tran
+signoff sim signoff/pa.toml det_acc --corner tt --samples 0 --out build/ds_det
+signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.5,0.6,0.7,0.8,0.9 --out build/ds_sweep
+python3 doc/plots.py --tran build/ds_tran --detector build/ds_det --sweep build/ds_sweep
+```
+
+The sweep's `signoff sim` exits non-zero, because the pout rows miss at the 0.5 V and 0.6 V test steps, and its run folders are complete all the same. The script stops with a message naming the file when a run folder, data file or figure is missing or cannot be read.
+
+### Switch drain and gate
+
+![Switch drain and gate waveforms](plot_waveforms.png)
+
+The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.22 V and 1.41 V, its low level held up by the clamp. The drain rises while the switch is off, peaks at 2.61 V and comes back to about 0.2 V, 7.7 % of its peak, as the gate turns on again.
+
+### Detector reading against output power
+
+![Detector reading against output power](plot_detector.png)
+
+One `det_acc` run at tt without mismatch, extracted core. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which was made from the schematic. The drawn pair reads about 5 % lower than the schematic ([layout_det_pair.md](layout_det_pair.md)), and the one-point trim takes out most of that. After the trim the estimate lies within 0.054 dB of the output power at every step (`err_db` of this run), against 1.5 dB allowed.
+
+| vdrain (V) | Output power (dBm) | Reading (mV) | Error after trim (dB) |
+|---|---|---|---|
+| 0.5 | 6.63 | 281.0 | -0.054 |
+| 0.6 | 8.22 | 342.9 | -0.037 |
+| 0.7 | 9.58 | 406.5 | -0.018 |
+| 0.8 | 10.76 | 471.4 | -0.004 |
+| 0.9 | 11.80 | 537.1 | +0.009 |
+
+### Output power and efficiency against drain supply
+
+![Output power and drain efficiency against drain supply](plot_supply_sweep.png)
+
+Five `pa_tran` runs at tt on the extracted core, from the sweep command above.
+
+| vdrain (V) | Output power (dBm) | Drain efficiency (%) | Total supply power (mW) |
+|---|---|---|---|
+| 0.5 | 6.63 | 59.5 | 33.8 |
+| 0.6 | 8.22 | 57.9 | 37.5 |
+| 0.7 | 9.58 | 56.8 | 41.9 |
+| 0.8 | 10.76 | 56.0 | 47.1 |
+| 0.9 | 11.80 | 55.4 | 53.1 |
+
+The output power rises by 5.2 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 59.5 % to 55.4 %.
+
+### Layouts
+
+The pictures are drawn by `make layout-png` from the GDS of `make layout`.
+
+![pa_switch layout](layout_pa_switch.png)
+
+![pa_drvlast layout](layout_pa_drvlast.png)
+
+![det_pair layout](layout_det_pair.png)
+
+## Test mode
+
+In test mode the tester reads the detector at five drain supplies after trimming its gain at one point. The trim is taken once at 27 C, 1.2 V on vdd and 0.8 V on vdrain, and it scales the detector law of `becsynth/detector_law.csv`, which gives output power against the reading. The law is interpolated in amplitude (the square root of power), which is nearly linear in the reading and extrapolates past its ends.
+
+1. Raise `test_en` and `tx_en` of `pa_ctrl`, with 0 dBm at rf_in. `pa_ctrl` raises `det_en` and `pa_en` three clock edges later and `det_ready` 260 ns after both are high (12 settle cycles at 50 MHz).
+2. At 27 C, 1.2 V and 0.8 V, wait for `det_ready`, then read `det_p - det_n` and measure the output power into the 50 ohm load. The gain is the measured power over the law's power at that reading.
+3. At the device's test temperature, for each drain supply of 0.5, 0.6, 0.7, 0.8 and 0.9 V, pulse `supply_step` for at least one clock period, step vdrain no sooner than 60 ns after the pulse rises, wait for `det_ready`, then read the detector and measure the output power.
+4. The estimate at each step is the gain times the law's power at the reading. The part passes when the largest absolute error of the estimates is at most 1.5 dB.
+
+`python3 -m becsynth.tester STEPS TRIM [--law CSV]` runs steps 2 to 4 on the tester's records and prints each step's error and `err_db`, the largest absolute one. It refuses a record with a missing, repeated or extra step, a trim point off 0.8 V, or a power that is not positive.
+
+| Record | File | Lines |
+|---|---|---|
+| stepped run | `det_steps.txt` | `temperature T`, then one `step VDRAIN READING POWER SLOPE` a step |
+| trim run | `det_trim.txt` | `temperature T`, `vdd V`, `trim VDRAIN READING POWER` |
+
+Readings are in volts, powers in watts, temperatures in C and the settling slope in mV/ns. The `det_acc` bench writes both files and the row detector_error judges the same procedure on 10 mismatch samples at each corner.
+
+After a supply step the reading needs about 8 ns at slow_hot to come within 0.5 mV (schematic, `det_acc` at slow_hot, the reason for its 15 ns steps). After the enable edge it comes within 0.1 dB of its final value in 32.8 to 101.0 ns over the corners, slowest at slow_cold (`ctrl_cosim`, extracted core), so `det_ready` leaves at least 158.9 ns of margin.
+
+## Board
+
+Every figure above comes from the die on the test board of `benches/pa_fixture.spice`. The board's supplies are ideal sources at the far end of each lead, and the board carries no decoupling of its own.
+
+| Part | Value | Between |
+|---|---|---|
+| RF source | 0 dBm available, 50 ohm | rf_in and board ground |
+| input pad | 150 fF | rf_in and board ground |
+| vdd lead | 1 nH and 0.1 ohm | board supply and vdd |
+| vdrain lead | 1 nH and 0.1 ohm | board supply and vdrain |
+| pgnd downbonds | 0.2 nH, Q 15 | pgnd and board ground |
+| vss bond wires | two, 0.5 nH together, Q 15 | vss and board ground |
+| load | 50 ohm | rf_out and board ground |
+| output pad | 150 fF | rf_out and board ground |
+| detector pads and tester input | 1 pF each | det_p, det_n and board ground |
+| enable buffers | two lv inverters on the board's vdd (2 um NMOS, 4 um PMOS) | the tester's enables and pa_en, det_en |
+
+The 0.2 nH pgnd return is part of the class-E network, since the switch and the shunt capacitor share it, and the load network was sized with it. A package or board with a different return inductance shifts the turn-on voltage and must be simulated again. `vss` must not be joined to `pgnd` on die, because pgnd carries the carrier currents of the switch, the drive chain and the match capacitor, which would then share the vss bond wires and move the input stage's reference.
+
+The die carries its own decoupling, all of it lv NMOS in inversion.
+
+| Supply | On-die decoupling | Resonance with its lead |
+|---|---|---|
+| vdrain to pgnd | about 49 pF (`pa_outcaps`) | near 650 MHz with the lead and the pgnd return |
+| vdd to pgnd | about 125 pF (`pa_drvlast`) | near 450 MHz |
+| vdd_quiet to vss | 50 pF behind 10.5 ohm of rsil (`pa_supply`) | filter corner near 300 MHz |
+
+| On-die inductor | Value | Model |
+|---|---|---|
+| L_feed, vdrain to the drain | 2.14 nH | Q 15 at 1.95 GHz, series resistance kept at DC |
+| L_s, series arm to rf_out | 6.4 nH | Q 15 at 1.95 GHz |
+
+The DC resistance of L_feed (about 1.75 ohm in the model) drops part of the drain supply, and the figures count it. An inductor drawn with a lower Q than 15 costs output power and efficiency that these figures do not show.
