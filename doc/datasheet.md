@@ -57,7 +57,7 @@ The IP carries no rating beyond those of its devices and the specification. The 
 |---|---|---|---|
 | switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.16 V at ff_wcs_cold, 3.07 V at fast_cold |
 | switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.86 V at ff_wcs_cold, 2.77 V at fast_cold |
-| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.18 V at fast_cold | from the CI run |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.07 V at fast_cold | extracted, `startup` |
 | switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.461 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.280 V at fast_cold | 1.280 V at fast_cold |
 | lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.334 V at ff_wcs_cold |
@@ -70,7 +70,7 @@ The schematic column comes from the README's results and [crossings.md](crossing
 
 The extracted core is the whole circuit with the three drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and the other seven blocks from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-Where only the clean-clone CI run (`make test`, which runs `signoff run` on every configuration in `signoff/`) will give a figure on the extracted core, the cell reads "from the CI run". The schematic figures of those rows follow in the next table.
+The figures of the rows that only `make test` runs at every corner (detector error, start-up, stability, burst peak, disabled and idle currents, the slow corners' lv stress and harmonic) come from the clean-clone `.ci/run` on commit 8f32b24 (`signoff run signoff/pa.toml` and `signoff/pa_crossings.toml`); its circuits, layouts and benches are those of this datasheet. The schematic figures follow in the next table.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -80,16 +80,16 @@ Where only the clean-clone CI run (`make test`, which runs `signoff run` on ever
 | vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.88 | 2.67 | 3.07 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
 | zvs | worst of 0.8 and 0.9 V | at most 20 % | 7.7 | 5.1 | 9.4 | 9.5 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
 | supply_power | 0.9 V, detector on | at most 60 mW | 53.1 | | | | extracted | `pa_tran` sweep below |
-| detector_error | worst of 10 samples | at most 1.5 dB | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `det_acc` |
-| startup | enable edge to within 1 dB | at most 200 ns | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
-| input_stability | phase margin | at least 45 deg | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `input_loop` |
-| burst_vds_peak | 0.9 V | at most 3.6 V | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
-| disabled_drain_current | pa_en low | at most 10 uA | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `startup` |
-| idle_drain_current | pa_en high, no carrier | at most 100 uA | from the CI run | from the CI run | from the CI run | from the CI run | extracted | `no_drive` |
-| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | from the CI run | from the CI run | 1.280 | extracted | `pa_tran`, runs of this datasheet |
-| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.282 | from the CI run | from the CI run | 1.330 | extracted | `pa_tran`, runs of this datasheet |
+| detector_error | worst of 10 samples | at most 1.5 dB | 0.068 | 0.156 | 0.193 | 0.221 | | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | 37.4 | 72.8 | 59.5 | 25.1 | | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | | extracted | `input_loop` |
+| burst_vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | | extracted | `startup` |
+| disabled_drain_current | pa_en low | at most 10 uA | 1.43 | 1.68 | 0.58 | 2.39 | | extracted | `startup` |
+| idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | | extracted | `no_drive` |
+| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | extracted | `pa_tran`, runs of this datasheet |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.282 | 1.261 | 1.240 | 1.330 | extracted | `pa_tran`, runs of this datasheet |
 | drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.4 | | | | extracted | `pa_tran`, met |
-| second_harmonic (stretch) | 0.9 V | below -30 dBc | -17.2 | from the CI run | from the CI run | -16.6 | extracted | `pa_tran`, missed |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -17.2 | -17.7 | -18.0 | -16.6 | extracted | `pa_tran`, missed |
 | model_pout | 0.8 V | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | model against extracted | `model_cmp`, [model.md](model.md) |
 | driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | extracted | `model_cmp` |
 | ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
@@ -100,11 +100,11 @@ Where only the clean-clone CI run (`make test`, which runs `signoff run` on ever
 |---|---|---|---|---|---|
 | pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.54 | extracted | `pa_tran` in `signoff/crossings/passives.toml`, [layout_pa_switch.md](layout_pa_switch.md) |
 | pout at a crossing | ff_wcs_cold, 0.8 V | at least 9 dBm | 11.23 | extracted | the same |
-| idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | from the CI run | extracted | `no_drive` in `signoff/pa_crossings.toml` |
+| idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.13 to 2.14 uA | extracted | `no_drive` in `signoff/pa_crossings.toml` |
 
 The pa_tran figures of the four corners and the crossings come from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9`, and from `signoff/crossings/passives.toml` for the crossings, at commit c6cfcce ([layout_pa_switch.md](layout_pa_switch.md)). The circuits have not changed since, and the tt runs of this datasheet repeat them to the last digit given. The supply power, the lv stresses and the second harmonic at tt come from the supply sweep below, and those at fast_cold from the fast_cold run named under the absolute maximum ratings.
 
-### Schematic figures of the rows still to run on the extracted core
+### Schematic figures for comparison
 
 These come from the README's results (one `.ci/run` on the schematic) and [crossings.md](crossings.md). Over the corners and crossings where both exist, the drawn blocks moved the output power by at most 0.15 dB, the drain efficiency by 1.2 points, the drain peak by 0.11 V and the turn-on share by 2.1 points.
 
