@@ -9,7 +9,7 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
                 |                                                            |   49 pF to pgnd
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
-             ^ en          (vss)          (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
+        (vss) ^ en         (pgnd)         (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
              |                                         pull-down  |             |                                     C_m 0.92 pF
           pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
