@@ -17,7 +17,7 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF OPEN, and `signoff run signoff/pa_crossings.toml`, SIGNOFF PASS); the model, logic and flow rows name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF PASS, and `signoff run signoff/pa_crossings.toml`, SIGNOFF PASS). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from a transistor-level simulation in which the drawn b
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim` |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim` |
 | ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, [doc/pa_ctrl.md](doc/pa_ctrl.md) |
-| flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.48 ns, hold 0.296 and 0.132 ns (slow, fast) | | | | `logic_flow`, [doc/flow.md](doc/flow.md) |
+| flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns (slow, fast) | | | | `logic_flow`, [doc/flow.md](doc/flow.md) |
 
 The supply power at tt and 0.9 V splits into about 25.7 mW of vdd and 27.3 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.86 V at ff_wcs_cold, under the model card's 3.0 V warning level, and its drain-source peak (at most 3.16 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 
@@ -52,7 +52,7 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## Run time
 
-The last `.ci/run` took 13 min 9 s of wall time on 8 cores and 95 core-minutes (user time). Core-seconds of one run of each bench at tt on this machine:
+The last `.ci/run` (commit 4cfab23) took 24 min 47 s of wall time on 8 cores and 135 core-minutes (user time); another job shared the machine for part of it. It ended with SIGNOFF PASS for every configuration. Core-seconds of one run of each bench at tt on this machine:
 
 | Bench | Core-seconds a run | Runs in CI |
 |---|---|---|
@@ -61,7 +61,11 @@ The last `.ci/run` took 13 min 9 s of wall time on 8 cores and 95 core-minutes (
 | `startup` | about 76 | 8 |
 | `no_drive` | about 10 | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
 | `input_loop` | under 5 | 4 |
-| planted fault (`zvs`, 8 `pa_tran` runs) | about 440 | 1 |
+| `ctrl_cosim` | about 150 to 250 | 4 |
+| `model_cmp` | not timed alone | 4 |
+| `logic_flow` | 167 to 187 | 1 |
+| `logic_sim` | a few | 1 |
+| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`) | 265 s of wall time in all | 3 |
 
 `doc/bench_time.md` compares the shortened benches with their earlier windows, and says why `det_acc` waits 80 ns before its trim and first step.
 

@@ -94,7 +94,7 @@ The figures of the rows that only `make test` runs at every corner (detector err
 | driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | extracted | `model_cmp` |
 | ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
-| flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.04 and 15.48 ns, hold 0.296 and 0.132 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
+| flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
 
 | Crossing row | Condition | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|---|
