@@ -65,7 +65,7 @@ The last `.ci/run` (commit 4cfab23) took 24 min 47 s of wall time on 8 cores and
 | `model_cmp` | not timed alone | 4 |
 | `logic_flow` | 167 to 187 | 1 |
 | `logic_sim` | a few | 1 |
-| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`) | 265 s of wall time in all | 3 |
+| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | not timed alone (265 s of wall time for the three) | 3 |
 
 `doc/bench_time.md` compares the shortened benches with their earlier windows, and says why `det_acc` waits 80 ns before its trim and first step.
 
