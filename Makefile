@@ -82,7 +82,7 @@ signoff: layout extract model cosim
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-test: pytest layout extract signoff
+test: pytest signoff
 
 clean:
 	rm -rf build
