@@ -39,14 +39,14 @@ Every figure below comes from a transistor-level simulation in which the drawn b
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.4 (56.0 at 0.8 V) | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -17.2 | -17.7 | -18.0 | -16.6 | `pa_tran`, missed |
-| model_pout | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | `signoff sim signoff/pa.toml model_cmp` at each corner, extracted switch, last stage and detector pair ([doc/model.md](doc/model.md)) |
-| driven_switch_ron | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | `signoff sim signoff/pa.toml model_cmp` at each corner |
-| logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim` |
-| logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim` |
-| ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, [doc/pa_ctrl.md](doc/pa_ctrl.md) |
-| flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns (slow, fast) | | | | `logic_flow`, [doc/flow.md](doc/flow.md) |
+| model_pout | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| driven_switch_ron | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | `model_cmp`, extracted switch |
+| logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
+| logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
+| ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-The supply power at tt and 0.9 V splits into about 25.7 mW of vdd and 27.3 mW of vdrain. At 0.9 V the switch's gate-drain peak reaches 2.86 V at ff_wcs_cold, under the model card's 3.0 V warning level, and its drain-source peak (at most 3.16 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
+In the same `pa_tran` run at tt and 0.9 V, the supply power splits into about 25.7 mW of vdd and 27.3 mW of vdrain (extracted core). At 0.9 V the switch's gate-drain peak reaches 2.86 V at ff_wcs_cold (`signoff sim signoff/crossings/passives.toml pa_tran` at commit c6cfcce, extracted core), under the model card's 3.0 V warning level, and its drain-source peak (at most 3.16 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 
