@@ -52,7 +52,7 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## Run time
 
-The last `.ci/run` (commit 4cfab23) took 24 min 47 s of wall time on 8 cores and 135 core-minutes (user time); another job shared the machine for part of it. It ended with SIGNOFF PASS for every configuration. Core-seconds of one run of each bench at tt on this machine:
+The last `.ci/run` (commit 98c935e, clean clone, empty HOME) took 27 min 58 s of wall time on 8 cores and 156 core-minutes (user time). It ended with SIGNOFF PASS for every configuration. An earlier run of the same circuits (commit 4cfab23), with another job on the machine for part of it, took 24 min 47 s and 135 core-minutes and gave the same figures. Core-seconds of one run of each bench at tt on this machine:
 
 | Bench | Core-seconds a run | Runs in CI |
 |---|---|---|
