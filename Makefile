@@ -9,8 +9,11 @@ LAYER_PROPS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 REDUCED := $(patsubst layout/%.tcl,build/reduced/%.spice,$(wildcard layout/*.tcl))
 PYTHON_EXE ?= python3
+RECORD_CORNERS := tt slow_cold slow_hot fast_cold
+RECORD_JOBS ?= 4
+RECORD_FITS := $(patsubst %,build/records/%/fitted,$(RECORD_CORNERS))
 
-.PHONY: all deps sizing typical pytest layout extract model cosim layout-png flow signoff test clean
+.PHONY: all deps sizing typical pytest layout extract model model-records cosim layout-png flow signoff test clean FORCE
 
 all: test
 
@@ -53,6 +56,21 @@ model: build/models/pa_model.osdi
 build/models/pa_model.osdi: models/pa_model.va
 	@mkdir -p build/models
 	openvaf $< -o $@
+
+# Long records on the model, too long for CI: model_cmp fits the model on the
+# extracted core at each corner, then the model runs against the drain supply
+# and the load (doc/model_records.md, doc/plot_model_records.png)
+model-records: layout extract model deps
+	$(MAKE) --no-print-directory -j $(RECORD_JOBS) $(RECORD_FITS)
+	$(PYTHON) -m becsynth.modelrecords --runs build/records --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) \
+	    --work build/records/model --out doc/model_records.md --plot doc/plot_model_records.png
+
+build/records/%/fitted: FORCE
+	@mkdir -p build/records
+	$(SIGNOFF) sim signoff/pa.toml model_cmp --corner $* --out build/records/$* > build/records/$*.log 2>&1 || { tail -20 build/records/$*.log; exit 1; }
+	touch $@
+
+FORCE:
 
 # controller compiled for the ctrl_cosim bench
 cosim: build/cosim/pa_ctrl_cosim.vvp

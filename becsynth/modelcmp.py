@@ -1,5 +1,6 @@
 """Verilog-A model against the extracted transistors"""
 
+import json
 import os
 import re
 import subprocess
@@ -14,10 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 VDRAIN = 0.8
 LIMIT = 8.0
 TRAN = "tran 2p 90n 79n"
+PARAMETERS_FILE = "parameters.json"
+NGSPICE_FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.I | re.M)
 CV_VOLTS = [0, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.3, 1.6, 2.0, 2.5, 3.0]
 
-CIRCUIT_VECTORS = ["rf_out", "gate", "pgnd", "det_p", "det_n", "vss"]
-MODEL_VECTORS = ["rf_out", "gate", "pgnd"]
+CIRCUIT_VECTORS = ["rf_out", "gate", "pgnd", "det_p", "det_n", "vss", "idd"]
+
+# vectors of the model run: a name each and its ngspice expression
+MODEL_VECTORS = [("rf_out", "v(rf_out)"), ("gate", "v(xpa.gate)"), ("pgnd", "v(pgnd)")]
 
 
 class CompareError(Exception):
@@ -29,16 +34,16 @@ def top_without_includes():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def board(top):
+def board(top, vdrain=VDRAIN, rload=measure.LOAD_OHM):
     fixture = (ROOT / "benches" / "pa_fixture.spice").read_text()
     return f"""{fixture}
 Vvdd vdd_board 0 {{vdd}}
-Vvdrain vdrain_board 0 {VDRAIN}
+Vvdrain vdrain_board 0 {vdrain:g}
 Vpaen pa_en_board 0 {{vdd}}
 Vdeten det_en_board 0 {{vdd}}
 Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd {top}
 Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
-+ vdd_board vdrain_board pa_en_board det_en_board pa_fixture
++ vdd_board vdrain_board pa_en_board det_en_board pa_fixture rload={rload:g}
 """
 
 
@@ -49,7 +54,7 @@ def run_ngspice(folder, name, deck):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|simulation\(s\) aborted|timestep too small", log, re.I | re.M):
+    if result.returncode != 0 or NGSPICE_FAILURE.search(log):
         raise CompareError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return log
 
@@ -62,9 +67,10 @@ def circuit_deck(header, netlist):
 {board("pa_top")}
 .control
 set num_threads=1
-save rf_out xpa.gate pgnd det_p det_n vss
+save rf_out xpa.gate pgnd det_p det_n vss vvdd#branch
 {TRAN}
-wrdata circuit.txt v(rf_out) v(xpa.gate) v(pgnd) v(det_p) v(det_n) v(vss)
+let idd = -i(Vvdd)
+wrdata circuit.txt v(rf_out) v(xpa.gate) v(pgnd) v(det_p) v(det_n) v(vss) idd
 .endc
 .end
 """
@@ -138,28 +144,45 @@ alter Vgate dc = {vgate_low:.6f}
 """
 
 
-def model_deck(header, parameters):
+def save_name(expression):
+    """The vector that ngspice must keep for v(node), i(source) or -i(source)."""
+    match = re.fullmatch(r"v\(([\w.]+)\)|-?i\((\w+)\)", expression)
+    if not match:
+        raise CompareError(f"no saved vector for {expression!r}")
+    node, source = match.groups()
+    return node if node else f"{source.lower()}#branch"
+
+
+def model_deck(header, parameters, vdrain=VDRAIN, rload=measure.LOAD_OHM, vectors=MODEL_VECTORS, data="model.txt", preload=()):
+    """The model in pa_tran's fixture and window.
+
+    preload names further OSDI files for a deck run outside signoff, whose
+    ngspice set-up loads the kit's compact models itself."""
     osdi = ROOT / "build" / "models" / "pa_model.osdi"
     if not osdi.is_file():
         raise CompareError(f"{osdi} is missing (make model)")
     p = parameters
+    loads = "\n".join(f"pre_osdi {path}" for path in [*preload, osdi])
+    saves = " ".join(save_name(expression) for _, expression in vectors)
+    lets = "\n".join(f"let w_{name} = {expression}" for name, expression in vectors)
     return f"""* model_cmp Verilog-A model in pa_tran's conditions
 .control
-pre_osdi {osdi}
+{loads}
 .endc
 .include {header}
 .include {ROOT / "models" / "pa_model.spice"}
 .model pa_switch_fit pa_switch_model vth={p['vth']:.6g} vround={p['vround']:.6g} beta={p['beta']:.6g} ksat={p['ksat']:.6g}
 + tgate={p['tgate']:.6g} alpha={p['alpha']:.6g} lambda={p['lambda']:.6g} knee={p['knee']:.6g} rj={p['rj']:.6g} cj0={p['cj0']:.6g} phi={p['phi']:.6g} mj={p['mj']:.6g}
 .model pa_drive_fit pa_gate_drive vlow={p['vlow']:.6g} vhigh={p['vhigh']:.6g}
-+ offset={p['offset']:.6g} limit={LIMIT:g} tau={p['tau']:.6g}
++ offset={p['offset']:.6g} limit={LIMIT:g} tau={p['tau']:.6g} isupply={p['isupply']:.6g}
 .model pa_det_fit pa_detector gain={p['det_gain']:.6g} offset={p['det_offset']:.6g} vcm={p['det_vcm']:.6g}
-{board("pa_model_top")}
+{board("pa_model_top", vdrain, rload)}
 .control
 set num_threads=1
-save rf_out xpa.gate pgnd
+save {saves}
 {TRAN}
-wrdata model.txt v(rf_out) v(xpa.gate) v(pgnd)
+{lets}
+wrdata {data} {" ".join(f"w_{name}" for name, _ in vectors)}
 .endc
 .end
 """
@@ -262,6 +285,9 @@ def main():
         pout_circuit, mask = output_power(time, column["rf_out"])
         amplitude = measure.harmonic(time, column["rf_out"], mask, 1)
         parameters = gate_fit(time[mask], (column["gate"] - column["pgnd"])[mask])
+        parameters["isupply"] = measure.mean_over(time, column["idd"], mask)
+        if parameters["isupply"] <= 0:
+            raise CompareError("the vdd supply delivers no current in the transistor run")
 
         # switch cell at the driver's plateaus
         log = run_ngspice(folder, "switch", switch_deck(header, netlist, parameters["vgate_high"], parameters["vgate_low"]))
@@ -270,14 +296,19 @@ def main():
 
         # model with the fitted parameters
         run_ngspice(folder, "model", model_deck(header, parameters))
-        time, column = measure.read_columns(folder / "model.txt", MODEL_VECTORS)
+        time, column = measure.read_columns(folder / "model.txt", [name for name, _ in MODEL_VECTORS])
         pout_model, _ = output_power(time, column["rf_out"])
         error = modelfit.pout_error_db(pout_model, pout_circuit)
     except (CompareError, measure.MeasureError, modelfit.FitError, tester.ProcedureError, OSError) as error:
         print(f"model_cmp: {error}", file=sys.stderr)
         return 1
 
-    scale = {"tau": ("tau_ps", 1e12), "tgate": ("tgate_ps", 1e12), "cj0": ("cj0_pf", 1e12), "ksat": ("ksat_ma", 1e3)}
+    # the fitted set for the model's long records (becsynth.modelrecords)
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "pout_circuit_dbm": pout_circuit, "pout_model_dbm": pout_model, "parameters": parameters}
+    (folder / PARAMETERS_FILE).write_text(json.dumps(record, indent=1) + "\n")
+
+    scale = {"tau": ("tau_ps", 1e12), "tgate": ("tgate_ps", 1e12), "cj0": ("cj0_pf", 1e12), "ksat": ("ksat_ma", 1e3),
+             "isupply": ("isupply_ma", 1e3)}
     for name, value in parameters.items():
         label, factor = scale.get(name, (name, 1))
         print(f"{label} = {value * factor:.6g}")

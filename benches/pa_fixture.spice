@@ -4,7 +4,7 @@
 * two ground returns and a 50 ohm load. Enables arrive through two real
 * inverters on vdd, so they have real edges and a real drive.
 .subckt pa_fixture rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
-+ vdd_board vdrain_board pa_en_board det_en_board rf_amp=0.6325
++ vdd_board vdrain_board pa_en_board det_en_board rf_amp=0.6325 rload=50
 
 * RF source, 0 dBm available
 Vrf rf_src 0 dc 0 sin(0 {rf_amp} 1.95e9)
@@ -25,7 +25,7 @@ Xlgnd pgnd 0 ind_q15 l=0.2n
 
 * load and output pad
 Cpad_out rf_out 0 150f
-Rload rf_out 0 50
+Rload rf_out 0 {rload}
 
 * detector pads, tester input
 Cpad_p det_p 0 1p

@@ -67,6 +67,7 @@ module pa_gate_drive(g, en, vdd, s);
     parameter real limit = 8.0 from (0:inf);       // limiter gain on the sine
     parameter real tau = 30e-12 from (0:inf);      // lag time constant, s
     parameter real rdrive = 1.0 from (0:inf);      // output resistance, ohm
+    parameter real isupply = 0.0 from [0:inf);     // mean current drawn from vdd while enabled, A
 
     real shape, target, enable;
 
@@ -82,6 +83,9 @@ module pa_gate_drive(g, en, vdd, s);
         I(lag, s) <+ ddt(tau * V(lag, s));
 
         I(g, s) <+ (V(g, s) - V(lag, s)) / rdrive;
+
+        // the supply current of every lv block, carried by the drive
+        I(vdd, s) <+ enable * isupply;
     end
 endmodule
 
