@@ -37,6 +37,8 @@ The drive is a sine at 1.95 GHz, limited by a tanh of gain 8 and passed through 
 
 The offset sets the duty cycle, and en is a smooth step at half of vdd on `pa_en`. The drive sits behind 1 ohm.
 
+The drive also carries the supply current of every lv block: it draws i_vdd = en I_supply from vdd into pgnd, where I_supply is the mean vdd current of the transistor run. So the model's overall efficiency counts the driver's power, and the current lifts pgnd through its return as the transistor drive's does. In the transistors the input stage and the detector return to vss; the model returns all of the current to pgnd.
+
 ### Detector
 
 The detector holds the rectified carrier through a first-order lag of 2 ns and scales its mean by pi / 2, so the held level is the carrier amplitude A. The reading follows the straight line of the detector law, det_p - det_n = en G max(A - A_0, 0), with the maximum rounded over 10 mV. det_n sits at the common-mode level V_cm, and both outputs have 100 ohm.
@@ -62,6 +64,7 @@ The fits are in `becsynth/modelfit.py`:
 | r_j | real part of the output capacitance's impedance at 1 V |
 | V_low, V_high | set so that the model's median levels equal the medians of each side of the transistor gate's mid-level |
 | offset | the share of the cycle that the transistor gate spends above its mid-level |
+| I_supply | the mean vdd current at the board over the window of the transistor run |
 | tau | the model's mean 10 to 90 % edge equals the transistor gate's mean of rise and fall |
 | G, A_0, V_cm | A_0 from the straight line of `becsynth/detector_law.csv`, G and V_cm from the transistor reading at the corner |
 
@@ -69,7 +72,7 @@ The bench prints every parameter, the output powers of both simulations and `pou
 
 ## Parameters per corner
 
-The table comes from `signoff sim signoff/pa.toml model_cmp --corner CORNER` for each corner, on the extracted netlists of `pa_switch`, `pa_drvlast` and `det_pair` and the schematics of the other blocks.
+The table comes from the `model_cmp` runs that `make model-records` made at commit c8f9bb5 (`signoff sim signoff/pa.toml model_cmp --corner CORNER`, one a corner), on the extracted netlists of `pa_switch`, `pa_drvlast` and `det_pair` and the schematics of the other blocks.
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -82,6 +85,7 @@ The table comes from `signoff sim signoff/pa.toml model_cmp --corner CORNER` for
 | V_high | V | 1.365 | 1.308 | 1.284 | 1.406 |
 | offset |  | 0.02236 | 0.001838 | 0.01876 | 0.02626 |
 | tau | ps | 26.94 | 30.86 | 33.23 | 20.21 |
+| I_supply | mA | 21.52 | 19.15 | 19.23 | 23.84 |
 | r_on at the high plateau | ohm | 1.346 | 1.397 | 2.228 | 0.8417 |
 | current at 2 V, high plateau | mA | 220.2 | 160.6 | 120.1 | 353.5 |
 | V_th | V | 0.7065 | 0.8292 | 0.7356 | 0.6735 |
@@ -105,17 +109,33 @@ The table comes from `signoff sim signoff/pa.toml model_cmp --corner CORNER` for
 
 ## Errors against the extracted transistors
 
+From the same `model_cmp` runs (commit c8f9bb5):
+
 | Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
 |---|---|---|---|
-| tt | 10.76 | 11.03 | 0.273 |
-| slow_cold | 10.44 | 10.94 | 0.499 |
-| slow_hot | 9.67 | 10.20 | 0.530 |
-| fast_cold | 11.26 | 11.42 | 0.158 |
+| tt | 10.76 | 11.00 | 0.235 |
+| slow_cold | 10.44 | 10.91 | 0.465 |
+| slow_hot | 9.67 | 10.17 | 0.498 |
+| fast_cold | 11.26 | 11.37 | 0.115 |
 
 The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed at the two slow corners. The model gives more power than the transistors at every corner, and most at the slow corners.
 
-The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB.
+The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB), because the current now lifts pgnd through its return as in the transistor run.
 
 ## Own row and planted fault
 
 The bench's r_on at the high plateau is judged by the project's row `driven_switch_ron` (at most 2.4 ohm, the limit of the drawn switch's own row). The planted fault `fault_circuit_model` (`tests/faults/gate_divider_length.patch`) types the clamp divider's upper resistor in `circuits/pa_gate.spice` as 1.3 um long instead of 13 um. Both gate plateaus then drop by about 90 mV at slow_hot, and r_on there rises from 2.23 ohm to 2.60 ohm, so the row fails. That figure comes from one `signoff sim signoff/pa.toml model_cmp --corner slow_hot` with the patch applied.
+
+## Long records
+
+The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
+
+What the records at commit c8f9bb5 show (model, sets fitted on the extracted core; every run gave its figures):
+
+- Output power rises with the square of the supply, from 6.2 to 7.2 dBm at 0.5 V to 11.1 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.1 to 0.5 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.67 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 57.9 to 57.2 % at tt, 52.6 to 50.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 50.3 % at slow_hot and 0.9 V, while the transistors give 46.7 % there (the binding row's worst figure), so the model is about 4 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 13.5 to 15.7 % at 0.5 V to 27.1 to 31.2 % at 0.9 V, because the 19 to 24 mA of vdd current does not scale with the drain supply.
+- The harmonics hardly move with the supply: H2 -15.2 to -16.9 dBc, H3 -32.7 to -36.7 dBc, H4 -46.6 to -47.7 dBc, H5 -54.9 to -59.9 dBc. H2 misses the -30 dBc stretch row by about 14 dB on the model too; the series branch's loaded Q of 1.2 sets it.
+- Against the load, the output power holds within 0.2 dB of its 50 ohm figure from 35 to 70 ohm at tt and slow_cold. It falls by 0.3 dB at the 35 ohm end at slow_hot and by 0.4 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.3 % at 35 ohm to 61.1 % at 70 ohm at tt), and the drain peak falls (2.94 V to 2.48 V at tt). The highest drain peak in the load records is 3.03 V at 35 ohm, fast_cold, 0.8 V. At 0.9 V the supply records give 3.15 V into 50 ohm at fast_cold; a 35 ohm load at 0.9 V was not run.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.110 dB (fast_cold) to 0.199 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
+
