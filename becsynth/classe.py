@@ -385,6 +385,32 @@ def feed_sizing(frequency, vdc, r_load, feed_ratio, r_on=0.0, r_c=0.0, l_gnd=0.0
 
 # Command line
 
+# Harmonic trap in place of a shunt capacitor
+
+def harmonic_trap(frequency, c_shunt, order=2):
+    """Series L and C that resonate at order times the carrier and still
+    present the shunt capacitance c_shunt at the carrier.
+
+    At the carrier X = omega L - 1 / (omega C) = -1 / (omega c_shunt), and
+    L C = 1 / (order omega)^2, so C = c_shunt (1 - 1 / order^2) and
+    L = 1 / ((order omega)^2 C)."""
+    _require("frequency", frequency, positive=True)
+    _require("c_shunt", c_shunt, positive=True)
+    if not isinstance(order, int) or order < 2:
+        raise SizingError(f"a trap needs a harmonic order of 2 or more, got {order!r}")
+    omega = 2 * math.pi * frequency
+    c_trap = c_shunt * (1 - 1 / order ** 2)
+    l_trap = 1 / ((order * omega) ** 2 * c_trap)
+    return c_trap, l_trap
+
+
+def _run_trap(args):
+    c_trap, l_trap = harmonic_trap(args.frequency, args.c_shunt, args.order)
+    r_trap = 2 * math.pi * args.frequency * l_trap / args.q_ind
+    return {"c_trap_pf": c_trap * 1e12, "l_trap_nh": l_trap * 1e9,
+            "r_trap_ohm": r_trap, "notch_hz": args.order * args.frequency}, None
+
+
 def _number(text):
     try:
         value = float(text)
@@ -553,13 +579,21 @@ def _parser():
     design.add_argument("--feed-steps", type=_count, default=16, help="sweep points (default 16)")
     design.add_argument("--isat", type=_positive, help="switch saturation current, A")
     design.add_argument("--json", metavar="FILE", help="also write the figures here")
+
+    trap = commands.add_parser(
+        "trap", help="series L-C trap at a harmonic that stands in for a shunt capacitor at the carrier")
+    trap.add_argument("--frequency", type=_positive, required=True, help="carrier, Hz")
+    trap.add_argument("--c-shunt", type=_positive, required=True, help="shunt capacitance to replace, F")
+    trap.add_argument("--order", type=_count, default=2, help="harmonic to short (default 2)")
+    trap.add_argument("--q-ind", type=_positive, default=15.0, help="inductor Q at the carrier (default 15)")
+    trap.add_argument("--json", metavar="FILE", help="also write the figures here")
     return parser
 
 
 def main(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
-    run = _run_choke if args.command == "choke" else _run_design
+    run = {"choke": _run_choke, "design": _run_design, "trap": _run_trap}[args.command]
     try:
         figures, failure = run(args)
     except (SizingError, ValueError) as error:

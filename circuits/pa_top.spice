@@ -27,7 +27,8 @@ Xgate last_out gate pa_en vdd pgnd pa_gate
 
 * switch and load network
 Xswitch gate drain pgnd pa_switch
-Xoutcaps drain ns rf_out vdrain pgnd pa_outcaps
+Xoutcaps drain ns rf_out trap vdrain pgnd pa_outcaps
+Xtrap trap pgnd ind_q15 l=2.36n   ; second-harmonic trap with the 0.707 pF of pa_outcaps
 Xfeed vdrain drain ind_q15 l=2.14n
 Xseries ns rf_out ind_q15 l=6.4n
 

@@ -14,7 +14,8 @@ XCsh drain pgnd cap_cmim w=16u l=16u
 
 * load network
 XCs drain ns cap_cmim w=36u l=36u
-XCm rf_out pgnd cap_cmim w=25u l=25u
+XCt rf_out trap cap_cmim w=21.65u l=21.65u
+Xtrap trap pgnd ind_q15 l=2.36n
 Cdec vdrain pgnd 49p   ; the MOS decoupling of pa_outcaps at 0.8 V
 Xfeed vdrain drain ind_q15 l=2.14n
 Xseries ns rf_out ind_q15 l=6.4n

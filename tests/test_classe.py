@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 
 from becsynth.classe import (IDEAL_LOAD, IDEAL_REACTANCE, IDEAL_SUSCEPTANCE,  # noqa: E402
                              ConvergenceError, SizingError, choke_sizing, feed_sizing)
+from becsynth import classe  # noqa: E402
 
 import numpy as np  # noqa: E402
 import pytest  # noqa: E402
@@ -309,3 +310,40 @@ def test_non_convergence_fails_command_line(tmp_path):
     assert result.returncode != 0
     assert "converge" in result.stderr
     assert not path.exists()
+
+
+# harmonic trap in place of the match capacitor
+
+def test_trap_known_answer():
+    c_trap, l_trap = classe.harmonic_trap(1e9, 4e-12, 2)
+    assert c_trap == pytest.approx(3e-12, rel=1e-12)
+    omega = 2 * math.pi * 1e9
+    assert 1 / math.sqrt(l_trap * c_trap) == pytest.approx(2 * omega, rel=1e-12)
+    reactance = omega * l_trap - 1 / (omega * c_trap)
+    assert reactance == pytest.approx(-1 / (omega * 4e-12), rel=1e-12)
+
+
+def test_trap_factor_of_two():
+    c_one, l_one = classe.harmonic_trap(1.95e9, 1e-12)
+    c_two, l_two = classe.harmonic_trap(1.95e9, 2e-12)
+    assert c_two == pytest.approx(2 * c_one, rel=1e-12)
+    assert l_two == pytest.approx(l_one / 2, rel=1e-12)
+
+
+def test_trap_third_harmonic():
+    c_trap, l_trap = classe.harmonic_trap(1e9, 9e-12, 3)
+    assert c_trap == pytest.approx(8e-12, rel=1e-12)
+    assert 1 / math.sqrt(l_trap * c_trap) == pytest.approx(3 * 2 * math.pi * 1e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("frequency, c_shunt, order", [(1e9, -1e-12, 2), (0, 1e-12, 2), (1e9, 1e-12, 1), (1e9, float("nan"), 2), (1e9, 1e-12, 2.5)])
+def test_trap_bad_input(frequency, c_shunt, order):
+    with pytest.raises((classe.SizingError, ValueError)):
+        classe.harmonic_trap(frequency, c_shunt, order)
+
+
+def test_trap_command_rejects_garbled_input(capsys):
+    with pytest.raises(SystemExit):
+        classe.main(["trap", "--frequency", "1.95e9", "--c-shunt", "one"])
+    assert classe.main(["trap", "--frequency", "1.95e9", "--c-shunt", "0.94e-12"]) == 0
+    assert "l_trap_nh" in capsys.readouterr().out
