@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - blocks LVS
      - The script switches units around each via call (``layout/det_pair.tcl``); LVS of each block catches a missing via.
      - lvs in ``signoff/det_pair.toml``; fault_layout.
+   * - M1
+     - The model's switch lets the drain rise about 20 ps earlier after turn-off than the extracted switch, so the model gives 0.1 to 0.5 dB more output power than the transistors, most at the slow corners.
+     - costs model accuracy
+     - None that a measurement supports: a 25 ps channel lag set by hand took the error down, but no simulation of the switch gives that value, so the fitted 5 to 6 ps stays. ``model_pout`` (0.7 dB) is met at every corner; the 0.3 dB aim is missed at slow_cold and slow_hot (``doc/model.md``).
+     - model_pout at every corner.
+   * - M2
+     - The first model drew no current from vdd, so it had no overall efficiency and missed the lift of pgnd by the drive chain's current.
+     - costs model accuracy
+     - The gate drive carries the mean vdd current of the transistor run (I_supply, fitted by ``model_cmp``) into pgnd. The model's error fell by 0.03 to 0.04 dB at every corner (``doc/model.md``).
+     - model_pout; the overall efficiency of ``doc/model_records.md``.
+   * - H1
+     - The L match's shunt capacitor leaves the second harmonic at -16.6 to -18.0 dBc, 12 dB over the stretch row, and a loaded Q of 2.5 would gain only about 6 dB.
+     - misses a stretch row
+     - The match capacitor is the capacitor of a series trap at 3.9 GHz (0.707 pF with 2.36 nH, ``python3 -m becsynth.classe trap``), which presents the same 0.94 pF at the carrier. -42.9 dBc at tt and -32.0 to -32.9 dBc at the other corners and crossings (``doc/failures/second_harmonic.md``).
+     - second_harmonic (stretch) at every corner; ``tests/test_classe.py``.
+   * - C1
+     - ``det_ready`` fell one clock after the enable that dropped, so for 20 ns it said ready over a detector or PA that was already off.
+     - wrong test reading
+     - ``det_ready`` is cleared from the enables' next values, so it falls on the same edge as the enable (``rtl/pa_ctrl.sv``, ``doc/pa_ctrl.md``).
+     - logic_bench, which checks ``det_ready`` after every clock edge.
+   * - F1
+     - The kit's die-level density rules give 12 errors on the bare controller block, because the stock flow fills metal only and a 135 um block stays under the minimum densities.
+     - none for the block
+     - Printed as ``density_drc_errors`` and not counted in ``violations``; every other rule of the deck is counted. The rules belong to the finished die after its own fill (``doc/flow.md``).
+     - logic_flow, flow_violations.

@@ -10,7 +10,7 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
         (vss) ^ en         (pgnd)         (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
-             |                                         pull-down  |             |                                     C_m 0.92 pF
+             |                                         pull-down  |             |                                     trap: 0.707 pF + 2.36 nH (3.9 GHz)
           pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
 ```
@@ -89,7 +89,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the two Q 15 inductors (`models/ind_q15.spice`). Three blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone.
+Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap). Three blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone.
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | `pa_drvlast` | last inverter with its vdd decoupling (MOS) | pgnd |
 | `pa_gate` | coupling MIM, clamp that sets the gate's low level from an hv replica and an rppd ratio, drive sense that holds the reference off with no carrier, pull-down while disabled | pgnd |
 | `pa_switch` | twenty-eight 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
-| `pa_outcaps` | series resonator capacitor, match capacitor, vdrain decoupling (MOS) | pgnd |
+| `pa_outcaps` | series resonator capacitor, the second-harmonic trap's capacitor (the match capacitor), vdrain decoupling (MOS) | pgnd |
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |
 | `det_pair` | diode-connected rectifier and its unexcited replica | vss |
 | `det_buf` | source-follower pair | vss |

@@ -1,8 +1,8 @@
 # becsynth datasheet
 
-becsynth is a single-ended class-E power amplifier for 1.95 GHz on IHP SG13G2, with an on-die power detector. From a 0.8 V drain supply it delivers about 10.8 dBm into 50 ohm at the typical corner with a drain efficiency of about 56 %. A self-biased input stage takes 0 dBm from a 50 ohm source, a tapered inverter chain drives the gate of a 2.8 mm sg13_hv NMOS switch through a coupling capacitor and a clamp, and a series-tuned network with an L match feeds the load. The detector rectifies a divided copy of the output and gives a differential DC reading that a production tester reads in test mode after a one-point gain trim.
+becsynth is a single-ended class-E power amplifier for 1.95 GHz on IHP SG13G2, with an on-die power detector. From a 0.8 V drain supply it delivers about 10.8 dBm into 50 ohm at the typical corner with a drain efficiency of about 56 %. A self-biased input stage takes 0 dBm from a 50 ohm source, a tapered inverter chain drives the gate of a 2.8 mm sg13_hv NMOS switch through a coupling capacitor and a clamp, and a series-tuned network with an L match feeds the load. The match's shunt capacitor is the capacitor of a series trap that shorts the output at the second harmonic. The detector rectifies a divided copy of the output and gives a differential DC reading that a production tester reads in test mode after a one-point gain trim.
 
-The feed and series inductors are on die. The kit has no inductor model, so every figure here uses the project's lumped model of Q 15 at 1.95 GHz (`models/ind_q15.spice`) for them, and the inductors are not drawn.
+The feed, series and trap inductors are on die. The kit has no inductor model, so every figure here uses the project's lumped model of Q 15 at 1.95 GHz (`models/ind_q15.spice`) for them, and the inductors are not drawn.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The feed and series inductors are on die. The kit has no inductor model, so ever
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
              ^ en          (pgnd)         (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
-             |                                         pull-down  |             |                                     C_m 0.92 pF
+             |                                         pull-down  |             |                                     trap: 0.707 pF + 2.36 nH (3.9 GHz)
           pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
 ```
@@ -261,5 +261,6 @@ The die carries its own decoupling, all of it lv NMOS in inversion.
 |---|---|---|
 | L_feed, vdrain to the drain | 2.14 nH | Q 15 at 1.95 GHz, series resistance kept at DC |
 | L_s, series arm to rf_out | 6.4 nH | Q 15 at 1.95 GHz |
+| L_t, second-harmonic trap, from the 0.707 pF MIM to pgnd | 2.36 nH | Q 15 at 1.95 GHz |
 
 The DC resistance of L_feed (about 1.75 ohm in the model) drops part of the drain supply, and the figures count it. An inductor drawn with a lower Q than 15 costs output power and efficiency that these figures do not show.

@@ -46,4 +46,4 @@ python3 -m becsynth.classe design --frequency 1.95e9 --vdc 0.8 --load 35 \
 | Peak switch current | 79.4 mA | 76.3 mA in `switch_char` at tt | Below the 123 mA saturation current at slow_hot, so the R1 check passes with a margin of 1.55. The transient at slow_hot peaks at 69.2 mA (margin 1.78). |
 | Peak drain voltage | 2.62 V at 0.8 V | 3.01 V in `pa_tran` at tt and 0.9 V | |
 
-The network is sized for 35 ohm, and an L match (0.92 pF MIM at rf_out beside the 0.15 pF pad, 1.87 nH of series arm in L_s, Q 0.65) brings the 50 ohm load to it. The `pa_tran` figures are from the `.ci/run` of the README and the `switch_char` figures from the tt run above, both on the schematic.
+The network is sized for 35 ohm, and an L match (0.92 pF MIM at rf_out beside the 0.15 pF pad, 1.87 nH of series arm in L_s, Q 0.65) brings the 50 ohm load to it. The match's MIM was later made the capacitor of a second-harmonic trap, 0.707 pF in series with 2.36 nH, which presents the same 0.94 pF at the carrier (`python3 -m becsynth.classe trap`, [failures/second_harmonic.md](failures/second_harmonic.md)). The `pa_tran` figures are from the `.ci/run` of the README and the `switch_char` figures from the tt run above, both on the schematic.
