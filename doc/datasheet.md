@@ -127,19 +127,19 @@ The table gives every figure that `pa_tran` prints at tt on the extracted core, 
 
 | Figure | 0.8 V | 0.9 V | Unit |
 |---|---|---|---|
-| output power into 50 ohm | 10.76 | 11.80 | dBm |
-| drain efficiency | 56.0 | 55.4 | % |
-| power-added efficiency | 25.3 | 28.5 | % |
-| total supply power, detector on | 47.1 | 53.1 | mW |
-| vdd share | 25.8 | 25.7 | mW |
-| vdrain share | 21.3 | 27.3 | mW |
-| switch drain-source peak | 2.61 | 2.95 | V |
-| switch gate-drain peak | 2.30 | 2.64 | V |
-| gate-source levels | 0.223 to 1.411 | 0.221 to 1.412 | V |
-| drain-source voltage at turn-on, share of peak | 7.7 | 6.4 | % |
-| second harmonic | -17.3 | -17.2 | dBc |
+| output power into 50 ohm | 10.74 | 11.78 | dBm |
+| drain efficiency | 56.2 | 55.6 | % |
+| power-added efficiency | 25.2 | 28.5 | % |
+| total supply power, detector on | 47.0 | 52.9 | mW |
+| vdd share | 25.9 | 25.8 | mW |
+| vdrain share | 21.1 | 27.1 | mW |
+| switch drain-source peak | 2.60 | 2.94 | V |
+| switch gate-drain peak | 2.30 | 2.63 | V |
+| gate-source levels | 0.220 to 1.410 | 0.217 to 1.412 | V |
+| drain-source voltage at turn-on, share of peak | 6.7 | 5.3 | % |
+| second harmonic | -43.4 | -42.9 | dBc |
 
-The second harmonic misses its stretch row by about 13 dB because the series branch's loaded Q is only 1.2. The vdd share stays near 26 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
+The second-harmonic trap at rf_out holds the second harmonic near -43 dBc at tt; at the other corners the MIM's corner moves the notch and leaves about -32 dBc ([failures/second_harmonic.md](failures/second_harmonic.md)). The vdd share stays near 26 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
 
 ### Drawn blocks
 
@@ -168,21 +168,23 @@ The sweep's `signoff sim` exits non-zero, because the pout rows miss at the 0.5 
 
 ![Switch drain and gate waveforms](plot_waveforms.png)
 
-The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.22 V and 1.41 V, its low level held up by the clamp. The drain rises while the switch is off, peaks at 2.61 V and comes back to about 0.2 V, 7.7 % of its peak, as the gate turns on again.
+The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.22 V and 1.41 V, its low level held up by the clamp. The drain rises while the switch is off, peaks at 2.60 V and comes back to about 0.17 V, 6.7 % of its peak, as the gate turns on again.
 
 ### Detector reading against output power
 
 ![Detector reading against output power](plot_detector.png)
 
-One `det_acc` run at tt without mismatch, extracted core. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which was made from the schematic. The drawn pair reads about 5 % lower than the schematic ([layout_det_pair.md](layout_det_pair.md)), and the one-point trim takes out most of that. After the trim the estimate lies within 0.054 dB of the output power at every step (`err_db` of this run), against 1.5 dB allowed.
+One `det_acc` run at tt without mismatch, extracted core. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt on the same circuit. At tt the error after the trim is therefore only the trim run's small difference from the 0.8 V step, 0.003 dB (`err_db` of this run); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
 
 | vdrain (V) | Output power (dBm) | Reading (mV) | Error after trim (dB) |
 |---|---|---|---|
-| 0.5 | 6.63 | 281.0 | -0.054 |
-| 0.6 | 8.22 | 342.9 | -0.037 |
-| 0.7 | 9.58 | 406.5 | -0.018 |
-| 0.8 | 10.76 | 471.4 | -0.004 |
-| 0.9 | 11.80 | 537.1 | +0.009 |
+| 0.5 | 6.59 | 247.9 | -0.003 |
+| 0.6 | 8.19 | 301.7 | -0.003 |
+| 0.7 | 9.55 | 357.0 | -0.003 |
+| 0.8 | 10.73 | 413.4 | -0.003 |
+| 0.9 | 11.77 | 470.6 | -0.003 |
+
+The readings are about 12 % lower than before the second-harmonic trap, because the output carries almost no second harmonic to add to the detected amplitude.
 
 ### Output power and efficiency against drain supply
 
@@ -192,13 +194,13 @@ Five `pa_tran` runs at tt on the extracted core, from the sweep command above.
 
 | vdrain (V) | Output power (dBm) | Drain efficiency (%) | Total supply power (mW) |
 |---|---|---|---|
-| 0.5 | 6.63 | 59.5 | 33.8 |
-| 0.6 | 8.22 | 57.9 | 37.5 |
-| 0.7 | 9.58 | 56.8 | 41.9 |
-| 0.8 | 10.76 | 56.0 | 47.1 |
-| 0.9 | 11.80 | 55.4 | 53.1 |
+| 0.5 | 6.59 | 59.7 | 33.7 |
+| 0.6 | 8.19 | 58.1 | 37.4 |
+| 0.7 | 9.55 | 57.0 | 41.8 |
+| 0.8 | 10.74 | 56.2 | 47.0 |
+| 0.9 | 11.78 | 55.6 | 52.9 |
 
-The output power rises by 5.2 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 59.5 % to 55.4 %.
+The output power rises by 5.2 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 59.7 % to 55.6 %.
 
 ### Layouts
 
