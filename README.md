@@ -46,7 +46,7 @@ Every figure below comes from a transistor-level simulation in which the drawn b
 | ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-In the same `pa_tran` run at tt and 0.9 V, the supply power splits into about 25.7 mW of vdd and 27.3 mW of vdrain (extracted core). At 0.9 V the switch's gate-drain peak reaches 2.86 V at ff_wcs_cold (`signoff sim signoff/crossings/passives.toml pa_tran` at commit c6cfcce, extracted core), under the model card's 3.0 V warning level, and its drain-source peak (at most 3.16 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The second harmonic misses its stretch row by about 12 dB because the series branch's loaded Q is only 1.2.
+In the same `pa_tran` run at tt and 0.9 V, the supply power splits into about 25.8 mW of vdd and 27.1 mW of vdrain (extracted core). At 0.9 V the switch's gate-drain peak reaches 2.84 V at ff_wcs_cold (`signoff sim signoff/crossings/passives.toml pa_tran`, extracted core, [doc/crossings.md](doc/crossings.md)), under the model card's 3.0 V warning level, and its drain-source peak (at most 3.14 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to -42.9 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 

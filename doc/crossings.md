@@ -2,6 +2,37 @@
 
 The crossings are the corners that the specification's ranges allow beyond the four corners of the sign-off: best-case passives against slow transistors and worst-case passives against fast ones, at both ends of the temperature range, and fast transistors at 85 C at both vdd limits. Slow and cold (ss, 1.14 V, -40 C) is the sign-off's own `slow_cold` corner. The kit moves rhigh by 25 %, rppd by 10 % and the MIM by 10 % between its corners, independently of the MOS corner.
 
+## With the second-harmonic trap, extracted core
+
+The match capacitor became a second-harmonic trap (0.707 pF with 2.36 nH, [failures/second_harmonic.md](failures/second_harmonic.md)). `pa_tran` was run again at every corner and crossing on the extracted core (the drawn `pa_switch`, `pa_drvlast` and `det_pair`, the other blocks schematic), in a working copy whose netlist lines are those of commit a3decc4:
+
+```
+signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9
+signoff sim signoff/crossings/passives.toml pa_tran --corner CORNER --at vdrain=0.8,0.9
+signoff sim signoff/crossings/fast_hot.toml pa_tran --corner CORNER --at vdrain=0.8,0.9
+```
+
+The fast and hot pair ran in the project's own checkout at commit f42ac44, which holds the same netlist lines.
+
+| Corner | pout at 0.8 V | Drain efficiency, worst of 0.8 and 0.9 V | vds_peak at 0.9 V | zvs, worst | vdd_vss_max | lv_vds_max | Supply at 0.9 V | Gate levels, 0.8 and 0.9 V | pae at 0.9 V | H2 at 0.9 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.74 dBm | 55.6 % | 2.94 V | 6.7 % | 1.217 V | 1.286 V | 52.9 mW | 0.217 to 1.411 V | 28.5 % | -42.9 dBc |
+| slow_cold | 10.46 dBm | 51.1 % | 2.88 V | 3.6 % | 1.154 V | 1.267 V | 49.4 mW | 0.190 to 1.383 V | 28.5 % | -32.2 dBc |
+| slow_hot | 9.69 dBm | 46.4 % | 2.67 V | 8.0 % | 1.153 V | 1.244 V | 47.0 mW | 0.199 to 1.363 V | 24.7 % | -32.4 dBc |
+| fast_cold | 11.22 dBm | 61.2 % | 3.07 V | 8.2 % | 1.280 V | 1.332 V | 57.6 mW | 0.216 to 1.438 V | 29.3 % | -32.0 dBc |
+| ss_bcs_hot | 9.60 dBm | 49.6 % | 2.61 V | 14.0 % | 1.154 V | 1.236 V | 44.6 mW | 0.204 to 1.345 V | 25.4 % | -32.9 dBc |
+| ss_bcs_cold | 10.24 dBm | 53.7 % | 2.78 V | 10.3 % | 1.155 V | 1.253 V | 46.3 mW | 0.199 to 1.361 V | 28.8 % | -32.5 dBc |
+| ff_wcs_cold | 11.18 dBm | 58.1 % | 3.14 V | 3.0 % | 1.280 V | 1.336 V | 58.9 mW | 0.216 to 1.460 V | 28.4 % | -32.1 dBc |
+| ff_wcs_hot | 10.76 dBm | 55.0 % | 3.00 V | 6.3 % | 1.279 V | 1.336 V | 58.6 mW | 0.217 to 1.457 V | 25.8 % | -32.4 dBc |
+| ff_hot_low | 10.58 dBm | 55.9 % | 2.87 V | 11.1 % | 1.157 V | 1.216 V | 50.6 mW | 0.200 to 1.315 V | 28.6 % | -32.4 dBc |
+| ff_hot_high | 10.83 dBm | 58.3 % | 2.94 V | 11.5 % | 1.280 V | 1.332 V | 57.4 mW | 0.218 to 1.436 V | 26.8 % | -32.2 dBc |
+
+The least output power is 9.60 dBm at ss_bcs_hot (row pout_passive_crossing, limit 9 dBm), the highest drain peak 3.14 V at ff_wcs_cold, where the gate-drain peak is 2.84 V, and the worst turn-on share 14.0 % at ss_bcs_hot. The second harmonic is -42.9 dBc at tt and -32.0 to -32.9 dBc wherever the MIM is at a corner. The supply power reaches 58.9 mW at ff_wcs_cold.
+
+The tables below are the schematic runs from before the drawn blocks and the trap.
+
+## Schematic, before the trap
+
 Each bench was run once on the schematic, with the circuits of commit 60a9f4a (the hv replica and the drive sense in `pa_gate`), with these commands from the project's root. The configurations are in `signoff/crossings/` and are not run by CI. The sign-off's four corners were run the same way with `signoff/pa.toml` and stand in the first rows of each table for comparison.
 
 ```
@@ -18,7 +49,7 @@ signoff sim signoff/crossings/fast_hot.toml BENCH --corner CORNER [--at vdrain=0
 | ff_hot_low | ff, 1.14 V, 85 C, bcs |
 | ff_hot_high | ff, 1.26 V, 85 C, bcs |
 
-## pa_tran
+### pa_tran
 
 | Corner | pout at 0.8 V | Drain efficiency, worst of 0.8 and 0.9 V | vds_peak at 0.9 V | zvs, worst | vdd_vss_max | lv_vds_max | Supply at 0.9 V | Gate levels, 0.8 and 0.9 V | pae at 0.9 V |
 |---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +66,7 @@ signoff sim signoff/crossings/fast_hot.toml BENCH --corner CORNER [--at vdrain=0
 
 The supply power is held to 60 mW by the specification only at tt; at the fast corners with vdd at 1.26 V it reaches 60.1 to 60.2 mW. Every corner and crossing meets the 9.5 dBm aimed at before drawing; the least is 9.69 dBm at ss_bcs_hot, kept as the row pout_passive_crossing in `signoff/pa_crossings.toml`. The gate's highest level, 1.472 V at ff_wcs_cold, stays under the lv clamp's 1.5 V.
 
-## startup, input_loop, det_acc
+### startup, input_loop, det_acc
 
 | Corner | ton, worst | Burst drain peak | Disabled drain current | Phase margin | Detector error (no mismatch) |
 |---|---|---|---|---|---|
@@ -52,7 +83,7 @@ The supply power is held to 60 mW by the specification only at tt; at the fast c
 
 `startup` runs at the corner's drain supply (0.8 V at the ss crossings, 0.9 V at the ff ones) and, at the sign-off's corners, also at 0.9 V. Start-up is longest at slow_cold because the gate's reference starts only when the drive toggles.
 
-## no_drive
+### no_drive
 
 | Corner | Idle drain current | Gate at rest | Idle vdd current |
 |---|---|---|---|

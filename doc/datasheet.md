@@ -53,18 +53,18 @@ The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fas
 
 The IP carries no rating beyond those of its devices and the specification. The table sets each limit against the largest figure simulated inside the operating conditions. No supply above 1.26 V on vdd or 0.9 V on vdrain was simulated, so those are also the highest supplies for which a stress figure exists.
 
-| Stress | Limit | Schematic, worst corner | Extracted core, worst of the corners run |
+| Stress | Limit | Schematic before the trap, worst corner | Extracted core with the trap, worst of the corners and crossings |
 |---|---|---|---|
-| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.16 V at ff_wcs_cold, 3.07 V at fast_cold |
-| switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.86 V at ff_wcs_cold, 2.77 V at fast_cold |
+| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.14 V at ff_wcs_cold, 3.07 V at fast_cold |
+| switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.84 V at ff_wcs_cold, 2.78 V at fast_cold |
 | switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.07 V at fast_cold | extracted, `startup` |
-| switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.461 V at ff_wcs_cold |
+| switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.460 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.280 V at fast_cold | 1.280 V at fast_cold |
-| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.334 V at ff_wcs_cold |
+| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.336 V at ff_wcs_cold |
 
 Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
 
-The schematic column comes from the README's results and [crossings.md](crossings.md). The extracted column comes from `signoff sim signoff/pa.toml pa_tran --corner fast_cold --at vdrain=0.9` and `signoff sim signoff/crossings/passives.toml pa_tran --corner ff_wcs_cold --at vdrain=0.9` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`).
+The schematic column comes from the schematic runs of [crossings.md](crossings.md), before the drawn blocks and the trap. The extracted column comes from the `pa_tran` runs at every corner and crossing in the first table of [crossings.md](crossings.md) (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`), and the burst peak from `startup` in the release run named under the electrical characteristics.
 
 ## Electrical characteristics
 

@@ -72,51 +72,51 @@ The bench prints every parameter, the output powers of both simulations and `pou
 
 ## Parameters per corner
 
-The table comes from the `model_cmp` runs that `make model-records` made at commit c8f9bb5 (`signoff sim signoff/pa.toml model_cmp --corner CORNER`, one a corner), on the extracted netlists of `pa_switch`, `pa_drvlast` and `det_pair` and the schematics of the other blocks.
+The table comes from the `model_cmp` runs that `make model-records` made at commit f42ac44 (with the second-harmonic trap; the uncommitted changes of that run were documents only) (`signoff sim signoff/pa.toml model_cmp --corner CORNER`, one a corner), on the extracted netlists of `pa_switch`, `pa_drvlast` and `det_pair` and the schematics of the other blocks.
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gate low plateau (median) | V | 0.3067 | 0.3125 | 0.3062 | 0.292 |
-| gate high plateau (median) | V | 1.349 | 1.285 | 1.255 | 1.4 |
-| gate rise, 10 to 90 % | ps | 63.78 | 64.46 | 68.63 | 51.76 |
-| gate fall, 10 to 90 % | ps | 64.36 | 79.32 | 84.58 | 49.87 |
-| share of the cycle above mid-level |  | 0.4929 | 0.4994 | 0.494 | 0.4916 |
-| V_low | V | 0.2922 | 0.2901 | 0.2795 | 0.2868 |
-| V_high | V | 1.365 | 1.308 | 1.284 | 1.406 |
-| offset |  | 0.02236 | 0.001838 | 0.01876 | 0.02626 |
-| tau | ps | 26.94 | 30.86 | 33.23 | 20.21 |
-| I_supply | mA | 21.52 | 19.15 | 19.23 | 23.84 |
-| r_on at the high plateau | ohm | 1.346 | 1.397 | 2.228 | 0.8417 |
-| current at 2 V, high plateau | mA | 220.2 | 160.6 | 120.1 | 353.5 |
-| V_th | V | 0.7065 | 0.8292 | 0.7356 | 0.6735 |
-| v_round | V | 0.05773 | 0.05773 | 0.06415 | 0.046 |
-| beta | S/V | 1.159 | 1.566 | 0.8622 | 1.642 |
-| k_sat | mA | 382.8 | 396.4 | 271.7 | 511.1 |
-| alpha |  | 1.551 | 1.366 | 1.503 | 1.505 |
-| lambda | 1/V | 0.07124 | 0.08845 | 0.08849 | 0.05908 |
-| n |  | 2.3 | 2.4 | 2.35 | 2.35 |
-| t_gate | ps | 5.869 | 5.448 | 5.496 | 6.318 |
+| gate low plateau (median) | V | 0.3073 | 0.314 | 0.3069 | 0.2927 |
+| gate high plateau (median) | V | 1.35 | 1.288 | 1.258 | 1.4 |
+| gate rise, 10 to 90 % | ps | 63.85 | 64.95 | 69.35 | 51.62 |
+| gate fall, 10 to 90 % | ps | 64.09 | 79.18 | 84.4 | 49.72 |
+| share of the cycle above mid-level |  | 0.4948 | 0.5019 | 0.4966 | 0.4924 |
+| V_low | V | 0.2927 | 0.2909 | 0.2794 | 0.2875 |
+| V_high | V | 1.366 | 1.31 | 1.286 | 1.406 |
+| offset |  | 0.01646 | -0.005896 | 0.01072 | 0.02381 |
+| tau | ps | 26.89 | 30.95 | 33.37 | 20.13 |
+| I_supply | mA | 21.57 | 19.22 | 19.29 | 23.87 |
+| r_on at the high plateau | ohm | 1.344 | 1.388 | 2.218 | 0.8412 |
+| current at 2 V, high plateau | mA | 220.7 | 162 | 121 | 353.9 |
+| V_th | V | 0.7065 | 0.8292 | 0.7352 | 0.6734 |
+| v_round | V | 0.05773 | 0.05779 | 0.06395 | 0.04595 |
+| beta | S/V | 1.158 | 1.566 | 0.8613 | 1.642 |
+| k_sat | mA | 382.9 | 397.3 | 276.3 | 511.1 |
+| alpha |  | 1.551 | 1.367 | 1.523 | 1.505 |
+| lambda | 1/V | 0.07115 | 0.08791 | 0.08815 | 0.05904 |
+| n |  | 2.3 | 2.4 | 2.3 | 2.35 |
+| t_gate | ps | 5.87 | 5.454 | 5.498 | 6.319 |
 | C_oss at 0 V | pF | 1.728 | 1.73 | 1.762 | 1.704 |
 | C_oss at 1 V | pF | 1.561 | 1.572 | 1.579 | 1.545 |
-| C_j0 | pF | 1.726 | 1.729 | 1.758 | 1.705 |
+| C_j0 | pF | 1.727 | 1.729 | 1.758 | 1.705 |
 | phi | V | 2.444 | 2.674 | 1.73 | 3.107 |
-| m |  | 0.2954 | 0.303 | 0.2375 | 0.3557 |
-| r_j | ohm | 0.7257 | 0.7701 | 0.7983 | 0.6603 |
+| m |  | 0.2954 | 0.3029 | 0.2375 | 0.3557 |
+| r_j | ohm | 0.7257 | 0.77 | 0.7983 | 0.6603 |
 | shunt MIM alone | pF | 0.3866 | 0.4249 | 0.4251 | 0.3481 |
-| G |  | 0.46 | 0.4716 | 0.454 | 0.4646 |
-| A_0 | V | 0.06485 | 0.06485 | 0.06485 | 0.06485 |
-| V_cm | V | 0.3225 | 0.2111 | 0.2843 | 0.3504 |
+| G |  | 0.4038 | 0.4093 | 0.3976 | 0.41 |
+| A_0 | V | 0.06334 | 0.06334 | 0.06334 | 0.06334 |
+| V_cm | V | 0.3226 | 0.2112 | 0.2844 | 0.3505 |
 
 ## Errors against the extracted transistors
 
-From the same `model_cmp` runs (commit c8f9bb5):
+From the same `model_cmp` runs (commit f42ac44):
 
 | Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
 |---|---|---|---|
-| tt | 10.76 | 11.00 | 0.235 |
-| slow_cold | 10.44 | 10.91 | 0.465 |
-| slow_hot | 9.67 | 10.17 | 0.498 |
-| fast_cold | 11.26 | 11.37 | 0.115 |
+| tt | 10.74 | 10.98 | 0.243 |
+| slow_cold | 10.46 | 10.91 | 0.447 |
+| slow_hot | 9.69 | 10.15 | 0.466 |
+| fast_cold | 11.22 | 11.35 | 0.137 |
 
 The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed at the two slow corners. The model gives more power than the transistors at every corner, and most at the slow corners.
 
@@ -130,12 +130,11 @@ The bench's r_on at the high plateau is judged by the project's row `driven_swit
 
 The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
 
-What the records at commit c8f9bb5 show (model, sets fitted on the extracted core; every run gave its figures):
+What the records show, run by `make model-records` at commit f42ac44 with the second-harmonic trap (model, sets fitted on the extracted core; every run gave its figures; the uncommitted changes of that run were documents only):
 
-- Output power rises with the square of the supply, from 6.2 to 7.2 dBm at 0.5 V to 11.1 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.1 to 0.5 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.67 dBm at slow_hot, is the one to design with.
-- Drain efficiency barely moves with the supply: 57.9 to 57.2 % at tt, 52.6 to 50.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 50.3 % at slow_hot and 0.9 V, while the transistors give 46.7 % there (the binding row's worst figure), so the model is about 4 points optimistic where the switch saturates.
-- Overall efficiency (output power over both supplies) rises from 13.5 to 15.7 % at 0.5 V to 27.1 to 31.2 % at 0.9 V, because the 19 to 24 mA of vdd current does not scale with the drain supply.
-- The harmonics hardly move with the supply: H2 -15.2 to -16.9 dBc, H3 -32.7 to -36.7 dBc, H4 -46.6 to -47.7 dBc, H5 -54.9 to -59.9 dBc. H2 misses the -30 dBc stretch row by about 14 dB on the model too; the series branch's loaded Q of 1.2 sets it.
-- Against the load, the output power holds within 0.2 dB of its 50 ohm figure from 35 to 70 ohm at tt and slow_cold. It falls by 0.3 dB at the 35 ohm end at slow_hot and by 0.4 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.3 % at 35 ohm to 61.1 % at 70 ohm at tt), and the drain peak falls (2.94 V to 2.48 V at tt). The highest drain peak in the load records is 3.03 V at 35 ohm, fast_cold, 0.8 V. At 0.9 V the supply records give 3.15 V into 50 ohm at fast_cold; a 35 ohm load at 0.9 V was not run.
-- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.110 dB (fast_cold) to 0.199 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
-
+- Output power rises with the square of the supply, from 6.1 to 7.1 dBm at 0.5 V to 11.1 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.14 to 0.47 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.69 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 58.0 to 57.5 % at tt, 52.2 to 49.9 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 49.9 % at slow_hot and 0.9 V, while the transistors give 46.4 % there (the binding row's worst figure), so the model is about 3.5 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 13.4 to 15.6 % at 0.5 V to 26.9 to 31.1 % at 0.9 V, because the 19 to 24 mA of vdd current does not scale with the drain supply.
+- Harmonics over every supply: H2 -41.0 to -41.5 dBc at tt (the trap on its notch) and -31.1 to -32.5 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.0 to -34.2 dBc, H4 -39.2 to -41.0 dBc, H5 -47.4 to -51.5 dBc. The trap is inductive above its notch, so H3 to H5 stand about 1 to 8 dB higher than before it (the records at commit c8f9bb5 gave H3 -32.7 to -36.7, H4 -46.6 to -47.7 and H5 -54.9 to -59.9 dBc with a plain match capacitor, and H2 -15.2 to -16.9 dBc).
+- Against the load, the output power holds within 0.11 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.21 dB at tt. It falls by 0.26 dB at the 35 ohm end at slow_hot and by 0.44 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.7 % at 35 ohm to 60.9 % at 70 ohm at tt) and the drain peak falls (2.94 V to 2.47 V at tt). The highest drain peak in the load records is 3.05 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.16 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.3 to -29.1 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.103 dB (fast_cold) to 0.208 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
