@@ -120,7 +120,7 @@ From the same `model_cmp` runs (commit f42ac44):
 
 The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed at the two slow corners. The model gives more power than the transistors at every corner, and most at the slow corners.
 
-The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB), because the current now lifts pgnd through its return as in the transistor run.
+The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB, at commit c8f9bb5), because the current now lifts pgnd through its return as in the transistor run. Those two figures were taken before the second-harmonic trap; with the trap in both the model's and the transistors' network, the errors in the table above moved by less than 0.04 dB.
 
 ## Own row and planted fault
 
