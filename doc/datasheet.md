@@ -106,7 +106,7 @@ The pa_tran figures of the four corners and the crossings come from `signoff sim
 
 ### Schematic figures for comparison
 
-These come from the README's results (one `.ci/run` on the schematic) and [crossings.md](crossings.md). Over the corners and crossings where both exist, the drawn blocks moved the output power by at most 0.15 dB, the drain efficiency by 1.2 points, the drain peak by 0.11 V and the turn-on share by 2.1 points.
+These come from the schematic, before the blocks were drawn and before the second-harmonic trap: the clean-clone `.ci/run` on commit bbe1c07 and the schematic tables of [crossings.md](crossings.md). Over the corners and crossings where both exist, and before the trap, the drawn blocks moved the output power by at most 0.15 dB, the drain efficiency by 1.2 points, the drain peak by 0.11 V and the turn-on share by 2.1 points.
 
 | Row | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|
