@@ -62,7 +62,7 @@ The last `.ci/run` (commit 98c935e, clean clone, empty HOME) took 27 min 58 s of
 | `no_drive` | about 10 | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
 | `input_loop` | under 5 | 4 |
 | `ctrl_cosim` | about 150 to 250 | 4 |
-| `model_cmp` | not timed alone | 4 |
+| `model_cmp` | about 106 (its three simulations at tt) | 4 |
 | `logic_flow` | 167 to 187 | 1 |
 | `logic_sim` | a few | 1 |
 | planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | not timed alone (265 s of wall time for the three) | 3 |
@@ -83,6 +83,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
 | `make flow` | takes the controller (`rtl/pa_ctrl.sv`) through the stock OpenROAD flow and prints its violations and slacks ([doc/flow.md](doc/flow.md)) |
 | `make model` | compiles `models/pa_model.va` with OpenVAF into `build/models/pa_model.osdi` |
+| `make model-records` | the records too long for CI, on the model: fits it at tt, slow_cold, slow_hot and fast_cold with `model_cmp`, then runs it over the drain supply (0.5 to 0.9 V) and the load (35 to 70 ohm) and writes [doc/model_records.md](doc/model_records.md) and its plot (`RECORD_JOBS`, default 4, model runs at once) |
 | `make test` | runs the pytest cases, builds and extracts the drawn blocks, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`. Magic must be on PATH for the drawn blocks.
