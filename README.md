@@ -17,33 +17,33 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from one `.ci/run` on a clean clone (`signoff run signoff/pa.toml`, SIGNOFF PASS, and `signoff run signoff/pa_crossings.toml`, SIGNOFF PASS). The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from `signoff run signoff/pa.toml --release`, run once in the checkout at commit f69ada0 (with the second-harmonic trap; its uncommitted changes were documents only), which ended SIGNOFF PASS with every release bar met: 24 of 24 specification items and 3 of 3 planted faults. The two crossing rows come from the crossing runs of [doc/crossings.md](doc/crossings.md) and from `signoff run signoff/pa_crossings.toml` in the clean-clone run named under Run time. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typ (0.8 V) | at least 9 dBm | 10.76 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.76 | 10.44 | 9.67 | 11.26 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.4 | 51.4 | 46.7 | 60.6 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.88 | 2.67 | 3.07 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 53.1 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 7.7 | 5.1 | 9.4 | 9.5 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.068 | 0.156 | 0.193 | 0.221 | `det_acc` |
-| startup | at most 200 ns | 37.4 | 72.8 | 59.5 | 25.1 | `startup` |
+| function_typ (0.8 V) | at least 9 dBm | 10.74 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.74 | 10.46 | 9.69 | 11.22 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.6 | 51.1 | 46.4 | 61.2 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 52.9 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 6.7 | 3.6 | 8.0 | 8.2 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.042 | 0.140 | 0.125 | 0.176 | `det_acc` |
+| startup | at most 200 ns | 36.4 | 72.3 | 58.5 | 24.6 | `startup` |
 | input_stability | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | `input_loop` |
 | burst_vds_peak (0.9 V) | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | `startup` |
-| disabled_drain_current | at most 10 uA | 1.43 | 1.68 | 0.58 | 2.39 | `startup` |
+| disabled_drain_current | at most 10 uA | 1.54 | 1.82 | 0.55 | 2.31 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.282 | 1.261 | 1.240 | 1.330 | `pa_tran` |
-| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.54 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.286 | 1.267 | 1.243 | 1.332 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.60 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.13 to 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
-| drain_efficiency_typ (stretch) | 55 % | 55.4 (56.0 at 0.8 V) | | | | `pa_tran`, met |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -17.2 | -17.7 | -18.0 | -16.6 | `pa_tran`, missed |
-| model_pout | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
-| driven_switch_ron | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | `model_cmp`, extracted switch |
+| drain_efficiency_typ (stretch) | 55 % | 55.6 (56.2 at 0.8 V) | | | | `pa_tran`, met |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -42.9 | -32.2 | -32.4 | -32.0 | `pa_tran`, met |
+| model_pout | at most 0.7 dB | 0.243 | 0.447 | 0.466 | 0.137 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| driven_switch_ron | at most 2.4 ohm | 1.34 | 1.39 | 2.22 | 0.84 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
-| ready_after_settling | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| ready_after_settling | at least 0 ns | 210.2 | 160.9 | 172.7 | 228.2 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
 In the same `pa_tran` run at tt and 0.9 V, the supply power splits into about 25.8 mW of vdd and 27.1 mW of vdrain (extracted core). At 0.9 V the switch's gate-drain peak reaches 2.84 V at ff_wcs_cold (`signoff sim signoff/crossings/passives.toml pa_tran`, extracted core, [doc/crossings.md](doc/crossings.md)), under the model card's 3.0 V warning level, and its drain-source peak (at most 3.14 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to -42.9 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).

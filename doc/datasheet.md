@@ -57,7 +57,7 @@ The IP carries no rating beyond those of its devices and the specification. The 
 |---|---|---|---|
 | switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.14 V at ff_wcs_cold, 3.07 V at fast_cold |
 | switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.84 V at ff_wcs_cold, 2.78 V at fast_cold |
-| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.07 V at fast_cold | extracted, `startup` |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.18 V at fast_cold | 3.07 V at fast_cold (`startup`) |
 | switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.460 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.280 V at fast_cold | 1.280 V at fast_cold |
 | lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.336 V at ff_wcs_cold |
@@ -70,39 +70,39 @@ The schematic column comes from the schematic runs of [crossings.md](crossings.m
 
 The extracted core is the whole circuit with the three drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and the other seven blocks from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-The figures of the rows that only `make test` runs at every corner (detector error, start-up, stability, burst peak, disabled and idle currents, the slow corners' lv stress and harmonic) come from the clean-clone `.ci/run` on commit 8f32b24 (`signoff run signoff/pa.toml` and `signoff/pa_crossings.toml`); its circuits, layouts and benches are those of this datasheet. The schematic figures follow in the next table.
+The figures of the table come from one `signoff run signoff/pa.toml --release` in the checkout at commit f69ada0, with the second-harmonic trap (SIGNOFF PASS; its uncommitted changes were documents only). The crossing rows come from the `pa_tran` runs of [crossings.md](crossings.md) and, for the idle current, from `signoff run signoff/pa_crossings.toml`. The schematic figures follow in the next table.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | 0.8 V | at least 9 dBm | 10.76 | | | | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
-| pout | 0.8 V | at least 9 dBm | 10.76 | 10.44 | 9.67 | 11.26 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
-| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.4 | 51.4 | 46.7 | 60.6 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
-| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.88 | 2.67 | 3.07 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
-| zvs | worst of 0.8 and 0.9 V | at most 20 % | 7.7 | 5.1 | 9.4 | 9.5 | extracted | `pa_tran`, [layout_pa_switch.md](layout_pa_switch.md) |
-| supply_power | 0.9 V, detector on | at most 60 mW | 53.1 | | | | extracted | `pa_tran` sweep below |
-| detector_error | worst of 10 samples | at most 1.5 dB | 0.068 | 0.156 | 0.193 | 0.221 | | extracted | `det_acc` |
-| startup | enable edge to within 1 dB | at most 200 ns | 37.4 | 72.8 | 59.5 | 25.1 | | extracted | `startup` |
-| input_stability | phase margin | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | | extracted | `input_loop` |
-| burst_vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | | extracted | `startup` |
-| disabled_drain_current | pa_en low | at most 10 uA | 1.43 | 1.68 | 0.58 | 2.39 | | extracted | `startup` |
-| idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | | extracted | `no_drive` |
-| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | extracted | `pa_tran`, runs of this datasheet |
-| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.282 | 1.261 | 1.240 | 1.330 | extracted | `pa_tran`, runs of this datasheet |
-| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.4 | | | | extracted | `pa_tran`, met |
-| second_harmonic (stretch) | 0.9 V | below -30 dBc | -17.2 | -17.7 | -18.0 | -16.6 | extracted | `pa_tran`, missed |
-| model_pout | 0.8 V | at most 0.7 dB | 0.273 | 0.499 | 0.530 | 0.158 | model against extracted | `model_cmp`, [model.md](model.md) |
-| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.35 | 1.40 | 2.23 | 0.84 | extracted | `model_cmp` |
-| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 209.7 | 158.9 | 171.2 | 227.1 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
+| function_typ | 0.8 V | at least 9 dBm | 10.74 | | | | extracted | `pa_tran` |
+| pout | 0.8 V | at least 9 dBm | 10.74 | 10.46 | 9.69 | 11.22 | extracted | `pa_tran` |
+| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.6 | 51.1 | 46.4 | 61.2 | extracted | `pa_tran` |
+| vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | extracted | `pa_tran` |
+| zvs | worst of 0.8 and 0.9 V | at most 20 % | 6.7 | 3.6 | 8.0 | 8.2 | extracted | `pa_tran` |
+| supply_power | 0.9 V, detector on | at most 60 mW | 52.9 | | | | extracted | `pa_tran` |
+| detector_error | worst of 10 samples | at most 1.5 dB | 0.042 | 0.140 | 0.125 | 0.176 | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | 36.4 | 72.3 | 58.5 | 24.6 | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | extracted | `input_loop` |
+| burst_vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | extracted | `startup` |
+| disabled_drain_current | pa_en low | at most 10 uA | 1.54 | 1.82 | 0.55 | 2.31 | extracted | `startup` |
+| idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | extracted | `no_drive` |
+| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | extracted | `pa_tran` |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.286 | 1.267 | 1.243 | 1.332 | extracted | `pa_tran` |
+| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.6 | | | | extracted | `pa_tran`, met |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -42.9 | -32.2 | -32.4 | -32.0 | extracted | `pa_tran`, met |
+| model_pout | 0.8 V | at most 0.7 dB | 0.243 | 0.447 | 0.466 | 0.137 | model against extracted | `model_cmp`, [model.md](model.md) |
+| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.34 | 1.39 | 2.22 | 0.84 | extracted | `model_cmp` |
+| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 210.2 | 160.9 | 172.7 | 228.2 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
 | flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
 
 | Crossing row | Condition | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|---|
-| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.54 | extracted | `pa_tran` in `signoff/crossings/passives.toml`, [layout_pa_switch.md](layout_pa_switch.md) |
-| pout at a crossing | ff_wcs_cold, 0.8 V | at least 9 dBm | 11.23 | extracted | the same |
+| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.60 | extracted | `pa_tran` in `signoff/crossings/passives.toml`, [crossings.md](crossings.md) |
+| pout at a crossing | ff_wcs_cold, 0.8 V | at least 9 dBm | 11.18 | extracted | the same |
 | idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.13 to 2.14 uA | extracted | `no_drive` in `signoff/pa_crossings.toml` |
 
-The pa_tran figures of the four corners and the crossings come from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9`, and from `signoff/crossings/passives.toml` for the crossings, at commit c6cfcce ([layout_pa_switch.md](layout_pa_switch.md)). The circuits have not changed since, and the tt runs of this datasheet repeat them to the last digit given. The supply power, the lv stresses and the second harmonic at tt come from the supply sweep below, and those at fast_cold from the fast_cold run named under the absolute maximum ratings.
+The release run's `pa_tran` figures at the four corners equal, to the digits given, those of the runs in [crossings.md](crossings.md), and the typical figures below come from the supply sweep of this datasheet on the same circuit.
 
 ### Schematic figures for comparison
 
