@@ -48,24 +48,30 @@ Every figure below comes from a transistor-level simulation in which the drawn b
 
 In the same `pa_tran` run at tt and 0.9 V, the supply power splits into about 25.8 mW of vdd and 27.1 mW of vdrain (extracted core). At 0.9 V the switch's gate-drain peak reaches 2.84 V at ff_wcs_cold (`signoff sim signoff/crossings/passives.toml pa_tran`, extracted core, [doc/crossings.md](doc/crossings.md)), under the model card's 3.0 V warning level, and its drain-source peak (at most 3.14 V, ff_wcs_cold) meets both the specification's 3.6 V and the 3.3 V that the process specification rates for the hv device with a 0.6 um channel. The 0.45 um channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to -42.9 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
+The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model.
+
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 
 ## Run time
 
-The last `.ci/run` (commit 98c935e, clean clone, empty HOME) took 27 min 58 s of wall time on 8 cores and 156 core-minutes (user time). It ended with SIGNOFF PASS for every configuration. An earlier run of the same circuits (commit 4cfab23), with another job on the machine for part of it, took 24 min 47 s and 135 core-minutes and gave the same figures. Core-seconds of one run of each bench at tt on this machine:
+The last `.ci/run` (commit 479f09b, clean clone, empty HOME, CI=true) took 43 min 53 s of wall time on 8 cores and 254 core-minutes (user time). It ended with exit 0 and SIGNOFF PASS for every configuration: `pa` (24 of 24 specification items in 1987 s, 3 of 3 planted faults in 410 s), `pa_crossings` (116 s), `pa_switch`, `pa_drvlast` and `det_pair`; pytest gave 176 passed and 2 listed misses.
 
-| Bench | Core-seconds a run | Runs in CI |
+That misses the 30 minutes that CI aims at, and the miss stands in `signoff/pending` as `ci_time`. It comes from this machine, not from the circuit: its cores run at 2.0 GHz, and the same `pa_tran` deck at tt took 113 core-seconds here with the second-harmonic trap and 112 with the trap taken out of the same deck (the network of commit 98c935e), against about 65 on the machine where the earlier runs were timed. There, the clean-clone run of commit 98c935e took 27 min 58 s and 156 core-minutes. About half of the core time is the 40 mismatch runs of `det_acc`, whose sample count is the specification's.
+
+Seconds of one run of each bench on this machine at tt, alone (`signoff sim`), or, where marked, the range over the corners in the release run, where up to 8 runs shared the 8 cores:
+
+| Bench | Seconds a run | Runs in CI |
 |---|---|---|
-| `pa_tran` | about 65 | 8 in `pa.toml`, 1 in `pa_crossings.toml` |
-| `det_acc` | about 106 | 40 |
-| `startup` | about 76 | 8 |
-| `no_drive` | about 10 | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
-| `input_loop` | under 5 | 4 |
-| `ctrl_cosim` | about 150 to 250 | 4 |
-| `model_cmp` | about 106 (its three simulations at tt) | 4 |
-| `logic_flow` | 167 to 187 | 1 |
+| `pa_tran` | 113 alone; 112 to 123 in the release run | 8 in `pa.toml`, 1 in `pa_crossings.toml` |
+| `det_acc` | 131 to 215 in the release run | 40 |
+| `startup` | 94 to 121 in the release run | 8 |
+| `no_drive` | 17 to 20 in the release run | 4 in `pa.toml`, 30 in `pa_crossings.toml` |
+| `input_loop` | under 2 | 4 |
+| `ctrl_cosim` | 455 alone; 367 to 493 in the release run | 4 |
+| `model_cmp` | 102 to 127 in the release run | 4 |
+| `logic_flow` | 169 in the release run | 1 |
 | `logic_sim` | a few | 1 |
-| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | not timed alone (265 s of wall time for the three) | 3 |
+| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | 410 s of wall time for the three | 3 |
 
 `doc/bench_time.md` compares the shortened benches with their earlier windows, and says why `det_acc` waits 80 ns before its trim and first step.
 
