@@ -230,7 +230,7 @@ In test mode the tester reads the detector at five drain supplies after trimming
 
 Readings are in volts, powers in watts, temperatures in C and the settling slope in mV/ns. The `det_acc` bench writes both files and the row detector_error judges the same procedure on 10 mismatch samples at each corner.
 
-After a supply step the reading needs about 8 ns at slow_hot to come within 0.5 mV (schematic, `det_acc` at slow_hot, the reason for its 15 ns steps). After the enable edge it comes within 0.1 dB of its final value in 32.8 to 101.0 ns over the corners, slowest at slow_cold (`ctrl_cosim`, extracted core), so `det_ready` leaves at least 158.9 ns of margin.
+After a supply step the reading needs about 8 ns at slow_hot to come within 0.5 mV (schematic, `det_acc` at slow_hot, the reason for its 15 ns steps). After the enable edge it comes within 0.1 dB of its final value in 31.8 to 99.0 ns over the corners, slowest at slow_cold (`ctrl_cosim`, extracted core, release run), so `det_ready` leaves at least 160.9 ns of margin.
 
 ## Board
 

@@ -75,7 +75,7 @@ The kit's MOS models put per-device terms, among them the gate resistance, into 
 
 ## Whole circuit
 
-Every figure below comes from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9` (and `signoff/crossings/passives.toml` for the crossings) at commit c6cfcce, with all three drawn blocks as merged extracted netlists.
+Every figure below comes from `signoff sim signoff/pa.toml pa_tran --corner CORNER --at vdrain=0.8,0.9` (and `signoff/crossings/passives.toml` for the crossings) at commit c6cfcce, with all three drawn blocks as merged extracted netlists. They come from before the second-harmonic trap; the runs with it are in [crossings.md](crossings.md).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
