@@ -383,8 +383,6 @@ def feed_sizing(frequency, vdc, r_load, feed_ratio, r_on=0.0, r_c=0.0, l_gnd=0.0
         losses=losses)
 
 
-# Command line
-
 # Harmonic trap in place of a shunt capacitor
 
 def harmonic_trap(frequency, c_shunt, order=2):
@@ -410,6 +408,8 @@ def _run_trap(args):
     return {"c_trap_pf": c_trap * 1e12, "l_trap_nh": l_trap * 1e9,
             "r_trap_ohm": r_trap, "notch_hz": args.order * args.frequency}, None
 
+
+# Command line
 
 def _number(text):
     try:

@@ -186,6 +186,27 @@ def output_stress(column, mask):
     return worst
 
 
+def supply_figures(time, column, mask, pout_dbm):
+    """Supply powers at the board, printed positive, and the efficiencies.
+
+    pae_pct is the output power over both supplies' power (the overall
+    efficiency); the 0 dBm drive is not subtracted."""
+    pout_mw = 10 ** (pout_dbm / 10)
+    vdd_mw = mean_over(time, column["vdd_board"] * column["idd"], mask) * 1e3
+    vdrain_mw = mean_over(time, column["vdrain_board"] * column["idrain"], mask) * 1e3
+    if vdrain_mw <= 0:
+        raise MeasureError("the drain supply delivers no power")
+    if vdd_mw <= 0:
+        raise MeasureError("the vdd supply delivers no power")
+    return {
+        "drain_eff_pct": 100 * pout_mw / vdrain_mw,
+        "pae_pct": 100 * pout_mw / (vdd_mw + vdrain_mw),
+        "supply_mw": vdd_mw + vdrain_mw,
+        "vdd_mw": vdd_mw,
+        "vdrain_mw": vdrain_mw,
+    }
+
+
 def tran_figures(path, cycles=20):
     """Figures of the settled pa_tran window."""
     time, column = read_columns(path, TRAN_VECTORS)
@@ -198,27 +219,20 @@ def tran_figures(path, cycles=20):
     first = harmonic(time, column["rf_out"], mask, 1)
     second = harmonic(time, column["rf_out"], mask, 2)
     pout_dbm = power_dbm(first)
-    pout_mw = 10 ** (pout_dbm / 10)
 
-    # supply powers at the board, printed positive
-    vdd_mw = mean_over(time, column["vdd_board"] * column["idd"], mask) * 1e3
-    vdrain_mw = mean_over(time, column["vdrain_board"] * column["idrain"], mask) * 1e3
-    if vdrain_mw <= 0:
-        raise MeasureError("the drain supply delivers no power")
-    if vdd_mw <= 0:
-        raise MeasureError("the vdd supply delivers no power")
+    supply = supply_figures(time, column, mask, pout_dbm)
 
     return {
         "pout_dbm": pout_dbm,
-        "drain_eff_pct": 100 * pout_mw / vdrain_mw,
-        "pae_pct": 100 * pout_mw / (vdd_mw + vdrain_mw),
+        "drain_eff_pct": supply["drain_eff_pct"],
+        "pae_pct": supply["pae_pct"],
         "vds_peak": float(drain_source[mask].max()),
         "vgd_peak": float(gate_drain[mask].max()),
         "vgs_max": float(gate_source[mask].max()),
         "vgs_min": float(gate_source[mask].min()),
-        "supply_mw": vdd_mw + vdrain_mw,
-        "vdd_mw": vdd_mw,
-        "vdrain_mw": vdrain_mw,
+        "supply_mw": supply["supply_mw"],
+        "vdd_mw": supply["vdd_mw"],
+        "vdrain_mw": supply["vdrain_mw"],
         "von_pct": turn_on_share(time, gate_source, drain_source, mask),
         "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
         "vdd_vss_max": supply_stress(column, mask),

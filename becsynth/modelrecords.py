@@ -100,17 +100,11 @@ def figures(time, column, rload):
     mask, _ = measure.whole_cycles(time, CYCLES)
     amplitudes = [measure.harmonic(time, column["rf_out"], mask, order) for order in range(1, HARMONICS + 1)]
     pout_dbm = measure.power_dbm(amplitudes[0], rload)
-    pout_mw = 10 ** (pout_dbm / 10)
-    vdd_mw = measure.mean_over(time, column["vdd_board"] * column["idd"], mask) * 1e3
-    vdrain_mw = measure.mean_over(time, column["vdrain_board"] * column["idrain"], mask) * 1e3
-    if vdrain_mw <= 0:
-        raise measure.MeasureError("the drain supply delivers no power")
-    if vdd_mw <= 0:
-        raise measure.MeasureError("the vdd supply delivers no power")
+    supply = measure.supply_figures(time, column, mask, pout_dbm)
     result = {
         "pout_dbm": pout_dbm,
-        "drain_eff_pct": 100 * pout_mw / vdrain_mw,
-        "overall_eff_pct": 100 * pout_mw / (vdd_mw + vdrain_mw),
+        "drain_eff_pct": supply["drain_eff_pct"],
+        "overall_eff_pct": supply["pae_pct"],
         "vds_peak": float((column["drain"] - column["pgnd"])[mask].max()),
         "reading_v": measure.mean_over(time, column["det_p"] - column["det_n"], mask),
     }
@@ -149,10 +143,11 @@ def detector_steps(supply_results):
         if found is None or "error" in found:
             raise RecordError(f"no model run at {vdrain} V")
         steps.append(tester.Step(vdrain, found["reading_v"], 10 ** (found["pout_dbm"] / 10) * 1e-3))
+    tester.check_steps(steps)
     trim = next(step for step in steps if math.isclose(step.vdrain, tester.TRIM_VDRAIN_V))
     gain = tester.trim_gain(law, trim.reading, trim.power)
     errors = tester.step_errors_db(law, gain, steps)
-    return steps, errors, tester.max_error_db(law, steps, trim)
+    return steps, errors, max(abs(error) for error in errors)
 
 
 def commit_text():
