@@ -17,7 +17,7 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from `signoff run signoff/pa.toml --release`, run once in the checkout at commit f69ada0 (with the second-harmonic trap; its uncommitted changes were documents only), which ended SIGNOFF PASS with every release bar met: 24 of 24 specification items and 3 of 3 planted faults. The two crossing rows come from the crossing runs of [doc/crossings.md](doc/crossings.md) and from `signoff run signoff/pa_crossings.toml` in the clean-clone run named under Run time. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from a transistor-level simulation in which the drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and every other block is its schematic (the extracted core). signoff words such a mix as met on the schematic, because seven blocks are not drawn. The figures come from `signoff run signoff/pa.toml --release`, run once in the checkout at commit f69ada0 (with the second-harmonic trap; its uncommitted changes were documents only), which ended SIGNOFF PASS with every release bar met: 24 of 24 specification items and 3 of 3 planted faults. The two crossing rows come from the crossing runs of [doc/crossings.md](doc/crossings.md) and from `signoff run signoff/pa_crossings.toml` in the clean-clone runs named under Run time. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## Run time
 
-The last `.ci/run` (commit 479f09b, clean clone, empty HOME, CI=true) took 43 min 53 s of wall time on 8 cores and 254 core-minutes (user time). It ended with exit 0 and SIGNOFF PASS for every configuration: `pa` (24 of 24 specification items in 1987 s, 3 of 3 planted faults in 410 s), `pa_crossings` (116 s), `pa_switch`, `pa_drvlast` and `det_pair`; pytest gave 176 passed and 2 listed misses.
+The last `.ci/run` (commit 530756d, clean clone, empty HOME) took 43 min 44 s of wall time on 8 cores and 251 core-minutes (user time). It ended with exit 0 and SIGNOFF PASS for every configuration: `pa` (24 of 24 specification items in 1918 s, 3 of 3 planted faults in 454 s), `pa_crossings` (135 s), `pa_switch`, `pa_drvlast` and `det_pair`; pytest gave 176 passed and 2 listed misses. Every row figure of `pa` equals the release run's in all digits written (119 values compared). The run before it, on commit 479f09b, took 43 min 53 s and 254 core-minutes.
 
 That misses the 30 minutes that CI aims at, and the miss stands in `signoff/pending` as `ci_time`. It comes from this machine, not from the circuit: its cores run at 2.0 GHz, and the same `pa_tran` deck at tt took 113 core-seconds here with the second-harmonic trap and 112 with the trap taken out of the same deck (the network of commit 98c935e), against about 65 on the machine where the earlier runs were timed. There, the clean-clone run of commit 98c935e took 27 min 58 s and 156 core-minutes. About half of the core time is the 40 mismatch runs of `det_acc`, whose sample count is the specification's.
 
@@ -71,7 +71,7 @@ Seconds of one run of each bench on this machine at tt, alone (`signoff sim`), o
 | `model_cmp` | 102 to 127 in the release run | 4 |
 | `logic_flow` | 169 in the release run | 1 |
 | `logic_sim` | a few | 1 |
-| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | 410 s of wall time for the three | 3 |
+| planted faults (`zvs`, `driven_switch_ron`, `logic_bench`), each rerunning its row at every corner | 454 s of wall time for the three | 3 |
 
 `doc/bench_time.md` compares the shortened benches with their earlier windows, and says why `det_acc` waits 80 ns before its trim and first step.
 
