@@ -12,8 +12,9 @@ PYTHON_EXE ?= python3
 RECORD_CORNERS := tt slow_cold slow_hot fast_cold
 RECORD_JOBS ?= 4
 RECORD_FITS := $(patsubst %,build/records/%/fitted,$(RECORD_CORNERS))
+MISMATCH_PHASES := 0,45,90,135,180,225,270,315
 
-.PHONY: all deps sizing typical pytest layout extract model model-records cosim layout-png flow signoff test clean FORCE
+.PHONY: all deps sizing typical pytest layout extract model model-records mismatch cosim layout-png flow signoff test clean FORCE
 
 all: test
 
@@ -28,15 +29,18 @@ sizing: deps
 	    --r-on 1.30 --c-oss 1.17e-12 --l-gnd 0.2e-9 --q-ind 15 --loaded-q 1.2 \
 	    --feed-ratio 0.75 --isat 0.123 --json build/sizing.json
 
-# whole circuit at the typical corner
-typical: sizing
+# whole circuit at the typical corner, with the drawn blocks extracted
+typical: sizing layout extract
 	$(SIGNOFF) sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9
 
 # drawn blocks, one Magic script a block
 layout: $(LAYOUTS)
 
+# Magic exits 0 after a Tcl error, so the old GDS goes first and a script that
+# stops early leaves no file behind.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
@@ -71,6 +75,18 @@ build/records/%/fitted: FORCE
 	touch $@
 
 FORCE:
+
+# 3:1 load at eight phases and every corner, too long for CI; signoff/pa.toml
+# holds three of the phases at fast_cold (doc/mismatch.md)
+mismatch: layout extract deps
+	@mkdir -p build/mismatch
+	for corner in $(RECORD_CORNERS); do \
+	    echo "mismatch: $$corner"; \
+	    $(SIGNOFF) sim signoff/pa.toml pa_tran --corner $$corner --at vdrain=0.9 --at drive_dbm=0 --at vswr=3 \
+	        --at load_deg=$(MISMATCH_PHASES) --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 \
+	        || { tail -20 build/mismatch/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m becsynth.mismatch --runs build/mismatch --corners $(RECORD_CORNERS) --out doc/mismatch.md
 
 # controller compiled for the ctrl_cosim bench
 cosim: build/cosim/pa_ctrl_cosim.vvp

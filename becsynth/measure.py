@@ -63,15 +63,28 @@ def mean_over(time, values, mask):
     return float(np.trapezoid(values[mask], time[mask]) / span)
 
 
-def harmonic(time, values, mask, order, frequency=CARRIER_HZ):
-    """Peak amplitude of one harmonic, by a Fourier integral over whole cycles."""
+def phasor(time, values, mask, order, frequency=CARRIER_HZ):
+    """Complex peak amplitude of one harmonic, by a Fourier integral over whole cycles."""
     t = time[mask]
     v = values[mask]
     omega = 2 * math.pi * frequency * order
     span = t[-1] - t[0]
     cosine = np.trapezoid(v * np.cos(omega * t), t) * 2 / span
     sine = np.trapezoid(v * np.sin(omega * t), t) * 2 / span
-    return float(math.hypot(cosine, sine))
+    return complex(cosine, -sine)
+
+
+def harmonic(time, values, mask, order, frequency=CARRIER_HZ):
+    """Peak amplitude of one harmonic."""
+    return abs(phasor(time, values, mask, order, frequency))
+
+
+def delivered_dbm(time, voltage, current, mask):
+    """Carrier power into the load from its voltage and current phasors."""
+    power = 0.5 * (phasor(time, voltage, mask, 1) * phasor(time, current, mask, 1).conjugate()).real
+    if power <= 0:
+        raise MeasureError("no carrier power into the load")
+    return 10 * math.log10(power / 1e-3)
 
 
 def power_dbm(amplitude, load=LOAD_OHM):
@@ -144,7 +157,7 @@ def settle_time(time, output, start, tolerance_db=1.0, frequency=CARRIER_HZ):
     return float(edges[outside[-1] + 1] + period - start)
 
 
-TRAN_VECTORS = ["rf_out", "drain", "gate", "pgnd", "vdd_board", "vdrain_board", "idd", "idrain",
+TRAN_VECTORS = ["rf_out", "iload", "drain", "gate", "pgnd", "vdd_board", "vdrain_board", "idd", "idrain",
                 "vdd", "vss", "vdd_quiet", "in_out", "driver_mid", "drv_out", "last_out", "det_p", "det_n"]
 
 # supply and ground of each lv domain, die side
@@ -218,7 +231,7 @@ def tran_figures(path, cycles=20):
     # output and harmonics
     first = harmonic(time, column["rf_out"], mask, 1)
     second = harmonic(time, column["rf_out"], mask, 2)
-    pout_dbm = power_dbm(first)
+    pout_dbm = delivered_dbm(time, column["rf_out"], column["iload"], mask)
 
     supply = supply_figures(time, column, mask, pout_dbm)
 
@@ -230,6 +243,7 @@ def tran_figures(path, cycles=20):
         "vgd_peak": float(gate_drain[mask].max()),
         "vgs_max": float(gate_source[mask].max()),
         "vgs_min": float(gate_source[mask].min()),
+        "vgs_peak": float(np.abs(gate_source[mask]).max()),
         "supply_mw": supply["supply_mw"],
         "vdd_mw": supply["vdd_mw"],
         "vdrain_mw": supply["vdrain_mw"],

@@ -21,7 +21,7 @@ Xdut in out vdd pgnd pa_drvlast
 * charge of the drain included. The resistor stands for the restorer's
 * 2.5 kohm pull-down and only fixes the gate's DC level. The 0.3 pF is the
 * route and the coupling capacitors' bottom plates.
-Ccouple out gate 88p
+Ccouple out gate 29p
 Cgate gate pgnd 9p
 Rrestore gate pgnd 2.5k
 Croute out pgnd 0.3p

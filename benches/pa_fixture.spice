@@ -1,13 +1,16 @@
 * Test board around the PA
 
-* The tester's side of the die: 0 dBm from 50 ohm, supply leads, pads, the
-* two ground returns and a 50 ohm load. Enables arrive through two real
-* inverters on vdd, so they have real edges and a real drive.
+* The tester's side of the die: the drive from 50 ohm (0 dBm available
+* unless drive_dbm says otherwise), supply leads, pads, the two ground returns
+* and the load. The load is rload, or a mismatch of the given VSWR and
+* reflection phase around it. Enables arrive through two real inverters on
+* vdd, so they have real edges and a real drive.
 .subckt pa_fixture rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
-+ vdd_board vdrain_board pa_en_board det_en_board rf_amp=0.6325 rload=50
++ vdd_board vdrain_board pa_en_board det_en_board
++ rf_amp=0.6325 drive_dbm=0 rload=50 vswr=1 load_deg=0
 
-* RF source, 0 dBm available
-Vrf rf_src 0 dc 0 sin(0 {rf_amp} 1.95e9)
+* RF source
+Vrf rf_src 0 dc 0 sin(0 {rf_amp*pwr(10, drive_dbm/20)} 1.95e9)
 Rrf rf_src rf_in 50
 Cpad_in rf_in 0 150f
 
@@ -23,9 +26,23 @@ Xlvss vss 0 ind_q15 l=0.5n
 * ground return shared by the switch and the shunt capacitor
 Xlgnd pgnd 0 ind_q15 l=0.2n
 
-* load and output pad
+* load impedance from the reflection coefficient
+.param gamma = {(vswr - 1)/(vswr + 1)}
+.param theta = {load_deg*3.14159265358979/180}
+.param denominator = {1 - 2*gamma*cos(theta) + gamma*gamma}
+.param load_r = {rload*(1 - gamma*gamma)/denominator}
+.param load_x = {2*rload*gamma*sin(theta)/denominator}
+.param omega = {2*3.14159265358979*1.95e9}
+
+* output pad and load
+* The reactance is a series inductor or capacitor at the carrier. The unused
+* element is a near short: 1 fH or 1 F. The sense source gives the load's
+* current for the delivered power.
 Cpad_out rf_out 0 150f
-Rload rf_out 0 {rload}
+Vload rf_out load_in 0
+Rload load_in load_mid {load_r}
+Lload load_mid load_low {load_x > 0 ? load_x/omega : 1e-15}
+Cload load_low 0 {load_x < 0 ? -1/(omega*load_x) : 1}
 
 * detector pads, tester input
 Cpad_p det_p 0 1p

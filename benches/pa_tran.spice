@@ -8,6 +8,7 @@
 * detector start biased. The gate's reference starts when the drive toggles
 * and charges in about 30 ns, then the gate's low level comes up with a time
 * constant near 18 ns. At 90 ns the output is within 0.03 dB of a 300 ns run.
+.param drive_dbm=0 vswr=1 load_deg=0
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}
 Vpaen pa_en_board 0 {vdd}
@@ -16,9 +17,10 @@ Vdeten det_en_board 0 {vdd}
 Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd pa_top
 Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 + vdd_board vdrain_board pa_en_board det_en_board pa_fixture
++ drive_dbm={drive_dbm} vswr={vswr} load_deg={load_deg}
 
 .control
-save rf_out xpa.drain xpa.gate pgnd vdd_board vdrain_board vvdd#branch vvdrain#branch
+save rf_out v.xfix.vload#branch xpa.drain xpa.gate pgnd vdd_board vdrain_board vvdd#branch vvdrain#branch
 save vdd vss xpa.vdd_quiet xpa.in_out xpa.xdriver.mid xpa.drv_out xpa.last_out det_p det_n
 
 * last 20 carrier cycles and a margin
@@ -26,6 +28,7 @@ save vdd vss xpa.vdd_quiet xpa.in_out xpa.xdriver.mid xpa.drv_out xpa.last_out d
 tran 2p 90n 79n
 let idd = -i(Vvdd)
 let idrain = -i(Vvdrain)
-wrdata pa_tran.txt v(rf_out) v(xpa.drain) v(xpa.gate) v(pgnd) v(vdd_board) v(vdrain_board) idd idrain v(vdd) v(vss) v(xpa.vdd_quiet) v(xpa.in_out) v(xpa.xdriver.mid) v(xpa.drv_out) v(xpa.last_out) v(det_p) v(det_n)
+let iload = i(v.xfix.vload)
+wrdata pa_tran.txt v(rf_out) iload v(xpa.drain) v(xpa.gate) v(pgnd) v(vdd_board) v(vdrain_board) idd idrain v(vdd) v(vss) v(xpa.vdd_quiet) v(xpa.in_out) v(xpa.xdriver.mid) v(xpa.drv_out) v(xpa.last_out) v(det_p) v(det_n)
 .endc
 .end

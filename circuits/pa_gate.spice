@@ -1,20 +1,15 @@
 * Gate coupling and DC restorer
 
 .subckt pa_gate in gate en vdd pgnd
-* coupling, 88 pF, about ten times the switch's gate charge per volt
-* Bottom plates face the driver, so their substrate load is driven hard.
+* coupling, 29 pF, about three times the switch's gate charge per volt
+* The divider with the gate takes about 0.12 V off the drive swing, so the
+* high level stays under the clamp's 1.5 V while the low level stands near
+* 0.35 V. Bottom plates face the driver, so their substrate load is driven
+* hard.
 Xcc1 gate in cap_cmim w=70u l=70u
 Xcc2 gate in cap_cmim w=70u l=70u
 Xcc3 gate in cap_cmim w=70u l=70u
 Xcc4 gate in cap_cmim w=70u l=70u
-Xcc5 gate in cap_cmim w=70u l=70u
-Xcc6 gate in cap_cmim w=70u l=70u
-Xcc7 gate in cap_cmim w=70u l=70u
-Xcc8 gate in cap_cmim w=70u l=70u
-Xcc9 gate in cap_cmim w=70u l=70u
-Xcc10 gate in cap_cmim w=70u l=70u
-Xcc11 gate in cap_cmim w=70u l=70u
-Xcc12 gate in cap_cmim w=70u l=70u
 
 * enable inverter
 XMenp en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
@@ -33,20 +28,21 @@ XMidlen idle en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * clamp reference
 * The replica is the switch's hv device in weak inversion, with its gate on a
-* tap of a divider across it, so the reference stands at 1.222 times its
+* tap of a divider across it, so the reference stands at 1.54 times its
 * gate-source voltage. The clamp takes one lv threshold off that, so the gate's
-* low level follows the hv threshold against the lv one. It sits highest at
-* slow and hot, where the switch's r_on limits the output, and lowest at fast
-* and hot, where the high level comes closest to the clamp's 1.5 V limit. Every
-* resistor here and in the pull-down is rppd, so the levels rest on ratios and
-* the absolute sheet resistance only moves the currents.
+* low level follows the hv threshold against the lv one. The low level stands
+* 0.35 to 0.4 V above pgnd, where the switch is still off at every corner,
+* because the gate-drain voltage at the drain's peak is the switch's tightest
+* rating into a mismatched load. Every resistor here and in the pull-down is
+* rppd, so the levels rest on ratios and the absolute sheet resistance only
+* moves the currents.
 XMrefen top idle vdd vdd sg13_lv_pmos w=8u l=0.13u
-Xrtop top ref pgnd rppd w=0.5u l=8.4u     ; 4.4 kohm, a 15 ns time constant with the capacitor and the replica's gate
-XMrep ref tap pgnd pgnd sg13_hv_nmos w=160u l=0.45u ng=16   ; 0.3 to 0.5 uA/um, deep enough for the hv threshold to dominate
-Xra ref tap pgnd rppd w=0.5u l=13u        ; 6.7 kohm
-Xrb tap pgnd pgnd rppd w=0.5u l=59u       ; 30 kohm, with the resistor above the 1.222 ratio
+Xrtop top ref pgnd rppd w=0.5u l=4.2u     ; 2.2 kohm, the reference settles about 15 ns after the drive arrives
+XMrep ref tap pgnd pgnd sg13_hv_nmos w=160u l=0.45u ng=16   ; 0.6 to 1 uA/um, deep enough for the hv threshold to dominate
+Xra ref tap pgnd rppd w=0.5u l=31.5u      ; 16.2 kohm
+Xrb tap pgnd pgnd rppd w=0.5u l=59u       ; 30 kohm, with the resistor above the 1.54 ratio
 XMrefoff ref idle pgnd pgnd sg13_lv_nmos w=1u l=0.13u
-Xcref ref pgnd cap_cmim w=45u l=45u       ; 3 pF against the clamp's gate kick
+Xcref ref pgnd cap_cmim w=32u l=32u       ; 1.5 pF against the clamp's gate kick
 
 * clamp and weak pull-down
 * The follower draws the start-up charge of the coupling capacitor from vdd,
@@ -54,12 +50,12 @@ Xcref ref pgnd cap_cmim w=45u l=45u       ; 3 pF against the clamp's gate kick
 * stage's output, so that a drive resting high cannot turn the switch on.
 XMclamp vdd ref gate pgnd sg13_lv_nmos w=160u l=0.13u ng=32
 Xpd gate pgnd pgnd rppd w=0.5u l=4.7u     ; 2.5 kohm, rppd so that the clamp's current tracks the replica's over the res corners;
-*                                            its 0.3 mA sets the low level's settling near 18 ns with the coupling capacitor
+*                                            its 0.3 mA sets the low level's settling near 6 ns with the coupling capacitor
 
 * pull-down while disabled
 XMoff gate en_b pgnd pgnd sg13_hv_nmos w=20u l=0.45u ng=4
 
 * estimated wire loads
-Xwire_in in pgnd cparasitic c=300f      ; coupling bottom plates and the route from the last stage
+Xwire_in in pgnd cparasitic c=100f      ; coupling bottom plates and the route from the last stage
 Xwire_gate gate pgnd cparasitic c=200f  ; route across the switch array
 .ends pa_gate

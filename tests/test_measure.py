@@ -23,10 +23,12 @@ def square(time, duty=0.5, low=0.3, high=1.4, delay=0.0):
     return np.where(phase < duty, high, low)
 
 
-def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrain=0.02, vdrain=0.8, **nodes):
+def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrain=0.02, vdrain=0.8,
+                load_ohm=50.0, load_deg=0.0, **nodes):
     time = np.arange(0, 30 * PERIOD, PERIOD / 400)
     omega = 2 * math.pi * FREQUENCY
     rf_out = amplitude * np.sin(omega * time) + second * np.cos(2 * omega * time)
+    iload = amplitude / load_ohm * np.sin(omega * time - math.radians(load_deg))
     gate = square(time)
     # drain: zero while on, a half sine while off, a fixed level at the turn-on instant
     phase = (time / PERIOD) % 1.0
@@ -37,7 +39,7 @@ def tran_record(tmp_path, amplitude=1.0, second=0.0, drain_at_turn_on=0.2, idrai
 
     # die rails and lv outputs, all inside their rails unless overridden
     column = {
-        "rf_out": rf_out, "drain": drain, "gate": gate, "pgnd": zeros,
+        "rf_out": rf_out, "iload": iload, "drain": drain, "gate": gate, "pgnd": zeros,
         "vdd_board": zeros + 1.2, "vdrain_board": zeros + vdrain, "idd": zeros + 0.01, "idrain": zeros + idrain,
         "vdd": zeros + 1.19, "vss": zeros, "vdd_quiet": zeros + 1.17,
         "in_out": square(time, low=0.2, high=1.0), "driver_mid": square(time, low=0.0, high=1.19),
@@ -62,6 +64,26 @@ def spike(level, at, base=0.0):
 def test_power_of_known_sine(tmp_path):
     figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0))
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("load_deg", [60.0, -60.0])
+def test_power_into_a_reactive_load(tmp_path, load_deg):
+    # 1 V and 20 mA at 60 deg, either sign: 5 mW
+    figures = measure.tran_figures(tran_record(tmp_path, amplitude=1.0, load_deg=load_deg))
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(5.0), abs=0.01)
+
+
+def test_power_of_a_load_that_gives_power_back_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.tran_figures(tran_record(tmp_path, amplitude=1.0, load_deg=180.0))
+
+
+def test_gate_source_peak_takes_the_larger_side(tmp_path):
+    middle = 25 * PERIOD
+    below = measure.tran_figures(tran_record(tmp_path, gate=spike(-1.6, middle, base=0.3)))
+    above = measure.tran_figures(tran_record(tmp_path, gate=spike(1.7, middle, base=0.3)))
+    assert below["vgs_peak"] == pytest.approx(1.6, abs=1e-6)
+    assert above["vgs_peak"] == pytest.approx(1.7, abs=1e-6)
 
 
 def test_factor_of_two_in_amplitude_is_six_db(tmp_path):
@@ -145,7 +167,7 @@ def test_record_without_rails_fails(tmp_path):
     lines = open(path).read().splitlines()
     short = [" ".join(line.split()[:16]) for line in lines]
     open(path, "w").write("\n".join(short) + "\n")
-    with pytest.raises(measure.MeasureError, match="16 columns, expected 34"):
+    with pytest.raises(measure.MeasureError, match="16 columns, expected 36"):
         measure.tran_figures(path)
 
 

@@ -1,0 +1,179 @@
+"""Load mismatch records of the PA
+
+Reads the row figures that `signoff sim` left for pa_tran into a 3:1 load at
+each reflection phase and corner (CORNER/spec/values.csv under --runs), and
+writes them as one Markdown page with every figure over its limit marked as a
+miss. A missing or garbled run writes nothing."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+from becsynth.modelrecords import commit_text, write_atomic
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+PHASES = tuple(range(0, 360, 45))
+VSWR = 3.0
+VDRAIN = 0.9
+REFERENCE_OHM = 50.0
+
+# columns: row of pa.toml, heading, digits, limit
+COLUMNS = [
+    ("pout", "Output power (dBm)", 2, None),
+    ("drain_efficiency", "Drain efficiency (%)", 1, None),
+    ("mismatch_vds_peak", "Drain-source peak (V)", 3, 4.5),
+    ("mismatch_vgd_peak", "Gate-drain peak (V)", 3, 3.3),
+    ("mismatch_vgs_peak", "Gate-source peak (V)", 3, 3.3),
+    ("mismatch_lv_supply_stress", "lv supply (V)", 3, 1.5),
+    ("mismatch_lv_drain_source_stress", "lv drain-source (V)", 3, 1.5),
+]
+
+
+class RecordError(Exception):
+    pass
+
+
+def load_impedance(vswr, phase_deg, reference=REFERENCE_OHM):
+    """Series resistance and reactance of a load with the given VSWR and reflection phase."""
+    if vswr < 1:
+        raise RecordError(f"a VSWR of {vswr} is below 1")
+    gamma = (vswr - 1) / (vswr + 1)
+    reflection = complex(gamma * math.cos(math.radians(phase_deg)), gamma * math.sin(math.radians(phase_deg)))
+    impedance = reference * (1 + reflection) / (1 - reflection)
+    return impedance.real, impedance.imag
+
+
+def parse_where(text):
+    """Corner and parameters of one values.csv entry, as in 'fast_cold load_deg=180.0 vdrain=0.9'."""
+    words = text.split()
+    if not words:
+        raise RecordError("an entry without a corner")
+    parameters = {}
+    for word in words[1:]:
+        key, sign, value = word.partition("=")
+        if not sign:
+            raise RecordError(f"not a parameter: {word!r} in {text!r}")
+        try:
+            parameters[key] = float(value)
+        except ValueError:
+            raise RecordError(f"not a number: {word!r} in {text!r}") from None
+    return words[0], parameters
+
+
+def read_corner(path, corner, phases):
+    """Figures of every phase at one corner, from one values.csv."""
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    wanted = {name for name, *_ in COLUMNS}
+    figures = {phase: {} for phase in phases}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or ())
+        if missing:
+            raise RecordError(f"{path}: no column {', '.join(sorted(missing))}")
+        for line in reader:
+            if line["row"] not in wanted:
+                continue
+            where_corner, parameters = parse_where(line["where"])
+            if where_corner != corner:
+                raise RecordError(f"{path}: a run at {where_corner}, not {corner}")
+            if parameters.get("drive_dbm", 0.0) != 0.0:
+                continue
+            if parameters.get("vswr") != VSWR or parameters.get("vdrain") != VDRAIN:
+                raise RecordError(f"{path}: a run at {line['where']!r}, not 3:1 at {VDRAIN} V")
+            phase = parameters.get("load_deg")
+            if phase not in figures:
+                continue
+            try:
+                figures[phase][line["row"]] = float(line["value"])
+            except ValueError:
+                raise RecordError(f"{path}: not a number: {line['value']!r}") from None
+    for phase, found in figures.items():
+        absent = sorted(wanted - set(found))
+        if absent:
+            raise RecordError(f"{path}: no {', '.join(absent)} at {phase:g} deg")
+    return figures
+
+
+def misses(records):
+    """Every figure over its limit, as (corner, phase, heading, value, limit)."""
+    found = []
+    for corner, figures in records.items():
+        for phase, values in figures.items():
+            for name, heading, _, limit in COLUMNS:
+                if limit is not None and values[name] > limit:
+                    found.append((corner, phase, heading, values[name], limit))
+    return found
+
+
+def page(records, source):
+    lines = [
+        "# Load mismatch records",
+        "",
+        f"The PA drives a 3:1 mismatch at eight reflection phases, at {VDRAIN} V drain supply and 0 dBm of drive, at every "
+        "corner. The load is a series R-L or R-C at the carrier, with the reflection phase taken against 50 ohm at the "
+        "pad. Each figure comes from `pa_tran` on the extracted core (`make mismatch`, which runs `signoff sim "
+        f"signoff/pa.toml pa_tran` at each corner), made from {source}. The rows of `signoff/pa.toml` hold the phases "
+        "of 135, 180 and 225 deg at fast_cold; the other cells are records.",
+        "",
+        "The limits are the hv device's ratings: a drain-source peak of 4.5 V (its breakdown is at least 5.3 V), "
+        "gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for every lv device. A figure "
+        "over its limit is marked as a miss.",
+        "",
+    ]
+    for corner, figures in records.items():
+        lines += [f"## {corner}", ""]
+        lines.append("| Phase (deg) | Load (ohm) | " + " | ".join(heading for _, heading, _, _ in COLUMNS) + " |")
+        lines.append("|---" * (len(COLUMNS) + 2) + "|")
+        for phase in sorted(figures):
+            resistance, reactance = load_impedance(VSWR, phase)
+            sign = "+" if reactance >= 0 else "-"
+            cells = [f"{phase:g}", f"{resistance:.1f} {sign} j{abs(reactance):.1f}"]
+            for name, _, digits, limit in COLUMNS:
+                value = figures[phase][name]
+                text = f"{value:.{digits}f}"
+                cells.append(f"{text} (miss)" if limit is not None and value > limit else text)
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    found = misses(records)
+    lines += ["## Misses", ""]
+    if found:
+        for corner, phase, heading, value, limit in found:
+            lines.append(f"- {corner}, {phase:g} deg: {heading.lower()} {value:.3f} against {limit}")
+    else:
+        lines.append("No figure is over its limit.")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m becsynth.mismatch", description=__doc__)
+    parser.add_argument("--runs", required=True, help="folder with one signoff sim run a corner, as runs/CORNER")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--out", required=True, help="Markdown page to write")
+    args = parser.parse_args(argv)
+    if len(set(args.corners)) != len(args.corners):
+        parser.error("a corner is named twice")
+    if not Path(args.out).parent.is_dir():
+        parser.error(f"{Path(args.out).parent}: no such folder")
+
+    try:
+        records = {}
+        for corner in args.corners:
+            print(f"mismatch: reading {corner}", flush=True)
+            records[corner] = read_corner(Path(args.runs) / corner / "spec" / "values.csv", corner, [float(p) for p in PHASES])
+    except RecordError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 2
+
+    write_atomic(args.out, page(records, commit_text()))
+    print(f"mismatch: wrote {args.out}")
+    for corner, phase, heading, value, limit in misses(records):
+        print(f"mismatch: miss at {corner}, {phase:g} deg: {heading.lower()} {value:.3f} against {limit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+* Input stage reflection at the carrier
+
+.include ../circuits/pa_input.spice
+
+* feed vdd through the package lead, return vss through its two bond wires
+Vvdd vdd_board 0 {vdd}
+Lvdd vdd_board vdd_lead 1n
+Rvdd vdd_lead vdd 0.1
+Xlvss vss 0 ind_q15 l=0.5n
+
+* enable the stage, so it biases at its trip point through the feedback
+Ven en vdd 0
+
+* drive rf_in from 50 ohm through the pad
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in 50
+Cpad rf_in 0 150f
+
+Xdut rf_in en out vdd vss pa_input
+
+* load out with the next stage's input
+* The resistor only gives the node between the capacitors a DC level.
+Xcnext out next cap_cmim w=20u l=20u   ; 0.6 pF
+Cnext next vss 150f
+Rnext next vss 1meg
+
+.control
+save rf_in source out vdd xdut.x
+
+* check the bias first
+* A failed operating point comes back from ngspice's transient fallback
+* without an error, so the bias itself is checked: the output must sit
+* between the rails and the input must follow it through the feedback.
+op
+let supply = v(vdd)
+let bias_out = v(out)
+let bias_in = v(xdut.x)
+let offset = abs(bias_out - bias_in)
+echo "bias: out $&bias_out V, x $&bias_in V, vdd $&supply V"
+if bias_out lt 0.2 * supply or bias_out gt 0.8 * supply or offset gt 0.05
+  echo "error: the stage has no valid operating point at its trip point"
+  quit 1
+end
+
+* take the reflection at the carrier
+ac lin 1 1.95g 1.95g
+let gamma = 2 * v(rf_in) / v(source) - 1
+let magnitude = mag(gamma)
+
+* The floor of -180 dB keeps an exact match printable, because db() refuses zero.
+let s11_db = db(magnitude + 1e-9)
+let angle = 180 / pi * cph(gamma)
+echo "rf_in: gamma $&magnitude at $&angle deg"
+echo "s11_db = $&s11_db"
+.endc
+.end

@@ -1,0 +1,367 @@
+# Input stage layout
+
+units microns
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+# Each generated device is placed with its guard ring's lower-left contact
+# centre at the given point, and the offsets below are those of the kit's
+# generator. The ring is set 0.5 um out from the core (pSD.i, pSD.j).
+proc device {type name x y params} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$params conn_gates 1 guard 1 \
+        viagate 100 doports 0 set_y_to_guard 0.5
+}
+
+# strip k of a device at x, fingers at 0.51 um
+proc strip_x {x k} {
+    return [expr {$x + 0.51 + $k * 0.51}]
+}
+
+# Write a GDS cell of plain rectangles, given as {layer datatype x1 y1 x2 y2}
+# in microns with 1 nm database units.
+proc write_gds_cell {path cell shapes} {
+    set record {apply {{type data} {
+        binary format Sa* [expr {[string length $data] + 4}] [binary format S $type]$data
+    }}}
+    set name [binary format a* $cell]
+    if {[string length $name] % 2} {
+        append name \x00
+    }
+    set dates [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set stream [{*}$record 0x0002 [binary format S 600]]
+    append stream [{*}$record 0x0102 $dates]
+    append stream [{*}$record 0x0206 $name]
+    append stream [{*}$record 0x0305 [binary format H* 3E4189374BC6A7F03944B82FA09B5A54]]
+    append stream [{*}$record 0x0502 $dates]
+    append stream [{*}$record 0x0606 $name]
+    foreach shape $shapes {
+        lassign $shape layer datatype x1 y1 x2 y2
+        set corners {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend corners [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append stream [{*}$record 0x0800 ""]
+        append stream [{*}$record 0x0D02 [binary format S $layer]]
+        append stream [{*}$record 0x0E02 [binary format S $datatype]]
+        append stream [{*}$record 0x1003 [binary format I10 $corners]]
+        append stream [{*}$record 0x1100 ""]
+    }
+    append stream [{*}$record 0x0700 ""]
+    append stream [{*}$record 0x0400 ""]
+    set file [open $path wb]
+    puts -nonewline $file $stream
+    close $file
+}
+
+# tie sources to the ring side away from the gate bar
+proc ties_down {x y strips} {
+    foreach k $strips {
+        set xs [strip_x $x $k]
+        rect m1 [expr {$xs - 0.13}] $y [expr {$xs + 0.13}] [expr {$y + 0.8}]
+    }
+}
+proc ties_up {x y w strips} {
+    foreach k $strips {
+        set xs [strip_x $x $k]
+        rect m1 [expr {$xs - 0.13}] [expr {$y + $w + 0.75}] [expr {$xs + 0.13}] [expr {$y + $w + 1.55}]
+    }
+}
+
+# set the geometry
+# The termination lies under the MIM, whose bottom plate is its rf_in end.
+# The transistors stand beside the MIM in two tiers that share the vdd rail,
+# the inverter below and the feedback switch and enable parts above.
+set y_rail 1.2
+set y_mim 0.6
+set mim_size 32.0
+set mim_plate [expr {$mim_size + 1.2}]
+set top [expr {$y_mim + $mim_plate}]
+set x_res 0.4
+
+set y_gap1 [expr {$y_rail + 5.55}]
+set y_p1 [expr {$y_gap1 + 2.8}]
+set y_vdd [expr {$y_p1 + 5.55}]
+set y_p2 [expr {$y_vdd + 1.3}]
+set y_gap2 [expr {$y_p2 + 5.55}]
+set y_n2 [expr {$y_gap2 + 2.8}]
+set y_vss2 [expr {$y_n2 + 5.55}]
+
+set x_stack1 [expr {$mim_plate + 0.3}]
+set x_stack2 [expr {$x_stack1 + 2.4}]
+set x_inv [expr {$x_stack2 + 0.5}]
+set x_rhigh [expr {$x_inv + 5.61 + 1.7}]
+set right [expr {$x_rhigh + 1.62 + 0.6}]
+set x_off $x_inv
+set x_enable [expr {$x_off + 1.53 + 0.8}]
+set x_tg [expr {$x_enable + 1.53 + 0.8}]
+set x_fb1 [expr {$x_rhigh + 0.4}]
+set x_fb2 [expr {$x_rhigh + 1.2}]
+
+# set the gap tracks on metal3
+set x_track1 [list [expr {$y_gap1 + 0.2}] [expr {$y_gap1 + 1.0}]]
+set en_b_track [list [expr {$y_gap2 + 0.2}] [expr {$y_gap2 + 0.6}]]
+set en_track [list [expr {$y_gap2 + 0.9}] [expr {$y_gap2 + 1.3}]]
+set x_track2 [list [expr {$y_gap2 + 1.6}] [expr {$y_gap2 + 2.4}]]
+
+# add the resistor implants
+# Magic's GDS output has no EXTBlock on rppd and rhigh and no nSD on rhigh,
+# so they come in as a read-only cell that gds write copies unchanged. Each
+# covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
+set rppd_block [list [expr {$x_res + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_res + 20.74}] [expr {$y_rail + 5.20}]]
+set rhigh_block [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + 7.60}]]
+puts "pa_input: writing the resistor implant cell"
+write_gds_cell pa_input_implants.gds pa_input_implants [list \
+    [list 111 0 {*}$rppd_block] \
+    [list 111 0 {*}$rhigh_block] \
+    [list 7 0 {*}$rhigh_block]]
+gds readonly true
+gds read pa_input_implants.gds
+
+load pa_input
+box 0um 0um 0um 0um
+
+# place the termination under the coupling MIM
+puts "pa_input: placing the termination and the coupling MIM"
+box ${x_res}um ${y_rail}um ${x_res}um ${y_rail}um
+magic::gencell sg13g2::rppd Xterm w 20 l 3.6 bar 0 guard 1 viagb 100 doports 0
+box 0um ${y_mim}um 0um ${y_mim}um
+magic::gencell sg13g2::cap_cmim Xcin w $mim_size l $mim_size wmax 75 lmax 75 doports 0
+
+# place the inverter and the feedback resistor
+puts "pa_input: placing the transistors and the feedback resistor"
+set gate_up {topc 1 botc 0 viasrc 0}
+set gate_down {topc 0 botc 1 viasrc 0}
+device sg13_lv_nmos XMn $x_inv $y_rail [concat {w 4 l 0.13 nf 4 viadrn 100 viagb 100} $gate_up]
+device sg13_lv_pmos XMp $x_inv $y_p1 [concat {w 4 l 0.13 nf 9 viadrn 100 viagt 100} $gate_down]
+box ${x_rhigh}um ${y_rail}um ${x_rhigh}um ${y_rail}um
+magic::gencell sg13g2::rhigh Xfb w 0.5 l 6 bar 0 guard 1 viagb 100 doports 0
+
+# place the feedback switch, enable inverter and input hold-down, mirrored
+device sg13_lv_pmos XMfbp $x_tg $y_p2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
+device sg13_lv_pmos XMenp $x_enable [expr {$y_gap2 - 2.55}] [concat {w 1 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
+device sg13_lv_nmos XMfbn $x_tg $y_n2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
+device sg13_lv_nmos XMoff $x_off $y_n2 [concat {w 2 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
+device sg13_lv_nmos XMenn $x_enable $y_n2 [concat {w 0.5 l 0.13 nf 1 viadrn 0 viagt 100} $gate_down]
+box 0um 0um 0um 0um
+
+# draw the rails
+puts "pa_input: drawing the rails"
+rect m2 0 0 $right [expr {$y_rail + 0.145}]
+rect m3 0 0 $right [expr {$y_rail - 0.2}]
+rect via2 0.1 0.1 [expr {$right - 0.1}] [expr {$y_rail - 0.3}]
+
+set vdd_left [expr {$x_stack2 - 1.1}]
+rect m2 $vdd_left [expr {$y_vdd - 0.145}] $right [expr {$y_p2 + 0.145}]
+rect m3 $vdd_left [expr {$y_vdd + 0.2}] $right [expr {$y_p2 - 0.2}]
+rect via2 [expr {$vdd_left + 0.1}] [expr {$y_vdd + 0.3}] [expr {$right - 0.1}] [expr {$y_p2 - 0.3}]
+
+set vss2_right [expr {$x_tg + 1.93}]
+rect m2 $x_stack1 [expr {$y_vss2 - 0.145}] $vss2_right [expr {$y_vss2 + 1.0}]
+rect m3 $x_stack1 [expr {$y_vss2 + 0.2}] $vss2_right [expr {$y_vss2 + 1.0}]
+rect via2 [expr {$x_stack1 + 0.1}] [expr {$y_vss2 + 0.3}] [expr {$vss2_right - 0.1}] [expr {$y_vss2 + 0.9}]
+
+# join the n-wells across the vdd rail (NW.b)
+rect nwell [expr {$x_tg - 0.46}] [expr {$y_vdd + 0.2}] [expr {$x_inv + 6.07}] [expr {$y_p2 - 0.2}]
+
+# tie the upper vss rail down under the x stacks
+rect m2 $x_stack1 0 [expr {$x_stack1 + 0.8}] [expr {$y_vss2 + 1.0}]
+
+# strap the short devices' rings to the rails
+rect m2 [expr {$x_enable + 0.1}] [expr {$y_p2 - 0.2}] [expr {$x_enable + 1.43}] [expr {$y_gap2 - 2.55 + 0.145}]
+rect m2 [expr {$x_off + 0.1}] [expr {$y_n2 + 3.55 - 0.145}] [expr {$x_off + 1.43}] [expr {$y_vss2 + 1.0}]
+rect m2 [expr {$x_enable + 0.1}] [expr {$y_n2 + 2.05 - 0.145}] [expr {$x_enable + 1.43}] [expr {$y_vss2 + 1.0}]
+
+# tie the termination to vss and up to the bottom plate
+set res_left [expr {$x_res + 0.63}]
+set res_right [expr {$x_res + 20.49}]
+rect m1 [expr {$x_res + 0.58}] $y_rail [expr {$x_res + 20.54}] [expr {$y_rail + 0.7}]
+rect m2 $res_left [expr {$y_rail - 0.2}] $res_right [expr {$y_rail + 0.935}]
+set feed_bottom [expr {$y_rail + 4.645}]
+set feed_top [expr {$y_rail + 5.4}]
+rect via2 [expr {$res_left + 0.1}] [expr {$y_rail + 4.73}] [expr {$res_right - 0.1}] [expr {$y_rail + 4.93}]
+foreach layer {m3 m4} {
+    rect $layer $res_left $feed_bottom $res_right $feed_top
+}
+foreach via {via3 via4} {
+    rect $via [expr {$res_left + 0.1}] [expr {$feed_bottom + 0.1}] [expr {$res_right - 0.1}] [expr {$feed_top - 0.1}]
+}
+
+# bring x from the top plate down beside the MIM at each tier
+# TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
+foreach track [list $x_track1 $x_track2] {
+    lassign $track y1 y2
+    set stack_bottom [expr {$y1 - 0.6}]
+    set stack_top [expr {$y2 + 0.8}]
+    foreach layer {m3 m4 m5} {
+        rect $layer $x_stack1 $stack_bottom $x_stack2 $stack_top
+    }
+    foreach via {via3 via4} {
+        rect $via [expr {$x_stack1 + 0.1}] [expr {$stack_bottom + 0.1}] [expr {$x_stack2 - 0.1}] [expr {$stack_top - 0.1}]
+    }
+    rect metal6 [expr {$mim_plate - 1.7}] [expr {$stack_bottom + 0.4}] $x_stack2 $stack_top
+    rect via5 [expr {$x_stack1 + 0.32}] [expr {$stack_bottom + 0.72}] [expr {$x_stack2 - 0.32}] [expr {$stack_top - 0.32}]
+}
+rect m3 $x_stack1 [lindex $x_track1 0] [expr {$x_inv + 2.9}] [lindex $x_track1 1]
+
+# tie the inverter's sources
+puts "pa_input: routing the inverter"
+ties_down $x_inv $y_rail {1 3}
+ties_up $x_inv $y_p1 4 {1 3 5 7 9}
+
+# join the gates onto the x track
+# The upper part ends past a via landing of the PMOS bar, so it leaves no notch.
+set gate_n [expr {$y_gap1 - 0.795}]
+set gate_p [expr {$y_p1 + 0.795}]
+rect m2 [expr {$x_inv + 0.51}] $gate_n [expr {$x_inv + 2.55}] [expr {$y_gap1 + 1.0}]
+rect m2 [expr {$x_inv + 0.51}] [expr {$y_gap1 + 0.5}] [expr {$x_inv + 2.905}] $gate_p
+rect via2 [expr {$x_inv + 0.61}] [expr {[lindex $x_track1 0] + 0.1}] [expr {$x_inv + 2.45}] [expr {[lindex $x_track1 1] - 0.1}]
+
+# take the drains up to the out bands
+set n_band [list [expr {$y_rail + 0.9}] [expr {$y_rail + 4.45}]]
+set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
+set x_join1 [expr {$x_inv + 3.4}]
+set x_join2 [expr {$x_inv + 4.6}]
+foreach k {0 2 4} {
+    set xs [strip_x $x_inv $k]
+    rect via2 [expr {$xs - 0.1}] [lindex $n_band 0] [expr {$xs + 0.1}] [lindex $n_band 1]
+}
+foreach k {0 2 4 6 8} {
+    set xs [strip_x $x_inv $k]
+    rect via2 [expr {$xs - 0.1}] [lindex $p_band 0] [expr {$xs + 0.1}] [lindex $p_band 1]
+}
+foreach band [list $n_band $p_band] end [list $x_join2 $right] {
+    lassign $band y1 y2
+    foreach layer {m3 m4} {
+        rect $layer [expr {$x_inv + 0.3}] $y1 $end $y2
+    }
+    rect via3 [expr {$x_inv + 0.4}] [expr {$y1 + 0.1}] [expr {$end - 0.1}] [expr {$y2 - 0.1}]
+}
+foreach layer {m3 m4} {
+    rect $layer $x_join1 [lindex $n_band 0] $x_join2 [lindex $p_band 1]
+}
+rect via3 [expr {$x_join1 + 0.1}] [expr {[lindex $n_band 1] + 0.1}] [expr {$x_join2 - 0.1}] [expr {[lindex $p_band 0] - 0.1}]
+
+# connect the feedback resistor to out and fb
+rect m3 $x_join2 [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
+rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 0.565}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 1.3}]
+rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 0.7}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 1.2}]
+rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 6.7}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 7.415}]
+rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 6.8}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 7.3}]
+set fb_bottom [expr {$y_rail + 6.7}]
+foreach layer {m3 m4} {
+    rect $layer $x_fb1 $fb_bottom $x_fb2 [expr {$y_rail + 7.5}]
+}
+foreach via {via3 via4} {
+    rect $via [expr {$x_fb1 + 0.1}] [expr {$fb_bottom + 0.1}] [expr {$x_fb2 - 0.1}] [expr {$y_rail + 7.4}]
+}
+
+# carry fb up to the upper tier on metal5
+set fb_stack [list [expr {[lindex $en_b_track 0] - 0.1}] [expr {[lindex $x_track2 1] - 0.1}]]
+rect m5 $x_fb1 $fb_bottom $x_fb2 [lindex $fb_stack 1]
+foreach layer {m3 m4} {
+    rect $layer $x_fb1 [lindex $fb_stack 0] $x_fb2 [lindex $fb_stack 1]
+}
+foreach via {via2 via3 via4} {
+    rect $via [expr {$x_fb1 + 0.1}] [expr {[lindex $fb_stack 0] + 0.1}] [expr {$x_fb2 - 0.1}] [expr {[lindex $fb_stack 1] - 0.1}]
+}
+
+# run the upper tier tracks
+puts "pa_input: routing the feedback switch and the enable"
+rect m3 $x_stack1 [lindex $x_track2 0] [expr {$x_tg - 0.3}] [lindex $x_track2 1]
+rect m3 $x_off [lindex $en_track 0] [expr {$x_tg + 1.07}] [lindex $en_track 1]
+rect m3 [expr {$x_off + 0.46}] [lindex $en_b_track 0] [expr {$x_tg + 1.07}] [lindex $en_b_track 1]
+
+# tie the upper tier sources
+ties_up $x_off $y_n2 2 {1}
+ties_down $x_enable [expr {$y_gap2 - 2.55}] {1}
+rect m1 [expr {$x_enable + 0.89}] [expr {$y_n2 + 1.25}] [expr {$x_enable + 1.15}] [expr {$y_n2 + 2.05}]
+
+# route the feedback switch's x and fb strips
+set gate_p2 [expr {$y_gap2 - 0.795}]
+set gate_n2 [expr {$y_n2 + 0.795}]
+set x_tie [expr {$x_tg - 0.6}]
+set jog_n [expr {$y_n2 + 2.2}]
+set jog_p [expr {$y_p2 + 2.2}]
+rect m2 $x_tie $jog_n [expr {$x_tg + 0.61}] [expr {$jog_n + 0.4}]
+rect m2 $x_tie $jog_p [expr {$x_tg + 0.61}] [expr {$jog_p + 0.4}]
+rect m2 $x_tie $jog_p [expr {$x_tie + 0.2}] [expr {$jog_n + 0.4}]
+rect via2 $x_tie [expr {[lindex $x_track2 0] + 0.2}] [expr {$x_tie + 0.2}] [expr {[lindex $x_track2 1] - 0.2}]
+foreach y [list [expr {$y_n2 + 3.2}] [expr {$y_p2 + 1.2}]] {
+    rect via1 [expr {$x_tg + 0.92}] [expr {$y + 0.05}] [expr {$x_tg + 1.12}] [expr {$y + 0.35}]
+    rect m2 [expr {$x_tg + 0.87}] $y $x_fb2 [expr {$y + 0.4}]
+}
+rect m2 $x_fb1 [expr {$y_p2 + 1.2}] $x_fb2 [expr {$y_n2 + 3.6}]
+
+# connect the feedback switch gates
+rect m2 [expr {$x_tg + 0.51}] $gate_p2 [expr {$x_tg + 1.02}] [lindex $en_b_track 1]
+rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_tg + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
+rect m2 [expr {$x_tg + 0.51}] [lindex $en_track 0] [expr {$x_tg + 1.02}] $gate_n2
+rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_tg + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
+
+# connect the input hold-down
+set xs [strip_x $x_off 0]
+rect via2 [expr {$xs - 0.1}] [expr {$y_n2 + 1.1}] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
+rect m3 [expr {$xs - 0.1}] [lindex $x_track2 0] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
+rect m2 [expr {$x_off + 0.51}] [lindex $en_b_track 0] [expr {$x_off + 1.02}] $gate_n2
+rect via2 [expr {$x_off + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_off + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
+
+# connect the enable inverter
+# The small NMOS has no generator via on its drain, because the generator's
+# Metal2 there comes within 0.11 um of the gate bar. Its own via sits higher.
+rect m2 [expr {$x_enable + 0.51}] $gate_p2 [expr {$x_enable + 1.02}] $gate_n2
+rect via2 [expr {$x_enable + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_enable + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
+set x_drain_tie [expr {$x_enable - 0.6}]
+set y_enp [expr {$y_gap2 - 2.55}]
+rect via1 [expr {$x_enable + 0.41}] [expr {$y_n2 + 1.05}] [expr {$x_enable + 0.61}] [expr {$y_n2 + 1.25}]
+rect m2 $x_drain_tie [expr {$y_n2 + 1.045}] [expr {$x_enable + 0.66}] [expr {$y_n2 + 1.255}]
+rect m2 $x_drain_tie [expr {$y_enp + 0.9}] [expr {$x_enable + 0.61}] [expr {$y_enp + 1.2}]
+rect m2 $x_drain_tie [expr {$y_enp + 0.9}] [expr {$x_drain_tie + 0.2}] [expr {$y_n2 + 1.255}]
+rect via2 $x_drain_tie [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_drain_tie + 0.2}] [expr {[lindex $en_b_track 1] - 0.1}]
+
+# take en up to the top edge
+set x_en1 [expr {$x_off + 0.2}]
+set x_en2 [expr {$x_off + 0.8}]
+rect m4 $x_en1 [lindex $en_track 0] $x_en2 $top
+rect via3 [expr {$x_en1 + 0.1}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_en2 - 0.1}] [expr {[lindex $en_track 1] - 0.1}]
+
+# place the implant cell
+box 0um 0um 0um 0um
+getcell pa_input_implants child 0 0 parent 0 0
+
+# label the ports and inner nets
+puts "pa_input: labelling the ports"
+pin rf_in metal5 0 [expr {$y_rail + 3.5}] 1.0 [expr {$y_rail + 5.5}]
+pin en metal4 $x_en1 [expr {$top - 0.8}] $x_en2 $top
+pin out metal4 [expr {$right - 1.0}] [lindex $p_band 0] $right [lindex $p_band 1]
+pin vdd metal3 [expr {$right - 2.0}] [expr {$y_vdd + 0.2}] $right [expr {$y_p2 - 0.2}]
+pin vss metal3 0 0 2.0 [expr {$y_rail - 0.2}]
+port rf_in index 1
+port en index 2
+port out index 3
+port vdd index 4
+port vss index 5
+tag x metal3 [expr {$x_stack2 + 0.2}] [lindex $x_track1 0] [expr {$x_stack2 + 1.2}] [lindex $x_track1 1]
+tag en_b metal3 [expr {$x_tg - 1.0}] [lindex $en_b_track 0] $x_tg [lindex $en_b_track 1]
+tag fb metal2 $x_fb1 [expr {$y_p2 + 2.0}] $x_fb2 [expr {$y_p2 + 3.0}]
+
+puts "pa_input: writing pa_input.gds"
+gds write pa_input.gds
+quit -noprompt
