@@ -278,7 +278,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["pa_tran", "startup"])
     parser.add_argument("--data", help="data file (default: the bench's file in $SIGNOFF_DIR)")
     parser.add_argument("--enable-ns", type=float, default=10.0)
-    parser.add_argument("--disable-ns", type=float, default=130.0)
+    parser.add_argument("--disable-ns", type=float, default=95.0)
     parser.add_argument("--off-until-ns", type=float, default=9.0)
     args = parser.parse_args(argv)
 

@@ -8,7 +8,8 @@ Lvdd vdd_board vdd_lead 1n
 Rvdd vdd_lead vdd 0.1
 Xlgnd pgnd 0 ind_q15 l=0.2n
 
-* carrier as the input stage delivers it at -6 dBm of drive
+* carrier a little under the 0.35 V that the input stage gives at slow_cold
+* with -6 dBm of drive, referred to pgnd
 Vsig drive pgnd sin(0 0.3 1.95g)
 Rsig drive in 200
 

@@ -17,17 +17,17 @@ Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 save xpa.gate pgnd vvdd#branch vvdrain#branch
 
 * enable edge, then the idle state
-* The gate creeps up to its rest level, and the idle drain current still rises
-* by 0.4 % in 25 ns at 250 ns (slow_hot). The average therefore starts at 250 ns.
-* A 25 ps step still takes 50 points a cycle of the 0.8 GHz oscillation that an
-* idle chain at mid-rail can start.
-tran 25p 300n
+* With no carrier the reference stays off and the gate rests at pgnd. At
+* ff_wcs_hot the idle drain current averaged over 100 to 150 ns reads 0.15 %
+* under its 250 to 300 ns average. A 25 ps step still takes 50 points a cycle
+* of the 0.8 GHz oscillation that an idle chain at mid-rail can start.
+tran 25p 150n
 let idd = -i(Vvdd)
 let idrain = -i(Vvdrain)
 let vgs = v(xpa.gate) - v(pgnd)
-meas tran idrain_avg avg idrain from=250n to=300n
-meas tran idd_avg avg idd from=250n to=300n
-meas tran vgs_avg avg vgs from=250n to=300n
+meas tran idrain_avg avg idrain from=100n to=150n
+meas tran idd_avg avg idd from=100n to=150n
+meas tran vgs_avg avg vgs from=100n to=150n
 let idrain_ua = abs(idrain_avg)*1e6
 let idd_ma = abs(idd_avg)*1e3
 echo "idle_idrain_ua = $&idrain_ua"

@@ -6,8 +6,9 @@
 * board supplies and enables
 * The enables are high from the operating point on, so the chain and the
 * detector start biased. The gate's reference starts when the drive toggles
-* and charges in about 30 ns, then the gate's low level comes up with a time
-* constant near 18 ns. At 90 ns the output is within 0.03 dB of a 300 ns run.
+* and settles in about 15 ns, and the output is within 0.03 dB of its settled
+* value after 38 ns at slow_cold. The window still ends at 90 ns, within
+* 0.001 dB of a 150 ns run at slow_cold.
 .param drive_dbm=0 vswr=1 load_deg=0
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}

@@ -54,8 +54,4 @@ Xpd gate pgnd pgnd rppd w=0.5u l=4.7u     ; 2.5 kohm, rppd so that the clamp's c
 
 * pull-down while disabled
 XMoff gate en_b pgnd pgnd sg13_hv_nmos w=20u l=0.45u ng=4
-
-* estimated wire loads
-Xwire_in in pgnd cparasitic c=100f      ; coupling bottom plates and the route from the last stage
-Xwire_gate gate pgnd cparasitic c=200f  ; route across the switch array
 .ends pa_gate

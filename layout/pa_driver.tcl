@@ -147,12 +147,12 @@ gds read pa_driver_implants.gds
 load pa_driver
 box 0um 0um 0um 0um
 
-# coupling MIM on the input edge
+# place the coupling MIM on the input edge
 puts "pa_driver: placing the coupling MIM"
 box 0um ${y_mim}um 0um ${y_mim}um
 magic::gencell sg13g2::cap_cmim Xcc w $mim_size l $mim_size wmax 75 lmax 75 doports 0
 
-# enable inverter, hold-off device and feedback switch on the rails
+# place the enable inverter, hold-off device and feedback switch on the rails
 puts "pa_driver: placing the transistors and the feedback resistor"
 device sg13_lv_nmos XMenn $x_enable $y_n {w 0.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagb 100}
 device sg13_lv_pmos XMenp $x_enable $y_enp {w 1 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 100 viagt 100}
@@ -162,7 +162,7 @@ device sg13_lv_pmos XMfbp $x_tg $y_fbp {w 4 l 0.13 nf 1 topc 0 botc 1 viasrc 100
 box ${x_res}um ${y_n}um ${x_res}um ${y_n}um
 magic::gencell sg13g2::rhigh Xfb w 0.5 l 6 bar 0 guard 1 viagb 100 doports 0
 
-# inverters in signal order, gate bars on the gap
+# place the inverters in signal order, gate bars on the gap
 device sg13_lv_nmos XMna $x_na $y_na {w 4 l 0.13 nf 3 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
 device sg13_lv_pmos XMpa $x_pa $y_p {w 4 l 0.13 nf 10 topc 0 botc 1 viasrc 0 viadrn 100 viagt 100}
 device sg13_lv_nmos XMn1 $x_1 $y_na {w 4 l 0.13 nf 9 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
@@ -186,7 +186,7 @@ foreach via {via2 via3} {
     rect $via 0.1 [expr {$y_pt + 0.4}] [expr {$right - 0.1}] [expr {$top - 0.1}]
 }
 
-# rings of the short inverters down and up to the rails
+# strap the short inverters' rings to the rails
 foreach x [list $x_na $x_1] width {2.55 5.61} {
     rect m2 [expr {$x + 0.1}] $y_n [expr {$x + $width - 0.1}] [expr {$y_na + 0.145}]
 }
@@ -194,10 +194,10 @@ foreach x [list $x_pa $x_1] {
     rect m2 [expr {$x + 0.1}] [expr {$y_p + 5.55 - 0.145}] [expr {$x + 6.02}] $y_pt
 }
 
-# n-well of the feedback PMOS joined to the gain stage's (NW.b)
+# join the feedback PMOS's n-well to the gain stage's (NW.b)
 rect nwell [expr {$x_tg + 1.9}] [expr {$y_fbp - 0.46}] [expr {$x_pa + 0.1}] [expr {$y_p + 5.55 + 0.46}]
 
-# y on TopMetal1 from the MIM's top plate to a stack over the gain stage's gates
+# take y on TopMetal1 from the MIM's top plate to a stack over the gain stage's gates
 # TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
 puts "pa_driver: routing the input node"
 set tab_bottom [expr {[lindex $signal_track 0] - 0.45}]
@@ -253,13 +253,13 @@ rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_tg
 rect m2 [expr {$x_tg + 0.51}] [lindex $en_b_track 0] [expr {$x_tg + 1.02}] [expr {$y_fbp + 0.75}]
 rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_tg + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
 
-# fb column down to the resistor's lower head
+# run the fb column down to the resistor's lower head
 set head_x1 [expr {$x_res + 0.63}]
 set head_x2 [expr {$x_res + 0.99}]
 rect m2 $x_fb [expr {$y_n + 0.565}] [expr {$x_fb + 0.2}] [expr {$y_fbp + 3.0}]
 rect m2 $x_fb [expr {$y_n + 0.565}] $head_x2 [expr {$y_n + 0.935}]
 
-# resistor's upper head onto the gain stage's NMOS drain band
+# drop the gain stage's NMOS drain band onto the resistor's upper head
 rect m2 $head_x1 [expr {$y_n + 6.7}] $head_x2 [expr {$y_n + 7.415}]
 rect via2 [expr {$x_res + 0.71}] [expr {$y_n + 6.8}] [expr {$x_res + 0.91}] [expr {$y_n + 7.3}]
 
@@ -271,8 +271,7 @@ set stages [list \
     [list $x_2 $y_n 24 $x_2 $y_p 28 8 $x_out]]
 foreach stage $stages {
     lassign $stage xn yn nfn xp yp nfp finger join
-    set nmos_height [expr {$finger + 1.55}]
-    set pmos_height [expr {$finger + 1.55}]
+    set ring_height [expr {$finger + 1.55}]
     set n_band [list [expr {$yn + 0.9}] [expr {$yn + $finger + 0.45}]]
     set p_band [list [expr {$yp + 1.1}] [expr {$yp + $finger + 0.65}]]
 
@@ -286,7 +285,7 @@ foreach stage $stages {
     for {set k 1} {$k <= $nfp} {incr k 2} {
         lappend odd $k
     }
-    ties_up $xp $yp $pmos_height $odd
+    ties_up $xp $yp $ring_height $odd
 
     # drains up to the metal3 bands, which run east to the join
     for {set k 0} {$k <= $nfn} {incr k 2} {
@@ -300,17 +299,17 @@ foreach stage $stages {
     rect m3 [expr {$xn + 0.3}] [lindex $n_band 0] $join [lindex $n_band 1]
     rect m3 [expr {$xp + 0.3}] [lindex $p_band 0] $join [lindex $p_band 1]
 
-    # gate bars joined across the gap
+    # join the gate bars across the gap
     # The PMOS bar is widened over its whole length, so the join leaves no
     # notch beside the generator's via landings on the bar.
     set n_width [expr {1.02 + $nfn * 0.51}]
     set p_width [expr {1.02 + $nfp * 0.51}]
-    rect m2 [expr {$xn + 0.51}] [expr {$yn + $nmos_height - 0.75}] [expr {$xn + $n_width - 0.51}] [expr {$yp + 0.75}]
+    rect m2 [expr {$xn + 0.51}] [expr {$yn + $ring_height - 0.75}] [expr {$xn + $n_width - 0.51}] [expr {$yp + 0.75}]
     rect m2 [expr {$xp + 0.51}] [expr {$yp + 0.3}] [expr {$xp + $p_width - 0.51}] [expr {$yp + 0.795}]
     rect via2 [expr {$xn + 0.61}] [expr {[lindex $signal_track 0] + 0.1}] [expr {$xn + $n_width - 0.61}] [expr {[lindex $signal_track 1] - 0.1}]
 }
 
-# the gain stage's NMOS band reaches west over the resistor's upper head
+# extend the gain stage's NMOS band west over the resistor's upper head
 rect m3 [expr {$x_res + 0.5}] [expr {$y_na + 0.9}] [expr {$x_na + 0.3}] [expr {$y_na + 4.45}]
 
 # amp and mid: joins east of each stage, then the gap track to the next gates
@@ -333,7 +332,7 @@ foreach layer {m3 m4 m5} {
 }
 rect via4 [expr {$x_out + 0.1}] [expr {$out_bottom + 0.1}] [expr {$right - 0.1}] [expr {$out_top - 0.1}]
 
-# resistor implants
+# place the resistor implants
 box 0um 0um 0um 0um
 getcell pa_driver_implants child 0 0 parent 0 0
 
