@@ -77,14 +77,16 @@ build/records/%/fitted: FORCE
 FORCE:
 
 # 3:1 load at eight phases and every corner, too long for CI; signoff/pa.toml
-# holds three of the phases at fast_cold (doc/mismatch.md)
+# holds three of the phases at fast_cold (doc/mismatch.md). signoff sim exits
+# 1 when a base row misses into the mismatched load, so its status is only
+# reported, and becsynth.mismatch fails on any figure that a run did not give.
 mismatch: layout extract deps
 	@mkdir -p build/mismatch
 	for corner in $(RECORD_CORNERS); do \
 	    echo "mismatch: $$corner"; \
 	    $(SIGNOFF) sim signoff/pa.toml pa_tran --corner $$corner --at vdrain=0.9 --at drive_dbm=0 --at vswr=3 \
 	        --at load_deg=$(MISMATCH_PHASES) --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 \
-	        || { tail -20 build/mismatch/$$corner.log; exit 1; }; \
+	        || echo "mismatch: $$corner has rows over their limits or runs that failed (build/mismatch/$$corner.log)"; \
 	done
 	$(PYTHON) -m becsynth.mismatch --runs build/mismatch --corners $(RECORD_CORNERS) --out doc/mismatch.md
 

@@ -37,8 +37,8 @@ Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 .control
 save det_p det_n det_ready pa_en
 
-* start-up, settle count and 50 ns past det_ready
-tran 4p 380n
+* start-up, settle count and 30 ns past det_ready
+tran 4p 300n
 let reading = v(det_p) - v(det_n)
 wrdata ctrl_cosim.txt reading v(det_ready) v(pa_en)
 .endc

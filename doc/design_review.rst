@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, and L6 to L9 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,45 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - none for the block
      - Printed as ``density_drc_errors`` and not counted in ``violations``; every other rule of the deck is counted. The rules belong to the finished die after its own fill (``doc/flow.md``).
      - logic_flow, flow_violations.
+   * - E1
+     - ``make typical`` in a fresh clone with an empty HOME stops after 4 s, because the configuration names the drawn blocks' merged extractions and the target did not build them.
+     - blocks the first command
+     - ``make typical`` depends on ``layout`` and ``extract``; the GDS rule deletes the old file before Magic runs (``doc/failures/first_command.md``).
+     - ``make typical`` in a fresh clone, timed in the README.
+   * - E2
+     - With -6 dBm of drive the gate stops switching at slow_cold, and slow_hot gives 0.66 dBm at 0.8 V.
+     - blocks pout at reduced drive
+     - A second self-biased inverter on pgnd behind a 0.6 pF MIM at the head of ``pa_driver``, held off while disabled like the input stage (``doc/failures/drive_range.md``).
+     - pout_low_drive at every corner; vds_peak_high_drive and the two lv rows at +3 dBm; driver_stability; startup.
+   * - E3
+     - Into 3:1 at 180 deg, fast_cold and 0.9 V, the switch's gate-drain peak reaches 3.38 V, over the hv device's 3.3 V maximum gate voltage.
+     - process risk
+     - Coupling capacitor from 88 to 29 pF and reference ratio from 1.222 to 1.54, which lift the gate's low level to about 0.35 V and keep the high level under the clamp's 1.5 V; the reference feed is faster too (``doc/failures/mismatch_gate_drain.md``).
+     - The five mismatch rows at 135, 180 and 225 deg at fast_cold; ``make mismatch`` (``doc/mismatch.md``).
+   * - E4
+     - The clean-clone ``.ci/run`` took 119 times the user time of one ``pa_tran`` run at tt, which a 2-core machine of the slower kind cannot finish inside CI's 120 minutes.
+     - CI risk
+     - The faster restorer lets ``det_acc`` start its trim run and first step after 40 ns in place of 80 ns and shortens the start-up burst from 120 to 85 ns; ``no_drive`` averages over 100 to 150 ns; the settle count of ``pa_ctrl`` follows the faster start-up (9 cycles in place of 12), so ``ctrl_cosim`` ends at 300 ns; the +3 dBm stress rows run at fast_cold, their worst corner; the planted network fault reruns one transient (``doc/bench_time.md``).
+     - The README's run-time table.
+   * - L6
+     - The kit's Magic ``cap_cmim`` generator clamps each side to 30 um with only a log message, so a 36 um or 70 um MIM is drawn at 30 um.
+     - blocks the network's tuning
+     - The scripts pass ``wmax 75 lmax 75`` (the kit's largest MIM device); LVS compares every MIM's size within 1 %.
+     - lvs in ``signoff/pa_outcaps.toml`` and ``signoff/pa_gate.toml``.
+   * - L7
+     - Magic exits with status 0 after a Tcl error, so a script that stopped early left the previous GDS and ``make`` reported success.
+     - wrong build
+     - The GDS rule deletes the old file first (``Makefile``).
+     - ``make layout``; drc and lvs of every drawn block.
+   * - L8
+     - On the kit's hv devices with full via cover, the generator puts each strip's Metal2 0.105 um from the gate bar (M2.b).
+     - blocks DRC
+     - ``layout/pa_gate.tcl`` draws the replica and the disable device with partial via cover.
+     - drc in ``signoff/pa_gate.toml``.
+   * - L9
+     - With the drive path drawn, its blocks' estimated wire loads are gone, but the short routes between abutting blocks (``pa_gate`` to the switch's gate stub, ``pa_drvlast`` to ``pa_gate``) lie in no block and are not simulated.
+     - costs margin, small
+     - None yet: the routes are a few micrometres where the blocks abut, and the assembled core's extraction will carry them.
+     - The assembled core, not built yet (``signoff/pending``).
+
+The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back the driver's edge at tt reads 76.8 ps against 65.8 ps (``signoff/pa_driver.toml``, limit 150 ps).

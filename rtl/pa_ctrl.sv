@@ -1,10 +1,10 @@
 // PA enable sequencer
 
 module pa_ctrl #(
-    // 12 cycles of 50 MHz are 240 ns, about three times the 82 ns of the worst
-    // start-up (74 ns, slow_cold) and detector settling (8 ns, slow_hot), so
+    // 9 cycles of 50 MHz are 180 ns, about three times the 59 ns of the worst
+    // start-up (51 ns, slow_cold) and detector settling (8 ns, slow_hot), so
     // the count still covers them with a tester clock of up to 150 MHz.
-    parameter int SETTLE_CYCLES = 12
+    parameter int SETTLE_CYCLES = 9
 ) (
     input  logic clk,
     input  logic rst_n,
