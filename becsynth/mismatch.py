@@ -26,6 +26,7 @@ COLUMNS = [
     ("mismatch_vds_peak", "Drain-source peak (V)", 3, 4.5),
     ("mismatch_vgd_peak", "Gate-drain peak (V)", 3, 3.3),
     ("mismatch_vgs_peak", "Gate-source peak (V)", 3, 3.3),
+    ("mismatch_gate_high_level", "Gate high level (V)", 3, 1.5),
     ("mismatch_lv_supply_stress", "lv supply (V)", 3, 1.5),
     ("mismatch_lv_drain_source_stress", "lv drain-source (V)", 3, 1.5),
 ]
@@ -119,8 +120,8 @@ def page(records, source):
         "of 135, 180 and 225 deg at fast_cold; the other cells are records.",
         "",
         "The limits are the hv device's ratings: a drain-source peak of 4.5 V (its breakdown is at least 5.3 V), "
-        "gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for every lv device. A figure "
-        "over its limit is marked as a miss.",
+        "gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for every lv device, the "
+        "clamp in `pa_gate` among them, whose source is the switch's gate. A figure over its limit is marked as a miss.",
         "",
     ]
     for corner, figures in records.items():

@@ -28,7 +28,7 @@ XMidlen idle en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * clamp reference
 * The replica is the switch's hv device in weak inversion, with its gate on a
-* tap of a divider across it, so the reference stands at 1.54 times its
+* tap of a divider across it, so the reference stands at 1.48 times its
 * gate-source voltage. The clamp takes one lv threshold off that, so the gate's
 * low level follows the hv threshold against the lv one. The low level stands
 * 0.35 to 0.4 V above pgnd, where the switch is still off at every corner,
@@ -39,8 +39,8 @@ XMidlen idle en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMrefen top idle vdd vdd sg13_lv_pmos w=8u l=0.13u
 Xrtop top ref pgnd rppd w=0.5u l=4.2u     ; 2.2 kohm, the reference settles about 15 ns after the drive arrives
 XMrep ref tap pgnd pgnd sg13_hv_nmos w=160u l=0.45u ng=16   ; 0.6 to 1 uA/um, deep enough for the hv threshold to dominate
-Xra ref tap pgnd rppd w=0.5u l=31.5u      ; 16.2 kohm
-Xrb tap pgnd pgnd rppd w=0.5u l=59u       ; 30 kohm, with the resistor above the 1.54 ratio
+Xra ref tap pgnd rppd w=0.5u l=28u        ; 14.4 kohm
+Xrb tap pgnd pgnd rppd w=0.5u l=59u       ; 30 kohm, with the resistor above the 1.48 ratio
 XMrefoff ref idle pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 Xcref ref pgnd cap_cmim w=32u l=32u       ; 1.5 pF against the clamp's gate kick
 

@@ -159,7 +159,7 @@ set idle_bus {69.95 70.45}
 # so they come in as a read-only cell that gds write copies unchanged. Each
 # covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
 set implants {}
-foreach {x y length} [list $x_pd $y_row1 4.7 $x_rtop $y_row2 4.2 $x_ra $y_row2 31.5 $x_rb $y_row2 59.0 $x_pu $y_row3 34.0] {
+foreach {x y length} [list $x_pd $y_row1 4.7 $x_rtop $y_row2 4.2 $x_ra $y_row2 28.0 $x_rb $y_row2 59.0 $x_pu $y_row3 34.0] {
     lappend implants [list 111 0 [expr {$x + 0.38}] [expr {$y + 0.38}] [expr {$x + 1.24}] [expr {$y + $length + 1.6}]]
 }
 lappend implants [list 7 0 [expr {$x_pu + 0.38}] [expr {$y_row3 + 0.38}] [expr {$x_pu + 1.24}] [expr {$y_row3 + 35.6}]]
@@ -200,10 +200,10 @@ resistor rppd Xpd $x_pd $y_row1 4.7
 device sg13_hv_nmos XMoff $x_off $y_row1 [concat {w 5 l 0.45 nf 4 viasrc 60 viadrn 0} $gate_up]
 
 # place the reference divider and the replica
-# Xra and Xrb set the 1.54 ratio, so they are drawn alike, side by side and
+# Xra and Xrb set the 1.48 ratio, so they are drawn alike, side by side and
 # with their currents in the same direction.
 resistor rppd Xrtop $x_rtop $y_row2 4.2
-resistor rppd Xra $x_ra $y_row2 31.5
+resistor rppd Xra $x_ra $y_row2 28.0
 resistor rppd Xrb $x_rb $y_row2 59.0
 device sg13_hv_nmos XMrep $x_rep $y_row2 [concat {w 10 l 0.45 nf 16 viasrc -80 viadrn 0} $gate_down]
 device sg13_lv_nmos XMrefoff $x_refoff $y_row2 [concat {w 1 l 0.13 nf 1 viasrc 0 viadrn 100} $gate_up]
@@ -374,7 +374,7 @@ set tap_x [list [expr {$x_ra + 1.8}] [expr {$x_ra + 2.2}]]
 pad_via $x_rb $y_row2 1
 rect via2 [expr {$x_rep + 0.61}] [expr {$y_row2 + 0.55}] [expr {$x_rep + 1.2}] [expr {$y_row2 + 0.75}]
 rect m3 [lindex $tap_x 0] [expr {$y_row2 + 0.5}] [expr {$x_rep + 1.3}] [expr {$y_row2 + 1.3}]
-set ra_top [expr {$y_row2 + 32.845 + 0.37}]
+set ra_top [expr {$y_row2 + 29.345 + 0.37}]
 pad_via $x_ra $ra_top 0
 rect m3 [expr {$x_ra + 0.6}] [expr {$ra_top - 0.8}] [lindex $tap_x 1] $ra_top
 rect m4 [lindex $tap_x 0] [expr {$y_row2 + 0.5}] [lindex $tap_x 1] $ra_top

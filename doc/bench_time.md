@@ -1,8 +1,29 @@
 # Bench run time
 
+CI is sized as a ratio: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt, measured alone on the same machine. The README's run-time table gives both figures and each bench's core-seconds. The sections below say what each cut was checked against, newest first.
+
+## Drive path drawn
+
+The drive path's mend made the restorer in `pa_gate` settle about twice as fast (its reference is fed through 2.2 kohm onto 1.5 pF, and the 29 pF coupling capacitor charges three times faster), so the benches that wait for it were shortened. The figures come from `signoff sim` runs on the schematic of `pa_driver` and `pa_gate` with the other drawn blocks extracted, at commit 92ff174 or on its netlists.
+
+| Bench | Before | Now | Checked against |
+|---|---|---|---|
+| `det_acc` | trim run and first step after 80 ns | after 40 ns | err_db at slow_cold without mismatch: 0.149 dB with 80 ns, 0.155 dB with 40 ns, 0.161 dB with 30 ns (`--samples 0 --at tstart=...`); at slow_hot 0.125 dB with 40 ns, as on the extracted core of the last release run |
+| `startup` | burst from 10 to 130 ns, `tran 3p 140n` | burst from 10 to 95 ns, `tran 3p 105n` | the slowest start-up, 50.8 ns at slow_cold and 0.9 V, so the burst is 1.7 times it; the post script still fails on a run that has not settled |
+| `no_drive` | `tran 25p 300n`, average over 250 to 300 ns | `tran 25p 150n`, average over 100 to 150 ns | at ff_wcs_hot the idle drain current reads 2.1293 uA over 100 to 150 ns against 2.1325 uA over 250 to 300 ns; with no carrier the gate rests at pgnd, so nothing creeps |
+| `ctrl_cosim` | 380 ns, settle count 12 | 300 ns, settle count 9 | the count of 9 cycles at 50 MHz is three times the 59 ns of the worst start-up and detector settling, as 12 cycles were for 82 ns; det_ready rises 30 ns before the end, and the margin at slow_cold is 142.5 ns (203.0 ns with 12 cycles) |
+| `pa_tran` | `tran 2p 90n 79n` | unchanged | the window ends well after settling: at slow_cold the 20 cycles before 90 ns read 10.6976 dBm against 10.6978 dBm before 150 ns |
+
+Two cuts were tried and not taken. A 12 ns step in `det_acc` moved err_db by up to 0.006 dB (0.1309 against 0.1253 dB at slow_hot), with steeper late slopes, so the steps stay at 15 ns. An 8 ps time step made a `det_acc` run slower, not faster (145 against 126 s of user time at slow_hot), because the simulator rejected more steps.
+
+The rows were also aimed at fewer runs where that loses nothing. The three stress rows at +3 dBm hold fast_cold alone, where every one of their figures is largest at the four corners (`doc/datasheet.md` has all four). The planted network fault reruns the row zvs_typ, one transient at tt and 0.8 V that the sign-off already runs for pout, in place of zvs at every corner and both supplies, which was eight transients. The planted restorer fault still reruns `model_cmp` at the four corners.
+
+
+## Schematic, before the drawn blocks
+
 The four transient benches were shortened to about 45 % of their former core time, so that CI keeps room for layout extraction, the model bench and the digital flow. Every bench still prints the same figures, and `pa_tran` prints three more. All figures below come from transistor-level simulations of the schematic (no block is drawn yet).
 
-## Bench settings
+### Bench settings
 
 | Bench | Before | After |
 |---|---|---|
@@ -17,7 +38,7 @@ The `det_acc` step of 15 ns leaves the reading about 8 ns to settle at slow_hot 
 
 The idle drain current of `no_drive` still rises by 0.4 % in 25 ns at 250 ns (slow_hot), so its window was not shortened.
 
-## Core time
+### Core time
 
 Each pair below was run at the same time at tt, one thread each, and the figure is ngspice's user time for one run.
 
@@ -32,7 +53,7 @@ Each pair below was run at the same time at tt, one thread each, and the figure 
 
 The CI columns take the tt time of each run. On the machine that needed 208 core-minutes for these benches, the same ratio gives about 92 core-minutes. Other runs of the new decks through `signoff sim` took 52 to 57 s for `pa_tran` and 35 to 42 s for `det_acc` at every corner below, and 53 to 73 s for one `startup` run.
 
-## Figures before and after
+### Figures before and after
 
 Each cell gives the figure of the former deck, then that of the new one.
 
@@ -82,7 +103,7 @@ The burst now measures start-up times up to about 100 ns. A slower start-up stop
 
 `no_drive` reads the same to four digits at tt and slow_hot (1.275 and 0.925 uA of idle drain current).
 
-## Commands
+### Commands
 
 The figures were made from the worktree root with these commands, the former ones on the parent commit of the bench changes.
 
@@ -95,6 +116,6 @@ The figures were made from the worktree root with these commands, the former one
 
 The core times were taken with `/usr/bin/time -f %U ngspice -b run.sp` in the run folders that these commands leave under `build/signoff/`.
 
-## The restorer's start from the operating point
+### The restorer's start from the operating point
 
 Since commit 60a9f4a the reference of `pa_gate` starts only when the drive toggles, so every bench that starts from the enabled operating point also waits for the reference (about 30 ns) and for the gate's low level to come up (a time constant near 18 ns). `pa_tran` keeps its 90 ns: a 300 ns run at slow_hot and slow_cold reads within 0.03 dB of it. `det_acc` needed more: with 24 ns before the trim and the first step, its error at slow_cold was 0.42 dB against 0.15 dB with 80 ns (`--samples 0`), so `tstart` is now 80 ns. The first step's late slope is then at most +0.047 mV/ns (slow_hot), about 0.01 dB over the step. One `det_acc` run at tt now takes 106 core-seconds in place of about 40, about 71 core-minutes over the 40 runs in CI (`signoff sim signoff/pa.toml det_acc --corner tt --samples 0`, alone on the machine).

@@ -16,7 +16,7 @@ The restorer column holds, from the bottom up:
 - the reference enable `XMrefen` on the west side and the drive sense `XMdet` above it, next to the array's bottom plates,
 - the idle capacitor `Xcidle` (10 x 10 um), the idle enable `XMidlen`, the enable inverter `XMenp` and `XMenn`, and the 34 um rhigh pull-up `Xpu`.
 
-`Xra` (31.5 um) and `Xrb` (59 um) set the reference's 1.54 ratio. They have the same 0.5 um width and the same orientation, stand 2.4 um apart with their lower ends level, and carry their current in the same direction, from the lower end to the upper one.
+`Xra` (28 um) and `Xrb` (59 um) set the reference's 1.48 ratio. They have the same 0.5 um width and the same orientation, stand 2.4 um apart with their lower ends level, and carry their current in the same direction, from the lower end to the upper one.
 
 Every transistor and resistor has its own guard ring, p+ to `pgnd` around the NMOS and the resistors, n+ to `vdd` around the PMOS. The n-wells of `XMidlen` and `XMenp` are joined.
 
