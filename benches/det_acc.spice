@@ -6,10 +6,11 @@
 * step timing and the trim switch
 * A step holds 15 ns because the reading needs about 8 ns at slow_hot to come
 * within 0.5 mV, and the last 4 ns are averaged. At 12 ns the late slope turns
-* positive. The first step and the trim run get 40 ns from the operating point,
+* positive. The first step and the trim run get 30 ns from the operating point,
 * because the gate's reference starts only when the drive toggles, and the
-* output then needs about 38 ns at slow_cold to come within 0.03 dB.
-.param tstart=40n tstep=15n tedge=1n trim=0
+* output then needs about 24 ns at slow_cold to come within 0.1 dB. Against
+* 40 ns, err_db moves by less than 0.006 dB at slow_cold and slow_hot.
+.param tstart=30n tstep=15n tedge=1n trim=0
 .csparam tstart={tstart}
 .csparam tstep={tstep}
 
