@@ -31,7 +31,7 @@ sizing: deps
 
 # whole circuit at the typical corner, with the drawn blocks extracted
 typical: sizing layout extract
-	$(SIGNOFF) sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9
+	$(SIGNOFF) sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8,0.9 --at drive_dbm=0 --at vswr=1 --at load_deg=0
 
 # drawn blocks, one Magic script a block
 layout: $(LAYOUTS)
