@@ -8,14 +8,18 @@ Lvdd vdd_board vdd_lead 1n
 Rvdd vdd_lead vdd 0.1
 Xlgnd pgnd 0 ind_q15 l=0.2n
 
-* carrier a little under the 0.35 V that the input stage gives at slow_cold
-* with -6 dBm of drive, referred to pgnd
-Vsig drive pgnd sin(0 0.3 1.95g)
+* drive shaped like the input stage's output, referred to pgnd
+* The 125 ps ramps (100 ps from 10 to 90 %) are the slowest edges that
+* pa_input gives, at -6 dBm and slow_cold. The drive is above mid-swing for
+* half the carrier period. It starts 0.15 of a period early against the
+* measured window, which keeps every output edge at least 50 ps inside the
+* window at each corner, on the schematic and on the extracted netlist.
+.param period = {1 / 1.95e9}
+.param ramp = 125p
+Vsig drive pgnd pulse(0 {vdd} {0.85 * period} {ramp} {ramp} {period / 2 - ramp} {period})
 Rsig drive in 200
 
-* enabled driver
-Ven en vdd 0
-Xdut in out en vdd pgnd pa_driver
+Xdut in out vdd pgnd pa_driver
 
 * last stage with the gate's load
 * 29 pF of coupling in series with the switch's 9 pF gate, the restorer's
@@ -29,22 +33,18 @@ Croute last_out pgnd 0.3p
 .control
 save out vdd pgnd
 
-* let the self-bias settle, then measure the last ten carrier cycles
-* The feedback node charges through 20 kohm into the 0.6 pF coupling MIM
-* (12 ns), so the window starts after more than three time constants. The run
-* goes one period past the window, so the last edge that starts in it ends.
+* measure the last ten carrier cycles of a 20 ns run
 let period = 1 / 1.95e9
-let settle = 40e-9
-let stop = settle + 10 * period
-let run_end = stop + period
-tran 1p $&run_end $&settle
+let stop = 20e-9
+let start = stop - 10 * period
+tran 1p $&stop $&start
 let vout = v(out) - v(pgnd)
 let supply = v(vdd) - v(pgnd)
 
 * levels from the rails
-meas tran level avg supply from=$&settle to=$&stop
-meas tran top max vout from=$&settle to=$&stop
-meas tran bottom min vout from=$&settle to=$&stop
+meas tran level avg supply from=$&start to=$&stop
+meas tran top max vout from=$&start to=$&stop
+meas tran bottom min vout from=$&start to=$&stop
 let low_level = 0.1 * level
 let high_level = 0.9 * level
 let mid_level = 0.5 * level
@@ -62,9 +62,9 @@ let fall_sum = 0
 let count = 0
 while count lt 10
   let edge = count + 1
-  meas tran rise_start when vout=$&low_level rise=$&edge td=$&settle
+  meas tran rise_start when vout=$&low_level rise=$&edge td=$&start
   meas tran rise_end when vout=$&high_level rise=1 td=$&rise_start
-  meas tran fall_start when vout=$&high_level fall=$&edge td=$&settle
+  meas tran fall_start when vout=$&high_level fall=$&edge td=$&start
   meas tran fall_end when vout=$&low_level fall=1 td=$&fall_start
   let rise_sum = rise_sum + rise_end - rise_start
   let fall_sum = fall_sum + fall_end - fall_start
@@ -79,8 +79,8 @@ end
 
 * share of the period above mid-swing
 let above = vout gt mid_level
-meas tran high_time integ above from=$&settle to=$&stop
-let duty = high_time / (stop - settle) * 100
+meas tran high_time integ above from=$&start to=$&stop
+let duty = high_time / (stop - start) * 100
 
 let edge_time = rise
 if fall gt rise

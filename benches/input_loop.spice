@@ -16,17 +16,17 @@ Xreturn pgnd 0 ind_q15 l=0.2n
 Rsource rf_in 0 50
 Cpad rf_in 0 150f
 
-* load the input stage with the driver
+* load the input stage with the driver and the last stage
 Xsupply vdd vdd_quiet vss pa_supply
 Xinput rf_in vdd in_out vdd_quiet vss pa_input
-Xdriver in_out drv_out vdd vdd pgnd pa_driver
+Xdriver in_out drv_out vdd pgnd pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast
 
 * inject test currents at both ends of each feedback path
 Iinput 0 xinput.x dc 0 ac 1
-Ioutput 0 in_out dc 0 ac 0
-Igain_in 0 xdriver.y dc 0 ac 0
-Igain_out 0 xdriver.amp dc 0 ac 0
+Ioutput 0 xinput.first dc 0 ac 0
+Igain_in 0 xinput.y dc 0 ac 0
+Igain_out 0 in_out dc 0 ac 0
 
 .control
 * measure the loop nodes' impedances, one injection at a time
@@ -47,14 +47,14 @@ ac dec 40 1k 100g
 * (Y21 - Y12), which is the loop gain that Middlebrook's injection
 * approximates.
 let z11 = ac1.v(xinput.x)
-let z21 = ac1.v(in_out)
+let z21 = ac1.v(xinput.first)
 let z12 = ac2.v(xinput.x)
-let z22 = ac2.v(in_out)
+let z22 = ac2.v(xinput.first)
 let loop_input = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let z11 = ac3.v(xdriver.y)
-let z21 = ac3.v(xdriver.amp)
-let z12 = ac4.v(xdriver.y)
-let z22 = ac4.v(xdriver.amp)
+let z11 = ac3.v(xinput.y)
+let z21 = ac3.v(in_out)
+let z12 = ac4.v(xinput.y)
+let z22 = ac4.v(in_out)
 let loop_gain = z12*(z12 - z21)/(z11*z22 - z12*z12)
 
 * find each unity crossing and the phase there

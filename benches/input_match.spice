@@ -18,27 +18,33 @@ Cpad rf_in 0 150f
 
 Xdut rf_in en out vdd vss pa_input
 
-* load out with the next stage's input
-* The resistor only gives the node between the capacitors a DC level.
-Xcnext out next cap_cmim w=20u l=20u   ; 0.6 pF
-Cnext next vss 150f
-Rnext next vss 1meg
+* load out with the first driver stage's gates, which it drives directly
+Cnext out vss 0.2p
 
 .control
-save rf_in source out vdd xdut.x
+save rf_in source out vdd xdut.x xdut.first xdut.y
 
 * check the bias first
 * A failed operating point comes back from ngspice's transient fallback
-* without an error, so the bias itself is checked: the output must sit
-* between the rails and the input must follow it through the feedback.
+* without an error, so the bias itself is checked. Each stage's output must
+* sit between the rails. The first stage's input must follow its output
+* through the feedback, and the gain stage's input must rest below its
+* output by the divider of Xfb2 and Xpd (about 0.12 of the output).
 op
 let supply = v(vdd)
+let bias_first = v(xdut.first)
+let bias_x = v(xdut.x)
 let bias_out = v(out)
-let bias_in = v(xdut.x)
-let offset = abs(bias_out - bias_in)
-echo "bias: out $&bias_out V, x $&bias_in V, vdd $&supply V"
-if bias_out lt 0.2 * supply or bias_out gt 0.8 * supply or offset gt 0.05
-  echo "error: the stage has no valid operating point at its trip point"
+let bias_y = v(xdut.y)
+let offset_first = abs(bias_first - bias_x)
+let offset_gain = bias_out - bias_y
+echo "bias: first $&bias_first V, x $&bias_x V, out $&bias_out V, y $&bias_y V, vdd $&supply V"
+if bias_first lt 0.2 * supply or bias_first gt 0.8 * supply or offset_first gt 0.05
+  echo "error: the first stage has no valid operating point at its trip point"
+  quit 1
+end
+if bias_out lt 0.2 * supply or bias_out gt 0.8 * supply or offset_gain lt 0.05 * bias_out or offset_gain gt 0.2 * bias_out
+  echo "error: the gain stage has no valid operating point above its trip point"
   quit 1
 end
 

@@ -4,7 +4,7 @@
 .include pa_fixture.spice
 
 * board supplies, pa_en raised at 10 ns and dropped at 95 ns
-* The burst lasts 85 ns, 1.7 times the slowest start-up (51 ns at slow_cold
+* The burst lasts 85 ns, 1.6 times the slowest start-up (52 ns at slow_cold
 * and 0.9 V), so the output has settled before the disable edge.
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}

@@ -20,7 +20,7 @@ XMenn en_b en pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 * rests low, as it does with no drive and while disabled, idle rises to vdd and
 * turns the reference off, so the gate rests at pgnd and the switch draws only
 * its off-state leakage. The reference then starts only when the drive
-* arrives, which lengthens start-up by about 20 ns at slow_cold.
+* arrives, which lengthens start-up by about 15 ns at slow_cold.
 XMdet idle in pgnd pgnd sg13_lv_nmos w=2u l=0.13u
 Xpu vdd idle pgnd rhigh w=0.5u l=34u      ; 110 kohm, idle creeps up by less than 20 mV a carrier cycle
 Xcidle idle pgnd cap_cmim w=10u l=10u     ; 0.15 pF

@@ -6,9 +6,9 @@ Xterm rf_in vss vss rppd w=20u l=3.6u   ; 50 ohm with its contacts
 Xcin x rf_in cap_cmim w=32u l=32u       ; 1.5 pF
 
 * inverter biased at its trip point
-XMp out x vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9
-XMn out x vss vss sg13_lv_nmos w=16u l=0.13u ng=4   ; sized for the output pole, not the load, to hold 70 deg of loop margin at slow_cold
-Xfb out fb vss rhigh w=0.5u l=6u        ; 20 kohm
+XMp first x vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9
+XMn first x vss vss sg13_lv_nmos w=16u l=0.13u ng=4   ; sized for the output pole, not the load, to hold 70 deg of loop margin at slow_cold
+Xfb first fb vss rhigh w=0.5u l=6u        ; 20 kohm
 
 * feedback switch
 * Both devices pass a mid-rail level with little overdrive. At 1 um the pair
@@ -16,11 +16,28 @@ Xfb out fb vss rhigh w=0.5u l=6u        ; 20 kohm
 XMfbn fb en x vss sg13_lv_nmos w=4u l=0.13u
 XMfbp fb en_b x vdd sg13_lv_pmos w=4u l=0.13u
 
-* hold the input low while disabled
-* The output then rests high and the feedback path carries no current. After
-* enable the input charges up to the trip point from below, so the chain does
-* not toggle before the drive arrives.
+* hold the inputs low while disabled
+* The outputs then rest high and the feedback paths carry no current. After
+* enable the inputs charge up to their trip points from below, so the chain
+* does not toggle before the drive arrives.
 XMenp en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMenn en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMoff x en_b vss vss sg13_lv_nmos w=2u l=0.13u
+
+* gain stage, AC-coupled and self-biased like the first
+* It squares up even -6 dBm of drive at slow_cold, and it stays on vss, so the
+* pgnd bounce of the switch and the driver reaches the chain only after this
+* gain. Its input is pulled down by Xpd, so its output rests about 0.1 V
+* above its trip point (the input's level times the ratio of Xfb2 to Xpd). The
+* first driver stage, whose trip point is lower still, then rests firmly low
+* with no drive. Without that offset the idle chain sat at mid-rail at
+* slow_cold and oscillated near 370 MHz through the supply and ground leads.
+Xcc y first cap_cmim w=20u l=20u        ; 0.6 pF, four times the gain stage's input
+XMp2 out y vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9
+XMn2 out y vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xfb2 out fb2 vss rhigh w=0.5u l=6u      ; 20 kohm
+Xpd y vss vss rhigh w=0.5u l=48u        ; 160 kohm, the same rhigh as Xfb2, so the offset rests on their ratio
+XMfbn2 fb2 en y vss sg13_lv_nmos w=4u l=0.13u
+XMfbp2 fb2 en_b y vdd sg13_lv_pmos w=4u l=0.13u
+XMoff2 y en_b vss vss sg13_lv_nmos w=2u l=0.13u
 .ends pa_input

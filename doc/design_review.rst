@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, and L6 to L9 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L9 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,8 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - E2
      - With -6 dBm of drive the gate stops switching at slow_cold, and slow_hot gives 0.66 dBm at 0.8 V.
      - blocks pout at reduced drive
-     - A second self-biased inverter on pgnd behind a 0.6 pF MIM at the head of ``pa_driver``, held off while disabled like the input stage (``doc/failures/drive_range.md``).
-     - pout_low_drive at every corner; vds_peak_high_drive and the two lv rows at +3 dBm; driver_stability; startup.
+     - A second self-biased inverter in ``pa_input``, on vss behind a 0.6 pF MIM, held off while disabled like the first, with a pull-down at its input that sets its output about 0.1 V above its trip point (``doc/failures/drive_range.md``).
+     - pout_low_drive at every corner; vds_peak_high_drive and the two lv rows at +3 dBm; gain_stage_stability; startup; idle_drain_current.
    * - E3
      - Into 3:1 at 180 deg, fast_cold and 0.9 V, the switch's gate-drain peak reaches 3.38 V, over the hv device's 3.3 V maximum gate voltage.
      - process risk
@@ -212,6 +212,11 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - CI risk
      - The faster restorer lets ``det_acc`` start its trim run and first step after 40 ns in place of 80 ns and shortens the start-up burst from 120 to 85 ns; ``no_drive`` averages over 100 to 150 ns; the settle count of ``pa_ctrl`` follows the faster start-up (9 cycles in place of 12), so ``ctrl_cosim`` ends at 300 ns; the +3 dBm stress rows run at fast_cold, their worst corner; the planted network fault reruns one transient (``doc/bench_time.md``).
      - The README's run-time table.
+   * - I1
+     - With the first fix of E2, a gain stage on pgnd at the head of ``pa_driver``, the chain with ``pa_en`` high and no carrier settled near mid-rail at slow_cold and oscillated near 370 MHz through the supply and ground leads; the drive sense then turned the switch on, and the drain drew 54.8 mA (clean-clone ``.ci/run`` of commit dbacedc).
+     - blocks idle_drain_current
+     - The gain stage moved to ``pa_input`` on vss, where the pgnd bounce reaches the chain only after its gain, and its input pull-down gives the first driver stage a rest offset of about 0.1 V from a ratio of rhigh resistors (``doc/failures/drive_range.md``).
+     - idle_drain_current at every corner; idle_drain_current_fast_hot with 10 samples; pout_low_drive.
    * - L6
      - The kit's Magic ``cap_cmim`` generator clamps each side to 30 um with only a log message, so a 36 um or 70 um MIM is drawn at 30 um.
      - blocks the network's tuning
@@ -233,4 +238,4 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - None yet: the routes are a few micrometres where the blocks abut, and the assembled core's extraction will carry them.
      - The assembled core, not built yet (``signoff/pending``).
 
-The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back the driver's edge at tt reads 76.8 ps against 65.8 ps (``signoff/pa_driver.toml``, limit 150 ps).
+The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back, the edge of ``pa_driver`` at tt reads 74.8 ps against 65.4 ps (limit 150 ps).

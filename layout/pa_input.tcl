@@ -30,6 +30,17 @@ proc device {type name x y params} {
         viagate 100 doports 0 set_y_to_guard 0.5
 }
 
+# The generator draws a resistor upright. This one is turned clockwise, so it
+# runs west to east with its ring's lower-left contact centre at the point.
+proc resistor_across {name length x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rhigh $name w 0.5 l $length bar 0 guard 1 viagb 100 doports 0
+    select cell $name
+    clockwise 90
+    move to [expr {$x - 0.46}]um [expr {$y - 0.46}]um
+    select clear
+}
+
 # strip k of a device at x, fingers at 0.51 um
 proc strip_x {x k} {
     return [expr {$x + 0.51 + $k * 0.51}]
@@ -85,7 +96,109 @@ proc ties_up {x y w strips} {
     }
 }
 
-# set the geometry
+# Bring a MIM's top plate down to a metal3 track beside the plate. TopMetal1
+# reaches past the plate's east edge, and TopVia1 stays 0.42 um inside it,
+# hence the 0.32 um inset of its area. Metal3 covers the track alone, so that
+# other tracks can pass under the stack.
+proc plate_drop {plate_right x1 x2 track} {
+    lassign $track y1 y2
+    set bottom [expr {$y1 - 0.6}]
+    set top [expr {$y2 + 0.8}]
+    foreach layer {m4 m5} {
+        rect $layer $x1 $bottom $x2 $top
+    }
+    rect m3 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] [expr {$bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$top - 0.1}]
+    rect metal6 [expr {$plate_right - 1.7}] [expr {$bottom + 0.4}] $x2 $top
+    rect via5 [expr {$x1 + 0.32}] [expr {$bottom + 0.72}] [expr {$x2 - 0.32}] [expr {$top - 0.32}]
+}
+
+# Route an inverter of the lower tier. Its drain bands join beside the NMOS,
+# outside the gap, so the output does not cross the input track.
+proc route_inverter {x track p_end} {
+    global y_rail y_gap1 y_p1
+
+    # tie the sources
+    ties_down $x $y_rail {1 3}
+    ties_up $x $y_p1 4 {1 3 5 7 9}
+
+    # join the gates onto the track
+    # The upper part ends past a via landing of the PMOS bar, so it leaves no notch.
+    set gate_n [expr {$y_gap1 - 0.795}]
+    set gate_p [expr {$y_p1 + 0.795}]
+    rect m2 [expr {$x + 0.51}] $gate_n [expr {$x + 2.55}] [expr {$y_gap1 + 1.0}]
+    rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 0.5}] [expr {$x + 2.905}] $gate_p
+    rect via2 [expr {$x + 0.61}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 2.45}] [expr {[lindex $track 1] - 0.1}]
+
+    # take the drains up to the bands
+    set n_band [list [expr {$y_rail + 0.9}] [expr {$y_rail + 4.45}]]
+    set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
+    set join1 [expr {$x + 3.4}]
+    set join2 [expr {$x + 4.6}]
+    foreach k {0 2 4} {
+        set xs [strip_x $x $k]
+        rect via2 [expr {$xs - 0.1}] [lindex $n_band 0] [expr {$xs + 0.1}] [lindex $n_band 1]
+    }
+    foreach k {0 2 4 6 8} {
+        set xs [strip_x $x $k]
+        rect via2 [expr {$xs - 0.1}] [lindex $p_band 0] [expr {$xs + 0.1}] [lindex $p_band 1]
+    }
+    foreach band [list $n_band $p_band] end [list $join2 $p_end] {
+        lassign $band y1 y2
+        foreach layer {m3 m4} {
+            rect $layer [expr {$x + 0.3}] $y1 $end $y2
+        }
+        rect via3 [expr {$x + 0.4}] [expr {$y1 + 0.1}] [expr {$end - 0.1}] [expr {$y2 - 0.1}]
+    }
+    foreach layer {m3 m4} {
+        rect $layer $join1 [lindex $n_band 0] $join2 [lindex $p_band 1]
+    }
+    rect via3 [expr {$join1 + 0.1}] [expr {[lindex $n_band 1] + 0.1}] [expr {$join2 - 0.1}] [expr {[lindex $p_band 0] - 0.1}]
+}
+
+# Route a feedback switch of the upper tier. Only its west strip has the
+# generator's vias, so the east strip gets its own Via1 at each jog.
+proc route_switch {x west_column east_column} {
+    global y_n2 y_p2 y_gap2 en_track en_b_track
+
+    # jog the strips out to the columns
+    set jog_n [expr {$y_n2 + 2.2}]
+    set jog_p [expr {$y_p2 + 2.2}]
+    lassign $west_column west1 west2
+    foreach jog [list $jog_n $jog_p] {
+        rect m2 $west1 $jog [expr {$x + 0.61}] [expr {$jog + 0.4}]
+    }
+    rect m2 $west1 $jog_p $west2 [expr {$jog_n + 0.4}]
+    lassign $east_column east1 east2
+    foreach y [list [expr {$y_n2 + 3.2}] [expr {$y_p2 + 1.2}]] {
+        rect via1 [expr {$x + 0.92}] [expr {$y + 0.05}] [expr {$x + 1.12}] [expr {$y + 0.35}]
+        rect m2 [expr {$x + 0.87}] $y $east2 [expr {$y + 0.4}]
+    }
+    rect m2 $east1 [expr {$y_p2 + 1.2}] $east2 [expr {$y_n2 + 3.6}]
+
+    # connect the gates, NMOS to en and PMOS to en_b
+    set gate_p2 [expr {$y_gap2 - 0.795}]
+    set gate_n2 [expr {$y_n2 + 0.795}]
+    rect m2 [expr {$x + 0.51}] $gate_p2 [expr {$x + 1.02}] [lindex $en_b_track 1]
+    rect via2 [expr {$x + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
+    rect m2 [expr {$x + 0.51}] [lindex $en_track 0] [expr {$x + 1.02}] $gate_n2
+    rect via2 [expr {$x + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
+}
+
+# connect a hold-down of the upper tier
+proc route_hold {x track rail_top} {
+    global y_n2 en_b_track
+    ties_up $x $y_n2 2 {1}
+    set xs [strip_x $x 0]
+    rect via2 [expr {$xs - 0.1}] [expr {$y_n2 + 1.1}] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
+    rect m3 [expr {$xs - 0.1}] [lindex $track 0] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
+    rect m2 [expr {$x + 0.51}] [lindex $en_b_track 0] [expr {$x + 1.02}] [expr {$y_n2 + 0.795}]
+    rect via2 [expr {$x + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
+    rect m2 [expr {$x + 0.1}] [expr {$y_n2 + 3.55 - 0.145}] [expr {$x + 1.43}] $rail_top
+}
+
+# set the geometry of the first stage
 # The termination lies under the MIM, whose bottom plate is its rf_in end.
 # The transistors stand beside the MIM in two tiers that share the vdd rail,
 # the inverter below and the feedback switch and enable parts above.
@@ -93,7 +206,6 @@ set y_rail 1.2
 set y_mim 0.6
 set mim_size 32.0
 set mim_plate [expr {$mim_size + 1.2}]
-set top [expr {$y_mim + $mim_plate}]
 set x_res 0.4
 
 set y_gap1 [expr {$y_rail + 5.55}]
@@ -108,30 +220,64 @@ set x_stack1 [expr {$mim_plate + 0.3}]
 set x_stack2 [expr {$x_stack1 + 2.4}]
 set x_inv [expr {$x_stack2 + 0.5}]
 set x_rhigh [expr {$x_inv + 5.61 + 1.7}]
-set right [expr {$x_rhigh + 1.62 + 0.6}]
 set x_off $x_inv
 set x_enable [expr {$x_off + 1.53 + 0.8}]
 set x_tg [expr {$x_enable + 1.53 + 0.8}]
 set x_fb1 [expr {$x_rhigh + 0.4}]
 set x_fb2 [expr {$x_rhigh + 1.2}]
 
+# set the geometry of the gain stage
+# Its MIM follows the first stage, so first runs straight from the inverter's
+# drain band into the bottom plate. The gain stage repeats the first stage's
+# tiers east of the MIM, with the feedback switch and the hold-down above.
+set x_cc [expr {$x_rhigh + 1.62 + 0.6}]
+set cc_size 20.0
+set cc_plate [expr {$cc_size + 1.2}]
+set cc_right [expr {$x_cc + $cc_plate}]
+set y_cc 5.35
+set x_gain_stack1 [expr {$cc_right + 0.3}]
+set x_gain_stack2 [expr {$x_gain_stack1 + 2.4}]
+set x_inv2 [expr {$x_gain_stack2 + 0.5}]
+set x_tg2 $x_inv2
+set x_off2 [expr {$x_tg2 + 1.53 + 0.8}]
+set column_fb2 [list [expr {$x_tg2 - 0.65}] [expr {$x_tg2 - 0.35}]]
+set column_y [list [expr {$x_tg2 + 1.73}] [expr {$x_tg2 + 2.03}]]
+
+# set the offset pair along the top edge
+# Xfb2 lies beside the east end of Xpd, both 0.5 um wide and running west to
+# east, so their ratio holds over the rhigh corners. Their east heads line up,
+# and Xfb2's west head sits over the fb2 column.
+set y_pd [expr {$y_vss2 + 0.51}]
+set y_fb2 [expr {$y_pd + 2.13}]
+set x_fb2_ring [expr {[lindex $column_fb2 0] + 0.15 - 0.75}]
+set x_pd_ring [expr {$x_fb2_ring + 6.0 - 48.0}]
+set x_heads [expr {$x_fb2_ring + 7.23}]
+set right [expr {$x_fb2_ring + 8.13 + 0.5}]
+set top [expr {$y_fb2 + 1.86}]
+
 # set the gap tracks on metal3
 set x_track1 [list [expr {$y_gap1 + 0.2}] [expr {$y_gap1 + 1.0}]]
 set en_b_track [list [expr {$y_gap2 + 0.2}] [expr {$y_gap2 + 0.6}]]
 set en_track [list [expr {$y_gap2 + 0.9}] [expr {$y_gap2 + 1.3}]]
 set x_track2 [list [expr {$y_gap2 + 1.6}] [expr {$y_gap2 + 2.4}]]
+set gain_track1 $x_track1
+set gain_track2 $x_track2
 
 # add the resistor implants
 # Magic's GDS output has no EXTBlock on rppd and rhigh and no nSD on rhigh,
 # so they come in as a read-only cell that gds write copies unchanged. Each
 # covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
 set rppd_block [list [expr {$x_res + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_res + 20.74}] [expr {$y_rail + 5.20}]]
-set rhigh_block [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + 7.60}]]
+set rhigh_blocks [list \
+    [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + 7.60}]] \
+    [list [expr {$x_fb2_ring + 0.38}] [expr {$y_fb2 + 0.38}] [expr {$x_fb2_ring + 7.60}] [expr {$y_fb2 + 1.24}]] \
+    [list [expr {$x_pd_ring + 0.38}] [expr {$y_pd + 0.38}] [expr {$x_pd_ring + 49.60}] [expr {$y_pd + 1.24}]]]
+set implants [list [list 111 0 {*}$rppd_block]]
+foreach block $rhigh_blocks {
+    lappend implants [list 111 0 {*}$block] [list 7 0 {*}$block]
+}
 puts "pa_input: writing the resistor implant cell"
-write_gds_cell pa_input_implants.gds pa_input_implants [list \
-    [list 111 0 {*}$rppd_block] \
-    [list 111 0 {*}$rhigh_block] \
-    [list 7 0 {*}$rhigh_block]]
+write_gds_cell pa_input_implants.gds pa_input_implants $implants
 gds readonly true
 gds read pa_input_implants.gds
 
@@ -139,27 +285,41 @@ load pa_input
 box 0um 0um 0um 0um
 
 # place the termination under the coupling MIM
-puts "pa_input: placing the termination and the coupling MIM"
+puts "pa_input: placing the termination and the MIMs"
 box ${x_res}um ${y_rail}um ${x_res}um ${y_rail}um
 magic::gencell sg13g2::rppd Xterm w 20 l 3.6 bar 0 guard 1 viagb 100 doports 0
 box 0um ${y_mim}um 0um ${y_mim}um
 magic::gencell sg13g2::cap_cmim Xcin w $mim_size l $mim_size wmax 75 lmax 75 doports 0
 
-# place the inverter and the feedback resistor
-puts "pa_input: placing the transistors and the feedback resistor"
+# place the gain stage's MIM across both tiers
+box ${x_cc}um ${y_cc}um ${x_cc}um ${y_cc}um
+magic::gencell sg13g2::cap_cmim Xcc w $cc_size l $cc_size wmax 75 lmax 75 doports 0
+
+# place the inverters and the first feedback resistor
+puts "pa_input: placing the transistors and the resistors"
 set gate_up {topc 1 botc 0 viasrc 0}
 set gate_down {topc 0 botc 1 viasrc 0}
-device sg13_lv_nmos XMn $x_inv $y_rail [concat {w 4 l 0.13 nf 4 viadrn 100 viagb 100} $gate_up]
-device sg13_lv_pmos XMp $x_inv $y_p1 [concat {w 4 l 0.13 nf 9 viadrn 100 viagt 100} $gate_down]
+foreach suffix {"" 2} x [list $x_inv $x_inv2] {
+    device sg13_lv_nmos XMn$suffix $x $y_rail [concat {w 4 l 0.13 nf 4 viadrn 100 viagb 100} $gate_up]
+    device sg13_lv_pmos XMp$suffix $x $y_p1 [concat {w 4 l 0.13 nf 9 viadrn 100 viagt 100} $gate_down]
+}
 box ${x_rhigh}um ${y_rail}um ${x_rhigh}um ${y_rail}um
 magic::gencell sg13g2::rhigh Xfb w 0.5 l 6 bar 0 guard 1 viagb 100 doports 0
 
-# place the feedback switch, enable inverter and input hold-down, mirrored
-device sg13_lv_pmos XMfbp $x_tg $y_p2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
+# place the feedback switches, enable inverter and hold-downs, mirrored
+foreach suffix {"" 2} x [list $x_tg $x_tg2] {
+    device sg13_lv_pmos XMfbp$suffix $x $y_p2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
+    device sg13_lv_nmos XMfbn$suffix $x $y_n2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
+}
+foreach suffix {"" 2} x [list $x_off $x_off2] {
+    device sg13_lv_nmos XMoff$suffix $x $y_n2 [concat {w 2 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
+}
 device sg13_lv_pmos XMenp $x_enable [expr {$y_gap2 - 2.55}] [concat {w 1 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
-device sg13_lv_nmos XMfbn $x_tg $y_n2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
-device sg13_lv_nmos XMoff $x_off $y_n2 [concat {w 2 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
 device sg13_lv_nmos XMenn $x_enable $y_n2 [concat {w 0.5 l 0.13 nf 1 viadrn 0 viagt 100} $gate_down]
+
+# place the offset pair
+resistor_across Xpd 48 $x_pd_ring $y_pd
+resistor_across Xfb2 6 $x_fb2_ring $y_fb2
 box 0um 0um 0um 0um
 
 # draw the rails
@@ -178,16 +338,27 @@ rect m2 $x_stack1 [expr {$y_vss2 - 0.145}] $vss2_right [expr {$y_vss2 + 1.0}]
 rect m3 $x_stack1 [expr {$y_vss2 + 0.2}] $vss2_right [expr {$y_vss2 + 1.0}]
 rect via2 [expr {$x_stack1 + 0.1}] [expr {$y_vss2 + 0.3}] [expr {$vss2_right - 0.1}] [expr {$y_vss2 + 0.9}]
 
+# tie the gain stage's upper rings on metal2, east of the fb2 column
+set vss3_top [expr {$y_vss2 + 0.6}]
+rect m2 [expr {$x_tg2 + 0.1}] [expr {$y_vss2 - 0.145}] [expr {$x_off2 + 1.43}] $vss3_top
+
 # join the n-wells across the vdd rail (NW.b)
 rect nwell [expr {$x_tg - 0.46}] [expr {$y_vdd + 0.2}] [expr {$x_inv + 6.07}] [expr {$y_p2 - 0.2}]
+rect nwell [expr {$x_tg2 - 0.46}] [expr {$y_vdd + 0.2}] [expr {$x_inv2 + 6.07}] [expr {$y_p2 - 0.2}]
 
 # tie the upper vss rail down under the x stacks
 rect m2 $x_stack1 0 [expr {$x_stack1 + 0.8}] [expr {$y_vss2 + 1.0}]
 
-# strap the short devices' rings to the rails
+# strap the enable inverter's rings to the rails
 rect m2 [expr {$x_enable + 0.1}] [expr {$y_p2 - 0.2}] [expr {$x_enable + 1.43}] [expr {$y_gap2 - 2.55 + 0.145}]
-rect m2 [expr {$x_off + 0.1}] [expr {$y_n2 + 3.55 - 0.145}] [expr {$x_off + 1.43}] [expr {$y_vss2 + 1.0}]
 rect m2 [expr {$x_enable + 0.1}] [expr {$y_n2 + 2.05 - 0.145}] [expr {$x_enable + 1.43}] [expr {$y_vss2 + 1.0}]
+
+# tie the offset pair's rings to the switch rings below and to each other
+# The pair's rings reach vss through these Metal1 bridges alone.
+foreach x [list $x_tg $x_tg2] {
+    rect m1 [expr {$x + 0.3}] [expr {$y_vss2 - 0.1}] [expr {$x + 1.2}] [expr {$y_pd + 0.1}]
+}
+rect m1 [expr {$x_fb2_ring + 0.5}] [expr {$y_pd + 1.6}] [expr {$x_fb2_ring + 7.6}] [expr {$y_fb2 + 0.1}]
 
 # tie the termination to vss and up to the bottom plate
 set res_left [expr {$x_res + 0.63}]
@@ -204,63 +375,25 @@ foreach via {via3 via4} {
     rect $via [expr {$res_left + 0.1}] [expr {$feed_bottom + 0.1}] [expr {$res_right - 0.1}] [expr {$feed_top - 0.1}]
 }
 
-# bring x from the top plate down beside the MIM at each tier
-# TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
+# bring x and y down from the top plates at each tier
+puts "pa_input: routing the inverters"
 foreach track [list $x_track1 $x_track2] {
-    lassign $track y1 y2
-    set stack_bottom [expr {$y1 - 0.6}]
-    set stack_top [expr {$y2 + 0.8}]
-    foreach layer {m3 m4 m5} {
-        rect $layer $x_stack1 $stack_bottom $x_stack2 $stack_top
-    }
-    foreach via {via3 via4} {
-        rect $via [expr {$x_stack1 + 0.1}] [expr {$stack_bottom + 0.1}] [expr {$x_stack2 - 0.1}] [expr {$stack_top - 0.1}]
-    }
-    rect metal6 [expr {$mim_plate - 1.7}] [expr {$stack_bottom + 0.4}] $x_stack2 $stack_top
-    rect via5 [expr {$x_stack1 + 0.32}] [expr {$stack_bottom + 0.72}] [expr {$x_stack2 - 0.32}] [expr {$stack_top - 0.32}]
+    plate_drop $mim_plate $x_stack1 $x_stack2 $track
+    plate_drop $cc_right $x_gain_stack1 $x_gain_stack2 $track
 }
 rect m3 $x_stack1 [lindex $x_track1 0] [expr {$x_inv + 2.9}] [lindex $x_track1 1]
+rect m3 $x_gain_stack1 [lindex $gain_track1 0] [expr {$x_inv2 + 2.9}] [lindex $gain_track1 1]
 
-# tie the inverter's sources
-puts "pa_input: routing the inverter"
-ties_down $x_inv $y_rail {1 3}
-ties_up $x_inv $y_p1 4 {1 3 5 7 9}
-
-# join the gates onto the x track
-# The upper part ends past a via landing of the PMOS bar, so it leaves no notch.
-set gate_n [expr {$y_gap1 - 0.795}]
-set gate_p [expr {$y_p1 + 0.795}]
-rect m2 [expr {$x_inv + 0.51}] $gate_n [expr {$x_inv + 2.55}] [expr {$y_gap1 + 1.0}]
-rect m2 [expr {$x_inv + 0.51}] [expr {$y_gap1 + 0.5}] [expr {$x_inv + 2.905}] $gate_p
-rect via2 [expr {$x_inv + 0.61}] [expr {[lindex $x_track1 0] + 0.1}] [expr {$x_inv + 2.45}] [expr {[lindex $x_track1 1] - 0.1}]
-
-# take the drains up to the out bands
-set n_band [list [expr {$y_rail + 0.9}] [expr {$y_rail + 4.45}]]
+# route both inverters, first into the gain stage's MIM and out to the edge
+route_inverter $x_inv $x_track1 $x_cc
+route_inverter $x_inv2 $gain_track1 $right
 set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
-set x_join1 [expr {$x_inv + 3.4}]
-set x_join2 [expr {$x_inv + 4.6}]
-foreach k {0 2 4} {
-    set xs [strip_x $x_inv $k]
-    rect via2 [expr {$xs - 0.1}] [lindex $n_band 0] [expr {$xs + 0.1}] [lindex $n_band 1]
-}
-foreach k {0 2 4 6 8} {
-    set xs [strip_x $x_inv $k]
-    rect via2 [expr {$xs - 0.1}] [lindex $p_band 0] [expr {$xs + 0.1}] [lindex $p_band 1]
-}
-foreach band [list $n_band $p_band] end [list $x_join2 $right] {
-    lassign $band y1 y2
-    foreach layer {m3 m4} {
-        rect $layer [expr {$x_inv + 0.3}] $y1 $end $y2
-    }
-    rect via3 [expr {$x_inv + 0.4}] [expr {$y1 + 0.1}] [expr {$end - 0.1}] [expr {$y2 - 0.1}]
-}
-foreach layer {m3 m4} {
-    rect $layer $x_join1 [lindex $n_band 0] $x_join2 [lindex $p_band 1]
-}
-rect via3 [expr {$x_join1 + 0.1}] [expr {[lindex $n_band 1] + 0.1}] [expr {$x_join2 - 0.1}] [expr {[lindex $p_band 0] - 0.1}]
+lassign $p_band band1 band2
+rect m4 $x_cc $band1 [expr {$x_cc + 1.4}] $band2
+rect via4 [expr {$x_cc + 0.1}] [expr {$band1 + 0.1}] [expr {$x_cc + 1.3}] [expr {$band2 - 0.1}]
 
-# connect the feedback resistor to out and fb
-rect m3 $x_join2 [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
+# connect the first feedback resistor to first and fb
+rect m3 [expr {$x_inv + 4.6}] [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
 rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 0.565}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 1.3}]
 rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 0.7}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 1.2}]
 rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 6.7}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 7.415}]
@@ -274,7 +407,9 @@ foreach via {via3 via4} {
 }
 
 # carry fb up to the upper tier on metal5
-set fb_stack [list [expr {[lindex $en_b_track 0] - 0.1}] [expr {[lindex $x_track2 1] - 0.1}]]
+# It drops to metal2 above the gap, because en and en_b pass below on metal3
+# towards the gain stage.
+set fb_stack [list [expr {$y_n2 + 0.5}] [expr {$y_n2 + 1.5}]]
 rect m5 $x_fb1 $fb_bottom $x_fb2 [lindex $fb_stack 1]
 foreach layer {m3 m4} {
     rect $layer $x_fb1 [lindex $fb_stack 0] $x_fb2 [lindex $fb_stack 1]
@@ -284,48 +419,32 @@ foreach via {via2 via3 via4} {
 }
 
 # run the upper tier tracks
-puts "pa_input: routing the feedback switch and the enable"
+puts "pa_input: routing the feedback switches and the enable"
 rect m3 $x_stack1 [lindex $x_track2 0] [expr {$x_tg - 0.3}] [lindex $x_track2 1]
-rect m3 $x_off [lindex $en_track 0] [expr {$x_tg + 1.07}] [lindex $en_track 1]
-rect m3 [expr {$x_off + 0.46}] [lindex $en_b_track 0] [expr {$x_tg + 1.07}] [lindex $en_b_track 1]
+rect m3 $x_gain_stack1 [lindex $gain_track2 0] [expr {$x_heads + 0.25}] [lindex $gain_track2 1]
+rect m3 $x_off [lindex $en_track 0] [expr {$x_tg2 + 1.07}] [lindex $en_track 1]
+rect m3 [expr {$x_off + 0.46}] [lindex $en_b_track 0] [expr {$x_off2 + 1.07}] [lindex $en_b_track 1]
 
-# tie the upper tier sources
-ties_up $x_off $y_n2 2 {1}
-ties_down $x_enable [expr {$y_gap2 - 2.55}] {1}
-rect m1 [expr {$x_enable + 0.89}] [expr {$y_n2 + 1.25}] [expr {$x_enable + 1.15}] [expr {$y_n2 + 2.05}]
+# route the first feedback switch between the x track and fb
+set x_tie [list [expr {$x_tg - 0.6}] [expr {$x_tg - 0.4}]]
+route_switch $x_tg $x_tie [list $x_fb1 $x_fb2]
+rect via2 [lindex $x_tie 0] [expr {[lindex $x_track2 0] + 0.2}] [lindex $x_tie 1] [expr {[lindex $x_track2 1] - 0.2}]
 
-# route the feedback switch's x and fb strips
-set gate_p2 [expr {$y_gap2 - 0.795}]
-set gate_n2 [expr {$y_n2 + 0.795}]
-set x_tie [expr {$x_tg - 0.6}]
-set jog_n [expr {$y_n2 + 2.2}]
-set jog_p [expr {$y_p2 + 2.2}]
-rect m2 $x_tie $jog_n [expr {$x_tg + 0.61}] [expr {$jog_n + 0.4}]
-rect m2 $x_tie $jog_p [expr {$x_tg + 0.61}] [expr {$jog_p + 0.4}]
-rect m2 $x_tie $jog_p [expr {$x_tie + 0.2}] [expr {$jog_n + 0.4}]
-rect via2 $x_tie [expr {[lindex $x_track2 0] + 0.2}] [expr {$x_tie + 0.2}] [expr {[lindex $x_track2 1] - 0.2}]
-foreach y [list [expr {$y_n2 + 3.2}] [expr {$y_p2 + 1.2}]] {
-    rect via1 [expr {$x_tg + 0.92}] [expr {$y + 0.05}] [expr {$x_tg + 1.12}] [expr {$y + 0.35}]
-    rect m2 [expr {$x_tg + 0.87}] $y $x_fb2 [expr {$y + 0.4}]
-}
-rect m2 $x_fb1 [expr {$y_p2 + 1.2}] $x_fb2 [expr {$y_n2 + 3.6}]
+# route the gain stage's feedback switch between fb2 and the y track
+route_switch $x_tg2 $column_fb2 $column_y
+rect via2 [lindex $column_y 0] [expr {[lindex $gain_track2 0] + 0.2}] [lindex $column_y 1] [expr {[lindex $gain_track2 1] - 0.2}]
 
-# connect the feedback switch gates
-rect m2 [expr {$x_tg + 0.51}] $gate_p2 [expr {$x_tg + 1.02}] [lindex $en_b_track 1]
-rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_tg + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
-rect m2 [expr {$x_tg + 0.51}] [lindex $en_track 0] [expr {$x_tg + 1.02}] $gate_n2
-rect via2 [expr {$x_tg + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_tg + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
-
-# connect the input hold-down
-set xs [strip_x $x_off 0]
-rect via2 [expr {$xs - 0.1}] [expr {$y_n2 + 1.1}] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
-rect m3 [expr {$xs - 0.1}] [lindex $x_track2 0] [expr {$xs + 0.1}] [expr {$y_n2 + 2.65}]
-rect m2 [expr {$x_off + 0.51}] [lindex $en_b_track 0] [expr {$x_off + 1.02}] $gate_n2
-rect via2 [expr {$x_off + 0.56}] [expr {[lindex $en_b_track 0] + 0.1}] [expr {$x_off + 0.97}] [expr {[lindex $en_b_track 1] - 0.1}]
+# connect the hold-downs
+route_hold $x_off $x_track2 [expr {$y_vss2 + 1.0}]
+route_hold $x_off2 $gain_track2 $vss3_top
 
 # connect the enable inverter
 # The small NMOS has no generator via on its drain, because the generator's
 # Metal2 there comes within 0.11 um of the gate bar. Its own via sits higher.
+ties_down $x_enable [expr {$y_gap2 - 2.55}] {1}
+rect m1 [expr {$x_enable + 0.89}] [expr {$y_n2 + 1.25}] [expr {$x_enable + 1.15}] [expr {$y_n2 + 2.05}]
+set gate_p2 [expr {$y_gap2 - 0.795}]
+set gate_n2 [expr {$y_n2 + 0.795}]
 rect m2 [expr {$x_enable + 0.51}] $gate_p2 [expr {$x_enable + 1.02}] $gate_n2
 rect via2 [expr {$x_enable + 0.56}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_enable + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
 set x_drain_tie [expr {$x_enable - 0.6}]
@@ -342,6 +461,34 @@ set x_en2 [expr {$x_off + 0.8}]
 rect m4 $x_en1 [lindex $en_track 0] $x_en2 $top
 rect via3 [expr {$x_en1 + 0.1}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_en2 - 0.1}] [expr {[lindex $en_track 1] - 0.1}]
 
+# tie Xpd's west head to the via bar of its ring
+puts "pa_input: routing the offset pair"
+set y_pd_head [expr {$y_pd + 0.81}]
+rect m2 $x_pd_ring [expr {$y_pd_head - 0.18}] [expr {$x_pd_ring + 0.935}] [expr {$y_pd_head + 0.18}]
+
+# run the fb2 column up to Xfb2's west head
+set y_fb2_head [expr {$y_fb2 + 0.81}]
+rect m2 [lindex $column_fb2 0] [expr {$y_p2 + 2.2}] [lindex $column_fb2 1] [expr {$y_fb2_head + 0.18}]
+
+# take Xpd's east head down to the y track
+set column_head [list [expr {$x_heads - 0.25}] [expr {$x_heads + 0.25}]]
+rect m2 [expr {$x_heads - 0.185}] [expr {$y_pd_head - 0.42}] [expr {$x_heads + 0.185}] [expr {$y_pd_head + 0.18}]
+rect m3 [lindex $column_head 0] [lindex $gain_track2 0] [lindex $column_head 1] [expr {$y_pd_head + 0.28}]
+rect via2 [expr {$x_heads - 0.1}] [expr {$y_pd_head - 0.3}] [expr {$x_heads + 0.1}] [expr {$y_pd_head + 0.1}]
+
+# take Xfb2's east head over to the out strap on the east edge
+set strap [list [expr {$right - 0.8}] $right]
+rect m2 [expr {$x_heads - 0.185}] [expr {$y_fb2_head - 0.18}] [expr {$x_heads + 0.185}] [expr {$y_fb2_head + 0.42}]
+foreach layer {m3 m4} {
+    rect $layer [expr {$x_heads - 0.2}] [expr {$y_fb2_head - 0.2}] [expr {$x_heads + 0.2}] [expr {$y_fb2_head + 0.5}]
+}
+foreach via {via2 via3 via4} {
+    rect $via [expr {$x_heads - 0.1}] [expr {$y_fb2_head - 0.1}] [expr {$x_heads + 0.1}] [expr {$y_fb2_head + 0.3}]
+}
+rect m5 [lindex $column_head 0] [expr {$y_fb2_head - 0.3}] $right [expr {$y_fb2_head + 0.5}]
+rect m5 [lindex $strap 0] $band1 [lindex $strap 1] [expr {$y_fb2_head + 0.5}]
+rect via4 [expr {[lindex $strap 0] + 0.1}] [expr {$band1 + 0.1}] [expr {[lindex $strap 1] - 0.1}] [expr {$band2 - 0.1}]
+
 # place the implant cell
 box 0um 0um 0um 0um
 getcell pa_input_implants child 0 0 parent 0 0
@@ -350,7 +497,7 @@ getcell pa_input_implants child 0 0 parent 0 0
 puts "pa_input: labelling the ports"
 pin rf_in metal5 0 [expr {$y_rail + 3.5}] 1.0 [expr {$y_rail + 5.5}]
 pin en metal4 $x_en1 [expr {$top - 0.8}] $x_en2 $top
-pin out metal4 [expr {$right - 1.0}] [lindex $p_band 0] $right [lindex $p_band 1]
+pin out metal4 [expr {$right - 1.0}] $band1 $right $band2
 pin vdd metal3 [expr {$right - 2.0}] [expr {$y_vdd + 0.2}] $right [expr {$y_p2 - 0.2}]
 pin vss metal3 0 0 2.0 [expr {$y_rail - 0.2}]
 port rf_in index 1
@@ -359,8 +506,11 @@ port out index 3
 port vdd index 4
 port vss index 5
 tag x metal3 [expr {$x_stack2 + 0.2}] [lindex $x_track1 0] [expr {$x_stack2 + 1.2}] [lindex $x_track1 1]
+tag first metal4 [expr {$x_inv + 5.0}] $band1 [expr {$x_inv + 6.0}] $band2
+tag y metal3 [expr {$x_gain_stack2 + 0.2}] [lindex $gain_track1 0] [expr {$x_gain_stack2 + 1.2}] [lindex $gain_track1 1]
 tag en_b metal3 [expr {$x_tg - 1.0}] [lindex $en_b_track 0] $x_tg [lindex $en_b_track 1]
 tag fb metal2 $x_fb1 [expr {$y_p2 + 2.0}] $x_fb2 [expr {$y_p2 + 3.0}]
+tag fb2 metal2 [lindex $column_fb2 0] [expr {$y_n2 + 3.0}] [lindex $column_fb2 1] [expr {$y_n2 + 4.0}]
 
 puts "pa_input: writing pa_input.gds"
 gds write pa_input.gds

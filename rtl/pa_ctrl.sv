@@ -1,8 +1,8 @@
 // PA enable sequencer
 
 module pa_ctrl #(
-    // 9 cycles of 50 MHz are 180 ns, about three times the 59 ns of the worst
-    // start-up (51 ns, slow_cold) and detector settling (8 ns, slow_hot), so
+    // 9 cycles of 50 MHz are 180 ns, about three times the 60 ns of the worst
+    // start-up (52 ns, slow_cold) and detector settling (8 ns, slow_hot), so
     // the count still covers them with a tester clock of up to 150 MHz.
     parameter int SETTLE_CYCLES = 9
 ) (

@@ -9,10 +9,10 @@ module pa_ctrl_tb;
     localparam int      SEED = 20261;
 
     // PA and detector response
-    // The PA output settles 51 ns after pa_en rises (startup bench, slow_cold)
+    // The PA output settles 52 ns after pa_en rises (startup bench, slow_cold)
     // and the reading 8 ns after that or after a drain-supply step (det_acc,
     // slow_hot). Both are the worst transistor figures.
-    localparam realtime PA_STARTUP = 51ns;
+    localparam realtime PA_STARTUP = 52ns;
     localparam realtime DET_SETTLE = 8ns;
 
     logic clk = 1'b0;

@@ -1,6 +1,6 @@
 # becsynth datasheet
 
-becsynth is a single-ended class-E power amplifier for 1.95 GHz on IHP SG13G2, with an on-die power detector. From a 0.8 V drain supply it delivers about 10.8 dBm into 50 ohm at the typical corner with a drain efficiency of about 56 %. A self-biased input stage takes 0 dBm from a 50 ohm source, a tapered inverter chain drives the gate of a 2.8 mm sg13_hv NMOS switch through a coupling capacitor and a clamp, and a series-tuned network with an L match feeds the load. The match's shunt capacitor is the capacitor of a series trap that shorts the output at the second harmonic. The detector rectifies a divided copy of the output and gives a differential DC reading that a production tester reads in test mode after a one-point gain trim.
+becsynth is a single-ended class-E power amplifier for 1.95 GHz on IHP SG13G2, with an on-die power detector. From a 0.8 V drain supply it delivers about 10.8 dBm into 50 ohm at the typical corner with a drain efficiency of about 56 %. A self-biased input stage with a second self-biased gain stage takes -6 to +3 dBm from a 50 ohm source, a tapered inverter chain drives the gate of a 2.8 mm sg13_hv NMOS switch through a coupling capacitor and a clamp, and a series-tuned network with an L match feeds the load. The match's shunt capacitor is the capacitor of a series trap that shorts the output at the second harmonic. The detector rectifies a divided copy of the output and gives a differential DC reading that a production tester reads in test mode after a one-point gain trim.
 
 The feed, series and trap inductors are on die. The kit has no inductor model, so every figure here uses the project's lumped model of Q 15 at 1.95 GHz (`models/ind_q15.spice`) for them, and the inductors are not drawn.
 
@@ -11,9 +11,9 @@ The feed, series and trap inductors are on die. The kit has no inductor model, s
                 |                                                            |   49 pF to pgnd
                 |                                                         L_feed 2.14 nH (Q 15)
  rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast] -> [pa_gate] --gate--> [pa_switch] --drain-- C_s --- L_s 6.4 nH (Q 15) --+-- rf_out -> 50 ohm
-             ^ en          (pgnd)         (pgnd)       C_c, clamp |       2.8 mm hv NMOS + MIM     pa_outcaps                 |
-             |                                         pull-down  |             |                                     trap: 0.707 pF + 2.36 nH (3.9 GHz)
-          pa_en                                                   +------- pgnd +---- L_gnd 0.2 nH to board ground
+      two stages (vss)      (pgnd)         (pgnd)     29 pF, clamp|       2.8 mm hv NMOS + MIM     pa_outcaps                 |
+             ^ pa_en                                   pull-down  |             |                                     trap: 0.707 pF + 2.36 nH (3.9 GHz)
+                                                                  +------- pgnd +---- L_gnd 0.2 nH to board ground
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
 ```
 
@@ -25,7 +25,7 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| rf_in | input | 0 dBm available from 50 ohm, 1.95 GHz | RF drive, terminated on die by 50 ohm to vss and AC-coupled |
+| rf_in | input | -6 to +3 dBm available from 50 ohm, 1.95 GHz | RF drive, terminated on die by 50 ohm to vss and AC-coupled |
 | rf_out | output | about 1.1 V peak into 50 ohm at 0.8 V drain supply | RF output, DC-blocked by the series capacitor |
 | pa_en | input | CMOS on vdd | high enables the drive chain, low pulls the switch's gate to pgnd |
 | det_en | input | CMOS on vdd | high powers the detector |
@@ -44,10 +44,11 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 | vdrain, test mode steps | 0.5 | | 0.9 | V |
 | temperature | -40 | 27 | 85 | C |
 | carrier frequency | | 1.95 | | GHz |
-| available input power, 50 ohm source | | 0 | | dBm |
+| available input power, 50 ohm source | -6 | 0 | 3 | dBm |
 | load | | 50 | | ohm |
+| load mismatch without damage, any phase | | | 3:1 | VSWR |
 
-The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). Only the typical drive level was simulated, so the figures below hold for 0 dBm available at rf_in.
+The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
 ## Absolute maximum ratings
 
@@ -212,11 +213,19 @@ The pictures are drawn by `make layout-png` from the GDS of `make layout`.
 
 ![det_pair layout](layout_det_pair.png)
 
+![pa_input layout](layout_pa_input.png)
+
+![pa_driver layout](layout_pa_driver.png)
+
+![pa_gate layout](layout_pa_gate.png)
+
+![pa_outcaps layout](layout_pa_outcaps.png)
+
 ## Test mode
 
 In test mode the tester reads the detector at five drain supplies after trimming its gain at one point. The trim is taken once at 27 C, 1.2 V on vdd and 0.8 V on vdrain, and it scales the detector law of `becsynth/detector_law.csv`, which gives output power against the reading. The law is interpolated in amplitude (the square root of power), which is nearly linear in the reading and extrapolates past its ends.
 
-1. Raise `test_en` and `tx_en` of `pa_ctrl`, with 0 dBm at rf_in. `pa_ctrl` raises `det_en` and `pa_en` three clock edges later and `det_ready` 260 ns after both are high (12 settle cycles at 50 MHz).
+1. Raise `test_en` and `tx_en` of `pa_ctrl`, with 0 dBm at rf_in. `pa_ctrl` raises `det_en` and `pa_en` three clock edges later and `det_ready` 200 ns after both are high (9 settle cycles at 50 MHz).
 2. At 27 C, 1.2 V and 0.8 V, wait for `det_ready`, then read `det_p - det_n` and measure the output power into the 50 ohm load. The gain is the measured power over the law's power at that reading.
 3. At the device's test temperature, for each drain supply of 0.5, 0.6, 0.7, 0.8 and 0.9 V, pulse `supply_step` for at least one clock period, step vdrain no sooner than 60 ns after the pulse rises, wait for `det_ready`, then read the detector and measure the output power.
 4. The estimate at each step is the gain times the law's power at the reading. The part passes when the largest absolute error of the estimates is at most 1.5 dB.

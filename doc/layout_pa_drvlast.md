@@ -23,7 +23,7 @@ The block taps the substrate only through the NMOS guard rings, which are all `p
 
 ## Extracted capacitance
 
-`signoff extract signoff/pa_drvlast.toml` writes `build/extracted/pa_drvlast.spice`. The table lists its wiring capacitances (capacitance only, from the extracted layout). The schematic of `pa_drvlast` carries no estimated wire loads, so there was nothing to remove. The 300 fF that `pa_gate` places on this output for its coupling capacitors' bottom plates and the route stays in `pa_gate`.
+`signoff extract signoff/pa_drvlast.toml` writes `build/extracted/pa_drvlast.spice`. The table lists its wiring capacitances (capacitance only, from the extracted layout). The schematic of `pa_drvlast` carries no estimated wire loads, so there was nothing to remove. The coupling capacitors' bottom plates on this output are part of `pa_gate`'s own extraction since that block was drawn.
 
 | Between | Extracted |
 |---|---|
@@ -38,7 +38,7 @@ The output node carries 243 fF of wiring in all, small beside the gate load of a
 
 ## Edge time
 
-The block's own row, `drvlast_edge_time` in `signoff/pa_drvlast.toml`, reads `benches/drvlast_edge.spice`. The bench feeds the stage from the board supply through the 1 nH and 0.1 ohm lead and returns `pgnd` through the 0.2 nH downbonds. The input is a 1.95 GHz trapezoid with the second driver stage's edges at each corner, taken from `pa_tran` on the schematic at 0.8 V (for example 93 ps rising and 63 ps falling at tt, 10 to 90 %). The load is 88 pF of coupling in series with 9 pF of switch gate. The kit's model gives the 28 switch devices 3.7 pF of gate charge per volt over a 0 to 1.2 V gate ramp with the drain held at 0.8 V, and 4.2 pF with the drain at 0 V. The 9 pF used here is the design value of `pa_gate` (88 pF is about ten times the switch's gate charge per volt), so it also covers the Miller charge of the drain swing and errs towards a heavier load.
+The block's own row, `drvlast_edge_time` in `signoff/pa_drvlast.toml`, reads `benches/drvlast_edge.spice`. The bench feeds the stage from the board supply through the 1 nH and 0.1 ohm lead and returns `pgnd` through the 0.2 nH downbonds. The input is a 1.95 GHz trapezoid with the second driver stage's edges at each corner, taken from `pa_tran` on the schematic at 0.8 V (for example 93 ps rising and 63 ps falling at tt, 10 to 90 %). The load is 29 pF of coupling in series with 9 pF of switch gate, the four coupling units of `pa_gate`. The kit's model gives the 28 switch devices 3.7 pF of gate charge per volt over a 0 to 1.2 V gate ramp with the drain held at 0.8 V, and 4.2 pF with the drain at 0 V. The 9 pF used here also covers the Miller charge of the drain swing and errs towards a heavier load.
 
 The limit is 150 ps, about 30 % of the 513 ps period. The switch's channel current falls while the gate passes through roughly the upper 60 % of its swing, so a 150 ps edge gives a current fall of about 90 ps. For a linear current fall of t_f, the usual first-order estimate puts the turn-off loss of a class-E stage near (omega t_f)^2 / 12 of the output power, which stays under 10 % at 90 ps. The rising edge is the slower one at every corner, because the gate's load is driven through the PMOS.
 

@@ -1,15 +1,31 @@
-# Output power at reduced drive
+# Output power at reduced drive, and the idle chain that oscillated
 
 The transmitter's drive may arrive a few dB below the 0 dBm of the test board. With -6 dBm available, the 50 ohm termination leaves 0.16 V peak at the input stage. At slow_cold and 0.8 V the gate then stopped switching, and at slow_hot the output fell to 0.66 dBm with the switch turning on at 69 % of its peak drain voltage (`pa_tran` with the drive scaled, schematic with `pa_switch`, `pa_drvlast` and `det_pair` extracted, commit 83a7294).
 
 ## Cause
 
-One self-biased inverter gives too little gain at slow_cold to square up 0.16 V. Its output also fed the first driver stage directly, and that stage's trip point sits 18 to 41 mV below the input stage's by design, so that a chain with no drive rests at the rails. The two stages return to different grounds (vss and pgnd), so the bounce between the grounds added to that offset, and a small swing no longer crossed the first stage's trip point symmetrically.
+One self-biased inverter gives too little gain at slow_cold to square up 0.16 V. Its output also fed the first driver stage directly, and that stage's trip point sits 10 to 35 mV below the input stage's by design, so that a chain with no drive rests at the rails. The two stages return to different grounds (vss and pgnd), so the bounce between the grounds added to that offset, and a small swing no longer crossed the first stage's trip point symmetrically.
+
+## First fix: a gain stage on pgnd, which oscillated with no drive
+
+The first fix put a second self-biased inverter at the head of `pa_driver`, on pgnd behind a 0.6 pF MIM, as the plan proposed. It met every row at -6 dBm (10.65 dBm at slow_cold, 9.97 dBm at slow_hot), but the clean-clone `.ci/run` of commit dbacedc failed idle_drain_current at slow_cold: with `pa_en` high and no carrier the drain drew 54.8 mA. The gain stage sat at its own trip point, only 28 mV above the first driver stage's at slow_cold, so the first stage settled near mid-rail, the chain behind it turned linear, and the whole chain oscillated near 370 MHz through the supply and ground leads. The oscillation toggled the drive sense in `pa_gate`, so the switch was driven with no input. `no_drive` at the other corners, and every run with the drive on, had not shown it.
+
+The pgnd stage amplifies the pgnd bounce of the switch and the driver directly, because its input is AC-coupled from the vss domain. Each attempt to give it a larger offset silenced the idle chain but let that bounce beat the drive at -6 dBm. These runs are `pa_tran` at slow_cold with -6 dBm and `no_drive` at slow_cold, on the decks of that CI run with the driver's schematic changed as listed.
+
+| Change to the pgnd gain stage | Idle drain current, slow_cold | Output power, -6 dBm, slow_cold |
+|---|---|---|
+| none | 54.8 mA | 10.63 dBm |
+| its NMOS from 12 to 8 um | 53.6 mA | -5.22 dBm |
+| first driver stage's NMOS from 36 to 48 um | 53.8 mA | 3.20 dBm |
+| both | 4.3 uA | 1.13 dBm |
+| pull-down of 160 kohm at its input | 0.03 uA | 6.10 dBm |
+| pull-down of 80 kohm at its input | 0.03 uA | -2.23 dBm |
+| a 3 ohm, 100 pF snubber across vdd and pgnd | 63.3 mA | |
 
 ## Fix
 
-`pa_driver` now starts with a second self-biased inverter on pgnd, behind a 0.6 pF MIM. It sits at its own trip point, so the small swing from the input stage reaches it centred, and it swings to both rails at slow_cold. Its P to N ratio of 3.3 puts its trip point well above the first stage's, so a chain with no drive still rests with the last stage low. Like the input stage, it holds its input low and opens its feedback with a transmission gate while `en` is low. Only the carrier crosses from vss to pgnd now.
+The gain stage moved into `pa_input`, on vss and vdd_quiet, where the pgnd bounce reaches the chain only after its gain. By itself it made the idle chain oscillate at every corner (40 to 56 mA), because two linear stages now stood ahead of the first driver stage. A 160 kohm rhigh from its input to vss makes its output rest about 0.1 V above its trip point, the input's level times the ratio of the 20 kohm feedback resistor to the pull-down, so the offset rests on a ratio of like resistors. The first driver stage then rests firmly low with no drive, while the gain stage's square output crosses its trip point on steep edges whatever the offset. An 80 kohm pull-down, twice the offset, cost the drive range again (3.0 dBm at -6 dBm and slow_cold).
 
-The same runs with the gain stage gave 10.32 dBm at slow_cold and 9.49 dBm at slow_hot with -6 dBm of drive, and 10.77 dBm at tt with 0 dBm (10.74 dBm before). The gate-drain fix of `doc/failures/mismatch_gate_drain.md` then lifted slow_hot at -6 dBm to 9.90 dBm.
+With the gain stage in `pa_input` and the 160 kohm pull-down, the schematic of both blocks gave 0.029, 0.27, 0.071 and 0.84 uA of idle drain current at slow_cold, tt, slow_hot and fast_cold, and at -6 dBm 10.31 dBm at slow_cold and 9.80 dBm at slow_hot. `pa_driver` is the two tapered stages again.
 
-The row pout_low_drive holds -6 dBm at every corner, and the three rows with `_high_drive` in their names hold the drain-source peak and the lv stress at +3 dBm. The gain stage's loop has its own row, driver_stability, from `input_loop`, and its start-up is part of the startup row.
+The row pout_low_drive holds -6 dBm at every corner, and the three rows with `_high_drive` in their names hold the drain-source peak and the lv stress at +3 dBm. The gain stage's loop has its own row, gain_stage_stability, from `input_loop`, and its start-up is part of the startup row. idle_drain_current holds every corner, and idle_drain_current_fast_hot holds 10 mismatch samples at three fast and hot corners.
