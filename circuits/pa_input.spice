@@ -6,8 +6,11 @@ Xterm rf_in vss vss rppd w=20u l=3.6u   ; 50 ohm with its contacts
 Xcin x rf_in cap_cmim w=32u l=32u       ; 1.5 pF
 
 * inverter biased at its trip point
-XMp first x vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9
-XMn first x vss vss sg13_lv_nmos w=16u l=0.13u ng=4   ; sized for the output pole, not the load, to hold 70 deg of loop margin at slow_cold
+* The pair drives the coupling capacitor and the gain stage's input. At 36u/16u
+* the gain stage skipped cycles with -6 dBm of drive at slow devices and
+* best-case passives, cold, once the drawn wiring on first was extracted.
+XMp first x vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13
+XMn first x vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xfb first fb vss rhigh w=0.5u l=6u        ; 20 kohm
 
 * feedback switch

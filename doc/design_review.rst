@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L9 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L10 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +233,14 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - ``layout/pa_gate.tcl`` draws the replica and the disable device with partial via cover.
      - drc in ``signoff/pa_gate.toml``.
    * - L9
-     - With the drive path drawn, its blocks' estimated wire loads are gone, but the short routes between abutting blocks (``pa_gate`` to the switch's gate stub, ``pa_drvlast`` to ``pa_gate``) lie in no block and are not simulated.
+     - With the drive path drawn, its blocks' estimated wire loads are gone, but the short routes between abutting blocks (``pa_input`` to ``pa_driver``, ``pa_drvlast`` to ``pa_gate``, ``pa_gate`` to the switch's gate stub) lie in no block and are not simulated.
      - costs margin, small
      - None yet: the routes are a few micrometres where the blocks abut, and the assembled core's extraction will carry them.
      - The assembled core, not built yet (``signoff/pending``).
+   * - L10
+     - With ``pa_input`` drawn, its gain stage skipped cycles with -6 dBm of drive at slow transistors, best-case passives and -40 C: 4.04 dBm at 0.8 V (``pa_tran`` at ss_bcs_cold, extracted core of commit d65454e). The schematic of the same block gave 10.42 dBm, so the extracted wiring on ``first`` (22 fF to the rails) tipped a marginal stage over.
+     - blocks pout_low_drive at a crossing
+     - The first inverter from 36/16 um to 52/24 um, which drives the coupling capacitor and the gain stage's input with more margin (``doc/failures/drive_range.md``).
+     - pout_low_drive_crossing at ss_bcs_cold and ss_bcs_hot (``signoff/pa_crossings.toml``); pout_low_drive; input_stability.
 
 The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back, the edge of ``pa_driver`` at tt reads 74.8 ps against 65.4 ps (limit 150 ps).

@@ -46,6 +46,26 @@ proc strip_x {x k} {
     return [expr {$x + 0.51 + $k * 0.51}]
 }
 
+# east contact centre of the ring of a device at x with nf fingers
+proc ring_east {x nf} {
+    return [expr {$x + 0.51 * ($nf + 2)}]
+}
+
+# strips from first to last in steps of two
+proc strips {first last} {
+    set list {}
+    for {set k $first} {$k <= $last} {incr k 2} {
+        lappend list $k
+    }
+    return $list
+}
+
+# the drain bands' joining strap, just east of the NMOS ring
+proc join_column {x nf_n} {
+    set ring [ring_east $x $nf_n]
+    return [list [expr {$ring + 0.34}] [expr {$ring + 1.54}]]
+}
+
 # Write a GDS cell of plain rectangles, given as {layer datatype x1 y1 x2 y2}
 # in microns with 1 nm database units.
 proc write_gds_cell {path cell shapes} {
@@ -116,31 +136,32 @@ proc plate_drop {plate_right x1 x2 track} {
 
 # Route an inverter of the lower tier. Its drain bands join beside the NMOS,
 # outside the gap, so the output does not cross the input track.
-proc route_inverter {x track p_end} {
+proc route_inverter {x nf_n nf_p track p_end} {
     global y_rail y_gap1 y_p1
 
     # tie the sources
-    ties_down $x $y_rail {1 3}
-    ties_up $x $y_p1 4 {1 3 5 7 9}
+    ties_down $x $y_rail [strips 1 $nf_n]
+    ties_up $x $y_p1 4 [strips 1 $nf_p]
 
     # join the gates onto the track
-    # The upper part ends past a via landing of the PMOS bar, so it leaves no notch.
+    # Each part ends at the end of its gate bar or past the bar's first via
+    # landing beyond x + 2.55, so it leaves no notch.
     set gate_n [expr {$y_gap1 - 0.795}]
     set gate_p [expr {$y_p1 + 0.795}]
-    rect m2 [expr {$x + 0.51}] $gate_n [expr {$x + 2.55}] [expr {$y_gap1 + 1.0}]
-    rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 0.5}] [expr {$x + 2.905}] $gate_p
+    set gate_east [expr {$x + 2.905}]
+    rect m2 [expr {$x + 0.51}] $gate_n [expr {min($gate_east, [strip_x $x $nf_n])}] [expr {$y_gap1 + 1.0}]
+    rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 0.5}] [expr {min($gate_east, [strip_x $x $nf_p])}] $gate_p
     rect via2 [expr {$x + 0.61}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 2.45}] [expr {[lindex $track 1] - 0.1}]
 
     # take the drains up to the bands
     set n_band [list [expr {$y_rail + 0.9}] [expr {$y_rail + 4.45}]]
     set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
-    set join1 [expr {$x + 3.4}]
-    set join2 [expr {$x + 4.6}]
-    foreach k {0 2 4} {
+    lassign [join_column $x $nf_n] join1 join2
+    foreach k [strips 0 $nf_n] {
         set xs [strip_x $x $k]
         rect via2 [expr {$xs - 0.1}] [lindex $n_band 0] [expr {$xs + 0.1}] [lindex $n_band 1]
     }
-    foreach k {0 2 4 6 8} {
+    foreach k [strips 0 $nf_p] {
         set xs [strip_x $x $k]
         rect via2 [expr {$xs - 0.1}] [lindex $p_band 0] [expr {$xs + 0.1}] [lindex $p_band 1]
     }
@@ -208,6 +229,10 @@ set mim_size 32.0
 set mim_plate [expr {$mim_size + 1.2}]
 set x_res 0.4
 
+# set the inverters' finger counts, NMOS then PMOS, by suffix
+set inverter_fingers [dict create "" {6 13} 2 {4 9}]
+lassign [dict get $inverter_fingers ""] nf_n1 nf_p1
+
 set y_gap1 [expr {$y_rail + 5.55}]
 set y_p1 [expr {$y_gap1 + 2.8}]
 set y_vdd [expr {$y_p1 + 5.55}]
@@ -219,7 +244,7 @@ set y_vss2 [expr {$y_n2 + 5.55}]
 set x_stack1 [expr {$mim_plate + 0.3}]
 set x_stack2 [expr {$x_stack1 + 2.4}]
 set x_inv [expr {$x_stack2 + 0.5}]
-set x_rhigh [expr {$x_inv + 5.61 + 1.7}]
+set x_rhigh [expr {[ring_east $x_inv $nf_p1] + 1.7}]
 set x_off $x_inv
 set x_enable [expr {$x_off + 1.53 + 0.8}]
 set x_tg [expr {$x_enable + 1.53 + 0.8}]
@@ -300,8 +325,9 @@ puts "pa_input: placing the transistors and the resistors"
 set gate_up {topc 1 botc 0 viasrc 0}
 set gate_down {topc 0 botc 1 viasrc 0}
 foreach suffix {"" 2} x [list $x_inv $x_inv2] {
-    device sg13_lv_nmos XMn$suffix $x $y_rail [concat {w 4 l 0.13 nf 4 viadrn 100 viagb 100} $gate_up]
-    device sg13_lv_pmos XMp$suffix $x $y_p1 [concat {w 4 l 0.13 nf 9 viadrn 100 viagt 100} $gate_down]
+    lassign [dict get $inverter_fingers $suffix] nf_n nf_p
+    device sg13_lv_nmos XMn$suffix $x $y_rail [concat [list w 4 l 0.13 nf $nf_n] {viadrn 100 viagb 100} $gate_up]
+    device sg13_lv_pmos XMp$suffix $x $y_p1 [concat [list w 4 l 0.13 nf $nf_p] {viadrn 100 viagt 100} $gate_down]
 }
 box ${x_rhigh}um ${y_rail}um ${x_rhigh}um ${y_rail}um
 magic::gencell sg13g2::rhigh Xfb w 0.5 l 6 bar 0 guard 1 viagb 100 doports 0
@@ -343,8 +369,10 @@ set vss3_top [expr {$y_vss2 + 0.6}]
 rect m2 [expr {$x_tg2 + 0.1}] [expr {$y_vss2 - 0.145}] [expr {$x_off2 + 1.43}] $vss3_top
 
 # join the n-wells across the vdd rail (NW.b)
-rect nwell [expr {$x_tg - 0.46}] [expr {$y_vdd + 0.2}] [expr {$x_inv + 6.07}] [expr {$y_p2 - 0.2}]
-rect nwell [expr {$x_tg2 - 0.46}] [expr {$y_vdd + 0.2}] [expr {$x_inv2 + 6.07}] [expr {$y_p2 - 0.2}]
+foreach suffix {"" 2} x [list $x_inv $x_inv2] x_switch [list $x_tg $x_tg2] {
+    set well_east [expr {[ring_east $x [lindex [dict get $inverter_fingers $suffix] 1]] + 0.46}]
+    rect nwell [expr {$x_switch - 0.46}] [expr {$y_vdd + 0.2}] $well_east [expr {$y_p2 - 0.2}]
+}
 
 # tie the upper vss rail down under the x stacks
 rect m2 $x_stack1 0 [expr {$x_stack1 + 0.8}] [expr {$y_vss2 + 1.0}]
@@ -385,15 +413,16 @@ rect m3 $x_stack1 [lindex $x_track1 0] [expr {$x_inv + 2.9}] [lindex $x_track1 1
 rect m3 $x_gain_stack1 [lindex $gain_track1 0] [expr {$x_inv2 + 2.9}] [lindex $gain_track1 1]
 
 # route both inverters, first into the gain stage's MIM and out to the edge
-route_inverter $x_inv $x_track1 $x_cc
-route_inverter $x_inv2 $gain_track1 $right
+foreach suffix {"" 2} x [list $x_inv $x_inv2] track [list $x_track1 $gain_track1] p_end [list $x_cc $right] {
+    route_inverter $x {*}[dict get $inverter_fingers $suffix] $track $p_end
+}
 set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
 lassign $p_band band1 band2
 rect m4 $x_cc $band1 [expr {$x_cc + 1.4}] $band2
 rect via4 [expr {$x_cc + 0.1}] [expr {$band1 + 0.1}] [expr {$x_cc + 1.3}] [expr {$band2 - 0.1}]
 
 # connect the first feedback resistor to first and fb
-rect m3 [expr {$x_inv + 4.6}] [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
+rect m3 [lindex [join_column $x_inv $nf_n1] 1] [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
 rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 0.565}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 1.3}]
 rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 0.7}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 1.2}]
 rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 6.7}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 7.415}]

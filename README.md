@@ -17,11 +17,49 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit CI_COMMIT named under Run time, which ended SIGNOFF PASS for every configuration. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit d65454e named under Run time, which ended SIGNOFF PASS for every configuration. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|---|
+| function_typ (0.8 V) | at least 9 dBm | 10.80 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.80 | 10.66 | 9.98 | 11.19 | `pa_tran` |
+| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.79 | 10.61 | 9.95 | 11.19 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 56.2 | 52.9 | 48.2 | 61.0 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.93 | 2.73 | 3.06 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 51.1 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 5.9 | 2.6 | 6.6 | 7.1 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.060 | 0.173 | 0.122 | 0.164 | `det_acc` |
+| startup | at most 200 ns | 22.6 | 46.2 | 34.4 | 15.9 | `startup` |
+| input_stability | at least 45 deg | 78.7 | 70.2 | 74.9 | 79.2 | `input_loop` |
+| gain_stage_stability | at least 45 deg | 96.4 | 116.3 | 114.0 | 81.5 | `input_loop` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.73 | 3.08 | `startup` |
+| disabled_drain_current | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.33 | `startup` |
+| idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
+| lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.279 | 1.261 | 1.242 | 1.327 | `pa_tran` |
+| gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.419 | 1.409 | 1.395 | 1.421 | `pa_tran` |
+| vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.065 | `pa_tran` |
+| lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.327 | `pa_tran` |
+| mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.635 | `pa_tran` |
+| mismatch_vgd_peak | at most 3.3 V | | | | 3.141 | `pa_tran` |
+| mismatch_vgs_peak | at most 3.3 V | | | | 1.447 | `pa_tran` |
+| mismatch_gate_high_level | at most 1.5 V | | | | 1.447 | `pa_tran` |
+| mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.369 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.47 at ss_bcs_cold, 9.88 at ss_bcs_hot | | | | `pa_tran`, `signoff run signoff/pa_crossings.toml` on the commit that widened the first inverter of `pa_input` (SIGNOFF PASS) |
+| idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
+| drain_efficiency_typ (stretch) | 55 % | 56.2 | | | | `pa_tran`, met |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -42.3 | -31.7 | -32.1 | -32.9 | `pa_tran`, met |
+| model_pout | at most 0.7 dB | 0.153 | 0.308 | 0.344 | 0.107 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| driven_switch_ron | at most 2.4 ohm | 1.30 | 1.26 | 2.02 | 0.86 | `model_cmp`, extracted switch |
+| logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
+| logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
+| ready_after_settling | at least 0 ns | 166.1 | 140.9 | 149.6 | 175.8 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-Into 3:1 at eight phases and every corner (`make mismatch`, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.61 V, the gate-drain peak at or under 3.09 V and every lv device at or under 1.37 V, all at fast_cold; the 3.3 V maximum gate voltage of the hv device is the tightest rating. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
+The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V, the supply power splits into 23.9 mW of vdd and 27.1 mW of vdrain, and the overall efficiency is 29.9 %.
+
+Into 3:1 at eight phases and every corner (`make mismatch`, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.64 V and the gate-drain peak at or under 3.14 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.37 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.16 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
 The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model before the drive path was mended.
 
@@ -29,7 +67,15 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## Run time
 
-RUN_TIME
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine.
+
+| Run | User time | Wall time |
+|---|---|---|
+| clean-clone `.ci/run`, empty HOME, commit d65454e, 8 cores at 2.0 GHz | 12,627 s (210.5 core-minutes) | 38 min 57 s |
+| one `pa_tran` run at tt and 0.8 V, alone, same machine | 138.35 s | |
+| ratio | 91.3 | |
+
+The clean-clone `.ci/run` of the commit that widened the first inverter of `pa_input` has not been run yet, and neither have each bench's core-seconds alone on its decks nor `make typical` in a fresh clone; `signoff/pending` lists all three. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
 
 ## Commands
 
@@ -37,7 +83,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (TYPICAL_TIME in a fresh clone with an empty HOME) |
+| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (its time in a fresh clone is not measured yet, see `signoff/pending`) |
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
@@ -55,7 +101,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|
-| `pa_input` | `layout/pa_input.tcl` | 77.7 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
+| `pa_input` | `layout/pa_input.tcl` | 79.8 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
 | `pa_driver` | `layout/pa_driver.tcl` | 27.9 x 28.9 um | slower output edge into the last stage, driven rail to rail with 100 ps edges, at most 150 ps (`signoff/pa_driver.toml`) | [doc/layout_pa_driver.md](doc/layout_pa_driver.md) |
 | `pa_drvlast` | `layout/pa_drvlast.tcl` | 282 x 99 um | slower output edge into the gate's load, at most 150 ps (`signoff/pa_drvlast.toml`) | [doc/layout_pa_drvlast.md](doc/layout_pa_drvlast.md) |
 | `pa_gate` | `layout/pa_gate.tcl` | 180.4 x 142.4 um | gate's high level with the last stage driving, at most 1.5 V (`signoff/pa_gate.toml`) | [doc/layout_pa_gate.md](doc/layout_pa_gate.md) |

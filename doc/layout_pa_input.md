@@ -2,7 +2,7 @@
 
 ![pa_input layout](layout_pa_input.png)
 
-`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the 20 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 6 um), the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the hold-down `XMoff`. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (the same sizes as the first), the feedback resistor `Xfb2` (rhigh, 0.5 x 6 um), the pull-down `Xpd` (rhigh, 0.5 x 48 um), the feedback switch `XMfbn2` and `XMfbp2` and the hold-down `XMoff2`. Both stages share the enable inverter.
+`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 13 and 6 fingers of 4 um), the 20 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 6 um), the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the hold-down `XMoff`. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the feedback resistor `Xfb2` (rhigh, 0.5 x 6 um), the pull-down `Xpd` (rhigh, 0.5 x 48 um), the feedback switch `XMfbn2` and `XMfbp2` and the hold-down `XMoff2`. Both stages share the enable inverter.
 
 You build the layout with `make build/layout/pa_input.gds`, which writes `build/layout/pa_input.gds`, and `make build/reduced/pa_input.spice` extracts it and merges the inverters' fingers into the schematic's devices. `make layout-png` draws the picture above.
 
@@ -10,11 +10,11 @@ You build the layout with `make build/layout/pa_input.gds`, which writes `build/
 
 The signal runs from west to east. `Xcin` takes the west end of the block and the termination lies under it. The MIM's bottom plate is the rf_in node itself, so the termination's rf_in end rises to the plate through a via stack along its whole 20 um contact, and its vss end is tied to its guard ring and the vss rail along the same width. The rf_in port is on the bottom plate at the west edge, directly above the termination.
 
-The first stage's transistors stand east of `Xcin` in two tiers that share one vdd rail. The lower tier holds the inverter with its PMOS above its NMOS, and `Xfb` east of it. The upper tier is mirrored about the vdd rail and holds the feedback switch, the enable inverter and the hold-down. `Xcc` follows the first stage and spans both tiers, and the gain stage repeats the two tiers east of it. Its lower tier is the inverter alone, and its upper tier holds the feedback switch and, east of it, the hold-down. Every transistor has its own guard ring, p+ to vss around the NMOS and the resistors, n+ to vdd around the PMOS. The n-wells of each feedback switch and its inverter are joined across the vdd rail.
+The first stage's transistors stand east of `Xcin` in two tiers that share one vdd rail. The lower tier holds the inverter with its PMOS above its NMOS, and `Xfb` east of it. The upper tier is mirrored about the vdd rail and holds the feedback switch, the enable inverter and the hold-down. The first inverter's 13-finger PMOS reaches 1.5 um past the feedback switch, so the switch's fb side jogs 5 um east on Metal2 to the fb strap beside `Xfb`. `Xcc` follows the first stage and spans both tiers, and the gain stage repeats the two tiers east of it. Its lower tier is the inverter alone, and its upper tier holds the feedback switch and, east of it, the hold-down. Every transistor has its own guard ring, p+ to vss around the NMOS and the resistors, n+ to vdd around the PMOS. The n-wells of each feedback switch and its inverter are joined across the vdd rail.
 
 `Xfb2` and `Xpd` set the rest level of the gain stage by their ratio, so they are drawn as a pair along the top edge, both 0.5 um wide and running west to east. `Xfb2` lies directly above the east end of `Xpd`, 2.13 um apart centre to centre, and their east heads line up. `Xpd` is 48 um long and reaches back over the first stage and under the north-east corner of `Xcin`, where its west head is tied to its ring at vss. The generator draws rhigh upright, so the script turns both resistors clockwise after it places them.
 
-The block is 77.71 um wide and 34.80 um high, 2,704.3 um2 (`pa_input.area_um2` of `signoff run signoff/pa_input.toml`). The two MIMs with their bottom plates take 1,552 um2 of this, 1,102 um2 for `Xcin` and 449 um2 for `Xcc`.
+The block is 79.75 um wide and 34.80 um high, 2,775.3 um2 (`pa_input.area_um2` of `signoff run signoff/pa_input.toml`). The two MIMs with their bottom plates take 1,552 um2 of this, 1,102 um2 for `Xcin` and 449 um2 for `Xcc`.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -36,27 +36,27 @@ In the gain stage, the feedback switch's fb2 side jogs west to a Metal2 column t
 
 The en track and the en_b track run in the upper gap from the first stage to the gain stage, under `Xcc`. en leaves on Metal4 straight up to the top edge. The enable inverter's drains join on Metal2 and reach en_b, which drives both hold-downs and the PMOS of both feedback switches.
 
-The vss rail runs along the whole bottom edge on Metal2 and Metal3 and carries the guard rings of the termination, both NMOS of the inverters and `Xfb`. A second vss rail closes the first stage's upper tier and is tied to the bottom one by a Metal2 strap under the x stacks. The gain stage's upper tier has a short Metal2 rail of its own. The rings of `Xpd` and `Xfb2` reach vss through Metal1 bridges to the rings of both feedback switches' NMOS, which also tie the gain stage's upper rail to the first stage's. The vdd rail between the tiers is 1.6 um wide on Metal2, doubled on Metal3, and runs from the first stage under `Xcc` to the east edge. The block draws 0.86 mA from vdd at its bias point at tt, 0.44 mA at slow_hot and 1.52 mA at fast_cold (operating point of the `input_match` deck with its supply current printed, extracted layout, from a scratch copy of the deck that is not kept), so the rails are far from any current limit.
+The vss rail runs along the whole bottom edge on Metal2 and Metal3 and carries the guard rings of the termination, both NMOS of the inverters and `Xfb`. A second vss rail closes the first stage's upper tier and is tied to the bottom one by a Metal2 strap under the x stacks. The gain stage's upper tier has a short Metal2 rail of its own. The rings of `Xpd` and `Xfb2` reach vss through Metal1 bridges to the rings of both feedback switches' NMOS, which also tie the gain stage's upper rail to the first stage's. The vdd rail between the tiers is 1.6 um wide on Metal2, doubled on Metal3, and runs from the first stage under `Xcc` to the east edge. The block draws 1.06 mA from vdd at its bias point at tt, 0.54 mA at slow_hot and 1.88 mA at fast_cold (operating point of the `input_match` deck with its supply current printed, extracted layout, from a scratch copy of the deck that is not kept), so the rails are far from any current limit.
 
 ## Extracted capacitance
 
-`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 149.2 fF in all, which is also the figure `pa_input.wiring_fF` of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout).
+`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 156.4 fF in all, which is also the figure `pa_input.wiring_fF` of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout).
 
 | Net | Total (fF) | Largest terms (fF) |
 |---|---|---|
-| rf_in | 25.6 | 19.5 to vss, 3.4 to x, 2.5 to the termination's body |
-| x | 22.9 | 10.2 to vss, 3.4 to rf_in, 3.3 to vdd, 2.3 to first |
-| first | 29.8 | 11.8 to vss, 9.8 to vdd, 2.6 to y, 2.3 to x, 1.7 to fb |
-| y | 20.2 | 8.3 to vss, 3.1 to vdd, 2.6 to first, 2.4 to out, 1.7 to fb2 |
+| rf_in | 25.5 | 19.4 to vss, 3.4 to x, 2.5 to the termination's body |
+| x | 24.8 | 10.7 to vss, 4.2 to vdd, 3.4 to rf_in, 2.8 to first |
+| first | 34.8 | 13.4 to vss, 12.7 to vdd, 2.8 to x, 2.6 to y, 1.7 to fb |
+| y | 20.2 | 8.4 to vss, 3.1 to vdd, 2.6 to first, 2.4 to out, 1.7 to fb2 |
 | out | 18.0 | 7.8 to vss, 7.6 to vdd, 2.4 to y |
-| vdd | 33.4 | 9.8 to first, 7.6 to out, 6.1 to vss, 3.3 to x, 3.1 to y |
-| vss | 91.0 | 19.5 to rf_in, 11.8 to first, 10.2 to x, 8.4 to the termination's body, 8.3 to y |
-| en | 12.8 | 5.6 to en_b, 2.9 to vss, 1.7 to x, 1.0 to y |
-| en_b | 11.5 | 5.6 to en, 2.2 to vss, 1.3 to vdd |
-| fb | 7.1 | 2.3 to vss, 1.7 to first, 1.5 to x, 0.9 to vdd |
+| vdd | 37.2 | 12.7 to first, 7.6 to out, 6.1 to vss, 4.2 to x, 3.1 to y |
+| vss | 93.7 | 19.4 to rf_in, 13.4 to first, 10.7 to x, 8.4 to the termination's body, 8.4 to y |
+| en | 13.2 | 5.9 to en_b, 3.0 to vss, 1.7 to x, 1.0 to y |
+| en_b | 11.9 | 5.9 to en, 2.2 to vss, 1.3 to vdd |
+| fb | 7.5 | 2.7 to vss, 1.7 to first, 1.4 to x, 1.0 to vdd |
 | fb2 | 5.0 | 1.9 to vss, 1.7 to y, 0.8 to vdd |
 
-Magic extracts the bodies of the four resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The body of `Xpd` carries 7.8 fF to vss. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 26 fF of wiring against the 150 fF of its pad. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.3 fF from x to first and the 2.4 fF from y to out add to each inverter's own gate-drain capacitance and are multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
+Magic extracts the bodies of the four resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The body of `Xpd` carries 7.8 fF to vss. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 26 fF of wiring against the 150 fF of its pad. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.8 fF from x to first and the 2.4 fF from y to out add to each inverter's own gate-drain capacitance and are multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
 
 ## Input match
 
@@ -68,9 +68,9 @@ The limit is -10 dB, where 10 % of the available power is reflected and the mism
 
 | Corner | Schematic (dB) | Extracted layout (dB) |
 |---|---|---|
-| tt | -34.65 | -33.79 |
-| slow_hot | -24.74 | -24.50 |
-| fast_cold | -26.88 | -27.41 |
+| tt | -34.90 | -34.50 |
+| slow_hot | -25.23 | -24.89 |
+| fast_cold | -27.92 | -27.90 |
 
 The schematic column comes from `signoff sim signoff/pa_input.toml input_match --corner CORNER --schematic`, the extracted column from `signoff run signoff/pa_input.toml`, which simulates `build/reduced/pa_input.spice`. The run shows DRC with no violation, LVS with 18 devices and 5 ports matching, the row met at all three corners, and ends in SIGNOFF PASS.
 
@@ -82,6 +82,6 @@ The generator limits cap_cmim to 30 um a side, and it drew a 30 x 30 um MIM for 
 
 The generator's drain Metal2 of the 0.5 um NMOS (`XMenn`) comes within 0.11 um of its gate bar. That device is drawn without the generator's drain via, and the script places its own Via1 at the far end of the drain strip.
 
-Where an inverter's gate join ended between two via landings of the PMOS gate bar, KLayout reported an M2.b notch. The join now ends past a landing. The contact pads of rhigh alone are under the Metal2 minimum area (M2.d), so each pad in use is lengthened on Metal2. The west head of `Xpd` failed M2.d as well, and its pad now runs on Metal2 to the via bar of its ring, which also ties it to vss.
+Where an inverter's gate join ended between two via landings of a gate bar, KLayout reported an M2.b notch. This happened first on the PMOS bar and again on the 6-finger NMOS bar of the first stage. Each part of the join now ends at the end of its bar or past the bar's first landing beyond 2.55 um from the device's origin. The contact pads of rhigh alone are under the Metal2 minimum area (M2.d), so each pad in use is lengthened on Metal2. The west head of `Xpd` failed M2.d as well, and its pad now runs on Metal2 to the via bar of its ring, which also ties it to vss.
 
 Magic exits without an error code after a Tcl error, so the Makefile deletes `build/layout/pa_input.gds` before it runs the script, and a script that stops early leaves no GDS and fails the build. Look in `build/layout/pa_input.log` for the error.

@@ -29,3 +29,22 @@ The gain stage moved into `pa_input`, on vss and vdd_quiet, where the pgnd bounc
 With the gain stage in `pa_input` and the 160 kohm pull-down, the schematic of both blocks gave 0.029, 0.27, 0.071 and 0.84 uA of idle drain current at slow_cold, tt, slow_hot and fast_cold, and at -6 dBm 10.31 dBm at slow_cold and 9.80 dBm at slow_hot. `pa_driver` is the two tapered stages again.
 
 The row pout_low_drive holds -6 dBm at every corner, and the three rows with `_high_drive` in their names hold the drain-source peak and the lv stress at +3 dBm. The gain stage's loop has its own row, gain_stage_stability, from `input_loop`, and its start-up is part of the startup row. idle_drain_current holds every corner, and idle_drain_current_fast_hot holds 10 mismatch samples at three fast and hot corners.
+
+## The drawn input stage at a crossing
+
+With `pa_input` drawn, the crossing run at slow transistors, best-case resistors and MIM, -40 C, 0.8 V and -6 dBm gave 4.04 dBm: the gain stage skipped every other cycle or so (periods of 0.47, 1.04 and 0.54 ns at its output). The same run with `pa_input` as its schematic gave 10.42 dBm. The extracted netlist adds 22 fF of wiring from `first` to the rails and 2.4 fF from `out` to `y`, which the gain stage's gain multiplies, so the first inverter no longer drove the coupling capacitor and the gain stage's input hard enough from 0.16 V of input.
+
+These runs are `pa_tran` at ss_bcs_cold, 0.8 V and -6 dBm on the deck of the clean-clone `.ci/run` of commit d65454e, with the extracted netlist of `pa_input` edited as listed.
+
+| Change to the extracted `pa_input` | Output power |
+|---|---|
+| none (pull-down 48 um long, 160 kohm) | 4.04 dBm |
+| pull-down 64 um long | 3.96 dBm |
+| pull-down 96 um long | -2.87 dBm |
+| coupling capacitor 24 x 24 um | 3.98 dBm |
+| coupling capacitor 28 x 28 um | 3.95 dBm |
+| gain stage 54/24 um | 3.75 dBm |
+| first inverter 54/24 um | 10.49 dBm |
+| first inverter 52/24 um (13 and 6 fingers of 4 um) | 10.48 dBm, 10.43 dBm at -7 dBm |
+
+The first inverter is now 52/24 um, with its fingers kept at 4 um so that the drawn tiers keep their height. On the same deck it gave 9.96 dBm at slow_hot with -6 dBm, 10.80 dBm at tt with 0 dBm, 0.029 uA of idle drain current at slow_cold and ss_bcs_cold, a loop margin of 78.2 deg at slow_cold (was 70.2 deg) and an input reflection of -24.89 dB at slow_hot (`input_match` on the extracted block with the same edit). With the inverter redrawn, `signoff run signoff/pa_crossings.toml` on the extracted block gives 10.47 dBm at ss_bcs_cold and 9.88 dBm at ss_bcs_hot (SIGNOFF PASS), and the row pout_low_drive_crossing holds both.
