@@ -152,6 +152,34 @@ The second-harmonic trap at rf_out holds the second harmonic near -43 dBc at tt;
 
 Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout, which also runs DRC and LVS on the block.
 
+## Drive range and load mismatch
+
+The PA keeps its output power from -6 dBm of available drive and stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses.
+
+| Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
+|---|---|---|---|---|---|
+| -6 dBm | tt | 10.79 | | | clean-clone `.ci/run`, commit d65454e |
+| -6 dBm | slow_cold | 10.64 | | | `signoff sim signoff/pa.toml pa_tran --corner slow_cold --at vdrain=0.8 --at drive_dbm=-6 --at vswr=1 --at load_deg=0`, commit 69502e3 |
+| -6 dBm | slow_hot | 9.96 | | | the same command at slow_hot, commit 69502e3 |
+| -6 dBm | fast_cold | 11.19 | | | clean-clone `.ci/run`, commit d65454e |
+| -6 dBm | ss_bcs_cold | 10.47 | | | `signoff run signoff/pa_crossings.toml`, commit 69502e3 |
+| -6 dBm | ss_bcs_hot | 9.88 | | | the same run |
+| +3 dBm | tt | 11.84 at 0.9 V | 2.949 | 1.278 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, commit d65454e |
+| +3 dBm | slow_cold | 11.71 at 0.9 V | 2.928 | 1.260 | the same |
+| +3 dBm | slow_hot | 10.98 at 0.9 V | 2.729 | 1.242 | the same |
+| +3 dBm | fast_cold | | 3.065 | 1.327 | clean-clone `.ci/run`, commit d65454e |
+
+Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no figure exceeds a rating (`make mismatch` on the netlists of commit 69502e3, [mismatch.md](mismatch.md)).
+
+| Stress into 3:1 | Rating | Worst figure | Where |
+|---|---|---|---|
+| switch drain-source peak | 4.5 V | 3.635 V | fast_cold, 180 deg |
+| switch gate-drain peak | 3.3 V | 3.140 V | fast_cold, 180 deg |
+| gate's high level, the lv clamp's source to bulk | 1.5 V | 1.458 V | slow_cold, 180 deg |
+| every other lv voltage | 1.5 V | 1.370 V | fast_cold, 135 deg |
+
+The rest of this datasheet still gives the figures of the release run at commit f69ada0, before the drive path was mended and drawn.
+
 ## Typical curves
 
 `doc/plots.py` draws the curves from the folders of `signoff sim` runs. You make them from the project's root after `make layout extract`:
