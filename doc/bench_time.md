@@ -11,7 +11,7 @@ The drive path's mend made the restorer in `pa_gate` settle about twice as fast 
 | `det_acc` | trim run and first step after 80 ns | after 30 ns | err_db without mismatch (`--samples 0 --at tstart=...`): at slow_cold 0.149 dB with 80 ns, 0.155 dB with 40 ns and 0.161 dB with 30 ns; on the whole extracted drive path 0.0285, 0.1550, 0.1241 and 0.1441 dB at tt, slow_cold, slow_hot and fast_cold with 40 ns, and 0.1606 and 0.1185 dB at slow_cold and slow_hot with 30 ns. The first step's late slope is +0.13 to +0.14 mV/ns with 30 ns, the later ones +0.02 to +0.04 mV/ns |
 | `startup` | burst from 10 to 130 ns, `tran 3p 140n` | burst from 10 to 95 ns, `tran 3p 105n` | the slowest start-up, 52.3 ns at slow_cold and 0.9 V with the gain stage in `pa_input`, so the burst is 1.6 times it; the post script still fails on a run that has not settled |
 | `no_drive` | `tran 25p 300n`, average over 250 to 300 ns | `tran 25p 150n`, average over 100 to 150 ns | at ff_wcs_hot the idle drain current reads 2.1293 uA over 100 to 150 ns against 2.1325 uA over 250 to 300 ns; with no carrier the gate rests at pgnd, so nothing creeps |
-| `ctrl_cosim` | 380 ns, settle count 12 | 300 ns, settle count 9 | the count of 9 cycles at 50 MHz is three times the 60 ns of the worst start-up and detector settling, as 12 cycles were for 82 ns; det_ready rises 30 ns before the end, and the margin at slow_cold is 142.5 ns (203.0 ns with 12 cycles) |
+| `ctrl_cosim` | 380 ns, settle count 12 | 300 ns, settle count 9 | the count of 9 cycles at 50 MHz is three times the 60 ns of the worst start-up and detector settling, as 12 cycles were for 82 ns; det_ready rises 30 ns before the end, and the margin at slow_cold is 142.5 ns (203.0 ns with 12 cycles), 140.9 ns in the clean-clone `.ci/run` of commit d65454e |
 | `pa_tran` | `tran 2p 90n 79n` | unchanged | the window ends well after settling: at slow_cold the 20 cycles before 90 ns read 10.6976 dBm against 10.6978 dBm before 150 ns |
 
 Three cuts were tried and not taken. Steps of 12 ns in `det_acc` moved err_db by under 0.002 dB against 15 ns, but the late slopes rose to +0.4 mV/ns, which shows the reading still rising, so the steps stay at 15 ns. An 8 ps time step made a `det_acc` run slower, not faster (145 against 126 s of user time at slow_hot), because the simulator rejected more steps. A looser truncation-error tolerance (`trtol` 14 in place of 7) left the run time of a `det_acc` run at tt the same (129 against 128 s).

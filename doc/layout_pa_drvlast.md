@@ -50,6 +50,8 @@ The limit is 150 ps, about 30 % of the 513 ps period. The switch's channel curre
 
 The schematic column comes from `signoff sim signoff/pa_drvlast.toml drvlast_edge --corner CORNER --schematic`, the extracted columns from `signoff run signoff/pa_drvlast.toml`, first with Magic's netlist and then with `extracted = "build/reduced/{cell}.spice"`, which `make extract` writes by merging the drawn fingers into the schematic's nine devices (`layout/reduce.py`). The merged netlist is the one signed off.
 
+These figures were taken with the former 88 pF coupling. Into the present 29 pF of `pa_gate` in series with the same 9 pF, the merged netlist gives 85.5 ps at tt, 113.1 ps at slow_hot and 61.8 ps at fast_cold (`signoff run signoff/pa_drvlast.toml` in the clean-clone `.ci/run` of commit d65454e).
+
 ## Whole circuit
 
 Magic's netlist holds every finger as a device of its own (1,176 in all, against 9 in the schematic), and one whole-circuit `pa_tran` run at tt was still running after 11 minutes on one thread, against about 65 s on the schematic. `make extract` therefore merges the drawn fingers into the schematic's devices, keeping every extracted capacitance, and `signoff/parts/pa_design.toml` names that netlist as the block's `extracted` one. The whole circuit's figures with all three drawn blocks are in `doc/layout_pa_switch.md`.
