@@ -2,6 +2,29 @@
 
 The crossings are the corners that the specification's ranges allow beyond the four corners of the sign-off: best-case passives against slow transistors and worst-case passives against fast ones, at both ends of the temperature range, and fast transistors at 85 C at both vdd limits. Slow and cold (ss, 1.14 V, -40 C) is the sign-off's own `slow_cold` corner. The kit moves rhigh by 25 %, rppd by 10 % and the MIM by 10 % between its corners, independently of the MOS corner.
 
+## Drive path drawn, at -6 and 0 dBm and into 3:1
+
+With all seven blocks drawn, `pa_tran` was run at every crossing on the extracted core of commit d65454e at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/pa_crossings.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0`). The stresses at 0.9 V are the larger of the two drives.
+
+| Crossing | Drive (dBm) | Output power, 0.8 V (dBm) | Drain efficiency, 0.8 V (%) | Drain-source peak, 0.9 V (V) | Gate-drain peak, 0.9 V (V) | Gate high level, 0.9 V (V) | lv drain-source, 0.9 V (V) |
+|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 0 | 10.54 | 56.3 | 2.832 | 2.372 | 1.364 | 1.247 |
+| ss_bcs_cold | -6 | 4.04 | 22.4 | 3.486 | 2.987 | 1.412 | 1.299 |
+| ss_bcs_hot | 0 | 9.90 | 52.2 | 2.654 | 2.202 | 1.354 | 1.232 |
+| ss_bcs_hot | -6 | 9.85 | 51.8 | 2.650 | 2.197 | 1.353 | 1.230 |
+| ff_wcs_cold | 0 | 11.16 | 59.0 | 3.121 | 2.666 | 1.465 | 1.333 |
+| ff_wcs_cold | -6 | 11.16 | 58.8 | 3.123 | 2.666 | 1.466 | 1.331 |
+| ff_wcs_hot | 0 | 10.71 | 54.7 | 2.954 | 2.504 | 1.458 | 1.332 |
+| ff_wcs_hot | -6 | 10.70 | 54.4 | 2.953 | 2.502 | 1.459 | 1.331 |
+| ff_hot_low | 0 | 10.56 | 55.9 | 2.843 | 2.414 | 1.303 | 1.209 |
+| ff_hot_low | -6 | 10.54 | 55.7 | 2.841 | 2.410 | 1.304 | 1.208 |
+| ff_hot_high | 0 | 10.76 | 57.3 | 2.902 | 2.451 | 1.416 | 1.326 |
+| ff_hot_high | -6 | 10.74 | 57.1 | 2.900 | 2.448 | 1.417 | 1.325 |
+
+At ss_bcs_cold and -6 dBm the gain stage of `pa_input` skipped cycles, and the output fell to 4.04 dBm. The first inverter was widened from 36/16 um to 52/24 um and redrawn ([failures/drive_range.md](failures/drive_range.md)). On commit 69502e3 `signoff run signoff/pa_crossings.toml` gives 10.47 dBm at ss_bcs_cold and 9.88 dBm at ss_bcs_hot with -6 dBm (SIGNOFF PASS), and the row pout_low_drive_crossing holds both. The other rows of the table were not run again after the widening.
+
+Into 3:1 at 135, 180 and 225 deg, ff_wcs_cold at 0.9 V and 0 dBm gives drain-source peaks of 3.412, 3.572 and 3.595 V, gate-drain peaks of 3.085 V at most (180 deg, 3.107 V at 225 deg) and a gate high level of 1.489 V at most (180 deg), under the ratings of 4.5, 3.3 and 1.5 V (the same command with `--at vswr=3 --at load_deg=135,180,225`, commit d65454e).
+
 ## With the second-harmonic trap, extracted core
 
 The match capacitor became a second-harmonic trap (0.707 pF with 2.36 nH, [failures/second_harmonic.md](failures/second_harmonic.md)). `pa_tran` was run again at every corner and crossing on the extracted core (the drawn `pa_switch`, `pa_drvlast` and `det_pair`, the other blocks schematic), in a working copy whose netlist lines are those of commit a3decc4:
