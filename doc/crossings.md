@@ -4,7 +4,7 @@ The crossings are the corners that the specification's ranges allow beyond the f
 
 ## Drive path drawn, at -6 and 0 dBm and into 3:1
 
-With all seven blocks drawn, `pa_tran` was run at every crossing on the extracted core of commit d65454e at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/pa_crossings.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0`). The stresses at 0.9 V are the larger of the two drives.
+With all seven blocks drawn, `pa_tran` was run at every crossing on the extracted core of commit d65454e at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/crossings/passives.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0` for the four passive crossings, and the same with `signoff/crossings/fast_hot.toml` for ff_hot_low and ff_hot_high). The stresses at 0.9 V are the larger of the two drives.
 
 | Crossing | Drive (dBm) | Output power, 0.8 V (dBm) | Drain efficiency, 0.8 V (%) | Drain-source peak, 0.9 V (V) | Gate-drain peak, 0.9 V (V) | Gate high level, 0.9 V (V) | lv drain-source, 0.9 V (V) |
 |---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ With all seven blocks drawn, `pa_tran` was run at every crossing on the extracte
 
 At ss_bcs_cold and -6 dBm the gain stage of `pa_input` skipped cycles, and the output fell to 4.04 dBm. The first inverter was widened from 36/16 um to 52/24 um and redrawn ([failures/drive_range.md](failures/drive_range.md)). On commit 69502e3 `signoff run signoff/pa_crossings.toml` gives 10.47 dBm at ss_bcs_cold and 9.88 dBm at ss_bcs_hot with -6 dBm (SIGNOFF PASS), and the row pout_low_drive_crossing holds both. The other rows of the table were not run again after the widening.
 
-Into 3:1 at 135, 180 and 225 deg, ff_wcs_cold at 0.9 V and 0 dBm gives drain-source peaks of 3.412, 3.572 and 3.595 V, gate-drain peaks of 3.085 V at most (180 deg, 3.107 V at 225 deg) and a gate high level of 1.489 V at most (180 deg), under the ratings of 4.5, 3.3 and 1.5 V (the same command with `--at vswr=3 --at load_deg=135,180,225`, commit d65454e).
+Into 3:1 at 135, 180 and 225 deg, ff_wcs_cold at 0.9 V and 0 dBm gives drain-source peaks of 3.412, 3.572 and 3.595 V, gate-drain peaks of 2.942, 3.085 and 3.107 V and gate high levels of 1.476, 1.489 and 1.488 V, under the ratings of 4.5, 3.3 and 1.5 V (the same command with `--at vswr=3 --at load_deg=135,180,225`, commit d65454e).
 
 ## With the second-harmonic trap, extracted core
 
