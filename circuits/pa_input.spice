@@ -6,10 +6,7 @@ Xterm rf_in vss vss rppd w=20u l=3.6u   ; 50 ohm with its contacts
 Xcin x rf_in cap_cmim w=32u l=32u       ; 1.5 pF
 
 * inverter biased at its trip point
-* The pair drives the coupling capacitor and the gain stage's input. At 36u/16u
-* the gain stage skipped cycles with -6 dBm of drive at slow devices and
-* best-case passives, cold, once the drawn wiring on first was extracted.
-XMp first x vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13
+XMp first x vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13   ; drives Xcc, the gain stage and the drawn wiring on first from -6 dBm at ss_bcs_cold
 XMn first x vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xfb first fb vss rhigh w=0.5u l=6u        ; 20 kohm
 
