@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - The clean-clone ``.ci/run`` took 119 times the user time of one ``pa_tran`` run at tt, which a 2-core machine of the slower kind cannot finish inside CI's 120 minutes.
      - CI risk
      - The faster restorer lets ``det_acc`` start its trim run and first step after 40 ns in place of 80 ns and shortens the start-up burst from 120 to 85 ns; ``no_drive`` averages over 100 to 150 ns; the settle count of ``pa_ctrl`` follows the faster start-up (9 cycles in place of 12), so ``ctrl_cosim`` ends at 300 ns; the +3 dBm stress rows run at fast_cold, their worst corner; the planted network fault reruns one transient (``doc/bench_time.md``).
-     - The README's run-time table.
+     - The README's run-time table. The clean-clone run of commit f4bb226 still stands at 126 times one ``pa_tran`` run timed alone right after it, so the budget stays open (``signoff/pending``, ci_budget; ``doc/bench_time.md``).
    * - I1
      - With the first fix of E2, a gain stage on pgnd at the head of ``pa_driver``, the chain with ``pa_en`` high and no carrier settled near mid-rail at slow_cold and oscillated near 370 MHz through the supply and ground leads; the drive sense then turned the switch on, and the drain drew 54.8 mA (clean-clone ``.ci/run`` of commit dbacedc).
      - blocks idle_drain_current

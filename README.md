@@ -17,49 +17,49 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit d65454e named under Run time, which ended SIGNOFF PASS for every configuration. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit f4bb226 named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
 | function_typ (0.8 V) | at least 9 dBm | 10.80 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.80 | 10.66 | 9.98 | 11.19 | `pa_tran` |
-| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.79 | 10.61 | 9.95 | 11.19 | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.80 | 10.67 | 9.98 | 11.19 | `pa_tran` |
+| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.79 | 10.64 | 9.96 | 11.19 | `pa_tran` |
 | drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 56.2 | 52.9 | 48.2 | 61.0 | `pa_tran` |
 | vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.93 | 2.73 | 3.06 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 51.1 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 5.9 | 2.6 | 6.6 | 7.1 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.060 | 0.173 | 0.122 | 0.164 | `det_acc` |
-| startup | at most 200 ns | 22.6 | 46.2 | 34.4 | 15.9 | `startup` |
-| input_stability | at least 45 deg | 78.7 | 70.2 | 74.9 | 79.2 | `input_loop` |
-| gain_stage_stability | at least 45 deg | 96.4 | 116.3 | 114.0 | 81.5 | `input_loop` |
-| burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.73 | 3.08 | `startup` |
-| disabled_drain_current | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.33 | `startup` |
+| supply_power (0.9 V) | at most 60 mW | 51.2 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 6.0 | 2.6 | 6.6 | 7.2 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.060 | 0.175 | 0.119 | 0.165 | `det_acc` |
+| startup | at most 200 ns | 22.1 | 44.6 | 33.3 | 15.9 | `startup` |
+| input_stability | at least 45 deg | 86.3 | 78.2 | 82.3 | 86.7 | `input_loop` |
+| gain_stage_stability | at least 45 deg | 81.5 | 120.5 | 105.1 | 72.2 | `input_loop` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.93 | 2.73 | 3.08 | `startup` |
+| disabled_drain_current | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.34 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.279 | 1.261 | 1.242 | 1.327 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.279 | 1.260 | 1.242 | 1.327 | `pa_tran` |
 | gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.419 | 1.409 | 1.395 | 1.421 | `pa_tran` |
 | vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.065 | `pa_tran` |
 | lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.327 | `pa_tran` |
 | mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.635 | `pa_tran` |
-| mismatch_vgd_peak | at most 3.3 V | | | | 3.141 | `pa_tran` |
+| mismatch_vgd_peak | at most 3.3 V | | | | 3.140 | `pa_tran` |
 | mismatch_vgs_peak | at most 3.3 V | | | | 1.447 | `pa_tran` |
 | mismatch_gate_high_level | at most 1.5 V | | | | 1.447 | `pa_tran` |
-| mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.369 | `pa_tran` |
+| mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.370 | `pa_tran` |
 | pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.47 at ss_bcs_cold, 9.88 at ss_bcs_hot | | | | `pa_tran`, `signoff run signoff/pa_crossings.toml` on the commit that widened the first inverter of `pa_input` (SIGNOFF PASS) |
+| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.47 at ss_bcs_cold, 9.88 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 56.2 | | | | `pa_tran`, met |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -42.3 | -31.7 | -32.1 | -32.9 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.153 | 0.308 | 0.344 | 0.107 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -42.2 | -31.8 | -32.2 | -32.9 | `pa_tran`, met |
+| model_pout | at most 0.7 dB | 0.155 | 0.305 | 0.341 | 0.109 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
 | driven_switch_ron | at most 2.4 ohm | 1.30 | 1.26 | 2.02 | 0.86 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
-| ready_after_settling | at least 0 ns | 166.1 | 140.9 | 149.6 | 175.8 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| ready_after_settling | at least 0 ns | 166.1 | 143.0 | 150.2 | 175.3 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V, the supply power splits into 23.9 mW of vdd and 27.1 mW of vdrain, and the overall efficiency is 29.9 %.
+The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.0 mW of vdd and 27.1 mW of vdrain, and the overall efficiency is 29.8 %.
 
-Into 3:1 at eight phases and every corner (`make mismatch`, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.64 V and the gate-drain peak at or under 3.14 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.37 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.16 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
+Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit 69502e3, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.64 V and the gate-drain peak at or under 3.14 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.37 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.16 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
 The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model before the drive path was mended.
 
@@ -67,15 +67,29 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine.
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run misses that budget.
 
-| Run | User time | Wall time |
+| Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
-| clean-clone `.ci/run`, empty HOME, commit d65454e, 8 cores at 2.0 GHz | 12,627 s (210.5 core-minutes) | 38 min 57 s |
-| one `pa_tran` run at tt and 0.8 V, alone, same machine | 138.35 s | |
-| ratio | 91.3 | |
+| clean-clone `.ci/run`, empty HOME, commit f4bb226 | 13,823 s (230.4 core-minutes) | 40 min 58 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, seven runs one after another | 101.5 to 129.3 s, median 109.5 s | |
+| ratio | 126 at the median (107 to 136) | |
+| `make typical` in a fresh clone with an empty HOME, commit f4bb226 | 267 s | 2 min 53 s |
 
-The clean-clone `.ci/run` of the commit that widened the first inverter of `pa_input` has not been run yet, and neither have each bench's core-seconds alone on its decks nor `make typical` in a fresh clone; `signoff/pending` lists all three. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
+Each bench's core-seconds below come from one run of its deck at tt from the same CI run, alone with ngspice on one thread, except `pa_tran` (the median above). The CI column multiplies them by the runs that CI makes, faults included.
+
+| Bench | Core-seconds, one run at tt | Runs in CI | Core-minutes in CI, at those times |
+|---|---|---|---|
+| `pa_tran` | 109.5 | 20 (16 in `signoff/pa.toml`, 3 crossings, 1 fault) | 36.5 |
+| `det_acc` | 114.5 | 40 (10 samples at 4 corners) | 76.3 |
+| `ctrl_cosim` | 446.7 | 4 | 29.8 |
+| `startup` | 113.6 at 0.85 V, 121.4 at 0.9 V | 8 | 15.7 |
+| `model_cmp` | 111.7 | 5 (4, and 1 fault) | 9.3 |
+| `no_drive` | 13.5 | 34 (4, and 30 crossing samples) | 7.7 |
+| `input_loop` | 0.3 | 4 | 0.0 |
+| Total of the benches | | | 175.3 |
+
+The benches alone come to 96 `pa_tran` runs, and the rest of the CI run's user time (55 core-minutes) is the simulators running eight at a time, the digital flow, layout, extraction, DRC, LVS and the tests. The d65454e run's ratio of 91 used a `pa_tran` time of 138.35 s that the runs above do not reproduce, so the budget stands open in `signoff/pending` with this run's figure. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
 
 ## Commands
 
@@ -83,7 +97,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (its time in a fresh clone is not measured yet, see `signoff/pending`) |
+| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (2 min 53 s of wall time in a fresh clone with an empty HOME, commit f4bb226) |
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
@@ -97,7 +111,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap). Seven blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn.
+Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap). Seven blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn. The areas are the drawn outlines, whose `BLOCK.area_um2` figures `signoff run signoff/BLOCK.toml` printed in the clean-clone `.ci/run` of commit f4bb226.
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|

@@ -2,6 +2,12 @@
 
 CI is sized as a ratio: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt, measured alone on the same machine. The README's run-time table gives both figures and each bench's core-seconds. The sections below say what each cut was checked against, newest first.
 
+## Timed on commit f4bb226
+
+The clean-clone `.ci/run` of commit f4bb226 used 13,823 s of user time. Seven `pa_tran` runs at tt on its deck, timed alone one after another right after it, took 101.5 to 129.3 s (median 109.5 s), so the run stands at 126 times one `pa_tran` run and misses the budget of 100. The d65454e run's ratio of 91 rested on one `pa_tran` time of 138.35 s, which these runs do not reproduce. The README's run-time table gives each bench's core-seconds.
+
+At those times the benches alone make 96 `pa_tran` runs: `det_acc` 42, `pa_tran` 20, `ctrl_cosim` 16, `startup` 9, `model_cmp` 5 and `no_drive` 4. The other 55 core-minutes are the simulators running eight at a time, the digital flow, layout, extraction, DRC, LVS and the tests. The budget therefore needs cuts inside the benches whose run count is fixed (10 detector samples at four corners, the controller at four corners). These have not been tried yet: starting the carrier in `ctrl_cosim` shortly before the enable edge, so that the disabled first 70 ns run on long time steps; releasing the reset and the requests in `ctrl_cosim` at the first clock edge (about 20 ns less); and one transient for the trim and the stepped runs of `det_acc` where the corner's temperature is 27 C.
+
 ## Drive path drawn
 
 The drive path's mend made the restorer in `pa_gate` settle about twice as fast (its reference is fed through 2.2 kohm onto 1.5 pF, and the 29 pF coupling capacitor charges three times faster), so the benches that wait for it were shortened. The figures come from `signoff sim` runs on the schematic of `pa_driver` and `pa_gate` with the other drawn blocks extracted, at commit 92ff174 or on its netlists.

@@ -52,58 +52,59 @@ The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fas
 
 ## Absolute maximum ratings
 
-The IP carries no rating beyond those of its devices and the specification. The table sets each limit against the largest figure simulated inside the operating conditions. No supply above 1.26 V on vdd or 0.9 V on vdrain was simulated, so those are also the highest supplies for which a stress figure exists.
+The IP carries no rating beyond those of its devices and the specification. The table sets each limit against the largest figure simulated inside the operating conditions into 50 ohm. No supply above 1.26 V on vdd or 0.9 V on vdrain was simulated, so those are also the highest supplies for which a stress figure exists. The drive range and the 3:1 mismatch have their own tables below.
 
-| Stress | Limit | Schematic before the trap, worst corner | Extracted core with the trap, worst of the corners and crossings |
+| Stress | Limit | Extracted core, worst of the four corners | Extracted core, worst of the crossings |
 |---|---|---|---|
-| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.18 V at fast_cold | 3.14 V at ff_wcs_cold, 3.07 V at fast_cold |
-| switch gate-drain peak, 0.9 V drain supply | 3.0 V warning level of the hv model card | 2.88 V at fast_cold | 2.84 V at ff_wcs_cold, 2.78 V at fast_cold |
-| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.18 V at fast_cold | 3.07 V at fast_cold (`startup`) |
-| switch gate-source high level | 1.5 V of the lv clamp device | 1.472 V at ff_wcs_cold | 1.460 V at ff_wcs_cold |
-| lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.280 V at fast_cold | 1.280 V at fast_cold |
-| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.344 V at ff_wcs_cold | 1.336 V at ff_wcs_cold |
+| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.064 V at fast_cold | 3.121 V at ff_wcs_cold |
+| switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.609 V at fast_cold | 2.666 V at ff_wcs_cold |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.082 V at fast_cold (`startup`) | |
+| switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.421 V at fast_cold | 1.465 V at ff_wcs_cold |
+| lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.275 V at fast_cold | |
+| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.327 V at fast_cold | 1.333 V at ff_wcs_cold |
 
-Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
+Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V drain-source figure for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
 
-The schematic column comes from the schematic runs of [crossings.md](crossings.md), before the drawn blocks and the trap. The extracted column comes from the `pa_tran` runs at every corner and crossing in the first table of [crossings.md](crossings.md) (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`), and the burst peak from `startup` in the release run named under the electrical characteristics.
+The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`) and `startup` in the clean-clone `.ci/run` of commit f4bb226. The crossing column comes from the `pa_tran` runs at 0 and -6 dBm of [crossings.md](crossings.md) on the extracted core of commit d65454e, before the first inverter of `pa_input` was widened, which does not reach the switch's stresses.
 
 ## Electrical characteristics
 
-The extracted core is the whole circuit with the three drawn blocks (`pa_switch`, `pa_drvlast`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and the other seven blocks from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
+The extracted core is the whole circuit with the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and `pa_supply`, `det_peak` and `det_buf` from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-The figures of the table come from one `signoff run signoff/pa.toml --release` in the checkout at commit f69ada0, with the second-harmonic trap (SIGNOFF PASS; its uncommitted changes were documents only). The crossing rows come from the `pa_tran` runs of [crossings.md](crossings.md) and, for the idle current, from `signoff run signoff/pa_crossings.toml`. The schematic figures follow in the next table.
+The figures come from the clean-clone `.ci/run` of commit f4bb226, which ended SIGNOFF PASS for every configuration. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | 0.8 V | at least 9 dBm | 10.74 | | | | extracted | `pa_tran` |
-| pout | 0.8 V | at least 9 dBm | 10.74 | 10.46 | 9.69 | 11.22 | extracted | `pa_tran` |
-| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.6 | 51.1 | 46.4 | 61.2 | extracted | `pa_tran` |
-| vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | extracted | `pa_tran` |
-| zvs | worst of 0.8 and 0.9 V | at most 20 % | 6.7 | 3.6 | 8.0 | 8.2 | extracted | `pa_tran` |
-| supply_power | 0.9 V, detector on | at most 60 mW | 52.9 | | | | extracted | `pa_tran` |
-| detector_error | worst of 10 samples | at most 1.5 dB | 0.042 | 0.140 | 0.125 | 0.176 | extracted | `det_acc` |
-| startup | enable edge to within 1 dB | at most 200 ns | 36.4 | 72.3 | 58.5 | 24.6 | extracted | `startup` |
-| input_stability | phase margin | at least 45 deg | 90.2 | 74.9 | 83.8 | 96.0 | extracted | `input_loop` |
-| burst_vds_peak | 0.9 V | at most 3.6 V | 2.94 | 2.88 | 2.67 | 3.07 | extracted | `startup` |
-| disabled_drain_current | pa_en low | at most 10 uA | 1.54 | 1.82 | 0.55 | 2.31 | extracted | `startup` |
+| function_typ | 0.8 V | at least 9 dBm | 10.80 | | | | extracted | `pa_tran` |
+| pout | 0.8 V | at least 9 dBm | 10.80 | 10.67 | 9.98 | 11.19 | extracted | `pa_tran` |
+| pout_low_drive | 0.8 V, -6 dBm | at least 9 dBm | 10.79 | 10.64 | 9.96 | 11.19 | extracted | `pa_tran` |
+| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 56.2 | 52.9 | 48.2 | 61.0 | extracted | `pa_tran` |
+| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.93 | 2.73 | 3.06 | extracted | `pa_tran` |
+| zvs | worst of 0.8 and 0.9 V | at most 20 % | 6.0 | 2.6 | 6.6 | 7.2 | extracted | `pa_tran` |
+| supply_power | 0.9 V, detector on | at most 60 mW | 51.2 | | | | extracted | `pa_tran` |
+| detector_error | worst of 10 samples | at most 1.5 dB | 0.060 | 0.175 | 0.119 | 0.165 | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | 22.1 | 44.6 | 33.3 | 15.9 | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | 86.3 | 78.2 | 82.3 | 86.7 | extracted | `input_loop` |
+| gain_stage_stability | phase margin | at least 45 deg | 81.5 | 120.5 | 105.1 | 72.2 | extracted | `input_loop` |
+| burst_vds_peak | 0.9 V | at most 3.6 V | 3.00 | 2.93 | 2.73 | 3.08 | extracted | `startup` |
+| disabled_drain_current | pa_en low | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.34 | extracted | `startup` |
 | idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | extracted | `no_drive` |
-| lv_supply_stress | 0.9 V | at most 1.5 V | 1.217 | 1.154 | 1.153 | 1.280 | extracted | `pa_tran` |
-| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.286 | 1.267 | 1.243 | 1.332 | extracted | `pa_tran` |
-| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.6 | | | | extracted | `pa_tran`, met |
-| second_harmonic (stretch) | 0.9 V | below -30 dBc | -42.9 | -32.2 | -32.4 | -32.0 | extracted | `pa_tran`, met |
-| model_pout | 0.8 V | at most 0.7 dB | 0.243 | 0.447 | 0.466 | 0.137 | model against extracted | `model_cmp`, [model.md](model.md) |
-| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.34 | 1.39 | 2.22 | 0.84 | extracted | `model_cmp` |
-| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 210.2 | 160.9 | 172.7 | 228.2 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
+| lv_supply_stress | 0.9 V | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | extracted | `pa_tran` |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.279 | 1.260 | 1.242 | 1.327 | extracted | `pa_tran` |
+| gate_high_level | 0.9 V | at most 1.5 V | 1.419 | 1.409 | 1.395 | 1.421 | extracted | `pa_tran` |
+| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 56.2 | | | | extracted | `pa_tran`, met |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -42.2 | -31.8 | -32.2 | -32.9 | extracted | `pa_tran`, met |
+| model_pout | 0.8 V | at most 0.7 dB | 0.155 | 0.305 | 0.341 | 0.109 | model against extracted | `model_cmp`, [model.md](model.md) |
+| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.30 | 1.26 | 2.02 | 0.86 | extracted | `model_cmp` |
+| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.1 | 143.0 | 150.2 | 175.3 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
-| flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.00 and 15.49 ns, hold 0.299 and 0.132 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
+| flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
 
 | Crossing row | Condition | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|---|
-| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.60 | extracted | `pa_tran` in `signoff/crossings/passives.toml`, [crossings.md](crossings.md) |
-| pout at a crossing | ff_wcs_cold, 0.8 V | at least 9 dBm | 11.18 | extracted | the same |
-| idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.13 to 2.14 uA | extracted | `no_drive` in `signoff/pa_crossings.toml` |
-
-The release run's `pa_tran` figures at the four corners equal, to the digits given, those of the runs in [crossings.md](crossings.md), and the typical figures below come from the supply sweep of this datasheet on the same circuit.
+| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.90 | extracted | `pa_tran` in `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing | ss_bcs_cold and ss_bcs_hot, 0.8 V, -6 dBm | at least 9 dBm | 10.47 and 9.88 | extracted | the same |
+| idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.14 uA at most | extracted | `no_drive` in `signoff/pa_crossings.toml` |
 
 ### Schematic figures for comparison
 
@@ -124,33 +125,37 @@ These come from the schematic, before the blocks were drawn and before the secon
 
 ### Typical figures
 
-The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of `signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.5,0.6,0.7,0.8,0.9`.
+The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of the sweep command under Typical curves, run on commit f4bb226.
 
 | Figure | 0.8 V | 0.9 V | Unit |
 |---|---|---|---|
-| output power into 50 ohm | 10.74 | 11.78 | dBm |
-| drain efficiency | 56.2 | 55.6 | % |
-| power-added efficiency | 25.2 | 28.5 | % |
-| total supply power, detector on | 47.0 | 52.9 | mW |
-| vdd share | 25.9 | 25.8 | mW |
+| output power into 50 ohm | 10.80 | 11.83 | dBm |
+| drain efficiency | 56.9 | 56.2 | % |
+| power-added efficiency | 26.6 | 29.8 | % |
+| total supply power, detector on | 45.3 | 51.2 | mW |
+| vdd share | 24.1 | 24.0 | mW |
 | vdrain share | 21.1 | 27.1 | mW |
-| switch drain-source peak | 2.60 | 2.94 | V |
-| switch gate-drain peak | 2.30 | 2.63 | V |
-| gate-source levels | 0.220 to 1.410 | 0.217 to 1.412 | V |
-| drain-source voltage at turn-on, share of peak | 6.7 | 5.3 | % |
-| second harmonic | -43.4 | -42.9 | dBc |
+| switch drain-source peak | 2.61 | 2.95 | V |
+| switch gate-drain peak | 2.15 | 2.48 | V |
+| gate-source levels | 0.346 to 1.419 | 0.341 to 1.419 | V |
+| drain-source voltage at turn-on, share of peak | 6.0 | 4.7 | % |
+| second harmonic | -42.5 | -42.2 | dBc |
 
-The second-harmonic trap at rf_out holds the second harmonic near -43 dBc at tt; at the other corners the MIM's corner moves the notch and leaves about -32 dBc ([failures/second_harmonic.md](failures/second_harmonic.md)). The vdd share stays near 26 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
+The second-harmonic trap at rf_out holds the second harmonic near -42 dBc at tt; at the other corners the MIM's corner moves the notch and leaves about -32 dBc ([failures/second_harmonic.md](failures/second_harmonic.md)). The vdd share stays near 24 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
 
 ### Drawn blocks
 
 | Block | Area | Own row | Limit | tt | slow_hot | fast_cold | Note |
 |---|---|---|---|---|---|---|---|
+| `pa_input` | 79.8 x 34.8 um | input reflection at 1.95 GHz | at most -10 dB | -34.5 | -24.9 | -27.9 | [layout_pa_input.md](layout_pa_input.md) |
+| `pa_driver` | 27.9 x 28.9 um | slower output edge into the last stage | at most 150 ps | 65.4 | 84.4 | 49.5 | [layout_pa_driver.md](layout_pa_driver.md) |
+| `pa_drvlast` | 282 x 99 um | slower output edge into the gate's load | at most 150 ps | 85.5 | 113.1 | 61.8 | [layout_pa_drvlast.md](layout_pa_drvlast.md) |
+| `pa_gate` | 180.4 x 142.4 um | gate's high level with the last stage driving | at most 1.5 V | 1.322 | 1.268 | 1.343 | [layout_pa_gate.md](layout_pa_gate.md) |
 | `pa_switch` | 180 x 82 um | on-resistance at a 1.266 V gate | at most 2.4 ohm | 1.535 | 2.184 | 1.016 | [layout_pa_switch.md](layout_pa_switch.md) |
-| `pa_drvlast` | 282 x 99 um | slower output edge into the gate's load | at most 150 ps | 97.1 | 125.7 | 70.6 | [layout_pa_drvlast.md](layout_pa_drvlast.md) |
+| `pa_outcaps` | 182.4 x 64.5 um | series arm's capacitance at 1.95 GHz | 1.70 to 2.18 pF | 1.953 | 2.147 | 1.758 | [layout_pa_outcaps.md](layout_pa_outcaps.md) |
 | `det_pair` | 28 x 11 um | pair offset, largest of 10 samples | at most 5 mV | 1.109 | 1.080 | 1.140 | [layout_det_pair.md](layout_det_pair.md) |
 
-Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout, which also runs DRC and LVS on the block.
+Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the clean-clone `.ci/run` of commit f4bb226, which also ran DRC and LVS on each block (0 errors, match).
 
 ## Drive range and load mismatch
 
@@ -158,16 +163,16 @@ The PA keeps its output power from -6 dBm of available drive and stays inside it
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
-| -6 dBm | tt | 10.79 | | | clean-clone `.ci/run`, commit d65454e |
-| -6 dBm | slow_cold | 10.64 | | | `signoff sim signoff/pa.toml pa_tran --corner slow_cold --at vdrain=0.8 --at drive_dbm=-6 --at vswr=1 --at load_deg=0`, commit 69502e3 |
-| -6 dBm | slow_hot | 9.96 | | | the same command at slow_hot, commit 69502e3 |
-| -6 dBm | fast_cold | 11.19 | | | clean-clone `.ci/run`, commit d65454e |
-| -6 dBm | ss_bcs_cold | 10.47 | | | `signoff run signoff/pa_crossings.toml`, commit 69502e3 |
-| -6 dBm | ss_bcs_hot | 9.88 | | | the same run |
+| -6 dBm | tt | 10.79 | | | clean-clone `.ci/run`, commit f4bb226 |
+| -6 dBm | slow_cold | 10.64 | | | the same |
+| -6 dBm | slow_hot | 9.96 | | | the same |
+| -6 dBm | fast_cold | 11.19 | | | the same |
+| -6 dBm | ss_bcs_cold | 10.47 | | | `signoff/pa_crossings.toml` in the same run |
+| -6 dBm | ss_bcs_hot | 9.88 | | | the same |
 | +3 dBm | tt | 11.84 at 0.9 V | 2.949 | 1.278 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, commit d65454e |
 | +3 dBm | slow_cold | 11.71 at 0.9 V | 2.928 | 1.260 | the same |
 | +3 dBm | slow_hot | 10.98 at 0.9 V | 2.729 | 1.242 | the same |
-| +3 dBm | fast_cold | | 3.065 | 1.327 | clean-clone `.ci/run`, commit d65454e |
+| +3 dBm | fast_cold | | 3.065 | 1.327 | clean-clone `.ci/run`, commit f4bb226 |
 
 Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no figure exceeds a rating (`make mismatch` on the netlists of commit 69502e3, [mismatch.md](mismatch.md)).
 
@@ -178,16 +183,14 @@ Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 
 | gate's high level, the lv clamp's source to bulk | 1.5 V | 1.458 V | slow_cold, 180 deg |
 | every other lv voltage | 1.5 V | 1.370 V | fast_cold, 135 deg |
 
-The rest of this datasheet still gives the figures of the release run at commit f69ada0, before the drive path was mended and drawn.
-
 ## Typical curves
 
 `doc/plots.py` draws the curves from the folders of `signoff sim` runs. You make them from the project's root after `make layout extract`:
 
 ```
-signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8 --out build/ds_tran
+signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.8 --at drive_dbm=0 --at vswr=1 --at load_deg=0 --out build/ds_tran
 signoff sim signoff/pa.toml det_acc --corner tt --samples 0 --out build/ds_det
-signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.5,0.6,0.7,0.8,0.9 --out build/ds_sweep
+signoff sim signoff/pa.toml pa_tran --corner tt --at vdrain=0.5,0.6,0.7,0.8,0.9 --at drive_dbm=0 --at vswr=1 --at load_deg=0 --out build/ds_sweep
 python3 doc/plots.py --tran build/ds_tran --detector build/ds_det --sweep build/ds_sweep
 ```
 
@@ -197,39 +200,37 @@ The sweep's `signoff sim` exits non-zero, because the pout rows miss at the 0.5 
 
 ![Switch drain and gate waveforms](plot_waveforms.png)
 
-The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.22 V and 1.41 V, its low level held up by the clamp. The drain rises while the switch is off, peaks at 2.60 V and comes back to about 0.17 V, 6.7 % of its peak, as the gate turns on again.
+The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.35 V and 1.42 V, its levels set by the restorer and the clamp in `pa_gate`. The drain rises while the switch is off, peaks at 2.61 V and comes back to about 0.16 V, 6.0 % of its peak, as the gate turns on again.
 
 ### Detector reading against output power
 
 ![Detector reading against output power](plot_detector.png)
 
-One `det_acc` run at tt without mismatch, extracted core. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt on the same circuit. At tt the error after the trim is therefore only the trim run's small difference from the 0.8 V step, 0.003 dB (`err_db` of this run); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
+One `det_acc` run at tt without mismatch, extracted core, commit f4bb226. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt with the second-harmonic trap, before the drive path was mended and drawn. The trim takes up the difference in gain, and the largest error after it is 0.040 dB here (`err_db` of this run, read by `python3 -m becsynth.tester`); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
 
 | vdrain (V) | Output power (dBm) | Reading (mV) | Error after trim (dB) |
 |---|---|---|---|
-| 0.5 | 6.59 | 247.9 | -0.003 |
-| 0.6 | 8.19 | 301.7 | -0.003 |
-| 0.7 | 9.55 | 357.0 | -0.003 |
-| 0.8 | 10.73 | 413.4 | -0.003 |
-| 0.9 | 11.77 | 470.6 | -0.003 |
-
-The readings are about 12 % lower than before the second-harmonic trap, because the output carries almost no second harmonic to add to the detected amplitude.
+| 0.5 | 6.70 | 252.9 | +0.040 |
+| 0.6 | 8.28 | 306.5 | +0.026 |
+| 0.7 | 9.63 | 361.4 | +0.014 |
+| 0.8 | 10.80 | 417.2 | +0.005 |
+| 0.9 | 11.83 | 473.6 | -0.003 |
 
 ### Output power and efficiency against drain supply
 
 ![Output power and drain efficiency against drain supply](plot_supply_sweep.png)
 
-Five `pa_tran` runs at tt on the extracted core, from the sweep command above.
+Five `pa_tran` runs at tt on the extracted core, from the sweep command above, commit f4bb226.
 
 | vdrain (V) | Output power (dBm) | Drain efficiency (%) | Total supply power (mW) |
 |---|---|---|---|
-| 0.5 | 6.59 | 59.7 | 33.7 |
-| 0.6 | 8.19 | 58.1 | 37.4 |
-| 0.7 | 9.55 | 57.0 | 41.8 |
-| 0.8 | 10.74 | 56.2 | 47.0 |
-| 0.9 | 11.78 | 55.6 | 52.9 |
+| 0.5 | 6.71 | 60.5 | 32.2 |
+| 0.6 | 8.29 | 58.9 | 35.8 |
+| 0.7 | 9.63 | 57.8 | 40.1 |
+| 0.8 | 10.80 | 56.9 | 45.3 |
+| 0.9 | 11.83 | 56.2 | 51.2 |
 
-The output power rises by 5.2 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 59.7 % to 55.6 %.
+The output power rises by 5.1 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 60.5 % to 56.2 %.
 
 ### Layouts
 
@@ -267,7 +268,7 @@ In test mode the tester reads the detector at five drain supplies after trimming
 
 Readings are in volts, powers in watts, temperatures in C and the settling slope in mV/ns. The `det_acc` bench writes both files and the row detector_error judges the same procedure on 10 mismatch samples at each corner.
 
-After a supply step the reading needs about 8 ns at slow_hot to come within 0.5 mV (schematic, `det_acc` at slow_hot, the reason for its 15 ns steps). After the enable edge it comes within 0.1 dB of its final value in 31.8 to 99.0 ns over the corners, slowest at slow_cold (`ctrl_cosim`, extracted core, release run), so `det_ready` leaves at least 160.9 ns of margin.
+After a supply step the reading needs about 8 ns at slow_hot to come within 0.5 mV (schematic, `det_acc` at slow_hot, the reason for its 15 ns steps). After the enable edge it comes within 0.1 dB of its final value in 24.6 to 56.9 ns over the corners, slowest at slow_cold (`ctrl_cosim`, extracted core, clean-clone `.ci/run` of commit f4bb226), so `det_ready` leaves at least 143.0 ns of margin.
 
 ## Board
 

@@ -36,14 +36,14 @@ A `supply_step` pulse must be high for at least one clock period. It clears `det
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit d65454e (SIGNOFF PASS). The ctrl_cosim runs simulate the seven drawn blocks from their extracted layouts and `pa_supply`, `det_peak` and `det_buf` from their schematics.
+The figures below come from the clean-clone `.ci/run` of commit f4bb226 (SIGNOFF PASS). The ctrl_cosim runs simulate the seven drawn blocks from their extracted layouts and `pa_supply`, `det_peak` and `det_buf` from their schematics.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | failures (logic_sim) | at most 0 | 0 | | | |
 | unknown_outputs (logic_sim) | at most 0 | 0 | | | |
-| ready_margin_ns (ctrl_cosim) | at least 0 | 166.1 | 140.9 | 149.6 | 175.8 |
-| reading_settle_ns, from the on-die pa_en edge (ctrl_cosim) | | 33.8 | 59.0 | 50.3 | 24.1 |
+| ready_margin_ns (ctrl_cosim) | at least 0 | 166.1 | 143.0 | 150.2 | 175.3 |
+| reading_settle_ns, from the on-die pa_en edge (ctrl_cosim) | | 33.8 | 56.9 | 49.7 | 24.6 |
 | ready_after_enable_ns (ctrl_cosim) | | 199.9 | 199.9 | 199.9 | 199.9 |
 
-The reading needs 59 ns at slow_cold to come within 0.1 dB, so the count of 9 cycles leaves about 141 ns of margin there.
+The reading needs 57 ns at slow_cold to come within 0.1 dB, so the count of 9 cycles leaves about 143 ns of margin there.
