@@ -61,7 +61,7 @@ The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_
 
 Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit 69502e3, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.64 V and the gate-drain peak at or under 3.14 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.37 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.16 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
-The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model before the drive path was mended.
+The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit 88e859c.
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, drive-range and mismatch tables, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 

@@ -130,11 +130,11 @@ The bench's r_on at the high plateau is judged by the project's row `driven_swit
 
 The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
 
-The records below were not run again after the drive path's mend, so they describe the circuit of commit f42ac44, whose gate levels were about 0.1 V lower. What the records show, run by `make model-records` at commit f42ac44 with the second-harmonic trap (model, sets fitted on the extracted core; every run gave its figures; the uncommitted changes of that run were documents only):
+What the records show, run by `make model-records` at commit 88e859c, after the drive path's mend (model, sets fitted on the extracted core; every run gave its figures):
 
-- Output power rises with the square of the supply, from 6.1 to 7.1 dBm at 0.5 V to 11.1 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.14 to 0.47 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.69 dBm at slow_hot, is the one to design with.
-- Drain efficiency barely moves with the supply: 58.0 to 57.5 % at tt, 52.2 to 49.9 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 49.9 % at slow_hot and 0.9 V, while the transistors give 46.4 % there (the binding row's worst figure), so the model is about 3.5 points optimistic where the switch saturates.
-- Overall efficiency (output power over both supplies) rises from 13.4 to 15.6 % at 0.5 V to 26.9 to 31.1 % at 0.9 V, because the 19 to 24 mA of vdd current does not scale with the drain supply.
-- Harmonics over every supply: H2 -41.0 to -41.5 dBc at tt (the trap on its notch) and -31.1 to -32.5 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.0 to -34.2 dBc, H4 -39.2 to -41.0 dBc, H5 -47.4 to -51.5 dBc. The trap is inductive above its notch, so H3 to H5 stand about 1 to 8 dB higher than before it (the records at commit c8f9bb5 gave H3 -32.7 to -36.7, H4 -46.6 to -47.7 and H5 -54.9 to -59.9 dBc with a plain match capacitor, and H2 -15.2 to -16.9 dBc).
-- Against the load, the output power holds within 0.11 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.21 dB at tt. It falls by 0.26 dB at the 35 ohm end at slow_hot and by 0.44 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.7 % at 35 ohm to 60.9 % at 70 ohm at tt) and the drain peak falls (2.94 V to 2.47 V at tt). The highest drain peak in the load records is 3.05 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.16 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.3 to -29.1 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
-- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.103 dB (fast_cold) to 0.208 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
+- Output power rises with the square of the supply, from 6.2 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.11 to 0.34 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.98 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 58.0 to 57.5 % at tt, 52.9 to 51.4 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.4 % at slow_hot and 0.9 V, while the transistors give 48.2 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit f4bb226), so the model is about 3 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 14.1 to 16.4 % at 0.5 V to 28.7 to 32.5 % at 0.9 V, because the vdd current does not scale with the drain supply.
+- Harmonics over every supply: H2 -41.1 to -41.6 dBc at tt (the trap on its notch) and -31.2 to -32.6 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.1 to -34.3 dBc, H4 -39.6 to -41.4 dBc, H5 -47.3 to -51.5 dBc.
+- Against the load, the output power holds within 0.13 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.17 dB at tt. It falls by 0.26 dB at the 35 ohm end at slow_hot and by 0.41 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.7 % at 35 ohm to 60.8 % at 70 ohm at tt) and the drain peak falls (2.92 V to 2.46 V at tt). The highest drain peak in the load records is 3.01 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.13 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.1 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.110 dB (fast_cold) to 0.214 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
