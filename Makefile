@@ -14,7 +14,7 @@ RECORD_JOBS ?= 4
 RECORD_FITS := $(patsubst %,build/records/%/fitted,$(RECORD_CORNERS))
 MISMATCH_PHASES := 0,45,90,135,180,225,270,315
 
-.PHONY: all deps sizing typical pytest layout extract model model-records mismatch cosim layout-png flow signoff test clean FORCE
+.PHONY: all deps sizing typical pytest layout extract model model-records mismatch hp-records hp-crossings cosim layout-png flow signoff test clean FORCE
 
 all: test
 
@@ -89,6 +89,35 @@ mismatch: layout extract deps
 	        || echo "mismatch: $$corner has rows over their limits or runs that failed (build/mismatch/$$corner.log)"; \
 	done
 	$(PYTHON) -m becsynth.mismatch --runs build/mismatch --corners $(RECORD_CORNERS) --out doc/mismatch.md
+
+# high-power mode's long records, too long for CI: the detector with 10
+# mismatch samples and 3:1 at eight phases, at every corner
+HP_CROSSINGS := ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot ff_hot_low ff_hot_high
+
+hp-records: layout extract deps
+	@mkdir -p build/hp_records/detector build/hp_records/mismatch
+	for corner in $(RECORD_CORNERS); do \
+	    echo "hp-records: detector at $$corner"; \
+	    $(SIGNOFF) sim signoff/records/pa_hp_records.toml det_acc_hp --corner $$corner \
+	        --out build/hp_records/detector/$$corner > build/hp_records/detector/$$corner.log 2>&1 \
+	        || echo "hp-records: $$corner has detector runs over the limit or that failed (build/hp_records/detector/$$corner.log)"; \
+	    echo "hp-records: 3:1 at $$corner"; \
+	    $(SIGNOFF) sim signoff/pa_hp.toml pa_tran_hp --corner $$corner --at vdrain=1.6 --at drive_dbm=0 --at vswr=3 \
+	        --at load_deg=$(MISMATCH_PHASES) --out build/hp_records/mismatch/$$corner > build/hp_records/mismatch/$$corner.log 2>&1 \
+	        || echo "hp-records: $$corner has rows over their limits or runs that failed (build/hp_records/mismatch/$$corner.log)"; \
+	done
+	$(PYTHON) -m becsynth.mismatch --mode hp --runs build/hp_records/mismatch --corners $(RECORD_CORNERS) --out doc/mismatch_hp.md
+	$(PYTHON) -m becsynth.hprecords --runs build/hp_records/detector --corners $(RECORD_CORNERS) --out doc/detector_hp.md
+
+# high-power mode at the crossings of passive and transistor corners, run once
+hp-crossings: layout extract deps
+	@mkdir -p build/hp_crossings
+	for corner in $(HP_CROSSINGS); do \
+	    echo "hp-crossings: $$corner"; \
+	    $(SIGNOFF) sim signoff/crossings/hp.toml pa_tran_hp no_drive_hp --corner $$corner --at vdrain=1.4,1.5,1.6 \
+	        --out build/hp_crossings/$$corner > build/hp_crossings/$$corner.log 2>&1 \
+	        || echo "hp-crossings: $$corner failed (build/hp_crossings/$$corner.log)"; \
+	done
 
 # controller compiled for the ctrl_cosim bench
 cosim: build/cosim/pa_ctrl_cosim.vvp

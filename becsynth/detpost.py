@@ -1,5 +1,6 @@
 """Detector accuracy post script"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,6 +12,18 @@ TRIM_FILE = "det_trim.txt"
 TEMPERATURE_TOLERANCE_C = 0.01
 
 
+class _Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise tester.ProcedureError(f"bad arguments: {message}")
+
+
+def _mode(argv):
+    parser = _Arguments(prog="python3 -m becsynth.detpost", add_help=False)
+    parser.add_argument("--mode", default=tester.BASE.name)
+    args = parser.parse_args(argv)
+    return tester.mode_named(args.mode)
+
+
 def _environment(environ, name):
     value = environ.get(name)
     if value is None or not value.strip():
@@ -18,17 +31,17 @@ def _environment(environ, name):
     return value
 
 
-def evaluate(run_dir, corner_temperature, law_path=None):
-    """Return the figures of one det_acc run as (name, value) pairs."""
+def evaluate(run_dir, corner_temperature, law_path=None, mode=tester.BASE):
+    """Return the figures of one det_acc or det_acc_hp run as (name, value) pairs."""
     run_dir = Path(run_dir)
-    law_path = Path(law_path) if law_path else tester.default_law_path()
+    law_path = Path(law_path) if law_path else tester.default_law_path(mode)
 
     # read the law and both runs
     law = tester.parse_law(tester.read_text(law_path), str(law_path))
     steps_path = run_dir / STEPS_FILE
     trim_path = run_dir / TRIM_FILE
-    temperature, steps = tester.parse_steps(tester.read_text(steps_path), str(steps_path))
-    trim_temperature, trim_vdd, trim = tester.parse_trim(tester.read_text(trim_path), str(trim_path))
+    temperature, steps = tester.parse_steps(tester.read_text(steps_path), str(steps_path), mode)
+    trim_temperature, trim_vdd, trim = tester.parse_trim(tester.read_text(trim_path), str(trim_path), mode)
 
     # check the conditions of both runs
     if abs(temperature - corner_temperature) > TEMPERATURE_TOLERANCE_C:
@@ -52,17 +65,19 @@ def evaluate(run_dir, corner_temperature, law_path=None):
     return figures
 
 
-def main(environ=None, law_path=None):
+def main(environ=None, law_path=None, argv=None):
     environ = os.environ if environ is None else environ
     try:
+        mode = _mode(argv or [])
         run_dir = _environment(environ, "SIGNOFF_DIR")
         temperature_text = _environment(environ, "SIGNOFF_TEMP")
         try:
             corner_temperature = float(temperature_text)
         except ValueError:
             raise tester.ProcedureError(f"SIGNOFF_TEMP '{temperature_text}' is not a number") from None
-        print(f"detpost: reading {run_dir} for {environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
-        figures = evaluate(run_dir, corner_temperature, law_path)
+        suffix = "" if mode is tester.BASE else f", {mode.name} mode"
+        print(f"detpost: reading {run_dir} for {environ.get('SIGNOFF_CORNER', 'an unnamed corner')}{suffix}")
+        figures = evaluate(run_dir, corner_temperature, law_path, mode)
     except tester.ProcedureError as error:
         print(f"detpost: {error}", file=sys.stderr)
         return 1
@@ -72,4 +87,4 @@ def main(environ=None, law_path=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(argv=sys.argv[1:]))

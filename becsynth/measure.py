@@ -254,12 +254,86 @@ def tran_figures(path, cycles=20):
     }
 
 
+# high-power mode: the stack's middle node, the upper gate, the cascode bias
+# and the doubler's pump nodes and supply
+HP_TRAN_VECTORS = TRAN_VECTORS + ["mid", "gate2", "bias", "pump1", "pump2", "pump_supply"]
+
+
+def stack_peaks(column, mask):
+    """Peak drain-source and gate voltages of the two stacked hv devices."""
+    drain = column["drain"][mask]
+    mid = column["mid"][mask]
+    gate = column["gate"][mask]
+    gate2 = column["gate2"][mask]
+    ground = column["pgnd"][mask]
+    return {
+        "vds_lower": float((mid - ground).max()),
+        "vds_upper": float((drain - mid).max()),
+        "vgd_lower": float((mid - gate).max()),
+        "vgd_upper": float((drain - gate2).max()),
+        "vgs_lower": float(np.abs(gate - ground).max()),
+        "vgs_upper": float(np.abs(gate2 - mid).max()),
+    }
+
+
+def doubler_stress(column, mask):
+    """Largest voltage across any two terminals of the doubler's lv devices."""
+    pump1 = column["pump1"][mask]
+    pump2 = column["pump2"][mask]
+    supply = column["pump_supply"][mask]
+    bias = column["bias"][mask]
+    pairs = [(pump1, supply), (pump2, supply), (pump1, bias), (pump2, bias), (pump1, pump2)]
+    return max(float(np.abs(a - b).max()) for a, b in pairs)
+
+
+def hp_tran_figures(path, cycles=20):
+    """Figures of the settled pa_tran_hp window."""
+    time, column = read_columns(path, HP_TRAN_VECTORS)
+    mask, _ = whole_cycles(time, cycles)
+    drain_source = column["drain"] - column["pgnd"]
+    gate_source = column["gate"] - column["pgnd"]
+
+    # output and supplies
+    first = harmonic(time, column["rf_out"], mask, 1)
+    second = harmonic(time, column["rf_out"], mask, 2)
+    pout_dbm = delivered_dbm(time, column["rf_out"], column["iload"], mask)
+    supply = supply_figures(time, column, mask, pout_dbm)
+
+    # device stress
+    peaks = stack_peaks(column, mask)
+    lv = max(supply_stress(column, mask), output_stress(column, mask), doubler_stress(column, mask))
+    bias = column["bias"][mask] - column["pgnd"][mask]
+    gate2 = column["gate2"][mask] - column["pgnd"][mask]
+    figures = {
+        "pout_dbm": pout_dbm,
+        "drain_eff_pct": supply["drain_eff_pct"],
+        "pae_pct": supply["pae_pct"],
+        "supply_mw": supply["supply_mw"],
+        "vdd_mw": supply["vdd_mw"],
+        "vdrain_mw": supply["vdrain_mw"],
+        "von_pct": turn_on_share(time, gate_source, drain_source, mask),
+        "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
+        "drain_peak": float(drain_source[mask].max()),
+        "hv_vds_peak": max(peaks["vds_lower"], peaks["vds_upper"]),
+        "hv_gate_peak": max(peaks["vgd_lower"], peaks["vgd_upper"], peaks["vgs_lower"], peaks["vgs_upper"]),
+        "junction_peak": float(drain_source[mask].max()),
+        "lv_peak": lv,
+        "bias_min": float(bias.min()),
+        "bias_max": float(bias.max()),
+        "gate2_min": float(gate2.min()),
+        "gate2_max": float(gate2.max()),
+    }
+    figures.update(peaks)
+    return figures
+
+
 START_VECTORS = ["rf_out", "drain", "pgnd", "idrain"]
+HP_START_VECTORS = START_VECTORS + ["gate", "mid", "gate2", "bias"]
 
 
-def start_figures(path, enable_s, disable_s, off_until_s):
+def start_figures(path, enable_s, disable_s, off_until_s, vectors=None):
     """Start-up time, the burst's peak drain voltage and the disabled drain current."""
-    time, column = read_columns(path, START_VECTORS)
+    time, column = read_columns(path, vectors or START_VECTORS)
     if not time[0] < off_until_s < enable_s < disable_s < time[-1]:
         raise MeasureError("enable, disable and the off window do not fit the record")
     run = time <= disable_s
@@ -273,9 +347,22 @@ def start_figures(path, enable_s, disable_s, off_until_s):
     }
 
 
+def hp_start_figures(path, enable_s, disable_s, off_until_s):
+    """Start-up figures of the high-power mode and the stack's peaks over the burst."""
+    figures = start_figures(path, enable_s, disable_s, off_until_s, HP_START_VECTORS)
+    time, column = read_columns(path, HP_START_VECTORS)
+    whole = np.ones(len(time), dtype=bool)
+    peaks = stack_peaks(column, whole)
+    figures["hv_vds_burst_peak"] = max(peaks["vds_lower"], peaks["vds_upper"])
+    figures["hv_gate_burst_peak"] = max(peaks["vgd_lower"], peaks["vgd_upper"], peaks["vgs_lower"], peaks["vgs_upper"])
+    off = time <= off_until_s
+    figures["gate2_off_max"] = float((column["gate2"][off] - column["pgnd"][off]).max())
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m becsynth.measure", description=__doc__)
-    parser.add_argument("bench", choices=["pa_tran", "startup"])
+    parser.add_argument("bench", choices=["pa_tran", "startup", "pa_tran_hp", "startup_hp"])
     parser.add_argument("--data", help="data file (default: the bench's file in $SIGNOFF_DIR)")
     parser.add_argument("--enable-ns", type=float, default=10.0)
     parser.add_argument("--disable-ns", type=float, default=95.0)
@@ -290,10 +377,15 @@ def main(argv=None):
         path = os.path.join(folder, f"{args.bench}.txt")
     print(f"reading {path}", file=sys.stderr)
     try:
+        window = (args.enable_ns * 1e-9, args.disable_ns * 1e-9, args.off_until_ns * 1e-9)
         if args.bench == "pa_tran":
             figures = tran_figures(path)
+        elif args.bench == "pa_tran_hp":
+            figures = hp_tran_figures(path)
+        elif args.bench == "startup":
+            figures = start_figures(path, *window)
         else:
-            figures = start_figures(path, args.enable_ns * 1e-9, args.disable_ns * 1e-9, args.off_until_ns * 1e-9)
+            figures = hp_start_figures(path, *window)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

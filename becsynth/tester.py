@@ -18,6 +18,27 @@ class ProcedureError(Exception):
 
 
 @dataclass(frozen=True)
+class Mode:
+    """Drain supply steps, trim point and law file of one PA mode."""
+
+    name: str
+    steps_v: tuple
+    trim_vdrain_v: float
+    law_file: str
+
+
+BASE = Mode("base", STEPS_V, TRIM_VDRAIN_V, "detector_law.csv")
+HIGH_POWER = Mode("hp", (0.8, 1.0, 1.2, 1.4, 1.6), 1.4, "detector_law_hp.csv")
+MODES = {mode.name: mode for mode in (BASE, HIGH_POWER)}
+
+
+def mode_named(name):
+    if name not in MODES:
+        raise ProcedureError(f"unknown mode '{name}', expected one of {', '.join(sorted(MODES))}")
+    return MODES[name]
+
+
+@dataclass(frozen=True)
 class Law:
     """Output power against detector reading, from the typical corner."""
 
@@ -72,17 +93,17 @@ def max_error_db(law, steps, trim):
     return max(abs(error) for error in step_errors_db(law, gain, steps))
 
 
-def check_steps(steps):
+def check_steps(steps, mode=BASE):
     # require each supply step exactly once
     found = sorted(round(step.vdrain, 3) for step in steps)
-    for vdrain in STEPS_V:
+    for vdrain in mode.steps_v:
         if found.count(vdrain) == 0:
             raise ProcedureError(f"step {vdrain} V is missing")
         if found.count(vdrain) > 1:
             raise ProcedureError(f"step {vdrain} V appears more than once")
 
     # reject extra steps and dead outputs
-    extra = sorted(set(found) - set(STEPS_V))
+    extra = sorted(set(found) - set(mode.steps_v))
     if extra:
         raise ProcedureError(f"unexpected step {extra[0]} V")
     for step in steps:
@@ -117,7 +138,7 @@ def _records(text, source):
     return records
 
 
-def parse_steps(text, source="steps"):
+def parse_steps(text, source="steps", mode=BASE):
     """Return the run temperature and the steps of a stepped-run file."""
     temperature = None
     steps = []
@@ -132,11 +153,11 @@ def parse_steps(text, source="steps"):
             raise ProcedureError(f"{source}:{number}: unknown record '{key}'")
     if temperature is None:
         raise ProcedureError(f"{source}: temperature line is missing")
-    check_steps(steps)
+    check_steps(steps, mode)
     return temperature, sorted(steps, key=lambda step: step.vdrain)
 
 
-def parse_trim(text, source="trim"):
+def parse_trim(text, source="trim", mode=BASE):
     """Return the temperature, vdd and the trim point of a trim-run file."""
     values = {}
     for key, fields, number in _records(text, source):
@@ -152,10 +173,10 @@ def parse_trim(text, source="trim"):
         if key not in values:
             raise ProcedureError(f"{source}: '{key}' line is missing")
 
-    # accept only the 0.8 V trim point
+    # accept only the mode's trim point
     trim = values["trim"]
-    if abs(trim.vdrain - TRIM_VDRAIN_V) > 1e-3:
-        raise ProcedureError(f"{source}: trim ran at {trim.vdrain} V, not {TRIM_VDRAIN_V} V")
+    if abs(trim.vdrain - mode.trim_vdrain_v) > 1e-3:
+        raise ProcedureError(f"{source}: trim ran at {trim.vdrain} V, not {mode.trim_vdrain_v} V")
     if trim.power <= 0:
         raise ProcedureError(f"{source}: trim power {trim.power} W is not positive")
     return values["temperature"], values["vdd"], trim
@@ -188,22 +209,25 @@ def read_text(path):
     return path.read_text()
 
 
-def default_law_path():
-    return Path(__file__).with_name("detector_law.csv")
+def default_law_path(mode=BASE):
+    return Path(__file__).with_name(mode.law_file)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Detector error over the drain supply steps after a one-point gain trim.")
     parser.add_argument("steps", help="stepped-run file (det_steps.txt)")
     parser.add_argument("trim", help="trim-run file (det_trim.txt)")
-    parser.add_argument("--law", default=str(default_law_path()), help="detector law (CSV)")
+    parser.add_argument("--mode", default=BASE.name, choices=sorted(MODES), help="PA mode (default: base)")
+    parser.add_argument("--law", help="detector law (CSV), by default the mode's own")
     args = parser.parse_args(argv)
+    mode = MODES[args.mode]
+    law_path = args.law or str(default_law_path(mode))
 
     # read, trim and compare
     try:
-        law = parse_law(read_text(args.law), args.law)
-        _, steps = parse_steps(read_text(args.steps), args.steps)
-        _, _, trim = parse_trim(read_text(args.trim), args.trim)
+        law = parse_law(read_text(law_path), law_path)
+        _, steps = parse_steps(read_text(args.steps), args.steps, mode)
+        _, _, trim = parse_trim(read_text(args.trim), args.trim, mode)
         gain = trim_gain(law, trim.reading, trim.power)
         errors = step_errors_db(law, gain, steps)
     except ProcedureError as error:

@@ -93,3 +93,32 @@ def test_writes_a_page(tmp_path):
     assert "## tt" in text and "## fast_cold" in text
     assert "16.7 + j0.0" in text
     assert "No figure is over its limit." in text
+
+
+def write_hp_corner(folder, corner, vdrain=1.6, upper_vds=3.1):
+    rows = ["row,where,value,unit,netlist"]
+    for phase in mismatch.PHASES:
+        where = f"{corner} drive_dbm=0.0 load_deg={float(phase)} vdrain={vdrain} vswr=3.0"
+        values = {"hp_pout": 15.0, "hp_drain_efficiency": 45.0, "hp_mismatch_vds_stress": upper_vds,
+                  "hp_mismatch_gate_stress": 2.9, "hp_mismatch_lv_stress": 1.3}
+        rows += [f"{name},{where},{value},V,schematic" for name, value in values.items()]
+    path = folder / corner / "spec" / "values.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_hp_mode_page(tmp_path):
+    write_hp_corner(tmp_path / "runs", "fast_cold", upper_vds=4.7)
+    out = tmp_path / "mismatch_hp.md"
+    assert mismatch.main(["--mode", "hp", "--runs", str(tmp_path / "runs"), "--corners", "fast_cold", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "high-power mode" in text
+    assert "4.700 (miss)" in text
+
+
+def test_hp_mode_rejects_base_supply(tmp_path):
+    write_hp_corner(tmp_path / "runs", "tt", vdrain=0.9)
+    out = tmp_path / "mismatch_hp.md"
+    assert mismatch.main(["--mode", "hp", "--runs", str(tmp_path / "runs"), "--corners", "tt", "--out", str(out)]) == 2
+    assert not out.exists()
