@@ -220,6 +220,15 @@ def supply_figures(time, column, mask, pout_dbm):
     }
 
 
+def output_figures(time, column, mask):
+    """Delivered power, second harmonic and supply figures of a settled window."""
+    first = harmonic(time, column["rf_out"], mask, 1)
+    second = harmonic(time, column["rf_out"], mask, 2)
+    pout_dbm = delivered_dbm(time, column["rf_out"], column["iload"], mask)
+    h2_dbc = 20 * math.log10(max(second, 1e-12) / first)
+    return pout_dbm, h2_dbc, supply_figures(time, column, mask, pout_dbm)
+
+
 def tran_figures(path, cycles=20):
     """Figures of the settled pa_tran window."""
     time, column = read_columns(path, TRAN_VECTORS)
@@ -229,11 +238,7 @@ def tran_figures(path, cycles=20):
     gate_drain = column["drain"] - column["gate"]
 
     # output and harmonics
-    first = harmonic(time, column["rf_out"], mask, 1)
-    second = harmonic(time, column["rf_out"], mask, 2)
-    pout_dbm = delivered_dbm(time, column["rf_out"], column["iload"], mask)
-
-    supply = supply_figures(time, column, mask, pout_dbm)
+    pout_dbm, h2_dbc, supply = output_figures(time, column, mask)
 
     return {
         "pout_dbm": pout_dbm,
@@ -248,7 +253,7 @@ def tran_figures(path, cycles=20):
         "vdd_mw": supply["vdd_mw"],
         "vdrain_mw": supply["vdrain_mw"],
         "von_pct": turn_on_share(time, gate_source, drain_source, mask),
-        "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
+        "h2_dbc": h2_dbc,
         "vdd_vss_max": supply_stress(column, mask),
         "lv_vds_max": output_stress(column, mask),
     }
@@ -294,10 +299,7 @@ def hp_tran_figures(path, cycles=20):
     gate_source = column["gate"] - column["pgnd"]
 
     # output and supplies
-    first = harmonic(time, column["rf_out"], mask, 1)
-    second = harmonic(time, column["rf_out"], mask, 2)
-    pout_dbm = delivered_dbm(time, column["rf_out"], column["iload"], mask)
-    supply = supply_figures(time, column, mask, pout_dbm)
+    pout_dbm, h2_dbc, supply = output_figures(time, column, mask)
 
     # device stress
     peaks = stack_peaks(column, mask)
@@ -312,7 +314,7 @@ def hp_tran_figures(path, cycles=20):
         "vdd_mw": supply["vdd_mw"],
         "vdrain_mw": supply["vdrain_mw"],
         "von_pct": turn_on_share(time, gate_source, drain_source, mask),
-        "h2_dbc": 20 * math.log10(max(second, 1e-12) / first),
+        "h2_dbc": h2_dbc,
         "drain_peak": float(drain_source[mask].max()),
         "hv_vds_peak": max(peaks["vds_lower"], peaks["vds_upper"]),
         "hv_gate_peak": max(peaks["vgd_lower"], peaks["vgd_upper"], peaks["vgs_lower"], peaks["vgs_upper"]),

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L10 while the drive path and the output capacitors were drawn. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L10 while the drive path and the output capacitors were drawn. P1 to P5 came from the review of the plan for the high-power mode, P6 to P8 while that mode was built on the schematic, and P9 at its crossings. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - The clean-clone ``.ci/run`` took 119 times the user time of one ``pa_tran`` run at tt, which a 2-core machine of the slower kind cannot finish inside CI's 120 minutes.
      - CI risk
      - The faster restorer lets ``det_acc`` start its trim run and first step after 40 ns in place of 80 ns and shortens the start-up burst from 120 to 85 ns; ``no_drive`` averages over 100 to 150 ns; the settle count of ``pa_ctrl`` follows the faster start-up (9 cycles in place of 12), so ``ctrl_cosim`` ends at 300 ns; the +3 dBm stress rows run at fast_cold, their worst corner; the planted network fault reruns one transient (``doc/bench_time.md``).
-     - The README's run-time table. The clean-clone run of commit f4bb226 still stands at 126 times one ``pa_tran`` run timed alone right after it, so the budget stays open (``signoff/pending``, ci_budget; ``doc/bench_time.md``).
+     - The README's run-time table. The clean-clone run of commit f4bb226 stood at 126 times one ``pa_tran`` run timed alone right after it, and that of commit 337e9df, with the high-power mode and on a faster machine, at 150, so the budget stays open (``signoff/pending``, ci_budget; ``doc/bench_time.md``).
    * - I1
      - With the first fix of E2, a gain stage on pgnd at the head of ``pa_driver``, the chain with ``pa_en`` high and no carrier settled near mid-rail at slow_cold and oscillated near 370 MHz through the supply and ground leads; the drive sense then turned the switch on, and the drain drew 54.8 mA (clean-clone ``.ci/run`` of commit dbacedc).
      - blocks idle_drain_current
@@ -242,5 +242,50 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - blocks pout_low_drive at a crossing
      - The first inverter from 36/16 um to 52/24 um, which drives the coupling capacitor and the gain stage's input with more margin (``doc/failures/drive_range.md``).
      - pout_low_drive_crossing at ss_bcs_cold and ss_bcs_hot (``signoff/pa_crossings.toml``); pout_low_drive; input_stability.
+   * - P1
+     - A cascode gate at a DC bias from vdrain or vdd cannot hold the upper device's gate-drain voltage at the drain's 5.5 V peak (1.6 V, fast_cold) and still turn the device on while the stack conducts.
+     - blocks the mode's stress rows or its output power
+     - ``pa_casc_bias`` is a cross-coupled voltage doubler clocked by the last stage, about twice vdd; the upper gate sits on 15 pF to pgnd, fed through 1 kohm, and follows a share of the drain swing. The bias settles within about 30 ns of the drive (``doc/failures/hp_cascode_bias.md``).
+     - hp_cascode_bias, hp_vds_stress, hp_gate_stress, hp_burst_vds_stress, hp_burst_gate_stress, hp_mismatch_vds_stress and hp_mismatch_gate_stress in ``signoff/pa_hp.toml``; the planted bias fault.
+   * - P2
+     - The stack loads the shunt capacitance two to three times more than the base switch at the same r_on, so the mode's output power at slow_hot has little headroom.
+     - blocks hp_pout
+     - A 4.0 mm lower and a 4.0 mm upper device with their own last stage (``pa_drvlast_hp``) and 44 pF gate coupling (``pa_gate_hp``); 118 pF of MIM decoupling holds vdrain at the carrier (``doc/failures/hp_switch_efficiency.md``). The network is not sized from the stack's drain charge, because the sizing script finds no design for it above 17 ohm (``doc/failures/hp_network_sizing.md``, ``signoff/pending``).
+     - hp_pout at the four corners; hp_drain_efficiency at 1.4 and 1.6 V; hp_overall_efficiency.
+   * - P3
+     - With its body on pgnd the upper device carries 2.2 to 2.7 V of source-body bias, which raises its threshold where P1 needs it low.
+     - costs margin
+     - The upper device sits in an isolated p-well with its body on its source and the deep n-well on the drain; it halved the stack's dissipation at tt. The p-well junction sees the upper device's drain-source voltage and the deep n-well the drain.
+     - hp_junction_stress; hp_vds_stress.
+   * - P4
+     - With the mode's 10-sample detector set and both modes' eight-phase sweeps, CI would need about three times its budget.
+     - CI risk
+     - The mode's detector row runs at the four corners without mismatch in CI; the 10-sample set and the eight phases at every corner are ``make hp-records``, and the crossings ``make hp-crossings``.
+     - The README's run-time table; ``doc/detector_hp.md`` and ``doc/mismatch_hp.md``. CI stays over its budget (``signoff/pending``, ci_budget).
+   * - P5
+     - vss blocks and pgnd blocks in one assembled core extract as one ground.
+     - blocks the core's LVS
+     - None yet: the core is not assembled.
+     - The assembled cores, not built yet (``signoff/pending``, pa_core).
+   * - P6
+     - A rectifier on the drain's own swing never lifted the bias above its start, and a doubler of hv devices did not pump, because the hv NMOS needs 2.0 V on its gate to pass 1.2 V.
+     - blocks the mode
+     - The doubler's recharge pair is lv NMOS in an isolated p-well on the doubler's switched supply, and its output pair lv PMOS with the n-well on the bias (``doc/failures/hp_cascode_bias.md``).
+     - hp_cascode_bias; hp_lv_stress (any two terminals of the doubler).
+   * - P7
+     - With hv MOS decoupling only, vdrain stayed soft at the carrier: about 20 mW went between the pad and the feed, the drain returned to about 1.6 V before turn-on and the drain efficiency was 25.5 % at tt.
+     - blocks hp_drain_efficiency
+     - 118 pF of MIM from vdrain to pgnd in ``pa_outcaps_hp`` (``doc/failures/hp_switch_efficiency.md``).
+     - hp_drain_efficiency; hp_pout.
+   * - P8
+     - With 2 kohm between the bias and the upper gate's 15 pF, the output at slow_cold was still rising 125 ns after the enable edge, so the start-up bench could not judge it.
+     - blocks hp_startup
+     - 1 kohm, which lets the upper gate follow the bias in about 15 ns.
+     - hp_startup at the four corners.
+   * - P9
+     - At the crossing ff_hot_high and 1.4 V the mode's drain efficiency is 39.0 % (``make hp-crossings`` on commit 337e9df).
+     - misses hp_drain_efficiency at a crossing
+     - None yet; the cause is not found (``doc/failures/hp_crossing_efficiency.md``).
+     - ``make hp-crossings`` (``doc/crossings.md``); ``signoff/pending``.
 
 The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back, the edge of ``pa_driver`` at tt reads 74.8 ps against 65.4 ps (limit 150 ps).

@@ -1,6 +1,6 @@
 # becsynth: 1.95 GHz class-E power amplifier on IHP SG13G2
 
-becsynth is a fully integrated, single-ended class-E power amplifier for the transmitter of a low-power radio transceiver, designed at transistor level on IHP SG13G2. It delivers at least 9 dBm into 50 ohm from a 0.8 V drain supply with anything from -6 to +3 dBm of available drive, stays inside every device rating into a 3:1 load mismatch, and carries an on-die power detector that a production tester reads in test mode.
+becsynth is a fully integrated, single-ended class-E power amplifier for the transmitter of a low-power radio transceiver, designed at transistor level on IHP SG13G2. It delivers at least 9 dBm into 50 ohm from a 0.8 V drain supply with anything from -6 to +3 dBm of available drive, stays inside every device rating into a 3:1 load mismatch, and carries an on-die power detector that a production tester reads in test mode. A second top, `pa_top_hp`, runs the same chain from a 1.5 V drain supply with a cascoded switch and delivers 15 to 16 dBm ([doc/hp_mode.md](doc/hp_mode.md)).
 
 The switch and its load network are sized with the loss-aware class-E algorithm of *Parasitics Accommodation in the Class-E Power Amplifier Design* (Section 3.1), which counts the switch on-resistance, the shunt capacitor's loss and the 0.2 nH ground return that the switch and the shunt capacitor share. `becsynth/classe.py` extends it to a finite DC feed, because an RF choke of Q 15 would drop too much of the supply. The switch's own output capacitance is part of the shunt capacitance, and a MIM capacitor supplies the rest.
 
@@ -15,9 +15,23 @@ The switch and its load network are sized with the loss-aware class-E algorithm 
  rf_out --[det_peak: divider, bias, hold]--[det_pair: rectifier + replica]--[det_buf: follower pair]--> det_p, det_n   (det_en)
 ```
 
+The high-power mode, `pa_top_hp`:
+
+```
+             vdd (1.2 V)                                                               vdrain (1.4-1.6 V)
+                |                                                                            |  118 pF MIM + hv MOS to pgnd
+                |                                                                     L_feed 1.43 nH (Q 15)
+ rf_in -> [pa_input] -> [pa_driver] -> [pa_drvlast_hp] -> [pa_gate_hp] --gate--> [pa_switch_casc] --drain-- C_s --- L_s 5.3 nH --+-- rf_out -> 50 ohm
+      two stages (vss)      (pgnd)        x1.5 last stage      44 pF, clamp   |  4.0 mm lower + 4.0 mm upper     pa_outcaps_hp     |
+                                                    |                          |  upper in isolated p-well                          trap: 0.707 pF + 2.36 nH
+                                                    +--> [pa_casc_bias] --bias-+-- 1 kohm, 15 pF: upper gate
+                                                         doubler, about 2 V
+ rf_out --[det_peak_hp: divider 14/14 um, bias, hold]--[det_pair]--[det_buf]--> det_p, det_n   (det_en)
+```
+
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit f4bb226 named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit 337e9df named under Run time, which ended SIGNOFF PASS for every configuration and gave every figure of the base mode below to the digit given as the run of commit f4bb226 did. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -65,31 +79,61 @@ The model's long records (output power, drain and overall efficiency against the
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, drive-range and mismatch tables, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 
+## High-power mode
+
+`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit 337e9df, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
+|---|---|---|---|---|---|---|
+| hp_pout (1.5 V) | at least 14.5 dBm | 15.87 | 15.99 | 15.07 | 16.14 | `pa_tran_hp` |
+| hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 46.1 | 50.8 | 45.6 | 42.4 | `pa_tran_hp` |
+| hp_overall_efficiency (1.5 V) | at least 30 % | 32.4 | | | | `pa_tran_hp` |
+| hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.959 | 1.841 | 1.855 | 2.042 | `pa_tran_hp` |
+| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.717 | 2.511 | 2.337 | 2.994 | `pa_tran_hp` |
+| hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.303 | 2.089 | 1.932 | 2.586 | `pa_tran_hp` |
+| hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.258 | 1.245 | 1.210 | 1.314 | `pa_tran_hp` |
+| hp_junction_stress (1.6 V) | at most 10 V | 4.12 | 4.23 | 3.85 | 4.31 | `pa_tran_hp` |
+| hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.769, 2.379 | 2.470, 2.262 | 2.309, 1.914 | 3.012, 2.631 | `startup_hp` |
+| hp_startup (1.6 V) | at most 200 ns | 46.2 | 86.7 | 74.4 | 34.9 | `startup_hp` |
+| hp_disabled_drain_current (1.6 V) | at most 10 uA | 1.17 | 1.39 | 0.55 | 2.34 | `startup_hp` |
+| hp_upper_gate_off (1.6 V, pa_en low) | at most 0.1 V | 0.0001 | 0.0002 | 0.0001 | 0.0004 | `startup_hp` |
+| hp_idle_drain_current (1.6 V) | at most 100 uA | 0.12 | 0.003 | 0.22 | 0.09 | `no_drive_hp` |
+| hp_detector_error (no mismatch) | at most 1.5 dB | 0.005 | 0.191 | 0.180 | 0.200 | `det_acc_hp` |
+| hp_mismatch_vds_stress (1.6 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.296 | `pa_tran_hp` |
+| hp_mismatch_gate_stress | at most 3.3 V | | | | 2.880 | `pa_tran_hp` |
+| hp_mismatch_lv_stress | at most 1.5 V | | | | 1.325 | `pa_tran_hp` |
+
+The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted bias fault (`tests/faults/casc_bias_pump_phase.patch`) reruns one transient. The network was not sized from the stack's drain charge, and the drain stands at 36 to 60 % of its peak when the lower gate turns on, so the stack does not switch at zero voltage (`signoff/pending`, hp_network_sizing). The detector with 10 mismatch samples, 3:1 at eight phases and the crossings are make targets (`make hp-records`, `make hp-crossings`), recorded in [doc/detector_hp.md](doc/detector_hp.md), [doc/mismatch_hp.md](doc/mismatch_hp.md) and [doc/crossings.md](doc/crossings.md). They hold every limit except one: at the crossing ff_hot_high and 1.4 V the drain efficiency is 39.0 % against 40 %, which stands in `signoff/pending`.
+
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run misses that budget.
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run, both modes together, misses that budget.
 
-| Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
+| Run (this machine, 8 cores at 2.6 GHz) | User time | Wall time |
 |---|---|---|
-| clean-clone `.ci/run`, empty HOME, commit f4bb226 | 13,823 s (230.4 core-minutes) | 40 min 58 s |
-| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, seven runs one after another | 101.5 to 129.3 s, median 109.5 s | |
-| ratio | 126 at the median (107 to 136) | |
-| `make typical` in a fresh clone with an empty HOME, commit f4bb226 | 267 s | 2 min 53 s |
+| clean-clone `.ci/run`, empty HOME, commit 337e9df | 8,340 s (139.0 core-minutes) | 25 min 59 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, seven runs one after another | 55.31 to 56.14 s, median 55.48 s | |
+| ratio | 150 at the median (149 to 151) | |
+| `make typical` in a fresh clone with an empty HOME, commit f4bb226, on the 2.0 GHz machine of that run | 267 s | 2 min 53 s |
 
-Each bench's core-seconds below come from one run of its deck at tt from the same CI run, alone with ngspice on one thread, except `pa_tran` (the median above). The CI column multiplies them by the runs that CI makes, faults included.
+Each bench's core-seconds below come from one run of its deck at tt from the same CI run, with ngspice on one thread and at most eight runs at a time on the otherwise idle machine, except `pa_tran` (the median above); `model_cmp` is the sum of its three ngspice runs. Eight `pa_tran` runs at a time read 56.4 to 56.8 s, so running them side by side moves these figures by about 2 %. The CI column multiplies them by the runs that CI makes, faults included.
 
 | Bench | Core-seconds, one run at tt | Runs in CI | Core-minutes in CI, at those times |
 |---|---|---|---|
-| `pa_tran` | 109.5 | 20 (16 in `signoff/pa.toml`, 3 crossings, 1 fault) | 36.5 |
-| `det_acc` | 114.5 | 40 (10 samples at 4 corners) | 76.3 |
-| `ctrl_cosim` | 446.7 | 4 | 29.8 |
-| `startup` | 113.6 at 0.85 V, 121.4 at 0.9 V | 8 | 15.7 |
-| `model_cmp` | 111.7 | 5 (4, and 1 fault) | 9.3 |
-| `no_drive` | 13.5 | 34 (4, and 30 crossing samples) | 7.7 |
+| `pa_tran` | 55.5 | 20 (16 in `signoff/pa.toml`, 3 crossings, 1 fault) | 18.5 |
+| `det_acc` | 59.2 | 40 (10 samples at 4 corners) | 39.5 |
+| `ctrl_cosim` | 219.5 | 4 | 14.6 |
+| `startup` | 50.3 at 0.85 V, 63.4 at 0.9 V | 8 | 7.6 |
+| `model_cmp` | 59.8 | 5 (4, and 1 fault) | 5.0 |
+| `no_drive` | 6.7 | 34 (4, and 30 crossing samples) | 3.8 |
 | `input_loop` | 0.3 | 4 | 0.0 |
-| Total of the benches | | | 175.3 |
+| `pa_tran_hp` | 102.2 at 1.5 V | 16 (12 at 1.4, 1.5 and 1.6 V, 3 mismatch phases, 1 fault) | 27.3 |
+| `det_acc_hp` | 183.8 | 4 | 12.3 |
+| `startup_hp` | 115.6 at 1.6 V | 4 | 7.7 |
+| `no_drive_hp` | 11.7 at 1.6 V | 4 | 0.8 |
+| Total of the benches | | | 136.9 |
 
-The benches alone come to 96 `pa_tran` runs, and the rest of the CI run's user time (55 core-minutes) is the simulators running eight at a time, the digital flow, layout, extraction, DRC, LVS and the tests. The d65454e run's ratio of 91 used a `pa_tran` time of 138.35 s that the runs above do not reproduce, so the budget stands open in `signoff/pending` with this run's figure. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
+At those times the benches alone come to 148 `pa_tran` runs, 96 of them the base mode's and 52 the high-power mode's. That total is within 2.1 core-minutes of the whole run's user time, although the run also holds the digital flow, layout, extraction, DRC, LVS and the tests; the benches' runs at the other corners were not timed, and they need not take as long as the tt run. The rest of the run was not timed on its own. The machine of this run is not the 2.0 GHz machine of the earlier runs (126 times there at commit f4bb226), so the two ratios are not one trend. The budget stands open in `signoff/pending`. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
 
 ## Commands
 
@@ -104,14 +148,16 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | `make flow` | takes the controller (`rtl/pa_ctrl.sv`) through the stock OpenROAD flow and prints its violations and slacks ([doc/flow.md](doc/flow.md)) |
 | `make model` | compiles `models/pa_model.va` with OpenVAF into `build/models/pa_model.osdi` |
 | `make model-records` | the records too long for CI, on the model: fits it at tt, slow_cold, slow_hot and fast_cold with `model_cmp`, then runs it over the drain supply (0.5 to 0.9 V) and the load (35 to 70 ohm) and writes [doc/model_records.md](doc/model_records.md) and its plot (`RECORD_JOBS`, default 4, model runs at once) |
-| `make mismatch` | 3:1 at eight reflection phases at every corner on the extracted core, written with its misses into [doc/mismatch.md](doc/mismatch.md) (32 transients, 79 core-minutes and 13.5 minutes on 8 cores here) |
+| `make mismatch` | 3:1 at eight reflection phases at every corner on the extracted core, written with its misses into [doc/mismatch.md](doc/mismatch.md) (32 transients, 79 core-minutes and 13.5 minutes on the 8 cores of the 2.0 GHz machine) |
+| `make hp-records` | the high-power mode's records too long for CI: the detector with 10 mismatch samples and 3:1 at eight phases, at every corner, written with their misses into [doc/detector_hp.md](doc/detector_hp.md) and [doc/mismatch_hp.md](doc/mismatch_hp.md) |
+| `make hp-crossings` | the high-power mode's `pa_tran_hp` and `no_drive_hp` at the six crossings of passive and transistor corners at 1.4, 1.5 and 1.6 V, run once; the figures are in [doc/crossings.md](doc/crossings.md) |
 | `make test` | runs the pytest cases, builds and extracts the drawn blocks, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap). Seven blocks are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn. The areas are the drawn outlines, whose `BLOCK.area_um2` figures `signoff run signoff/BLOCK.toml` printed in the clean-clone `.ci/run` of commit f4bb226.
+Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap), and `circuits/pa_top_hp.spice` does the same for the high-power mode. Seven blocks of the base mode are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn. The areas are the drawn outlines, whose `BLOCK.area_um2` figures `signoff run signoff/BLOCK.toml` printed in the clean-clone `.ci/run` of commit f4bb226 (the layouts have not changed since). None of the high-power mode's own blocks is drawn yet.
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|
@@ -137,6 +183,12 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |
 | `det_pair` | diode-connected rectifier and its unexcited replica | vss |
 | `det_buf` | source-follower pair | vss |
+| `pa_drvlast_hp` | high-power mode: `pa_drvlast` with three devices a side | pgnd |
+| `pa_gate_hp` | high-power mode: `pa_gate` with 44 pF of coupling and a 1.5 times wider clamp | pgnd |
+| `pa_switch_casc` | high-power mode: 4.0 mm lower and 4.0 mm upper sg13_hv NMOS, the upper ones in an isolated p-well with their gate on 15 pF fed from the bias through 1 kohm | pgnd |
+| `pa_casc_bias` | high-power mode: cross-coupled voltage doubler clocked by the last stage, about 2 V, off while `pa_en` is low | pgnd |
+| `pa_outcaps_hp` | high-power mode: the base mode's series and trap capacitors, vdrain decoupling on hv MOS and 118 pF of MIM | pgnd |
+| `det_peak_hp` | high-power mode: `det_peak` with a divider for readings of 0.8 to 1.6 V drain supply | vss |
 
 ## Top-level ports
 
@@ -165,17 +217,21 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 | `switch_char` | the switch at the gate levels of the whole circuit: r_on, saturation current, peak channel current, shunt capacitance (no row) |
 | `model_cmp` | command bench: fits the Verilog-A model to the extracted switch and the gate waveform of the whole circuit, then the output power of the model and of the transistors at 0.8 V and their difference ([doc/model.md](doc/model.md)) |
 | `ctrl_cosim` | `pa_ctrl` in Icarus through d_cosim driving the whole circuit: time from the reading settling to `det_ready` |
+| `pa_tran_hp` | high-power mode: output power, efficiencies and supply powers as `pa_tran`, the drain-source, gate-drain and gate-source peaks of each stacked device, the drain against pgnd, the largest lv voltage with the doubler's terminals, the cascode bias's and the upper gate's extremes |
+| `det_acc_hp` | high-power mode: detector error over the steps 0.8 to 1.6 V after the trim at 1.4 V |
+| `startup_hp` | high-power mode: start-up time, the stack's peaks over the burst, the drain current and the upper gate while disabled |
+| `no_drive_hp` | high-power mode: supply currents with `pa_en` high and no carrier |
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| `circuits/` | one subcircuit a block, and `pa_top.spice` |
+| `circuits/` | one subcircuit a block, and the two tops `pa_top.spice` and `pa_top_hp.spice` |
 | `layout/` | one Magic script a drawn block, the finger merge of the extracted netlists, the rails' calculation and the picture script |
 | `rtl/` | the enable sequencer `pa_ctrl.sv` |
 | `models/` | the Q 15 inductor model, the Verilog-A model of the PA and its top level |
 | `benches/` | ngspice decks and the test fixture |
-| `becsynth/` | sizing script, tester procedure, detector law, waveform measurements and the mismatch records |
+| `becsynth/` | sizing script, tester procedure, detector laws of both modes, waveform measurements and the mismatch and detector records |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, datasheet, design run, failure notes, layout notes and pictures |

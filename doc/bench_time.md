@@ -2,11 +2,28 @@
 
 CI is sized as a ratio: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt, measured alone on the same machine. The README's run-time table gives both figures and each bench's core-seconds. The sections below say what each cut was checked against, newest first.
 
+## Timed on commit 337e9df
+
+The clean-clone `.ci/run` of commit 337e9df, with both modes, used 8,340 s of user time on a 2.6 GHz machine of 8 cores, not the 2.0 GHz machine of the run below. Seven `pa_tran` runs at tt on its deck, timed alone one after another right after it, took 55.31 to 56.14 s (median 55.48 s), so the run stands at 150 times one `pa_tran` run and misses the budget of 100. At those times the benches make 148 `pa_tran` runs: `det_acc` 43, `pa_tran_hp` 29, `pa_tran` 20, `ctrl_cosim` 16, `det_acc_hp` 13, `startup` 8, `startup_hp` 8, `model_cmp` 5, `no_drive` 4 and `no_drive_hp` 1. On this machine the benches' ngspice runs take about half their time on the earlier one, while the ratio rose, so the earlier ratio of 126 cannot be compared with it bench by bench. No cut of the base mode's benches was made since commit f4bb226, and the three cuts listed under it are still untried.
+
 ## Timed on commit f4bb226
 
 The clean-clone `.ci/run` of commit f4bb226 used 13,823 s of user time. Seven `pa_tran` runs at tt on its deck, timed alone one after another right after it, took 101.5 to 129.3 s (median 109.5 s), so the run stands at 126 times one `pa_tran` run and misses the budget of 100. The d65454e run's ratio of 91 rested on one `pa_tran` time of 138.35 s, which these runs do not reproduce. The README's run-time table gives each bench's core-seconds.
 
 At those times the benches alone make 96 `pa_tran` runs: `det_acc` 42, `pa_tran` 20, `ctrl_cosim` 16, `startup` 9, `model_cmp` 5 and `no_drive` 4. The other 55 core-minutes are the simulators running eight at a time, the digital flow, layout, extraction, DRC, LVS and the tests. The budget therefore needs cuts inside the benches whose run count is fixed (10 detector samples at four corners, the controller at four corners). These have not been tried yet: starting the carrier in `ctrl_cosim` shortly before the enable edge, so that the disabled first 70 ns run on long time steps; releasing the reset and the requests in `ctrl_cosim` at the first clock edge (about 20 ns less); and one transient for the trim and the stepped runs of `det_acc` where the corner's temperature is 27 C.
+
+## High-power mode
+
+The mode's benches follow the base mode's decks. Each figure below comes from `signoff sim` or from a run folder of the clean-clone `.ci/run` of commit 337e9df rerun by hand with only its `tran` line changed, with the mode's own blocks as schematics.
+
+| Bench | Setting | Checked against |
+|---|---|---|
+| `pa_tran_hp` | `tran 2p 90n 79n`, as `pa_tran` | a 150 ns run at 1.5 V: at slow_cold 15.943 against 15.988 dBm and 50.70 against 51.16 % drain efficiency, at slow_hot 15.056 against 15.068 dBm and 45.64 against 45.83 %. The stack's peaks still rise after 90 ns while the upper gate settles: the drain-source peak reads 2.456 against 2.396 V at slow_cold and 2.291 against 2.244 V at slow_hot, the gate peak 2.041 against 1.977 V and 1.890 against 1.842 V. The stress rows therefore read about 0.06 V low at the slow corners; fast_cold, where they bind (2.994 V against 3.3 V), was not run longer |
+| `det_acc_hp` | first step 80 ns and trim run 100 ns after the operating point, 15 ns steps | runs with the first step at 150 ns, 25 ns steps and a 150 ns trim run, on the switch of the state before the upper gate's feed went from 2 to 1 kohm: err_db moved by +0.011 dB at slow_cold, -0.034 dB at slow_hot, +0.002 dB at tt and 0.000 dB at fast_cold |
+| `startup_hp` | burst from 10 to 135 ns, `tran 3p 145n` | the slowest start-up, 86.7 ns at slow_cold and 1.6 V, so the burst is 1.44 times it. With 2 kohm in the upper gate's feed the output at slow_cold was still moving 0.35 dB in the last 5 ns of this burst, and the post script stopped the run (design review P8) |
+| `no_drive_hp` | as `no_drive` | not checked on its own; the idle drain current is 0.003 to 0.22 uA |
+
+The mode adds 48 core-minutes at tt times to CI (README, Run time). Its detector set with 10 mismatch samples (about 40 runs of 184 core-seconds at tt), its eight-phase sweeps at every corner and its crossings are make targets outside CI, as the design review's case P4 planned.
 
 ## Drive path drawn
 

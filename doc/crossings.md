@@ -2,6 +2,21 @@
 
 The crossings are the corners that the specification's ranges allow beyond the four corners of the sign-off: best-case passives against slow transistors and worst-case passives against fast ones, at both ends of the temperature range, and fast transistors at 85 C at both vdd limits. Slow and cold (ss, 1.14 V, -40 C) is the sign-off's own `slow_cold` corner. The kit moves rhigh by 25 %, rppd by 10 % and the MIM by 10 % between its corners, independently of the MOS corner.
 
+## High-power mode
+
+`make hp-crossings` ran `pa_tran_hp` and `no_drive_hp` once at the six crossings, on commit 337e9df with the documents of this page uncommitted, at 1.4, 1.5 and 1.6 V drain supply (`signoff sim signoff/crossings/hp.toml pa_tran_hp no_drive_hp --corner CROSSING --at vdrain=1.4,1.5,1.6`). The mode's own blocks are schematics and the drawn shared blocks are extracted. Each cell gives the figures at 1.4, 1.5 and 1.6 V; the stress columns are the largest of the three.
+
+| Crossing | Output power (dBm) | Drain efficiency (%) | Drain-source peak of either device (V) | Gate peak of either device (V) | lv devices (V) | Lowest bias (V) | Idle drain current (uA) |
+|---|---|---|---|---|---|---|---|
+| ss_bcs_hot | 14.08, 14.67, 15.22 | 46.0, 46.6, 46.9 | 2.397 | 2.001 | 1.207 | 1.828 | 0.27 |
+| ss_bcs_cold | 14.88, 15.50, 16.08 | 50.9, 51.5, 51.9 | 2.567 | 2.158 | 1.240 | 1.819 | 0.003 |
+| ff_wcs_cold | 15.94, 16.60, 17.22 | 43.8, 46.0, 47.7 | 2.946 | 2.537 | 1.315 | 2.081 | 0.07 |
+| ff_wcs_hot | 15.34, 16.01, 16.62 | 40.4, 42.5, 44.2 | 2.794 | 2.392 | 1.304 | 2.077 | 1.40 |
+| ff_hot_low | 14.76, 15.40, 15.98 | 43.3, 45.0, 46.3 | 2.660 | 2.283 | 1.186 | 1.840 | 0.93 |
+| ff_hot_high | 14.91, 15.58, 16.20 | 39.0 (miss), 41.4, 43.4 | 2.852 | 2.449 | 1.304 | 2.039 | 1.51 |
+
+The output power at 1.5 V holds at least 14.67 dBm (ss_bcs_hot) against the 14.5 dBm of hp_pout, every stress figure stays inside its rating, and the lowest bias is 1.819 V against hp_cascode_bias's 1.8 V. One figure misses: the drain efficiency at ff_hot_high and 1.4 V is 39.0 % against the 40 % of hp_drain_efficiency. Fast devices at 85 C with the high vdd are the worst case for it, and ff_wcs_hot reads 40.4 % there, so the efficiency of the mode's fast and hot corners has little margin at the bottom of its supply range. It was not mended and stands in `signoff/pending` (hp_drain_efficiency_ff_hot_high) and in [failures/hp_crossing_efficiency.md](failures/hp_crossing_efficiency.md).
+
 ## Drive path drawn, at -6 and 0 dBm and into 3:1
 
 With all seven blocks drawn, `pa_tran` was run at every crossing on the extracted core of commit d65454e at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/crossings/passives.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0` for the four passive crossings, and the same with `signoff/crossings/fast_hot.toml` for ff_hot_low and ff_hot_high). The stresses at 0.9 V are the larger of the two drives.

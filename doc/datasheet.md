@@ -250,6 +250,10 @@ The pictures are drawn by `make layout-png` from the GDS of `make layout`.
 
 ![pa_outcaps layout](layout_pa_outcaps.png)
 
+## High-power mode
+
+This datasheet covers the base mode, `pa_top`. The high-power mode, `pa_top_hp`, has the same pins and runs from a 1.4 to 1.6 V drain supply (0.8 to 1.6 V in test mode, trim at 1.4 V and 27 C with its own detector law). On the schematic of its own blocks it delivers 15.07 dBm at slow_hot and 15.87 dBm at tt at 1.5 V, with at least 42.4 % drain efficiency at 1.4 and 1.6 V and 32.4 % overall efficiency at tt, and every hv device stays at or under 3.02 V into 50 ohm, the start-up burst included, and 3.30 V into 3:1 at 1.6 V (clean-clone `.ci/run` of commit 337e9df and `make hp-records`). Its design and figures are in [hp_mode.md](hp_mode.md); none of its own blocks is drawn yet, so no figure of it is an extracted one.
+
 ## Test mode
 
 In test mode the tester reads the detector at five drain supplies after trimming its gain at one point. The trim is taken once at 27 C, 1.2 V on vdd and 0.8 V on vdrain, and it scales the detector law of `becsynth/detector_law.csv`, which gives output power against the reading. The law is interpolated in amplitude (the square root of power), which is nearly linear in the reading and extrapolates past its ends.
