@@ -115,7 +115,7 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | one `pa_tran` run at tt and 0.8 V alone, on that run's deck, seven runs one after another | 55.31 to 56.14 s, median 55.48 s | |
 | ratio | 150 at the median (149 to 151) | |
 | clean-clone `.ci/run`, empty HOME, commit 9fd76e3 (documents and one shared measure helper on top of 337e9df; every row figure the same) | 8,283 s (138.0 core-minutes), 149 times the same median | 25 min 9 s |
-| `make typical` in a fresh clone with an empty HOME, commit f4bb226, on the 2.0 GHz machine of that run | 267 s | 2 min 53 s |
+| `make typical` in a fresh clone with an empty HOME, commit 6b8772e, while the last clean-clone `.ci/run` below was starting beside it | 165.7 s | 1 min 54 s |
 
 Each bench's core-seconds below come from one run of its deck at tt from the same CI run, with ngspice on one thread and at most eight runs at a time on the otherwise idle machine, except `pa_tran` (the median above); `model_cmp` is the sum of its three ngspice runs. Eight `pa_tran` runs at a time read 56.4 to 56.8 s, so running them side by side moves these figures by about 2 %. The CI column multiplies them by the runs that CI makes, faults included.
 
@@ -142,7 +142,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (2 min 53 s of wall time in a fresh clone with an empty HOME, commit f4bb226) |
+| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (1 min 54 s of wall time in a fresh clone with an empty HOME, commit 6b8772e) |
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
