@@ -362,9 +362,71 @@ def hp_start_figures(path, enable_s, disable_s, off_until_s):
     return figures
 
 
+STOP_VECTORS = ["drain", "gate", "pgnd", "last_out", "idrain"]
+HP_STOP_VECTORS = STOP_VECTORS + ["mid", "gate2"]
+
+# gate level counted as resting at pgnd
+REST_V = 0.1
+
+
+def read_stop_times(path):
+    """Carrier stop and fade times, in seconds, from the bench's own note."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    fields = open(path).read().split()
+    if len(fields) != 4 or fields[0] != "stop_ns" or fields[2] != "fade_ns":
+        raise MeasureError(f"{path}: expected 'stop_ns N fade_ns N'")
+    try:
+        stop_ns, fade_ns = float(fields[1]), float(fields[3])
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {' '.join(fields)!r}") from None
+    if stop_ns <= 0 or fade_ns < 0:
+        raise MeasureError(f"{path}: stop_ns must be positive and fade_ns not negative")
+    return stop_ns * 1e-9, fade_ns * 1e-9
+
+
+def stop_figures(path, stop_s, fade_s, vectors=None):
+    """Switch peaks from the carrier's stop on, and the time its gate takes to rest.
+
+    gate_rest_ns is counted from the end of the carrier (the stop plus the
+    fade) to the last instant that the gate stands above REST_V, and is 0
+    when the gate rests before the carrier ends."""
+    time, column = read_columns(path, vectors or STOP_VECTORS)
+    end_s = stop_s + fade_s
+    if not time[0] < stop_s <= end_s < time[-1]:
+        raise MeasureError("the carrier's stop and end do not fit the record")
+    if time[-1] - end_s < 10e-9:
+        raise MeasureError("less than 10 ns of record after the carrier's end")
+    after = time >= stop_s
+    drain_source = column["drain"] - column["pgnd"]
+    gate_source = column["gate"] - column["pgnd"]
+    gate_drain = column["drain"] - column["gate"]
+
+    # last instant above the rest level
+    above = np.nonzero(after & (gate_source > REST_V))[0]
+    if len(above) and above[-1] == len(time) - 1:
+        raise MeasureError(f"the gate is still above {REST_V} V at the end of the record")
+    last_above = time[above[-1]] if len(above) else stop_s
+    return {
+        "stop_vds_peak": float(drain_source[after].max()),
+        "stop_vgd_peak": float(gate_drain[after].max()),
+        "gate_rest_ns": max(0.0, (last_above - end_s) * 1e9),
+    }
+
+
+def hp_stop_figures(path, stop_s, fade_s):
+    """Stop figures of the high-power mode with the stack's peaks from the stop on."""
+    figures = stop_figures(path, stop_s, fade_s, HP_STOP_VECTORS)
+    time, column = read_columns(path, HP_STOP_VECTORS)
+    peaks = stack_peaks(column, time >= stop_s)
+    figures["hv_vds_stop_peak"] = max(peaks["vds_lower"], peaks["vds_upper"])
+    figures["hv_gate_stop_peak"] = max(peaks["vgd_lower"], peaks["vgd_upper"], peaks["vgs_lower"], peaks["vgs_upper"])
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m becsynth.measure", description=__doc__)
-    parser.add_argument("bench", choices=["pa_tran", "startup", "pa_tran_hp", "startup_hp"])
+    parser.add_argument("bench", choices=["pa_tran", "startup", "pa_tran_hp", "startup_hp", "carrier_stop", "carrier_stop_hp"])
     parser.add_argument("--data", help="data file (default: the bench's file in $SIGNOFF_DIR)")
     parser.add_argument("--enable-ns", type=float, default=10.0)
     parser.add_argument("--disable-ns", type=float, default=95.0)
@@ -386,6 +448,10 @@ def main(argv=None):
             figures = hp_tran_figures(path)
         elif args.bench == "startup":
             figures = start_figures(path, *window)
+        elif args.bench in ("carrier_stop", "carrier_stop_hp"):
+            times = os.path.join(os.path.dirname(path), f"{args.bench}_times.txt")
+            measure = stop_figures if args.bench == "carrier_stop" else hp_stop_figures
+            figures = measure(path, *read_stop_times(times))
         else:
             figures = hp_start_figures(path, *window)
     except MeasureError as error:

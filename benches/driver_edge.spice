@@ -19,7 +19,7 @@ Xlgnd pgnd 0 ind_q15 l=0.2n
 Vsig drive pgnd pulse(0 {vdd} {0.85 * period} {ramp} {ramp} {period / 2 - ramp} {period})
 Rsig drive in 200
 
-Xdut in out vdd pgnd pa_driver
+Xdut in out hold vdd pgnd pa_driver
 
 * last stage with the gate's load
 * 29 pF of coupling in series with the switch's 9 pF gate, the restorer's

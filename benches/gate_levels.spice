@@ -14,19 +14,18 @@ Xlgnd pgnd 0 ind_q15 l=0.2n
 Vdrive drive pgnd pulse(0 {vdd} 0 {drive_rise} {drive_fall} {drive_high} 512.82p)
 Xlast drive in vdd pgnd pa_drvlast
 
-* enabled restorer into the switch's gate
+* enabled restorer into the switch's gate, hold low as with a carrier present
 * 9 pF is the switch's gate charge per volt over the drive swing, Miller
 * charge of the drain included.
 Ven en vdd 0
-Xdut in gate en vdd pgnd pa_gate
+Xdut in gate en pgnd vdd pgnd pa_gate
 Cgate gate pgnd 9p
 
 .control
 save gate pgnd xdut.ref
 
-* Run 80 ns from the operating point. The reference starts only when the
-* drive toggles and settles within about 25 ns, and a 160 ns run moved the
-* figures by less than 0.1 mV.
+* Run 80 ns from the operating point. The reference settles within about
+* 25 ns, and a 160 ns run moved the figures by less than 0.1 mV.
 let period = 512.82e-12
 let stop = 80e-9
 let cycles = 10

@@ -19,7 +19,7 @@ Cpad rf_in 0 150f
 * load the input stage with the driver and the last stage
 Xsupply vdd vdd_quiet vss pa_supply
 Xinput rf_in vdd in_out vdd_quiet vss pa_input
-Xdriver in_out drv_out vdd pgnd pa_driver
+Xdriver in_out drv_out hold vdd pgnd pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast
 
 * inject test currents at both ends of each feedback path

@@ -7,10 +7,15 @@
 * vdd, so they have real edges and a real drive.
 .subckt pa_fixture rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 + vdd_board vdrain_board pa_en_board det_en_board
-+ rf_amp=0.6325 drive_dbm=0 rload=50 vswr=1 load_deg=0
++ rf_amp=0.6325 drive_dbm=0 rload=50 vswr=1 load_deg=0 stop_ns=1e9 fade_ns=0
 
 * RF source
-Vrf rf_src 0 dc 0 sin(0 {rf_amp*pwr(10, drive_dbm/20)} 1.95e9)
+* The carrier ends at stop_ns, at once or falling linearly to nothing over
+* fade_ns, as a transmitter ends its burst.
+.param stop_s = {stop_ns*1e-9}
+.param fade_s = {max(fade_ns*1e-9, 1e-15)}
+Brf rf_src 0 v = {rf_amp*pwr(10, drive_dbm/20)} * sin(6.28318530717959*1.95e9*time)
++ * (time < {stop_s} ? 1 : max(0, 1 - (time - {stop_s})/{fade_s}))
 Rrf rf_src rf_in 50
 Cpad_in rf_in 0 150f
 

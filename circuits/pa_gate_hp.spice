@@ -1,6 +1,6 @@
 * Gate coupling and DC restorer of the high-power mode
 
-.subckt pa_gate_hp in gate en vdd pgnd
+.subckt pa_gate_hp in gate en hold vdd pgnd
 * pa_gate scaled by 1.5 for the 4.0 mm lower device of pa_switch_casc. The
 * lower device sees only the middle node, so the 0.35 V low level that the
 * base switch needs against its gate-drain rating is kept for the same
@@ -19,17 +19,6 @@ Xcc6 gate in cap_cmim w=70u l=70u
 XMenp en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMenn en_b en pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 
-* drive sense
-* Every high half-cycle of the drive discharges idle. While the last stage
-* rests low, as it does with no drive and while disabled, idle rises to vdd and
-* turns the reference off, so the gate rests at pgnd and the switch draws only
-* its off-state leakage. The reference then starts only when the drive
-* arrives, which lengthens start-up by about 15 ns at slow_cold.
-XMdet idle in pgnd pgnd sg13_lv_nmos w=2u l=0.13u
-Xpu vdd idle pgnd rhigh w=0.5u l=34u      ; 110 kohm, idle creeps up by less than 20 mV a carrier cycle
-Xcidle idle pgnd cap_cmim w=10u l=10u     ; 0.15 pF
-XMidlen idle en vdd vdd sg13_lv_pmos w=1u l=0.13u
-
 * clamp reference
 * The replica is the switch's hv device in weak inversion, with its gate on a
 * tap of a divider across it, so the reference stands at 1.48 times its
@@ -40,12 +29,14 @@ XMidlen idle en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * rating into a mismatched load. Every resistor here and in the pull-down is
 * rppd, so the levels rest on ratios and the absolute sheet resistance only
 * moves the currents.
-XMrefen top idle vdd vdd sg13_lv_pmos w=8u l=0.13u
+* hold from the driver's drive sense turns the reference off, so the gate
+* rests at pgnd whenever the carrier is missing.
+XMrefen top hold vdd vdd sg13_lv_pmos w=8u l=0.13u
 Xrtop top ref pgnd rppd w=0.5u l=4.2u     ; 2.2 kohm, the reference settles about 15 ns after the drive arrives
 XMrep ref tap pgnd pgnd sg13_hv_nmos w=160u l=0.45u ng=16   ; 0.6 to 1 uA/um, deep enough for the hv threshold to dominate
 Xra ref tap pgnd rppd w=0.5u l=28u        ; 14.4 kohm
 Xrb tap pgnd pgnd rppd w=0.5u l=59u       ; 30 kohm, with the resistor above the 1.48 ratio
-XMrefoff ref idle pgnd pgnd sg13_lv_nmos w=1u l=0.13u
+XMrefoff ref hold pgnd pgnd sg13_lv_nmos w=8u l=0.13u ng=2
 Xcref ref pgnd cap_cmim w=32u l=32u       ; 1.5 pF against the clamp's gate kick
 
 * clamp and weak pull-down
@@ -55,6 +46,7 @@ Xcref ref pgnd cap_cmim w=32u l=32u       ; 1.5 pF against the clamp's gate kick
 XMclamp vdd ref gate pgnd sg13_lv_nmos w=240u l=0.13u ng=48
 Xpd gate pgnd pgnd rppd w=0.75u l=4.7u     ; 1.7 kohm, 1.5 times the base mode's current for 1.5 times the coupling capacitor
 
-* pull-down while disabled
+* pull-downs while disabled and while held
 XMoff gate en_b pgnd pgnd sg13_hv_nmos w=30u l=0.45u ng=6
+XMhold gate hold pgnd pgnd sg13_lv_nmos w=120u l=0.13u ng=24   ; 1.5 times pa_gate's for 1.5 times the coupling
 .ends pa_gate_hp

@@ -21,9 +21,9 @@ Xsupply vdd vdd_quiet vss pa_supply
 * the last stage, so their crowbar and gate currents close on die through the
 * vdd decoupling instead of through the vss and pgnd bond wires.
 Xinput rf_in pa_en in_out vdd_quiet vss pa_input
-Xdriver in_out drv_out vdd pgnd pa_driver
+Xdriver in_out drv_out hold vdd pgnd pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast
-Xgate last_out gate pa_en vdd pgnd pa_gate
+Xgate last_out gate pa_en hold vdd pgnd pa_gate
 
 * switch and load network
 Xswitch gate drain pgnd pa_switch

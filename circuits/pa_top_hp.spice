@@ -19,9 +19,9 @@ Xsupply vdd vdd_quiet vss pa_supply
 
 * drive chain, shared with pa_top up to the last stage
 Xinput rf_in pa_en in_out vdd_quiet vss pa_input
-Xdriver in_out drv_out vdd pgnd pa_driver
+Xdriver in_out drv_out hold vdd pgnd pa_driver
 Xdrvlast drv_out last_out vdd pgnd pa_drvlast_hp
-Xgate last_out gate pa_en vdd pgnd pa_gate_hp
+Xgate last_out gate pa_en hold vdd pgnd pa_gate_hp
 
 * cascoded switch, its bias and the load network
 Xswitch gate drain bias pgnd pa_switch_casc

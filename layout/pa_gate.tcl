@@ -106,7 +106,8 @@ proc write_gds_cell {path cell shapes} {
 # The coupling MIMs form a 2 x 2 array on the west, with their bottom plates
 # (in) abutting on Metal5 and their top plates (gate) merged on TopMetal1. The
 # restorer stands in a column on the east between the array and the supply
-# spines. The gate strap leaves the array eastwards over the clamp row.
+# spines. The gate strap leaves the array eastwards over the clamp row and the
+# hold row.
 set cc_size 70.0
 set cc_plate [expr {$cc_size + 1.2}]
 set array [expr {2 * $cc_plate}]
@@ -125,44 +126,40 @@ set x_clamp [expr {$x0 + 2.0}]
 set x_pd [expr {$x0 + 20.0}]
 set x_off [expr {$x0 + 22.8}]
 set y_row1 38.4
+set x_hold [expr {$x0 + 18.0}]
+set y_hold 46.8
 set x_rtop [expr {$x0 + 1.8}]
 set x_ra [expr {$x0 + 4.2}]
 set x_rb [expr {$x0 + 6.6}]
 set x_rep [expr {$x0 + 9.2}]
 set x_refoff [expr {$x0 + 24.6}]
-set y_row2 47.5
+set y_row2 55.4
 set x_refen [expr {$x0 + 1.0}]
-set y_refen 60.0
-set x_det [expr {$x0 + 1.0}]
-set y_det 72.0
-set x_idlen [expr {$x0 + 15.6}]
+set y_refen [expr {$y_row2 + 12.5}]
 set x_enp [expr {$x0 + 18.2}]
 set x_enn [expr {$x0 + 21.6}]
-set x_pu [expr {$x0 + 25.8}]
-set y_row3 61.0
-set x_cidle [expr {$x0 + 8.2}]
-set y_cidle 72.0
+set y_row3 [expr {$y_row2 + 13.5}]
 set cref_size 32.0
 set x_cref [expr {$x0 + 0.6}]
 
 # routing channels
 set trunk [list [expr {$x0 + 0.2}] [expr {$x0 + 1.2}]]
 set en_b_track [list [expr {$x0 + 28.0}] [expr {$x0 + 28.4}]]
-set idle_track [list [expr {$x0 + 28.8}] [expr {$x0 + 29.2}]]
-set vdd_bus {59.75 60.25}
-set en_bus {65.9 66.5}
-set en_b_bus {67.2 67.7}
-set idle_bus {69.95 70.45}
+set hold_track [list [expr {$x0 + 28.8}] [expr {$x0 + 29.2}]]
+set hold_riser [list [expr {$x0 + 12.0}] [expr {$x0 + 13.0}]]
+set vdd_bus [list [expr {$y_refen - 0.25}] [expr {$y_refen + 0.25}]]
+set en_bus [list [expr {$y_row3 + 4.9}] [expr {$y_row3 + 5.5}]]
+set en_b_bus [list [expr {$y_row3 + 6.2}] [expr {$y_row3 + 6.7}]]
+set hold_bus [list [expr {$y_row3 + 8.95}] [expr {$y_row3 + 9.45}]]
 
 # add the resistor implants
-# Magic's GDS output has no EXTBlock on rppd and rhigh and no nSD on rhigh,
-# so they come in as a read-only cell that gds write copies unchanged. Each
-# covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
+# Magic's GDS output has no EXTBlock on rppd, so it comes in as a read-only
+# cell that gds write copies unchanged. Each rectangle covers the resistor's
+# poly grown by 0.18 um, as the kit's own cells draw it.
 set implants {}
-foreach {x y length} [list $x_pd $y_row1 4.7 $x_rtop $y_row2 4.2 $x_ra $y_row2 28.0 $x_rb $y_row2 59.0 $x_pu $y_row3 34.0] {
+foreach {x y length} [list $x_pd $y_row1 4.7 $x_rtop $y_row2 4.2 $x_ra $y_row2 28.0 $x_rb $y_row2 59.0] {
     lappend implants [list 111 0 [expr {$x + 0.38}] [expr {$y + 0.38}] [expr {$x + 1.24}] [expr {$y + $length + 1.6}]]
 }
-lappend implants [list 7 0 [expr {$x_pu + 0.38}] [expr {$y_row3 + 0.38}] [expr {$x_pu + 1.24}] [expr {$y_row3 + 35.6}]]
 puts "pa_gate: writing the resistor implant cell"
 write_gds_cell pa_gate_implants.gds pa_gate_implants $implants
 gds readonly true
@@ -184,10 +181,9 @@ rect m6 0.8 0.8 [expr {$array - 0.8}] [expr {$array - 0.8}]
 # run the gate strap east to the edge
 rect m6 [expr {$array - 0.8}] $strap_y1 $right $strap_y2
 
-# place the reference capacitor and the idle capacitor
+# place the reference capacitor
 puts "pa_gate: placing the restorer"
 mim Xcref $x_cref 0 $cref_size
-mim Xcidle $x_cidle $y_cidle 10.0
 
 # place the clamp row under the gate strap
 # On the hv devices the generator's Metal2 of a strip with full via cover
@@ -199,6 +195,9 @@ device sg13_lv_nmos XMclamp $x_clamp $y_row1 [concat {w 5 l 0.13 nf 32 viasrc +4
 resistor rppd Xpd $x_pd $y_row1 4.7
 device sg13_hv_nmos XMoff $x_off $y_row1 [concat {w 5 l 0.45 nf 4 viasrc 60 viadrn 0} $gate_up]
 
+# place the hold pull-down under the strap, next to the pgnd spine
+device sg13_lv_nmos XMhold $x_hold $y_hold [concat {w 5 l 0.13 nf 16 viasrc +45 viadrn -45} $gate_down]
+
 # place the reference divider and the replica
 # Xra and Xrb set the 1.48 ratio, so they are drawn alike, side by side and
 # with their currents in the same direction.
@@ -206,40 +205,31 @@ resistor rppd Xrtop $x_rtop $y_row2 4.2
 resistor rppd Xra $x_ra $y_row2 28.0
 resistor rppd Xrb $x_rb $y_row2 59.0
 device sg13_hv_nmos XMrep $x_rep $y_row2 [concat {w 10 l 0.45 nf 16 viasrc -80 viadrn 0} $gate_down]
-device sg13_lv_nmos XMrefoff $x_refoff $y_row2 [concat {w 1 l 0.13 nf 1 viasrc 0 viadrn 100} $gate_up]
+device sg13_lv_nmos XMrefoff $x_refoff $y_row2 [concat {w 4 l 0.13 nf 2 viasrc 0 viadrn 100} $gate_up]
 device sg13_lv_pmos XMrefen $x_refen $y_refen [concat {w 8 l 0.13 nf 1 viasrc 0 viadrn 100 viagb 100} $gate_up]
 
-# place the drive sense and the enable inverter
-device sg13_lv_nmos XMdet $x_det $y_det [concat {w 2 l 0.13 nf 1 viasrc 0 viadrn 100} $gate_up]
-device sg13_lv_pmos XMidlen $x_idlen $y_row3 [concat {w 1 l 0.13 nf 1 viasrc 0 viadrn 100 viagb 100} $gate_up]
+# place the enable inverter
 device sg13_lv_pmos XMenp $x_enp $y_row3 [concat {w 2 l 0.13 nf 1 viasrc 0 viadrn 100 viagb 100} $gate_up]
 device sg13_lv_nmos XMenn $x_enn $y_row3 [concat {w 1 l 0.13 nf 1 viasrc 0 viadrn 100} $gate_up]
-resistor rhigh Xpu $x_pu $y_row3 34.0
 box 0um 0um 0um 0um
-
-# join the n-wells of the idle pull-up and the enable PMOS (NW.b)
-rect nwell [expr {$x_idlen - 0.46}] [expr {$y_row3 - 0.46}] [expr {$x_enp + 1.99}] [expr {$y_row3 + 3.55 + 0.46}]
 
 # substrate ties
 # Every p+ ring is pgnd. Metal1 rails along the rings' bottom sides and short
 # bridges join them, and each rail drops to the pgnd spine at its east end.
 puts "pa_gate: wiring pgnd and vdd"
-foreach y [list $y_row1 $y_row2 $y_row3] x1 [list $x_clamp $x_rtop $x_enn] {
+foreach y [list $y_row1 $y_hold $y_row2 $y_row3] x1 [list $x_clamp $x_hold $x_rtop $x_enn] {
     rect m1 [expr {$x1 - 0.1}] [expr {$y - 0.08}] [lindex $pgnd_spine 1] [expr {$y + 0.08}]
 }
-foreach y [list $y_row1 $y_row2 $y_row3] {
+foreach y [list $y_row1 $y_hold $y_row2 $y_row3] {
     stack 1 4 [expr {[lindex $pgnd_spine 0] + 0.1}] [expr {$y - 0.35}] [expr {[lindex $pgnd_spine 1] - 0.1}] [expr {$y + 0.35}]
 }
 rect m1 [expr {$x_rep + 2.0}] [expr {$y_row1 + 6.5}] [expr {$x_rep + 3.0}] [expr {$y_row2 + 0.1}]
-rect m1 [expr {$x_det + 1.5}] [expr {$y_det + 0.5}] [expr {$x_ra + 0.1}] [expr {$y_det + 1.5}]
 
 # tie sources to the rings
 foreach {x y strips length} [list \
         $x_off [expr {$y_row1 - 0.75}] {0 2 4} 0.83 \
         $x_refoff [expr {$y_row2 - 0.75}] {1} 0.51 \
         $x_refen [expr {$y_refen - 0.75}] {1} 0.51 \
-        $x_det [expr {$y_det - 0.75}] {1} 0.51 \
-        $x_idlen [expr {$y_row3 - 0.75}] {1} 0.51 \
         $x_enp [expr {$y_row3 - 0.75}] {1} 0.51 \
         $x_enn [expr {$y_row3 - 0.75}] {1} 0.51] {
     foreach k $strips {
@@ -250,6 +240,8 @@ foreach {x y strips length} [list \
 for {set k 0} {$k <= 16} {incr k 2} {
     set xs [expr {$x_rep + 0.51 + $k * 0.83}]
     rect m1 [expr {$xs - 0.13}] [expr {$y_row2 + 10.75}] [expr {$xs + 0.13}] [expr {$y_row2 + 11.55}]
+    set xs [expr {$x_hold + 0.51 + $k * 0.51}]
+    rect m1 [expr {$xs - 0.13}] [expr {$y_hold + 5.75}] [expr {$xs + 0.13}] [expr {$y_hold + 6.55}]
 }
 
 # tie the grounded resistor ends to their rings
@@ -260,29 +252,28 @@ rect m1 [expr {$x_rb + 0.58}] [expr {$y_row2 + 60.08}] [expr {$x_rb + 1.04}] [ex
 
 # drop the capacitors' bottom plates onto the pgnd spine
 rect via4 [expr {[lindex $pgnd_spine 0] + 0.1}] 0.1 [expr {[lindex $pgnd_spine 1] - 0.1}] [expr {$cref_size + 1.1}]
-set cidle_plate [expr {$y_cidle + 11.2}]
-rect m5 [expr {$x_cidle + 11.2}] [expr {$cidle_plate - 3.0}] [lindex $pgnd_spine 1] $cidle_plate
-rect via4 [expr {[lindex $pgnd_spine 0] + 0.1}] [expr {$cidle_plate - 2.9}] [expr {[lindex $pgnd_spine 1] - 0.1}] [expr {$cidle_plate - 0.1}]
 
 # draw the supply spines
 foreach spine [list $pgnd_spine $vdd_spine] {
     rect m4 [lindex $spine 0] 0 [lindex $spine 1] $top
 }
 
+# double the pgnd spine on Metal5
+# The hold pull-down's discharge returns to the pin along the spine, so a
+# Metal5 strap over both spines, tied to the pgnd spine alone, brings that
+# path from about 4 ohm down to about 1 ohm. The strap narrows to the pgnd
+# spine for the last 3 um, so the vdd pin stays open from above.
+set pgnd_strap [list [expr {$x0 + 28.0}] [expr {$x0 + 35.6}]]
+rect m5 [lindex $pgnd_strap 0] [expr {$cref_size + 0.7}] [lindex $pgnd_strap 1] [expr {$top - 3.0}]
+rect m5 [lindex $pgnd_strap 0] [expr {$top - 3.0}] [lindex $pgnd_spine 1] $top
+rect via4 [expr {[lindex $pgnd_spine 0] + 0.1}] [expr {$cref_size + 1.3}] [expr {[lindex $pgnd_spine 1] - 0.1}] [expr {$top - 0.1}]
+
 # vdd bus and the PMOS rings
 rect m3 [expr {$x_refen - 0.2}] [lindex $vdd_bus 0] [lindex $vdd_spine 1] [lindex $vdd_bus 1]
 rect via3 [expr {[lindex $vdd_spine 0] + 0.1}] [expr {[lindex $vdd_bus 0] + 0.1}] [expr {[lindex $vdd_spine 1] - 0.1}] [expr {[lindex $vdd_bus 1] - 0.1}]
 rect via2 [expr {$x_refen + 0.2}] [expr {$y_refen - 0.1}] [expr {$x_refen + 1.33}] [expr {$y_refen + 0.1}]
-foreach x [list $x_idlen $x_enp] {
-    rect m3 [expr {$x + 0.1}] [lindex $vdd_bus 0] [expr {$x + 1.43}] [expr {$y_row3 + 0.145}]
-    rect via2 [expr {$x + 0.2}] [expr {$y_row3 - 0.1}] [expr {$x + 1.33}] [expr {$y_row3 + 0.1}]
-}
-
-# take the pull-up's top end to the vdd spine
-set pu_top [expr {$y_row3 + 35.715}]
-pad_via $x_pu $pu_top 0
-rect m3 [expr {$x_pu + 0.6}] [expr {$pu_top - 0.8}] [lindex $vdd_spine 1] $pu_top
-rect via3 [expr {[lindex $vdd_spine 0] + 0.1}] [expr {$pu_top - 0.7}] [expr {[lindex $vdd_spine 1] - 0.1}] [expr {$pu_top - 0.1}]
+rect m3 [expr {$x_enp + 0.1}] [lindex $vdd_bus 0] [expr {$x_enp + 1.43}] [expr {$y_row3 + 0.145}]
+rect via2 [expr {$x_enp + 0.2}] [expr {$y_row3 - 0.1}] [expr {$x_enp + 1.33}] [expr {$y_row3 + 0.1}]
 
 # clamp drains to the vdd spine on the lower band
 # The clamp's drain strips have their vias on the lower half and its source
@@ -327,6 +318,38 @@ rect via3 [expr {$stack_x1 + 0.1}] [expr {$stack_y1 + 0.1}] [expr {$stack_x2 - 0
 rect via4 [expr {$stack_x1 + 0.1}] [expr {$stack_y1 + 0.1}] [expr {$stack_x2 - 0.1}] [expr {$stack_y2 - 0.1}]
 rect via5 [expr {$stack_x1 + 0.1}] [expr {$stack_y1 + 0.1}] [expr {$stack_x2 - 0.1}] [expr {$stack_y2 - 0.1}]
 
+# hold pull-down drains onto its gate band and up to the strap
+# The drain strips have their vias on the lower half and the source strips
+# (pgnd) on the upper half, as in the clamp row.
+puts "pa_gate: wiring the hold pull-down"
+set hold_gate_band [list [expr {$y_hold + 1.15}] [expr {$y_hold + 3.2}]]
+set hold_pgnd_band [list [expr {$y_hold + 3.55}] [expr {$y_hold + 5.6}]]
+for {set k 1} {$k < 16} {incr k 2} {
+    set xs [expr {$x_hold + 0.51 + $k * 0.51}]
+    rect via2 [expr {$xs - 0.1}] [expr {[lindex $hold_gate_band 0] + 0.05}] [expr {$xs + 0.1}] [expr {[lindex $hold_gate_band 1] - 0.05}]
+}
+set hold_x1 [expr {$x_hold + 0.82}]
+set hold_x2 [expr {$x_hold + 0.51 + 15 * 0.51 + 0.2}]
+set hold_y1 [lindex $hold_gate_band 0]
+set hold_y2 [lindex $hold_gate_band 1]
+foreach layer {m3 m4 m5} {
+    rect $layer $hold_x1 $hold_y1 $hold_x2 $hold_y2
+}
+foreach via {via3 via4 via5} {
+    rect $via [expr {$hold_x1 + 0.1}] [expr {$hold_y1 + 0.1}] [expr {$hold_x2 - 0.1}] [expr {$hold_y2 - 0.1}]
+}
+
+# hold pull-down sources east to the pgnd spine
+# The band widens once it clears the drain band, and Via3 drops it onto the
+# spine over its whole width.
+for {set k 0} {$k <= 16} {incr k 2} {
+    set xs [expr {$x_hold + 0.51 + $k * 0.51}]
+    rect via2 [expr {$xs - 0.1}] [expr {[lindex $hold_pgnd_band 0] + 0.05}] [expr {$xs + 0.1}] [expr {[lindex $hold_pgnd_band 1] - 0.05}]
+}
+rect m3 [expr {$x_hold + 0.31}] [lindex $hold_pgnd_band 0] [lindex $pgnd_spine 1] [lindex $hold_pgnd_band 1]
+rect m3 [expr {$x_hold + 9.2}] [expr {$y_hold + 1.5}] [lindex $pgnd_spine 1] [lindex $hold_pgnd_band 1]
+rect via3 [expr {[lindex $pgnd_spine 0] + 0.1}] [expr {$y_hold + 1.6}] [expr {[lindex $pgnd_spine 1] - 0.1}] [expr {[lindex $hold_pgnd_band 1] - 0.1}]
+
 # ref from the reference capacitor up the west trunk
 # TopVia1 stays 0.42 um inside TopMetal1, hence the 0.32 um inset of its area.
 puts "pa_gate: wiring the reference"
@@ -360,13 +383,15 @@ for {set k 1} {$k < 16} {incr k 2} {
     set xs [expr {$x_rep + 0.51 + $k * 0.83}]
     rect via2 [expr {$xs - 0.1}] [expr {[lindex $ref_band 0] + 0.1}] [expr {$xs + 0.1}] [expr {[lindex $ref_band 1] - 0.1}]
 }
-rect m3 [expr {[lindex $trunk 0] + 0.1}] [lindex $ref_band 0] [expr {$x_refoff + 0.71}] [lindex $ref_band 1]
+rect m3 [expr {[lindex $trunk 0] + 0.1}] [lindex $ref_band 0] [expr {$x_refoff + 1.73}] [lindex $ref_band 1]
 rect via3 [expr {[lindex $trunk 0] + 0.15}] [expr {[lindex $ref_band 0] + 0.1}] [expr {[lindex $trunk 1] - 0.15}] [expr {[lindex $ref_band 1] - 0.1}]
 
-# reference switch drain up to the ref band
-set xs_refoff [expr {$x_refoff + 0.51}]
-rect via2 [expr {$xs_refoff - 0.1}] [expr {$y_row2 + 0.85}] [expr {$xs_refoff + 0.1}] [expr {$y_row2 + 1.5}]
-rect m3 [expr {$xs_refoff - 0.2}] [expr {$y_row2 + 0.8}] [expr {$xs_refoff + 0.2}] [lindex $ref_band 1]
+# reference switch drains up to the ref band
+foreach k {0 2} {
+    set xs [expr {$x_refoff + 0.51 + $k * 0.51}]
+    rect via2 [expr {$xs - 0.1}] [expr {$y_row2 + 0.85}] [expr {$xs + 0.1}] [expr {$y_row2 + 1.5}]
+}
+rect m3 [expr {$x_refoff + 0.31}] [expr {$y_row2 + 0.8}] [expr {$x_refoff + 1.73}] [lindex $ref_band 1]
 
 # tap from the replica's gate bar to Xrb's bottom and Xra's top
 puts "pa_gate: wiring the tap and top"
@@ -394,56 +419,36 @@ rect m3 [expr {$xs_refen - 0.1}] $top_y [lindex $top_x 1] [expr {$top_y + 0.5}]
 rect via2 [expr {$xs_refen - 0.1}] [expr {$top_y + 0.05}] [expr {$xs_refen + 0.1}] [expr {$top_y + 0.45}]
 rect via3 [expr {[lindex $top_x 0] + 0.05}] [expr {$top_y + 0.05}] [expr {[lindex $top_x 1] - 0.05}] [expr {$top_y + 0.45}]
 
-# idle bus across the column
-puts "pa_gate: wiring idle, en and en_b"
-rect m3 [expr {$x_det + 0.4}] [lindex $idle_bus 0] [lindex $idle_track 1] [lindex $idle_bus 1]
-rect via3 [expr {[lindex $idle_track 0] + 0.05}] [expr {[lindex $idle_bus 0] + 0.05}] [expr {[lindex $idle_track 1] - 0.05}] [expr {[lindex $idle_bus 1] - 0.05}]
+# hold bus across the column and up to its pin
+puts "pa_gate: wiring hold, en and en_b"
+rect m3 [expr {$x_refen + 0.4}] [lindex $hold_bus 0] [lindex $hold_track 1] [lindex $hold_bus 1]
+rect via3 [expr {[lindex $hold_track 0] + 0.05}] [expr {[lindex $hold_bus 0] + 0.05}] [expr {[lindex $hold_track 1] - 0.05}] [expr {[lindex $hold_bus 1] - 0.05}]
+rect m3 [lindex $hold_riser 0] [lindex $hold_bus 0] [lindex $hold_riser 1] $top
 
 # reference enable gate up to the bus
 set refen_bar [expr {$y_refen + 8.755}]
 rect m2 $xs_refen $refen_bar [expr {$x_refen + 1.5}] [expr {$refen_bar + 0.29}]
 rect via2 [expr {$xs_refen}] [expr {$refen_bar + 0.045}] [expr {$xs_refen + 0.4}] [expr {$refen_bar + 0.245}]
-rect m3 [expr {$xs_refen - 0.05}] $refen_bar [expr {$xs_refen + 0.45}] [lindex $idle_bus 1]
+rect m3 [expr {$xs_refen - 0.05}] $refen_bar [expr {$xs_refen + 0.45}] [lindex $hold_bus 1]
 
-# sense drain down to the bus
-set xs_det [expr {$x_det + 0.51}]
-rect via2 [expr {$xs_det - 0.1}] [expr {$y_det + 0.9}] [expr {$xs_det + 0.1}] [expr {$y_det + 2.5}]
-rect m3 [expr {$xs_det - 0.1}] [lindex $idle_bus 0] [expr {$xs_det + 0.1}] [expr {$y_det + 2.55}]
+# hold down the east channel to the pull-down's gate bar
+set hold_bar [expr {$y_hold + 0.505}]
+rect m2 [expr {$x_hold + 0.51}] $hold_bar [lindex $hold_track 1] [expr {$hold_bar + 0.29}]
+rect via2 [expr {[lindex $hold_track 0] + 0.05}] [expr {$hold_bar + 0.045}] [expr {[lindex $hold_track 1] - 0.05}] [expr {$hold_bar + 0.245}]
+rect m3 [lindex $hold_track 0] [expr {$hold_bar - 0.1}] [lindex $hold_track 1] [expr {$hold_bar + 0.4}]
+rect via3 [expr {[lindex $hold_track 0] + 0.05}] [expr {$hold_bar - 0.05}] [expr {[lindex $hold_track 1] - 0.05}] [expr {$hold_bar + 0.35}]
+rect m4 [lindex $hold_track 0] [expr {$hold_bar - 0.1}] [lindex $hold_track 1] [lindex $hold_bus 1]
 
-# idle capacitor's top plate down to the bus
-set cidle_x1 [expr {$x_cidle + 3.2}]
-set cidle_x2 [expr {$x_cidle + 6.2}]
-rect m6 $cidle_x1 [expr {$y_cidle - 2.4}] $cidle_x2 [expr {$y_cidle + 1.0}]
-rect m5 $cidle_x1 [expr {$y_cidle - 2.4}] $cidle_x2 [expr {$y_cidle - 0.6}]
-rect via5 [expr {$cidle_x1 + 0.32}] [expr {$y_cidle - 2.08}] [expr {$cidle_x2 - 0.32}] [expr {$y_cidle - 0.92}]
-rect via4 [expr {$cidle_x1 + 0.1}] [expr {$y_cidle - 2.3}] [expr {$cidle_x2 - 0.1}] [expr {$y_cidle - 0.7}]
-rect m4 $cidle_x1 [expr {$y_cidle - 2.4}] $cidle_x2 [expr {$y_cidle - 0.6}]
-rect via3 [expr {$cidle_x1 + 0.1}] [expr {[lindex $idle_bus 0] + 0.05}] [expr {$cidle_x2 - 0.1}] [expr {[lindex $idle_bus 1] - 0.05}]
-
-# idle enable drain and pull-up end up to the bus on Metal4
-set xs_idlen [expr {$x_idlen + 0.51}]
-pad_via $x_pu $y_row3 1
-foreach {x1 x2 y1 y2} [list \
-        [expr {$xs_idlen - 0.2}] [expr {$xs_idlen + 0.2}] [expr {$y_row3 + 0.85}] [expr {$y_row3 + 1.5}] \
-        [expr {$x_pu + 0.61}] [expr {$x_pu + 1.01}] [expr {$y_row3 + 0.55}] [expr {$y_row3 + 1.3}]] {
-    rect m3 $x1 $y1 $x2 $y2
-    rect via3 [expr {$x1 + 0.05}] [expr {$y1 + 0.1}] [expr {$x2 - 0.05}] [expr {$y2 - 0.1}]
-    rect m4 $x1 $y1 $x2 [lindex $idle_bus 1]
-    rect via3 [expr {$x1 + 0.05}] [expr {[lindex $idle_bus 0] + 0.05}] [expr {$x2 - 0.05}] [expr {[lindex $idle_bus 1] - 0.05}]
-}
-rect via2 [expr {$xs_idlen - 0.1}] [expr {$y_row3 + 0.85}] [expr {$xs_idlen + 0.1}] [expr {$y_row3 + 1.5}]
-
-# idle down the east channel to the reference switch's gate
-set refoff_bar [expr {$y_row2 + 1.755}]
-rect m2 [expr {$x_refoff + 0.51}] $refoff_bar [expr {$x_refoff + 2.3}] [expr {$refoff_bar + 0.29}]
-rect via2 [expr {$x_refoff + 1.9}] [expr {$refoff_bar + 0.045}] [expr {$x_refoff + 2.25}] [expr {$refoff_bar + 0.245}]
-rect m3 [expr {$x_refoff + 1.85}] [expr {$refoff_bar - 0.1}] [lindex $idle_track 1] [expr {$refoff_bar + 0.4}]
-rect m4 [lindex $idle_track 0] [expr {$refoff_bar - 0.1}] [lindex $idle_track 1] [lindex $idle_bus 1]
-rect via3 [expr {[lindex $idle_track 0] + 0.05}] [expr {$refoff_bar - 0.05}] [expr {[lindex $idle_track 1] - 0.05}] [expr {$refoff_bar + 0.35}]
+# hold across to the reference switch's gate bar
+set refoff_bar [expr {$y_row2 + 4.755}]
+rect m2 [expr {$x_refoff + 0.51}] $refoff_bar [expr {$x_refoff + 2.8}] [expr {$refoff_bar + 0.29}]
+rect via2 [expr {$x_refoff + 2.4}] [expr {$refoff_bar + 0.045}] [expr {$x_refoff + 2.75}] [expr {$refoff_bar + 0.245}]
+rect m3 [expr {$x_refoff + 2.35}] [expr {$refoff_bar - 0.1}] [lindex $hold_track 1] [expr {$refoff_bar + 0.4}]
+rect via3 [expr {[lindex $hold_track 0] + 0.05}] [expr {$refoff_bar - 0.05}] [expr {[lindex $hold_track 1] - 0.05}] [expr {$refoff_bar + 0.35}]
 
 # enable gates east and up to the en bus
-rect m3 [expr {$x_idlen + 2.0}] [lindex $en_bus 0] $right [lindex $en_bus 1]
-foreach {x w} [list $x_idlen 1 $x_enp 2 $x_enn 1] {
+rect m3 [expr {$x_enp + 1.95}] [lindex $en_bus 0] $right [lindex $en_bus 1]
+foreach {x w} [list $x_enp 2 $x_enn 1] {
     set bar [expr {$y_row3 + $w + 0.755}]
     rect m2 [expr {$x + 0.51}] $bar [expr {$x + 2.4}] [expr {$bar + 0.29}]
     rect via2 [expr {$x + 2.0}] [expr {$bar + 0.045}] [expr {$x + 2.35}] [expr {$bar + 0.245}]
@@ -470,12 +475,6 @@ rect m3 [lindex $en_b_track 0] [expr {$off_bar - 0.1}] [lindex $en_b_track 1] [e
 rect via3 [expr {[lindex $en_b_track 0] + 0.05}] [expr {$off_bar - 0.05}] [expr {[lindex $en_b_track 1] - 0.05}] [expr {$off_bar + 0.35}]
 rect m4 [lindex $en_b_track 0] [expr {$off_bar - 0.1}] [lindex $en_b_track 1] [lindex $en_b_bus 1]
 
-# in from the array's bottom plate to the sense gate
-set det_bar [expr {$y_det + 2.755}]
-rect m2 [expr {$x_det - 0.9}] $det_bar [expr {$x_det + 1.02}] [expr {$det_bar + 0.29}]
-stack 2 5 [expr {$x_det - 0.9}] [expr {$det_bar - 0.2}] [expr {$x_det - 0.2}] [expr {$det_bar + 0.49}]
-rect m5 [expr {$array - 0.4}] [expr {$det_bar - 0.2}] [expr {$x_det - 0.2}] [expr {$det_bar + 0.49}]
-
 # place the implant cell
 box 0um 0um 0um 0um
 getcell pa_gate_implants child 0 0 parent 0 0
@@ -485,16 +484,17 @@ puts "pa_gate: labelling the ports"
 pin in metal5 0 $in_y1 1.0 $in_y2
 pin gate metal6 [expr {$right - 1.0}] $strap_y1 $right $strap_y2
 pin en metal3 [expr {$right - 1.0}] [lindex $en_bus 0] $right [lindex $en_bus 1]
+pin hold metal3 [lindex $hold_riser 0] [expr {$top - 1.0}] [lindex $hold_riser 1] $top
 pin vdd metal4 [lindex $vdd_spine 0] [expr {$top - 1.0}] [lindex $vdd_spine 1] $top
 pin pgnd metal4 [lindex $pgnd_spine 0] [expr {$top - 1.0}] [lindex $pgnd_spine 1] $top
 port in index 1
 port gate index 2
 port en index 3
-port vdd index 4
-port pgnd index 5
+port hold index 4
+port vdd index 5
+port pgnd index 6
 tag ref metal4 [lindex $trunk 0] [expr {$y_row2 + 2.0}] [lindex $trunk 1] [expr {$y_row2 + 3.0}]
 tag tap metal4 [lindex $tap_x 0] [expr {$y_row2 + 10.0}] [lindex $tap_x 1] [expr {$y_row2 + 11.0}]
-tag idle metal3 [expr {$x_cidle}] [lindex $idle_bus 0] [expr {$x_cidle + 1.0}] [lindex $idle_bus 1]
 tag top metal4 [lindex $top_x 0] [expr {$y_row2 + 7.5}] [lindex $top_x 1] [expr {$y_row2 + 8.5}]
 tag en_b metal4 [lindex $en_b_track 0] [expr {$y_row2 + 10.0}] [lindex $en_b_track 1] [expr {$y_row2 + 11.0}]
 

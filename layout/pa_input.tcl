@@ -219,10 +219,18 @@ proc route_hold {x track rail_top} {
     rect m2 [expr {$x + 0.1}] [expr {$y_n2 + 3.55 - 0.145}] [expr {$x + 1.43}] $rail_top
 }
 
+# set the resistor lengths, which the geometry below follows
+set fb_length 1.5
+set up_length 2.6
+set fb2_length 1.5
+set pd_length 12.0
+
 # set the geometry of the first stage
 # The termination lies under the MIM, whose bottom plate is its rf_in end.
 # The transistors stand beside the MIM in two tiers that share the vdd rail,
-# the inverter below and the feedback switch and enable parts above.
+# the inverter below and the feedback switch and enable parts above. The
+# PMOS hold-up of x stands below the gap like the enable PMOS, so its gate
+# meets the en track directly.
 set y_rail 1.2
 set y_mim 0.6
 set mim_size 32.0
@@ -240,6 +248,7 @@ set y_p2 [expr {$y_vdd + 1.3}]
 set y_gap2 [expr {$y_p2 + 5.55}]
 set y_n2 [expr {$y_gap2 + 2.8}]
 set y_vss2 [expr {$y_n2 + 5.55}]
+set y_off [expr {$y_gap2 - 3.55}]
 
 set x_stack1 [expr {$mim_plate + 0.3}]
 set x_stack2 [expr {$x_stack1 + 2.4}]
@@ -250,6 +259,12 @@ set x_enable [expr {$x_off + 1.53 + 0.8}]
 set x_tg [expr {$x_enable + 1.53 + 0.8}]
 set x_fb1 [expr {$x_rhigh + 0.4}]
 set x_fb2 [expr {$x_rhigh + 1.2}]
+
+# stack Xup on Xfb
+# Both run upright in one column, so their ratio holds over the rhigh
+# corners. Xup's lower ring row is Xfb's upper one, and its fb head faces
+# Xfb's.
+set y_up [expr {$y_rail + $fb_length + 1.98}]
 
 # set the geometry of the gain stage
 # Its MIM follows the first stage, so first runs straight from the inverter's
@@ -275,9 +290,13 @@ set column_y [list [expr {$x_tg2 + 1.73}] [expr {$x_tg2 + 2.03}]]
 set y_pd [expr {$y_vss2 + 0.51}]
 set y_fb2 [expr {$y_pd + 2.13}]
 set x_fb2_ring [expr {[lindex $column_fb2 0] + 0.15 - 0.75}]
-set x_pd_ring [expr {$x_fb2_ring + 6.0 - 48.0}]
-set x_heads [expr {$x_fb2_ring + 7.23}]
-set right [expr {$x_fb2_ring + 8.13 + 0.5}]
+set x_pd_ring [expr {$x_fb2_ring + $fb2_length - $pd_length}]
+set x_heads [expr {$x_fb2_ring + $fb2_length + 1.23}]
+
+# set the east edge 0.5 um beyond the outer ring
+set ring_fb2 [expr {$x_fb2_ring + $fb2_length + 1.98}]
+set ring_p2 [ring_east $x_inv2 [lindex [dict get $inverter_fingers 2] 1]]
+set right [expr {max($ring_fb2, $ring_p2) + 0.15 + 0.5}]
 set top [expr {$y_fb2 + 1.86}]
 
 # set the gap tracks on metal3
@@ -294,9 +313,10 @@ set gain_track2 $x_track2
 # covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
 set rppd_block [list [expr {$x_res + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_res + 20.74}] [expr {$y_rail + 5.20}]]
 set rhigh_blocks [list \
-    [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + 7.60}]] \
-    [list [expr {$x_fb2_ring + 0.38}] [expr {$y_fb2 + 0.38}] [expr {$x_fb2_ring + 7.60}] [expr {$y_fb2 + 1.24}]] \
-    [list [expr {$x_pd_ring + 0.38}] [expr {$y_pd + 0.38}] [expr {$x_pd_ring + 49.60}] [expr {$y_pd + 1.24}]]]
+    [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + $fb_length + 1.6}]] \
+    [list [expr {$x_rhigh + 0.38}] [expr {$y_up + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_up + $up_length + 1.6}]] \
+    [list [expr {$x_fb2_ring + 0.38}] [expr {$y_fb2 + 0.38}] [expr {$x_fb2_ring + $fb2_length + 1.6}] [expr {$y_fb2 + 1.24}]] \
+    [list [expr {$x_pd_ring + 0.38}] [expr {$y_pd + 0.38}] [expr {$x_pd_ring + $pd_length + 1.6}] [expr {$y_pd + 1.24}]]]
 set implants [list [list 111 0 {*}$rppd_block]]
 foreach block $rhigh_blocks {
     lappend implants [list 111 0 {*}$block] [list 7 0 {*}$block]
@@ -320,7 +340,7 @@ magic::gencell sg13g2::cap_cmim Xcin w $mim_size l $mim_size wmax 75 lmax 75 dop
 box ${x_cc}um ${y_cc}um ${x_cc}um ${y_cc}um
 magic::gencell sg13g2::cap_cmim Xcc w $cc_size l $cc_size wmax 75 lmax 75 doports 0
 
-# place the inverters and the first feedback resistor
+# place the inverters and the first stage's resistors
 puts "pa_input: placing the transistors and the resistors"
 set gate_up {topc 1 botc 0 viasrc 0}
 set gate_down {topc 0 botc 1 viasrc 0}
@@ -330,22 +350,25 @@ foreach suffix {"" 2} x [list $x_inv $x_inv2] {
     device sg13_lv_pmos XMp$suffix $x $y_p1 [concat [list w 4 l 0.13 nf $nf_p] {viadrn 100 viagt 100} $gate_down]
 }
 box ${x_rhigh}um ${y_rail}um ${x_rhigh}um ${y_rail}um
-magic::gencell sg13g2::rhigh Xfb w 0.5 l 6 bar 0 guard 1 viagb 100 doports 0
+magic::gencell sg13g2::rhigh Xfb w 0.5 l $fb_length bar 0 guard 1 viagb 100 doports 0
 
-# place the feedback switches, enable inverter and hold-downs, mirrored
+# Xup goes without the via bar on its lower ring row, where fb crosses on Metal2.
+box ${x_rhigh}um ${y_up}um ${x_rhigh}um ${y_up}um
+magic::gencell sg13g2::rhigh Xup w 0.5 l $up_length bar 0 guard 1 viagb 0 doports 0
+
+# place the feedback switches, enable inverter, hold-up and hold-down, mirrored
 foreach suffix {"" 2} x [list $x_tg $x_tg2] {
     device sg13_lv_pmos XMfbp$suffix $x $y_p2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
     device sg13_lv_nmos XMfbn$suffix $x $y_n2 [concat {w 4 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
 }
-foreach suffix {"" 2} x [list $x_off $x_off2] {
-    device sg13_lv_nmos XMoff$suffix $x $y_n2 [concat {w 2 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
-}
+device sg13_lv_pmos XMoff $x_off $y_off [concat {w 2 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
+device sg13_lv_nmos XMoff2 $x_off2 $y_n2 [concat {w 2 l 0.13 nf 1 viadrn 100 viagt 100} $gate_down]
 device sg13_lv_pmos XMenp $x_enable [expr {$y_gap2 - 2.55}] [concat {w 1 l 0.13 nf 1 viadrn 100 viagb 100} $gate_up]
 device sg13_lv_nmos XMenn $x_enable $y_n2 [concat {w 0.5 l 0.13 nf 1 viadrn 0 viagt 100} $gate_down]
 
 # place the offset pair
-resistor_across Xpd 48 $x_pd_ring $y_pd
-resistor_across Xfb2 6 $x_fb2_ring $y_fb2
+resistor_across Xpd $pd_length $x_pd_ring $y_pd
+resistor_across Xfb2 $fb2_length $x_fb2_ring $y_fb2
 box 0um 0um 0um 0um
 
 # draw the rails
@@ -368,6 +391,12 @@ rect via2 [expr {$x_stack1 + 0.1}] [expr {$y_vss2 + 0.3}] [expr {$vss2_right - 0
 set vss3_top [expr {$y_vss2 + 0.6}]
 rect m2 [expr {$x_tg2 + 0.1}] [expr {$y_vss2 - 0.145}] [expr {$x_off2 + 1.43}] $vss3_top
 
+# run the upper rail on to Xpd's ring on metal3
+# The gain stage's upper rings reach vss only through Xpd's ring, so the
+# join lands on the via bar of the ring's west side.
+rect m3 $vss2_right [expr {$y_vss2 + 0.2}] [expr {$x_pd_ring + 0.3}] [expr {$y_vss2 + 1.0}]
+rect via2 [expr {$x_pd_ring - 0.1}] [expr {$y_pd + 0.2}] [expr {$x_pd_ring + 0.1}] [expr {$y_pd + 0.45}]
+
 # join the n-wells across the vdd rail (NW.b)
 foreach suffix {"" 2} x [list $x_inv $x_inv2] x_switch [list $x_tg $x_tg2] {
     set well_east [expr {[ring_east $x [lindex [dict get $inverter_fingers $suffix] 1]] + 0.46}]
@@ -377,16 +406,15 @@ foreach suffix {"" 2} x [list $x_inv $x_inv2] x_switch [list $x_tg $x_tg2] {
 # tie the upper vss rail down under the x stacks
 rect m2 $x_stack1 0 [expr {$x_stack1 + 0.8}] [expr {$y_vss2 + 1.0}]
 
-# strap the enable inverter's rings to the rails
+# strap the hold-up's and the enable inverter's rings to the rails
+rect m2 [expr {$x_off + 0.1}] [expr {$y_p2 - 0.2}] [expr {$x_off + 1.43}] [expr {$y_off + 0.145}]
 rect m2 [expr {$x_enable + 0.1}] [expr {$y_p2 - 0.2}] [expr {$x_enable + 1.43}] [expr {$y_gap2 - 2.55 + 0.145}]
 rect m2 [expr {$x_enable + 0.1}] [expr {$y_n2 + 2.05 - 0.145}] [expr {$x_enable + 1.43}] [expr {$y_vss2 + 1.0}]
 
-# tie the offset pair's rings to the switch rings below and to each other
+# tie the offset pair's rings to the switch ring below and to each other
 # The pair's rings reach vss through these Metal1 bridges alone.
-foreach x [list $x_tg $x_tg2] {
-    rect m1 [expr {$x + 0.3}] [expr {$y_vss2 - 0.1}] [expr {$x + 1.2}] [expr {$y_pd + 0.1}]
-}
-rect m1 [expr {$x_fb2_ring + 0.5}] [expr {$y_pd + 1.6}] [expr {$x_fb2_ring + 7.6}] [expr {$y_fb2 + 0.1}]
+rect m1 [expr {$x_tg2 + 0.3}] [expr {$y_vss2 - 0.1}] [expr {$x_tg2 + 1.2}] [expr {$y_pd + 0.1}]
+rect m1 [expr {$x_fb2_ring + 0.5}] [expr {$y_pd + 1.6}] [expr {$x_fb2_ring + $fb2_length + 1.6}] [expr {$y_fb2 + 0.1}]
 
 # tie the termination to vss and up to the bottom plate
 set res_left [expr {$x_res + 0.63}]
@@ -421,19 +449,24 @@ lassign $p_band band1 band2
 rect m4 $x_cc $band1 [expr {$x_cc + 1.4}] $band2
 rect via4 [expr {$x_cc + 0.1}] [expr {$band1 + 0.1}] [expr {$x_cc + 1.3}] [expr {$band2 - 0.1}]
 
-# connect the first feedback resistor to first and fb
+# connect Xfb to first
 rect m3 [lindex [join_column $x_inv $nf_n1] 1] [expr {$y_rail + 0.6}] [expr {$x_rhigh + 1.2}] [expr {$y_rail + 1.4}]
 rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 0.565}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 1.3}]
 rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 0.7}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 1.2}]
-rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_rail + 6.7}] [expr {$x_rhigh + 0.99}] [expr {$y_rail + 7.415}]
-rect via2 [expr {$x_rhigh + 0.71}] [expr {$y_rail + 6.8}] [expr {$x_rhigh + 0.91}] [expr {$y_rail + 7.3}]
-set fb_bottom [expr {$y_rail + 6.7}]
+
+# join the fb heads of Xfb and Xup across the shared ring row
+set fb_bottom [expr {$y_rail + $fb_length + 0.7}]
+rect m2 [expr {$x_rhigh + 0.63}] $fb_bottom [expr {$x_rhigh + 0.99}] [expr {$y_up + 0.935}]
+rect via2 [expr {$x_rhigh + 0.71}] [expr {$fb_bottom + 0.1}] [expr {$x_rhigh + 0.91}] [expr {$fb_bottom + 0.6}]
 foreach layer {m3 m4} {
-    rect $layer $x_fb1 $fb_bottom $x_fb2 [expr {$y_rail + 7.5}]
+    rect $layer $x_fb1 $fb_bottom $x_fb2 [expr {$fb_bottom + 0.8}]
 }
 foreach via {via3 via4} {
-    rect $via [expr {$x_fb1 + 0.1}] [expr {$fb_bottom + 0.1}] [expr {$x_fb2 - 0.1}] [expr {$y_rail + 7.4}]
+    rect $via [expr {$x_fb1 + 0.1}] [expr {$fb_bottom + 0.1}] [expr {$x_fb2 - 0.1}] [expr {$fb_bottom + 0.7}]
 }
+
+# take Xup's upper head up to the vdd rail under the first band
+rect m2 [expr {$x_rhigh + 0.63}] [expr {$y_up + $up_length + 0.7}] [expr {$x_rhigh + 0.99}] $y_vdd
 
 # carry fb up to the upper tier on metal5
 # It drops to metal2 above the gap, because en and en_b pass below on metal3
@@ -450,9 +483,9 @@ foreach via {via2 via3 via4} {
 # run the upper tier tracks
 puts "pa_input: routing the feedback switches and the enable"
 rect m3 $x_stack1 [lindex $x_track2 0] [expr {$x_tg - 0.3}] [lindex $x_track2 1]
-rect m3 $x_gain_stack1 [lindex $gain_track2 0] [expr {$x_heads + 0.25}] [lindex $gain_track2 1]
+rect m3 $x_gain_stack1 [lindex $gain_track2 0] [expr {max($x_heads + 0.25, $x_off2 + 1.07)}] [lindex $gain_track2 1]
 rect m3 $x_off [lindex $en_track 0] [expr {$x_tg2 + 1.07}] [lindex $en_track 1]
-rect m3 [expr {$x_off + 0.46}] [lindex $en_b_track 0] [expr {$x_off2 + 1.07}] [lindex $en_b_track 1]
+rect m3 [expr {$x_enable - 0.6}] [lindex $en_b_track 0] [expr {$x_off2 + 1.07}] [lindex $en_b_track 1]
 
 # route the first feedback switch between the x track and fb
 set x_tie [list [expr {$x_tg - 0.6}] [expr {$x_tg - 0.4}]]
@@ -463,9 +496,19 @@ rect via2 [lindex $x_tie 0] [expr {[lindex $x_track2 0] + 0.2}] [lindex $x_tie 1
 route_switch $x_tg2 $column_fb2 $column_y
 rect via2 [lindex $column_y 0] [expr {[lindex $gain_track2 0] + 0.2}] [lindex $column_y 1] [expr {[lindex $gain_track2 1] - 0.2}]
 
-# connect the hold-downs
-route_hold $x_off $x_track2 [expr {$y_vss2 + 1.0}]
+# connect the hold-down of y
 route_hold $x_off2 $gain_track2 $vss3_top
+
+# connect the hold-up of x
+# Its drain jogs west out of its ring to a Metal2 column, which meets the x
+# track west of the point where the en and en_b tracks begin.
+ties_down $x_off $y_off {1}
+set x_hold [list [expr {$x_off - 0.6}] [expr {$x_off - 0.4}]]
+rect m2 [lindex $x_hold 0] [expr {$y_off + 1.2}] [expr {$x_off + 0.61}] [expr {$y_off + 1.6}]
+rect m2 [lindex $x_hold 0] [expr {$y_off + 1.2}] [lindex $x_hold 1] [lindex $x_track2 1]
+rect via2 [lindex $x_hold 0] [expr {[lindex $x_track2 0] + 0.2}] [lindex $x_hold 1] [expr {[lindex $x_track2 1] - 0.2}]
+rect m2 [expr {$x_off + 0.51}] [expr {$y_gap2 - 0.795}] [expr {$x_off + 1.02}] [lindex $en_track 1]
+rect via2 [expr {$x_off + 0.77}] [expr {[lindex $en_track 0] + 0.1}] [expr {$x_off + 0.97}] [expr {[lindex $en_track 1] - 0.1}]
 
 # connect the enable inverter
 # The small NMOS has no generator via on its drain, because the generator's

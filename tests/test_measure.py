@@ -277,3 +277,79 @@ def test_start_figures(tmp_path):
     assert figures["ton_ns"] < 1.5
     assert figures["vds_burst_peak"] == pytest.approx(3.1)
     assert figures["idrain_off_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
+def stop_record(tmp_path, rest_at, peak_at, peak=3.0, early_peak=5.0, end=40e-9):
+    """Switch gate and drain around a carrier stop at 20 ns: the gate falls to
+    pgnd at rest_at, the drain peaks at peak_at, and a larger drain peak sits
+    before the stop."""
+    time = np.arange(15e-9, end, PERIOD / 50)
+    gate = np.where(time < rest_at, 0.35, 0.02)
+    drain = np.full_like(time, 0.9)
+    drain[np.argmin(np.abs(time - peak_at))] = peak
+    drain[np.argmin(np.abs(time - 18e-9))] = early_peak
+    zeros = np.zeros_like(time)
+    return record(tmp_path / "carrier_stop.txt", time, [drain, gate, zeros, zeros, zeros])
+
+
+def test_stop_figures_known_rest_and_peak(tmp_path):
+    path = stop_record(tmp_path, rest_at=22.5e-9, peak_at=21e-9)
+    figures = measure.stop_figures(path, 20e-9, 0.0)
+    assert figures["gate_rest_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["stop_vds_peak"] == pytest.approx(3.0)
+    assert figures["stop_vgd_peak"] == pytest.approx(3.0 - 0.35)
+
+
+def test_stop_figures_count_from_the_end_of_a_fade(tmp_path):
+    path = stop_record(tmp_path, rest_at=31e-9, peak_at=25e-9, end=45e-9)
+    figures = measure.stop_figures(path, 20e-9, 10e-9)
+    assert figures["gate_rest_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_stop_figures_rest_before_the_end_is_zero(tmp_path):
+    path = stop_record(tmp_path, rest_at=24e-9, peak_at=21e-9, end=45e-9)
+    figures = measure.stop_figures(path, 20e-9, 10e-9)
+    assert figures["gate_rest_ns"] == 0.0
+
+
+def test_stop_figures_fail_when_the_gate_never_rests(tmp_path):
+    path = stop_record(tmp_path, rest_at=1.0, peak_at=21e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stop_figures(path, 20e-9, 0.0)
+
+
+def test_stop_figures_fail_when_the_stop_is_outside_the_record(tmp_path):
+    path = stop_record(tmp_path, rest_at=22e-9, peak_at=21e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.stop_figures(path, 35e-9, 0.0)
+
+
+@pytest.mark.parametrize("text", ["", "stop_ns 61.5", "stop_ns x fade_ns 0", "fade_ns 0 stop_ns 61.5",
+                                  "stop_ns -1 fade_ns 0"])
+def test_stop_times_garbled_fail(tmp_path, text):
+    path = tmp_path / "carrier_stop_times.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_stop_times(str(path))
+
+
+def test_stop_times_known_values(tmp_path):
+    path = tmp_path / "carrier_stop_times.txt"
+    path.write_text("stop_ns 61.5 fade_ns 20\n")
+    assert measure.read_stop_times(str(path)) == pytest.approx((61.5e-9, 20e-9))
+
+
+def test_hp_stop_figures_read_the_stack_after_the_stop(tmp_path):
+    time = np.arange(15e-9, 40e-9, PERIOD / 50)
+    gate = np.where(time < 22e-9, 0.35, 0.02)
+    drain = np.full_like(time, 1.5)
+    mid = np.full_like(time, 0.7)
+    gate2 = np.full_like(time, 2.0)
+    drain[np.argmin(np.abs(time - 18e-9))] = 5.0
+    drain[np.argmin(np.abs(time - 21e-9))] = 3.1
+    zeros = np.zeros_like(time)
+    path = record(tmp_path / "carrier_stop_hp.txt", time, [drain, gate, zeros, zeros, zeros, mid, gate2])
+    figures = measure.hp_stop_figures(path, 20e-9, 0.0)
+    assert figures["hv_vds_stop_peak"] == pytest.approx(3.1 - 0.7)
+    assert figures["hv_gate_stop_peak"] == pytest.approx(2.0 - 0.7)
+    assert figures["gate_rest_ns"] == pytest.approx(2.0, abs=0.02)

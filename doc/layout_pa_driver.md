@@ -1,66 +1,93 @@
 # Driver layout
 
-`layout/pa_driver.tcl` draws `pa_driver` of `circuits/pa_driver.spice` with the kit's Magic generators. The block is the two-stage tapered driver between the input stage and the last stage `pa_drvlast`. The first inverter (`XMp1` 40 um in 10 fingers, `XMn1` 36 um in 9) drives `mid`, and the second (`XMp2` 224 um in 28 fingers, `XMn2` 192 um in 24) drives `out`. Every device is one generator instance of the schematic's size and finger width (4 um in the first stage, 8 um in the second). You build the layout with `make build/layout/pa_driver.gds`, the merged extraction with `make build/reduced/pa_driver.spice`, and you sign the block off with `signoff run signoff/pa_driver.toml`.
+![pa_driver layout](layout_pa_driver.png)
+
+`layout/pa_driver.tcl` draws `pa_driver` of `circuits/pa_driver.spice` with the kit's Magic generators. The block is the two-stage tapered driver between the input stage and the last stage `pa_drvlast`, with the drive sense that sets `hold` when the carrier is missing. The first inverter (`XMp1` 44 um in 11 fingers behind the header `XMp1h` 320 um in 40 fingers, `XMn1` 36 um in 9, and the hold-down `XMn1h` 8 um in 2) drives `mid`, and the second (`XMp2` 224 um in 28 fingers, `XMn2` 192 um in 24) drives `out`. Every transistor is one generator instance of the schematic's size and finger width. Each timer resistor (`Xrta`, `Xrtb`, rppd 0.5 x 50 um) is drawn as two 25 um bars in series, and the hold resistor `Xrh` (rhigh 0.5 x 30 um) as two 15 um bars. You build the layout with `make build/layout/pa_driver.gds`, the merged extraction with `make build/reduced/pa_driver.spice`, and you sign the block off with `signoff run signoff/pa_driver.toml`.
 
 ## Placement
 
-The block is 27.9 um wide and 28.9 um high, 806.9 um2 (`pa_driver.area_um2` of `signoff run signoff/pa_driver.toml`). The signal runs from west to east: `in` enters on the west edge, the first stage stands next to it, the second stage follows, and the output strap closes the block on the east edge, which faces `pa_drvlast`.
+The block is 71.5 um wide and 28.9 um high, 2,066.4 um2 (`pa_driver.area_um2` of `signoff run signoff/pa_driver.toml`). The signal runs from west to east. `in` enters on the west edge, the drive sense takes the west 31 um, the header stands in a column of its own, the two stages follow, and the output strap closes the block on the east edge, which faces `pa_drvlast`. A `pgnd` rail runs along the south edge and a `vdd` rail along the north edge over the whole width.
 
-Both inverters sit in two rows, NMOS below and PMOS above, between a `pgnd` rail on the south edge and a `vdd` rail on the north edge. The NMOS and PMOS of each inverter face each other across a 3.4 um gap with both gate bars on the gap, so each inverter's input is joined in the gap and its drains are collected just above and below it. The second stage's 9.55 um rings set the height of the rows and lie directly on the rails. The first stage's shorter rings (5.55 um) are pushed against the gap, and Metal2 straps over the full width of each ring take their sources to the rails. The first PMOS n-well ends 0.74 um from the west edge.
+The drive sense stands in twelve columns, which hold in signal order the replica inverter, the `sense_b` inverter, the two timer inverters, the two halves of the trip gate, `XMhs`, the `h_b` inverter, the two halves of the NAND, and the buffers `b2` and `hold`. Each column has its NMOS on the `pgnd` rail and its PMOS on the `vdd` rail, with both gate bars facing the gap between them, 9.4 to 17.4 um high. The resistors lie in that gap, turned to run west to east. `Xrta` and `Xrtb` share one ring of four 25 um bars under most of the sense's width, and `Xrh` lies above them. The three MIMs (`Xcta` and `Xctb` 4 x 4 um, `Xch` 4.5 x 4.5 um) lie over the `pgnd` rail at the south-west corner, above the NMOS.
+
+The header `XMp1h` is turned so that its 40 fingers run west to east in a column 9.55 um wide and 21.4 um high between the sense and the first stage. Its gate bar faces the sense and its ring's top lies on the `vdd` rail. The first stage's devices are pushed against the 3.4 um gap between the rows, `XMn1` and `XMn1h` below it and `XMp1` above it. The second stage's 9.55 um rings set the height of the rows and lie directly on the rails.
+
+Every transistor and resistor has its own guard ring, p+ to `pgnd` around the NMOS and the resistors, n+ to `vdd` around the PMOS. The n-wells of the sense's PMOS, the header and `XMp1` are joined.
 
 ## Routing
 
-The nets are routed as follows:
+Each net takes the following route.
 
-- `in` is one Metal3 track, 1 um wide, in the gap from the west edge to the first stage's gate join, which it reaches through a Via2 array.
-- `mid` is the first stage's two Metal3 drain bands, joined by a 1 um Metal3 column east of the stage, and one Metal3 track in the gap to the second stage's gate join. It carries a label in the top cell, so a bench can probe it as `v(xdut.mid)`.
+- `in` is a Metal3 track 0.7 um wide across the sense gap from the west edge, which meets the replica's gate join. A Metal4 bridge takes it over the header to the first stage's 1 um gap track and gate join.
+- `p1` leaves the header's drains on a Metal3 band over the west halves of the strips, and a Metal4 bridge 1.67 um wide takes it over the header's source band to a Metal3 band over the upper halves of the strips of `XMp1`. The header's sources reach the `vdd` rail through a Metal3 band over the east halves of their strips, and they are tied to the ring as well.
+- `mid` is the first stage's NMOS band, which also takes the drains of `XMn1h`, and the PMOS band over the lower halves of the strips of `XMp1`, joined by a 1 um Metal3 column east of the stage. One Metal3 track in the gap takes it to the second stage's gate join. It carries a label in the top cell, so a bench can probe it as `v(xdut.mid)`.
 - `out` is the second stage's two drain bands, each doubled on Metal4 through a Via3 array, and a 3 um strap on Metal3, Metal4 and Metal5 along the east edge.
+- `hold` leaves the drain band of `XMi3n` on a 0.5 um Metal3 track just above the `pgnd` rail, which runs east under the header and both stages to the east edge. The drain band of `XMi3p` runs east into a Metal3 line over the header's widened gate bar, which joins the same track. The gate of `XMn1h` reaches the track through a Metal4 riser.
+- The nets of the drive sense each run on a Metal3 track across the gap. Gate bars are joined across the gap on Metal2 and drains rise on Metal4, so both cross the other tracks. The tracks of the resistor terminals start on the west pads of their bars, and each resistor's bars are joined at their east ends on Metal1 and Metal2. Each MIM's top plate reaches its track through a TopMetal1 tab and a stack down to Metal3. `a1` and `c1` join their two devices on short Metal3 links inside the rows.
 
-Each drain band takes its strips through Via2, and each source strip is tied on Metal1 to the device's guard ring. Each PMOS gate bar is widened on Metal2 over its whole length, so the gate join meets a straight edge. The generator's bar carries a 0.2 um landing over each finger, and a join that ended beside one of them left an M2.b notch of 0.025 um in an earlier draw.
+`p1`, `ta`, `tb`, `h`, `sense` and `trip_b` are labelled in the top cell as well.
 
-The Via4 array of the output strap lies beside the Via3 arrays of the drain bands and not on them, as in `pa_drvlast`, where a Via4 array stacked on the bands' Via3 left half of the output unconnected in LVS.
+The Via4 array of the output strap lies beside the Via3 arrays of the drain bands and not on them, as in `pa_drvlast`, where a Via4 array stacked on the bands' Via3 left half of the output unconnected in LVS. The 0.5 um NMOS `XMhin` is drawn without the generator's drain via, because the generator's Metal2 there would come too close to its gate bar, and the script places its own Via1 at the lower end of the strip.
 
 ## Rails and substrate
 
-Each rail is 3.35 um of Metal2 with Metal3 and Metal4 of 2.9 um over it, joined by Via2 and Via3 arrays along the whole length of the block. The second stage's output current peaks at 32.0 mA at tt (the current into `pa_drvlast`, in a copy of the bench below with a probe on `out`, run with `signoff sim` on the extracted netlist). The block taps the substrate only through the NMOS guard rings, which are `pgnd`. The PMOS n-wells are tied to `vdd` through the PMOS rings.
+Each rail is 3.35 um of Metal2 with Metal3 and Metal4 of 2.9 um over it, joined by Via2 and Via3 arrays along the whole length of the block. The MIMs' bottom plates sit on the `pgnd` rail through Via4. The block taps the substrate only through the NMOS and resistor rings, which are `pgnd`. The resistor rings reach the NMOS rings through Metal1 bridges.
+
+Magic's GDS output has no EXTBlock over rppd and rhigh and no nSD over rhigh. The script therefore writes a small cell with these rectangles (each resistor's poly grown by 0.18 um, one rectangle for each ring of bars), reads it after `gds readonly true` and places it at the origin, so that `gds write` copies it unchanged into `pa_driver.gds`. The rectangles follow the resistor positions in the script, so you must keep them together if you move a resistor.
+
+## Ports
 
 | Port | Layer | Place |
 |---|---|---|
-| in | Metal3 | west edge, a 1 um track in the gap, 13.9 to 14.9 um above the south edge |
-| out | Metal3, with Metal4 and Metal5 over it | east edge, a strap 3 um wide and 20.7 um high |
+| in | Metal3 | west edge, a 0.7 um track 14.86 to 15.56 um above the south edge |
+| out | Metal3, with Metal4 and Metal5 over it | east edge, a strap 3 um wide from 4.1 to 24.8 um |
+| hold | Metal3 | east edge, a 0.5 um track 3.25 to 3.75 um above the south edge, below the `out` strap |
 | vdd | Metal2 to Metal4 | rail along the north edge |
 | pgnd | Metal2 to Metal4 | rail along the south edge |
 
-`pa_input` drives `in`, and its wire can meet the track anywhere along the west edge of the gap. `pa_drvlast` takes its input on Metal3 at its west edge, so its wire can meet the `out` strap at any height within its 20.7 um.
+`pa_input` drives `in` at the west edge. `pa_drvlast` takes its input on Metal3 at its west edge, so its wire can meet the `out` strap at any height within its 20.7 um. `hold` leaves at the foot of the east edge, on the side of `pa_gate`, which takes it for its reference enable and its pull-downs. The level above routes it past `pa_drvlast`.
 
 ## Extracted capacitance
 
-`make build/reduced/pa_driver.spice` runs `signoff extract signoff/extract/blocks.toml pa_driver` and `layout/reduce.py`, which writes `build/reduced/pa_driver.spice` with the schematic's four transistors and every extracted wiring capacitance (capacitance only). The schematic holds no estimated wire loads, so nothing was removed. `signoff run signoff/pa_driver.toml` reports 140.8 fF of wiring in all (`pa_driver.wiring_fF`). Each net of the merged netlist carries in all:
+`make build/reduced/pa_driver.spice` runs `signoff extract signoff/extract/blocks.toml pa_driver` and `layout/reduce.py`, which writes `build/reduced/pa_driver.spice` with the schematic's 29 transistors, the resistor bars and MIMs as extracted, and every extracted wiring capacitance (capacitance only). The schematic holds no estimated wire loads, so nothing was removed. `signoff run signoff/pa_driver.toml` reports 357.0 fF of wiring in all (`pa_driver.wiring_fF`). The table gives each net's total in the merged netlist and its largest terms.
 
 | Net | Extracted wiring | Largest terms |
 |---|---|---|
-| in | 8.3 fF | 3.0 fF to pgnd, 2.7 fF to mid, 2.6 fF to vdd |
-| mid | 47.1 fF | 17.1 fF to vdd, 16.5 fF to pgnd, 10.7 fF to out |
-| out | 93.3 fF | 43.0 fF to vdd, 39.6 fF to pgnd, 10.7 fF to mid |
-| vdd | 68.2 fF | 43.0 fF to out, 17.1 fF to mid, 5.6 fF to pgnd |
-| pgnd | 64.7 fF | 39.6 fF to out, 16.5 fF to mid, 5.6 fF to vdd |
+| in | 18.9 fF | 5.2 fF to pgnd, 3.6 fF to vdd, 2.5 fF to mid |
+| mid | 51.3 fF | 18.9 fF to pgnd, 10.5 fF to out, 10.0 fF to vdd, 8.4 fF to p1 |
+| out | 94.9 fF | 42.9 fF to vdd, 38.7 fF to pgnd, 10.5 fF to mid |
+| p1 | 78.7 fF | 60.1 fF to vdd, 8.4 fF to mid, 8.4 fF to hold |
+| hold | 50.1 fF | 20.3 fF to vdd, 15.2 fF to pgnd, 8.4 fF to p1 |
+| vdd | 165.9 fF | 60.1 fF to p1, 42.9 fF to out, 20.3 fF to hold |
+| pgnd | 132.2 fF | 38.7 fF to out, 18.9 fF to mid, 15.2 fF to hold |
+| sense | 12.4 fF | 4.5 fF to pgnd, 2.3 fF to sense_b, 2.2 fF to vdd |
+| sense_b | 7.4 fF | 2.3 fF to sense, 1.7 fF to pgnd, 1.1 fF to vdd |
+| ta | 8.9 fF | 3.1 fF to pgnd, 1.4 fF to tb, 0.9 fF to sense |
+| tb | 8.7 fF | 3.2 fF to pgnd, 1.4 fF to ta, 1.0 fF to trip_b |
+| trip_b | 9.9 fF | 3.0 fF to pgnd, 1.5 fF to h, 1.1 fF to vdd |
+| h | 10.9 fF | 3.2 fF to pgnd, 1.5 fF to trip_b, 1.5 fF to in |
+| h_b | 6.2 fF | 1.7 fF to pgnd, 1.3 fF to b1 |
+| b1 | 8.9 fF | 2.9 fF to vdd, 1.6 fF to pgnd, 1.3 fF to b2 |
+| b2 | 14.4 fF | 5.7 fF to vdd, 4.2 fF to pgnd, 2.3 fF to hold |
 
-The 93.3 fF on `out` add under a tenth to the roughly 1 pF of gate capacitance of `pa_drvlast`, which the second stage drives.
+`ta_s`, `tb_s`, `a1` and `c1` carry 3.6 fF or less each. Magic extracts the bodies of the resistor bars as floating nodes of 0.6 to 4.3 fF each, which `signoff extract` ties to ground through 1e15 ohm. The 94.9 fF on `out` add under a tenth to the roughly 1 pF of gate capacitance of `pa_drvlast`, which the second stage drives. The 60.1 fF from `p1` to `vdd` lie across the header, between its drain and source bands. The 8.9 and 8.7 fF on the timer nodes come on top of their 24 fF MIMs, and the 10.9 fF on `h` on top of its 30 fF MIM, about a third more than each MIM alone. The timers should therefore trip, and `h` release, later on the extracted layout than on the schematic, and no run of this block measures by how much.
+
+The timers' bars in series carry two more contact heads each than one 50 um bar would, 70 ohm each in the kit's rppd model, or 0.5 % on 26 kohm. The two bars of `Xrh` add 0.4 % in the same way. LVS merges the bars in series and compares each resistor at its full length.
 
 ## Edge time
 
-The row of the block, `driver_edge_time` in `signoff/pa_driver.toml`, reads `benches/driver_edge.spice`. The bench feeds `vdd` from the board through the 1 nH and 0.1 ohm lead and returns `pgnd` through the 0.2 nH downbonds. It drives `in` through 200 ohm from a 1.95 GHz trapezoid from 0 to `vdd`, referred to `pgnd`, with 125 ps ramps (100 ps from 10 to 90 %). Those are the slowest edges that `pa_input` gives, at -6 dBm and slow_cold. The load is the schematic of `pa_drvlast`, whose output drives 29 pF of coupling in series with the 9 pF switch gate, 2.5 kohm across the gate and 0.3 pF of route, as in the bench of the last stage.
+The row of the block, `driver_edge_time` in `signoff/pa_driver.toml`, reads `benches/driver_edge.spice`. The bench feeds `vdd` from the board through the 1 nH and 0.1 ohm lead and returns `pgnd` through the 0.2 nH downbonds. It drives `in` through 200 ohm from a 1.95 GHz trapezoid from 0 to `vdd`, referred to `pgnd`, with 125 ps ramps (100 ps from 10 to 90 %). Those are the slowest edges that `pa_input` gives, at -6 dBm and slow_cold. The load is the schematic of `pa_drvlast`, whose output drives 29 pF of coupling in series with the 9 pF switch gate, 2.5 kohm across the gate and 0.3 pF of route, as in the bench of the last stage. `hold` is left to the block's own drive sense.
 
-The run lasts 20 ns, and the bench measures its last ten carrier cycles. The drive starts 0.15 of a period early against that window, so every output edge lies at least 50 ps inside it at each corner. The bench prints the mean 10 to 90 % rise and fall over the window, with the levels taken from the rails (`v(vdd) - v(pgnd)` averaged over the window), the share of the period that `out` spends above mid-swing, and the slower mean edge as `edge_ps`. It stops with an error and prints no figure when `out` does not cross both levels.
+The run lasts 20 ns, and the bench measures its last ten carrier cycles. The drive starts 0.15 of a period early against that window. The bench prints the mean 10 to 90 % rise and fall over the window, with the levels taken from the rails (`v(vdd) - v(pgnd)` averaged over the window), the share of the period that `out` spends above mid-swing, and the slower mean edge as `edge_ps`. It stops with an error and prints no figure when `out` does not cross both levels, which it could not do with `hold` high in the window.
 
 The limit is 150 ps. The row of `pa_drvlast` takes input ramps of about 90 to 135 ps at its corners, so a driver edge under 150 ps keeps `pa_drvlast` near the drive it was signed off with. The rising edge is the slower one at every corner.
 
 | Corner | Schematic: rise, fall, time above mid-swing | Extracted: rise (ps) | Extracted: fall (ps) | Extracted: time above mid-swing | edge_ps |
 |---|---|---|---|---|---|
-| tt | 70.0 ps, 54.8 ps, 54.3 % | 65.4 | 46.0 | 52.3 % | 65.4 |
-| slow_hot | 91.0 ps, 71.2 ps, 57.2 % | 84.4 | 60.3 | 53.2 % | 84.4 |
-| fast_cold | 53.8 ps, 42.9 ps, 52.5 % | 49.5 | 36.0 | 51.4 % | 49.5 |
+| tt | 70.8 ps, 56.7 ps, 54.7 % | 66.2 | 47.8 | 52.6 % | 66.2 |
+| slow_hot | 92.7 ps, 73.4 ps, 58.5 % | 85.5 | 62.3 | 53.8 % | 85.5 |
+| fast_cold | 54.4 ps, 44.4 ps, 52.9 % | 50.2 | 37.5 | 51.6 % | 50.2 |
 
-The extracted columns come from `signoff run signoff/pa_driver.toml`, on the merged netlist `build/reduced/pa_driver.spice`. The schematic column comes from `signoff sim signoff/pa_driver.toml driver_edge --corner CORNER --schematic`. The extracted edges are faster than the schematic's because the merged netlist sets `pre_layout=0` on every transistor, which takes the model's allowance for layout (a longer gate overlap) out of the devices, and only Magic's wiring capacitance comes in its place. With `pre_layout=1` put back in a copy of the merged netlist, the extracted edge at tt reads 74.8 ps, 4.8 ps slower than the schematic's. With the run lengthened to 40 ns and the window moved to its last ten cycles, in a copy of the bench run with `signoff sim` on the extracted netlist, `edge_ps` moved by at most 0.03 ps (65.384 ps at tt, 84.438 ps at slow_hot and 49.538 ps at fast_cold), so 20 ns is settled.
+The extracted columns come from `signoff run signoff/pa_driver.toml`, on the merged netlist `build/reduced/pa_driver.spice`. The schematic column comes from `signoff sim signoff/pa_driver.toml driver_edge --corner CORNER --schematic`. The extracted edges are faster than the schematic's because the merged netlist sets `pre_layout=0` on every transistor, which takes the model's allowance for layout (a longer gate overlap) out of the devices, and only Magic's wiring capacitance comes in its place.
 
-`signoff run signoff/pa_driver.toml` shows DRC with no violation, LVS matching the 4 devices, 5 nets and 4 ports uniquely, the row met at every corner, and ends in SIGNOFF PASS.
+`signoff run signoff/pa_driver.toml` shows DRC with no violation, LVS matching the 35 devices and 5 ports, the row met at every corner, and ends in SIGNOFF PASS. The row does not exercise the drive sense itself. Its trip and release on the extracted layout, after the carrier stops and when it returns, were not simulated for this block.
