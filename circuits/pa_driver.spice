@@ -2,15 +2,14 @@
 
 .subckt pa_driver in out hold vdd pgnd
 * first stage
-* Its trip point sits below the rest level of the input stage's gain stage, so
-* a chain with no drive rests at the rails. The offset is about 0.1 V from the
-* gain stage's own pull-down plus 10 to 35 mV of trip points. With matched
-* levels an idle chain sits at mid-rail and oscillates through the supply and
-* ground leads. The header opens and XMn1h pulls mid low while hold is high,
-* so the last stage's output rests low and the switch off.
+* Its trip point sits 0.12 to 0.22 V below the rest level of the input
+* stage's gain stage, so a chain with no drive rests at the rails. With
+* matched levels an idle chain sits at mid-rail and oscillates through the
+* supply and ground leads. The header opens and XMn1h pulls mid low while
+* hold is high, so the last stage's output rests low and the switch off.
 XMp1 mid in p1 vdd sg13_lv_pmos w=44u l=0.13u ng=11        ; 40 um plus a tenth for the header in series
 XMp1h p1 hold vdd vdd sg13_lv_pmos w=320u l=0.13u ng=40    ; eight times XMp1, full overdrive, about a tenth of its resistance
-XMn1 mid in pgnd pgnd sg13_lv_nmos w=36u l=0.13u ng=9
+XMn1 mid in pgnd pgnd sg13_lv_nmos w=24u l=0.13u ng=6     ; trip point up by about 20 mV, which gives back the gate duty that the input stage's offsets take
 XMn1h mid hold pgnd pgnd sg13_lv_nmos w=8u l=0.13u ng=2    ; holds mid against nothing once the header is open
 
 * second stage
@@ -18,28 +17,30 @@ XMp2 out mid vdd vdd sg13_lv_pmos w=224u l=0.13u ng=28   ; P to N ratio sets the
 XMn2 out mid pgnd pgnd sg13_lv_nmos w=192u l=0.13u ng=24
 
 * drive sense
-* A tenth-size copy of the first stage follows the drive ahead of the hold.
-* Each half-cycle of the copy's output charges one RC timer and resets the
-* other, so either timer trips when its half-cycle outlasts about 1.5 carrier
-* periods: with no carrier, after the carrier stops, and while the chain
-* toggles at the 400 MHz of the supply lead's resonance. A trip sets hold at
-* once. hold falls only after the trips have stopped for about 3 ns, so a
-* chain toggling slower than the carrier keeps it set.
-XMps sense in vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMns sense in pgnd pgnd sg13_lv_nmos w=3.6u l=0.13u
+* A small copy of the first stage follows the drive ahead of the hold. Each
+* half-cycle of the copy's output charges one RC timer and resets the other,
+* so either timer trips when its half-cycle outlasts TIMES: with no carrier,
+* after the carrier stops, and while the chain toggles at the 400 MHz of the
+* supply lead's resonance. The copy trips lower than the first stage, so a
+* chain that hovers near the first stage's trip point at the end of a fading
+* carrier reads as one long half-cycle. A trip sets hold at once. hold
+* falls only after the trips have stopped for about 3 ns, so a chain toggling
+* slower than the carrier keeps it set.
+XMps sense in vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMns sense in pgnd pgnd sg13_lv_nmos w=6u l=0.13u ng=2    ; trips 50 to 80 mV below the first stage
 XMsbp sense_b sense vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsbn sense_b sense pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 
 * high timer, charged while the copy's output is high
 XMtap ta_s sense_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xrta ta_s ta pgnd rppd w=0.5u l=50u       ; 26 kohm, so a carrier half-cycle at fast_cold stays under two thirds of the trip level
-XMtan ta sense_b pgnd pgnd sg13_lv_nmos w=1u l=0.13u
+Xrta ta_s ta pgnd rppd w=0.5u l=25u       ; 13 kohm
+XMtan ta sense_b pgnd pgnd sg13_lv_nmos w=2u l=0.13u
 Xcta ta pgnd cap_cmim w=4u l=4u           ; 24 fF, a MIM so the time rests on rppd and MIM alone
 
 * low timer, charged while the copy's output is low
 XMtbp tb_s sense vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xrtb tb_s tb pgnd rppd w=0.5u l=50u
-XMtbn tb sense pgnd pgnd sg13_lv_nmos w=1u l=0.13u
+Xrtb tb_s tb pgnd rppd w=0.5u l=25u
+XMtbn tb sense pgnd pgnd sg13_lv_nmos w=2u l=0.13u
 Xctb tb pgnd cap_cmim w=4u l=4u
 
 * trip, low while either timer is past the NMOS threshold

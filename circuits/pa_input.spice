@@ -5,7 +5,7 @@
 Xterm rf_in vss vss rppd w=20u l=3.6u   ; 50 ohm with its contacts
 Xcin x rf_in cap_cmim w=32u l=32u       ; 1.5 pF
 
-* inverter biased at its trip point
+* first inverter, self-biased just above its trip point
 XMp first x vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13   ; drives Xcc, the gain stage and the drawn wiring on first from -6 dBm at ss_bcs_cold
 XMn first x vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xfb first fb vss rhigh w=0.5u l=1.5u      ; 5 kohm, so x settles within a few ns as the carrier fades
@@ -13,10 +13,9 @@ Xfb first fb vss rhigh w=0.5u l=1.5u      ; 5 kohm, so x settles within a few ns
 * offset of the self-bias
 * A current from vdd into fb holds x above the trip point by the ratio of Xfb
 * to Xup times the voltage across Xup, so the output rests low. When the
-* carrier stops at any phase, first then falls at once, and the chain ends
-* with the switch off instead of holding it on for a nanosecond until the
-* bias drifts back. The offset sits on fb, behind the feedback switch, so it
-* rests on the ratio of like resistors and not on the switch's resistance.
+* carrier stops at any phase, first falls at once and the chain ends with the
+* switch off. The offset sits on fb, behind the feedback switch, so it rests
+* on the ratio of like resistors and not on the switch's resistance.
 Xup vdd fb vss rhigh w=0.5u l=2.6u        ; 7 kohm
 
 * feedback switch
@@ -36,18 +35,15 @@ XMoff x en vdd vdd sg13_lv_pmos w=2u l=0.13u
 * gain stage, AC-coupled and self-biased like the first
 * It squares up even -6 dBm of drive at slow_cold, and it stays on vss, so the
 * pgnd bounce of the switch and the driver reaches the chain only after this
-* gain. Its input is pulled down by Xpd, so its output rests about 0.1 V
-* above its trip point (the input's level times the ratio of Xfb2 to Xpd). The
-* first driver stage, whose trip point is lower still, then rests firmly low
-* with no drive. Without that offset the idle chain sat at mid-rail at
-* slow_cold and oscillated near 370 MHz through the supply and ground leads.
-* The short bias time constant keeps the slow drift of first at the end of a
-* fading carrier from lifting y past the trip point.
+* gain. Xpd draws a current out of y, so the output rests 0.12 to 0.22 V above
+* the first driver stage's trip point and the idle chain rests at the rails.
+* The offset cannot be larger. At -6 dBm and ss_bcs_cold y swings about
+* 0.2 V each way, and at 11 kohm the stage skipped cycles there.
 Xcc y first cap_cmim w=20u l=20u        ; 0.6 pF, four times the gain stage's input
 XMp2 out y vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9
 XMn2 out y vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xfb2 out fb2 vss rhigh w=0.5u l=1.5u    ; 5 kohm
-Xpd y vss vss rhigh w=0.5u l=12u        ; 33 kohm, the same rhigh as Xfb2, so the offset rests on their ratio
+Xpd y vss vss rhigh w=0.5u l=10u        ; 27 kohm, the same rhigh as Xfb2, so the offset rests on their ratio
 XMfbn2 fb2 en y vss sg13_lv_nmos w=4u l=0.13u
 XMfbp2 fb2 en_b y vdd sg13_lv_pmos w=4u l=0.13u
 XMoff2 y en_b vss vss sg13_lv_nmos w=2u l=0.13u

@@ -174,10 +174,10 @@ set signal_track [list [expr {$y_nt + 1.15}] [expr {$y_nt + 2.15}]]
 # the net of their gates and of each drain, in signal order from the west
 # edge. Sources not on a rail are a1 and c1, joined apart below.
 set sense_columns {
-    {XMns 3.6 1 XMps 4 1 in sense sense}
+    {XMns 3 2 XMps 3 1 in sense sense}
     {XMsbn 1 1 XMsbp 2 1 sense sense_b sense_b}
-    {XMtan 1 1 XMtap 1 1 sense_b ta ta_s}
-    {XMtbn 1 1 XMtbp 1 1 sense tb tb_s}
+    {XMtan 2 1 XMtap 1 1 sense_b ta ta_s}
+    {XMtbn 2 1 XMtbp 1 1 sense tb tb_s}
     {XMan1 2 1 XMa1 2 1 ta trip_b {}}
     {XMan2 1 1 XMa2 2 1 tb trip_b trip_b}
     {{} 0 0 XMhs 2 1 trip_b {} h}
@@ -196,11 +196,13 @@ foreach column $sense_columns {
 set x_hold [lindex $x_sense end]
 
 # timer and hold resistors along the sense gap
-# They lie under the sense tracks, which run over their bars, and each
-# terminal's track starts at its bar's west pad. The timers' bars stand above
-# the tallest NMOS of the row, XMi2n.
+# They lie under the sense tracks, which run over their bars. The timers'
+# four tracks stand above the tallest NMOS of the row, XMi2n, and their two
+# bars lie under the middle two, Xrta under ta and Xrtb under tb_s. ta and tb
+# start at the west pads, ta_s and tb_s end at the east pads.
 set x_res 0.25
 set y_timers [expr {$y_n + 6.55 + 0.6}]
+set y_timer_ring [expr {$y_timers + 0.98}]
 set y_held [expr {$y_timers + 4.56 + 0.6}]
 set timer_length 25.0
 set held_length 15.0
@@ -231,7 +233,7 @@ set header_width 9.55
 # columns of the first and second stage
 # XMn1h stands east of XMn1 in the same row.
 set x_1 [expr {$x_header + $header_width + 1.25}]
-set x_1h [expr {$x_1 + 5.61 + 0.6}]
+set x_1h [expr {$x_1 + 4.08 + 0.6}]
 set x_mid [expr {$x_1h + 2.04 + 0.4}]
 set x_2 [expr {$x_mid + 1.4}]
 set x_out [expr {$x_2 + 15.3 + 0.5}]
@@ -247,7 +249,7 @@ set hold_track [list [expr {$y_n + 0.05}] [expr {$y_n + 0.55}]]
 # Magic's GDS output has no EXTBlock on rppd and rhigh and no nSD on rhigh,
 # so they come in as a read-only cell that gds write copies unchanged. Each
 # covers the resistor's poly grown by 0.18 um, as the kit's own cells draw it.
-set timer_block [list [expr {$x_res + 0.38}] [expr {$y_timers + 0.38}] [expr {$x_res + $timer_length + 1.6}] [expr {$y_timers + 4.18}]]
+set timer_block [list [expr {$x_res + 0.38}] [expr {$y_timer_ring + 0.38}] [expr {$x_res + $timer_length + 1.6}] [expr {$y_timer_ring + 2.22}]]
 set held_block [list [expr {$x_res + 0.38}] [expr {$y_held + 0.38}] [expr {$x_res + $held_length + 1.6}] [expr {$y_held + 2.22}]]
 set implants [list [list 111 0 {*}$timer_block] [list 111 0 {*}$held_block] [list 7 0 {*}$held_block]]
 puts "pa_driver: writing the resistor implant cell"
@@ -272,12 +274,12 @@ foreach column $sense_columns x $x_sense {
     set vias [expr {$p eq "XMa2" ? {viasrc 100 viadrn 100} : {viasrc 0 viadrn 100}}]
     device sg13_lv_pmos $p $x [expr {$y_pt - $w_p - 1.55}] [concat [list w $w_p l 0.13 nf $nf_p topc 0 botc 1 viagt 100] $vias]
 }
-resistor_across rppd Xrt $x_res $y_timers $timer_length 4
+resistor_across rppd Xrt $x_res $y_timer_ring $timer_length 2
 resistor_across rhigh Xrh $x_res $y_held $held_length 2
 
 # place the timer and hold capacitors over the pgnd rail
 # Each top plate drops to its track between two columns' drain risers.
-set caps [list Xcta 0.5 4.0 ta 3.07 Xctb 6.3 4.0 tb 9.46 Xch 12.1 4.5 h 13.72]
+set caps [list Xcta 1.01 4.0 ta 3.58 Xctb 6.81 4.0 tb 9.97 Xch 12.61 4.5 h 14.23]
 foreach {name x size net drop} $caps {
     mim $name $x 0.1 $size
 }
@@ -286,7 +288,7 @@ foreach {name x size net drop} $caps {
 puts "pa_driver: placing the driver"
 device sg13_lv_pmos XMp1h 0 0 {w 8 l 0.13 nf 40 topc 0 botc 1 viasrc -45 viadrn +45 viagl 100}
 turn XMp1h $x_header $y_header
-device sg13_lv_nmos XMn1 $x_1 $y_short {w 4 l 0.13 nf 9 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
+device sg13_lv_nmos XMn1 $x_1 $y_short {w 4 l 0.13 nf 6 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
 device sg13_lv_nmos XMn1h $x_1h $y_short {w 4 l 0.13 nf 2 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
 device sg13_lv_pmos XMp1 $x_1 $y_p {w 4 l 0.13 nf 11 topc 0 botc 1 viasrc -45 viadrn +45 viagt 100}
 device sg13_lv_nmos XMn2 $x_2 $y_n {w 8 l 0.13 nf 24 topc 1 botc 0 viasrc 0 viadrn 100 viagb 100}
@@ -295,6 +297,12 @@ box 0um 0um 0um 0um
 
 # join the n-wells of the header and XMp1 (NW.b)
 rect nwell [expr {$x_header + $header_width + 0.3}] [expr {$y_p - 0.46}] [expr {$x_1 - 0.3}] [expr {$y_pt + 0.46}]
+
+# Join the n-wells of XMps and XMsbp as well (NW.b). The first column is as
+# wide as the two fingers of XMns, so the single finger of XMps leaves its
+# n-well 0.19 um short of the next one.
+set x_ps [lindex $x_sense 0]
+rect nwell [expr {$x_ps + 1.53 + 0.3}] [expr {$y_pt - 3.55 - 0.46}] [expr {[lindex $x_sense 1] - 0.3}] [expr {$y_pt + 0.46}]
 
 # rails
 # Metal2 takes the guard rings of the devices on the rails. Metal3 and
@@ -340,13 +348,13 @@ foreach column $sense_columns x $x_sense {
         ties_down $x $y_n [strips 1 $nf_n]
     }
 
-    # join the gates at the east end of the NMOS bar
+    # join the gates at the east end of the shorter bar
     if {$n eq ""} {
         set join [expr {$x + 0.51}]
         rect m2 $join [expr {$y_gate - 0.2}] [expr {$join + 0.51}] [lindex $p_bar 1]
     } else {
         set n_top [expr {$y_n + $w_n + 1.55}]
-        set join [expr {$x + 0.51 * $nf_n}]
+        set join [expr {$x + 0.51 * min($nf_n, $nf_p)}]
         rect m2 [expr {$x + 0.51}] [expr {$n_top - 0.795}] [strip_x $x $nf_n] [expr {$n_top - 0.505}]
         rect m2 $join [expr {$n_top - 0.795}] [expr {$join + 0.51}] [lindex $p_bar 1]
     }
@@ -395,6 +403,12 @@ set span [p_drain [expr {$y_pt - 6.55}] 5]
 strip_up $x_i2 2 $span
 rect m3 [expr {[strip_x $x_i2 0] - 0.15}] [lindex $span 0] [expr {[strip_x $x_i2 2] + 0.15}] [expr {[lindex $span 0] + 0.6}]
 
+# join the second drain of XMns to its first
+set x_ns [lindex $x_sense 0]
+set span [n_drain $y_n 3]
+strip_up $x_ns 2 $span
+rect m3 [expr {[strip_x $x_ns 0] - 0.15}] [lindex $span 0] [expr {[strip_x $x_ns 2] + 0.15}] [expr {[lindex $span 0] + 0.6}]
+
 # a1 from XMa1's drain to XMa2's source, above XMa2's drain via
 set x_a1 [lindex $x_sense 4]
 set x_a2 [lindex $x_sense 5]
@@ -417,14 +431,16 @@ foreach {x k} [list $x_c3 1 $x_c4 0] {
 rect m3 [expr {[strip_x $x_c3 1] - 0.1}] [lindex $c1_track 0] [expr {[strip_x $x_c4 0] + 0.15}] [lindex $c1_track 1]
 
 # sense tracks, each from its first connection to its last
-# The resistor terminals' tracks start on the bars' west pads.
+# The resistor terminals' tracks start on the bars' west pads, except ta_s
+# and tb_s, which end on the timers' east pads.
 set pad_x [expr {$x_res + 0.565}]
+set timer_east [expr {$x_res + $timer_length + 1.045}]
 foreach {net x1 x2} [list \
         sense [expr {[lindex $x_sense 0] + 0.31}] [expr {[lindex $x_sense 3] + 1.02}] \
         sense_b [expr {[lindex $x_sense 1] + 0.31}] [expr {[lindex $x_sense 2] + 1.02}] \
-        ta_s $pad_x [expr {[lindex $x_sense 2] + 0.71}] \
+        ta_s [expr {[lindex $x_sense 2] + 0.31}] [expr {$timer_east + 0.37}] \
         ta $pad_x [expr {[lindex $x_sense 4] + 1.02}] \
-        tb_s $pad_x [expr {[lindex $x_sense 3] + 0.71}] \
+        tb_s [expr {[lindex $x_sense 3] + 0.31}] [expr {$timer_east + 0.37}] \
         tb $pad_x [expr {[lindex $x_sense 5] + 1.02}] \
         trip_b [expr {[lindex $x_sense 4] + 0.31}] [expr {[lindex $x_sense 8] + 1.02}] \
         h $pad_x [expr {[lindex $x_sense 7] + 1.02}] \
@@ -436,37 +452,40 @@ foreach {net x1 x2} [list \
 rect m3 0 [lindex $in_track 0] [expr {$x_header - 0.6}] [lindex $in_track 1]
 
 # resistor pads
-# Each pad is lengthened on Metal2 across its bar (M2.d). The west pads of
-# the terminals take Via2 to their tracks, the east pads of each resistor are
-# joined on Metal1 and Metal2, and the west pad of Xrh's pgnd end is tied to
-# its ring.
-foreach {y_ring length bars} [list $y_timers $timer_length 4 $y_held $held_length 2] {
-    set width [expr {1.62 + 0.98 * ($bars - 1)}]
+# Each pad is lengthened on Metal2 across its bar (M2.d).
+foreach {y_ring length} [list $y_timer_ring $timer_length $y_held $held_length] {
     set east [expr {$x_res + $length + 1.045}]
-    for {set k 0} {$k < $bars} {incr k} {
-        set y_bar [expr {$y_ring + $width - 0.81 - 0.98 * $k}]
+    foreach k {0 1} {
+        set y_bar [expr {$y_ring + 1.79 - 0.98 * $k}]
         rect m2 $pad_x [expr {$y_bar - 0.28}] [expr {$pad_x + 0.37}] [expr {$y_bar + 0.28}]
         rect m2 $east [expr {$y_bar - 0.28}] [expr {$east + 0.37}] [expr {$y_bar + 0.28}]
-        if {$k % 2} {
-            rect m2 $east $y_bar [expr {$east + 0.37}] [expr {$y_bar + 0.98}]
-            rect m1 [expr {$east + 0.04}] $y_bar [expr {$east + 0.33}] [expr {$y_bar + 0.98}]
-        }
     }
 }
-foreach net {ta_s ta tb_s tb h} {
-    set y_bar [dict get $rows $net]
-    rect via2 [expr {$pad_x + 0.085}] [expr {$y_bar - 0.1}] [expr {$pad_x + 0.285}] [expr {$y_bar + 0.1}]
+
+# take Xrtb's west pad down to tb and Xrta's east pad up to ta_s
+rect m2 $pad_x [expr {[dict get $rows tb] - 0.28}] [expr {$pad_x + 0.37}] [dict get $rows tb_s]
+rect m2 $timer_east [dict get $rows ta] [expr {$timer_east + 0.37}] [expr {[dict get $rows ta_s] + 0.28}]
+foreach {net x} [list ta $pad_x tb $pad_x h $pad_x ta_s $timer_east tb_s $timer_east] {
+    set y [dict get $rows $net]
+    rect via2 [expr {$x + 0.085}] [expr {$y - 0.1}] [expr {$x + 0.285}] [expr {$y + 0.1}]
 }
+
+# join the bars of Xrh at the east end and tie its pgnd end to the ring
+set east [expr {$x_res + $held_length + 1.045}]
+set y_bar [dict get $rows h]
+rect m2 $east $y_bar [expr {$east + 0.37}] [expr {$y_bar + 0.98}]
+rect m1 [expr {$east + 0.04}] $y_bar [expr {$east + 0.33}] [expr {$y_bar + 0.98}]
 set y_bar [dict get $rows h_pgnd]
 rect m1 $x_res [expr {$y_bar - 0.15}] [expr {$pad_x + 0.33}] [expr {$y_bar + 0.15}]
 
 # tie the resistor rings to each other and to the NMOS rings below
 foreach k {2 5} {
     set x [lindex $x_sense $k]
-    rect m1 [expr {$x - 0.08}] [expr {$y_n + 2.47}] [expr {$x + 0.22}] [expr {$y_timers + 0.08}]
+    set n_top [expr {$y_n + [lindex $sense_columns $k 1] + 1.55}]
+    rect m1 [expr {$x - 0.08}] [expr {$n_top - 0.08}] [expr {$x + 0.22}] [expr {$y_timer_ring + 0.08}]
 }
 foreach x {5.0 10.0} {
-    rect m1 $x [expr {$y_timers + 4.48}] [expr {$x + 0.3}] [expr {$y_held + 0.08}]
+    rect m1 $x [expr {$y_timer_ring + 2.52}] [expr {$x + 0.3}] [expr {$y_held + 0.08}]
 }
 
 # drop the capacitors' bottom plates onto the pgnd rail and their top plates
@@ -542,9 +561,9 @@ foreach {x1 x2} [list [expr {$x_header + 1.2}] [expr {$x_header + 4.5}] [expr {$
 
 # the first stage's NMOS drains onto their band
 set n_band [list [expr {$y_short + 0.9}] [expr {$y_short + 4.45}]]
-ties_down $x_1 $y_short [strips 1 9]
+ties_down $x_1 $y_short [strips 1 6]
 ties_down $x_1h $y_short {1}
-foreach {x last} [list $x_1 9 $x_1h 2] {
+foreach {x last} [list $x_1 6 $x_1h 2] {
     foreach k [strips 0 $last] {
         set xs [strip_x $x $k]
         rect via2 [expr {$xs - 0.1}] [lindex $n_band 0] [expr {$xs + 0.1}] [lindex $n_band 1]
@@ -554,16 +573,16 @@ rect m3 [expr {$x_1 + 0.3}] [lindex $n_band 0] $x_mid [lindex $n_band 1]
 rect m3 [expr {$x_1 + 0.3}] [lindex $mid_band 0] $x_mid [lindex $mid_band 1]
 
 # join the first stage's gate bars across the gap
-rect m2 [expr {$x_1 + 0.51}] [expr {$y_short + 4.8}] [expr {$x_1 + 5.1}] [expr {$y_p + 0.75}]
+rect m2 [expr {$x_1 + 0.51}] [expr {$y_short + 4.8}] [expr {$x_1 + 3.57}] [expr {$y_p + 0.75}]
 rect m2 [expr {$x_1 + 0.51}] [expr {$y_p + 0.3}] [expr {$x_1 + 6.12}] [expr {$y_p + 0.795}]
-rect via2 [expr {$x_1 + 0.61}] [expr {[lindex $signal_track 0] + 0.1}] [expr {$x_1 + 5.0}] [expr {[lindex $signal_track 1] - 0.1}]
+rect via2 [expr {$x_1 + 0.61}] [expr {[lindex $signal_track 0] + 0.1}] [expr {$x_1 + 3.47}] [expr {[lindex $signal_track 1] - 0.1}]
 
 # input: west track over the sense gap, a Metal4 bridge over the header and
 # the gap track into the first stage's gate join
 rect m4 [expr {$x_header - 1.2}] [lindex $signal_track 0] [expr {$x_1 - 0.3}] [lindex $in_track 1]
 rect via3 [expr {$x_header - 1.1}] [expr {[lindex $in_track 0] + 0.1}] [expr {$x_header - 0.7}] [expr {[lindex $in_track 1] - 0.1}]
 rect via3 [expr {$x_1 - 0.9}] [expr {[lindex $signal_track 0] + 0.1}] [expr {$x_1 - 0.4}] [expr {[lindex $signal_track 1] - 0.1}]
-rect m3 [expr {$x_1 - 1.0}] [lindex $signal_track 0] [expr {$x_1 + 5.1}] [lindex $signal_track 1]
+rect m3 [expr {$x_1 - 1.0}] [lindex $signal_track 0] [expr {$x_1 + 3.57}] [lindex $signal_track 1]
 
 # second stage
 puts "pa_driver: routing the second stage"

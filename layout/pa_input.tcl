@@ -223,7 +223,7 @@ proc route_hold {x track rail_top} {
 set fb_length 1.5
 set up_length 2.6
 set fb2_length 1.5
-set pd_length 12.0
+set pd_length 10.0
 
 # set the geometry of the first stage
 # The termination lies under the MIM, whose bottom plate is its rf_in end.

@@ -2,7 +2,7 @@
 
 ![pa_input layout](layout_pa_input.png)
 
-`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 13 and 6 fingers of 4 um), the 5 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 1.5 um), the 7 kohm offset resistor `Xup` (rhigh, 0.5 x 2.6 um) from vdd to fb, the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the PMOS hold-up `XMoff` (w = 2 um), which pulls x to vdd while en is low. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the feedback resistor `Xfb2` (rhigh, 0.5 x 1.5 um), the pull-down `Xpd` (rhigh, 0.5 x 12 um), the feedback switch `XMfbn2` and `XMfbp2` and the NMOS hold-down `XMoff2`. Both stages share the enable inverter.
+`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 13 and 6 fingers of 4 um), the 5 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 1.5 um), the 7 kohm offset resistor `Xup` (rhigh, 0.5 x 2.6 um) from vdd to fb, the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the PMOS hold-up `XMoff` (w = 2 um), which pulls x to vdd while en is low. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the feedback resistor `Xfb2` (rhigh, 0.5 x 1.5 um), the pull-down `Xpd` (rhigh, 0.5 x 10 um), the feedback switch `XMfbn2` and `XMfbp2` and the NMOS hold-down `XMoff2`. Both stages share the enable inverter.
 
 The four rhigh lengths are the variables `fb_length`, `up_length`, `fb2_length` and `pd_length` at the head of the script's geometry. The resistors, their implant rectangles and the wiring to their heads follow them, so you change a length there alone. All four lengths 0.3 um shorter, all four 0.3 um longer, and `Xfb2` and `Xpd` 0.6 um longer were each built once. Each build had no DRC violation, and the match found no difference but the lengths (scratch builds checked with `signoff run signoff/pa_input.toml --only drc` and `signoff extract signoff/extract/blocks.toml pa_input`, not kept).
 
@@ -44,7 +44,7 @@ The vss rail runs along the whole bottom edge on Metal2 and Metal3 and carries t
 
 ## Extracted capacitance
 
-`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 150.4 fF in all, which is also the figure `pa_input.wiring_fF` in the report of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout, from the same run).
+`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 150.0 fF in all, which is also the figure `pa_input.wiring_fF` in the report of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout, from the same run).
 
 | Net | Total (fF) | Largest terms (fF) |
 |---|---|---|
@@ -54,35 +54,27 @@ The vss rail runs along the whole bottom edge on Metal2 and Metal3 and carries t
 | y | 20.2 | 8.3 to vss, 3.1 to vdd, 2.6 to first, 2.3 to out, 1.8 to fb2 |
 | out | 17.9 | 7.9 to vss, 7.5 to vdd, 2.3 to y |
 | vdd | 39.1 | 13.1 to first, 7.5 to out, 6.5 to vss, 5.0 to x, 3.1 to y |
-| vss | 86.2 | 19.3 to rf_in, 13.3 to first, 10.1 to x, 8.4 to the termination's body, 8.3 to y |
-| en | 13.5 | 5.8 to en_b, 3.0 to vss, 1.8 to x, 1.1 to y |
+| vss | 85.9 | 19.3 to rf_in, 13.3 to first, 10.1 to x, 8.4 to the termination's body, 8.3 to y |
+| en | 13.4 | 5.8 to en_b, 3.0 to vss, 1.8 to x, 1.1 to y |
 | en_b | 11.1 | 5.8 to en, 1.7 to vss, 1.4 to vdd |
 | fb | 8.2 | 3.1 to vss, 1.9 to first, 1.4 to x, 1.0 to vdd |
 | fb2 | 5.1 | 1.9 to vss, 1.8 to y, 0.8 to vdd |
 
-Magic extracts the bodies of the five resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The body of `Xpd` carries 1.9 fF to vss, and those of `Xfb`, `Xup` and `Xfb2` less than 0.5 fF each. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 25 fF of wiring against the 150 fF of its pad. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.8 fF from x to first and the 2.3 fF from y to out add to each inverter's own gate-drain capacitance and are multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
+Magic extracts the bodies of the five resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 25 fF of wiring against the 150 fF of its pad. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.8 fF from x to first and the 2.3 fF from y to out add to each inverter's own gate-drain capacitance and are multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
 
 ## Input match
 
 The block's own row, `input_match` in `signoff/pa_input.toml`, reads `benches/input_match.spice`. The bench feeds vdd through the 1 nH and 0.1 ohm lead, returns vss through the 0.5 nH of its two bond wires and ties en to vdd. Both stages then bias through their feedback resistors. rf_in is driven by a 1 V AC source through 50 ohm with the 150 fF pad capacitance. out is loaded by 0.2 pF to vss, the gates of the first driver stage, which out drives directly.
 
-The deck first runs an operating point and stops with an error unless both stages are biased. The first stage's output (first) must sit between 20 % and 80 % of vdd, with x within 50 mV of it. The gain stage's output must also sit between 20 % and 80 % of vdd, with y below it by 5 % to 20 % of out, because `Xpd` and `Xfb2` divide out down to y. The deck then runs one AC point at 1.95 GHz and prints the reflection 20 log10 |2 v(rf_in) / v(source) - 1| as `s11_db`. The limit is -10 dB, where 10 % of the available power is reflected and the mismatch loss is 0.46 dB.
+The deck first runs an operating point and stops with an error unless both stages are biased. The first stage's output (first) must sit between 10 % and 50 % of vdd, with x above it by at least 10 % of vdd and under 80 % of vdd, because `Xup` holds x above first. The gain stage's output must sit between 40 % and 90 % of vdd, with y below it by 8 % to 35 % of out, because `Xpd` and `Xfb2` divide out down to y. The deck then runs one AC point at 1.95 GHz and prints the reflection 20 log10 |2 v(rf_in) / v(source) - 1| as `s11_db`. The limit is -10 dB, where 10 % of the available power is reflected and the mismatch loss is 0.46 dB.
 
-The current from `Xup` into fb holds x above first on purpose, by about a third of a volt. The deck's first-stage check still asks for x within 50 mV of first, so the deck stops before its AC point at every corner and the row gives no figure. `signoff run signoff/pa_input.toml` therefore ends in SIGNOFF FAIL, with DRC free of violations, LVS matching and the spec check in error on `input_match`. The operating points it printed are these (extracted layout, identical to six digits with the schematic's).
+`signoff run signoff/pa_input.toml` gives these operating points and reflections (extracted layout).
 
-| Corner | first (V) | x (V) | x - first (V) | out (V) | y (V) | (out - y) / out |
+| Corner | first (V) | x (V) | out (V) | y (V) | (out - y) / out | s11 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.296 | 0.632 | 0.336 | 0.705 | 0.602 | 0.145 |
-| slow_hot | 0.278 | 0.597 | 0.320 | 0.677 | 0.564 | 0.167 |
-| fast_cold | 0.316 | 0.669 | 0.353 | 0.743 | 0.641 | 0.137 |
-
-first rests at about a quarter of vdd, inside the check's 20 % to 80 %, and the gain stage passes its own check at all three corners. With the bias check taken out, the deck gives these reflections (scratch copies of the decks that `signoff sim signoff/pa_input.toml input_match --corner CORNER --schematic` and `signoff run signoff/pa_input.toml` wrote, with the two stop lines removed, not kept).
-
-| Corner | Schematic (dB) | Extracted layout (dB) |
-|---|---|---|
-| tt | -42.53 | -52.29 |
-| slow_hot | -26.24 | -25.82 |
-| fast_cold | -23.64 | -23.35 |
+| tt | 0.296 | 0.632 | 0.723 | 0.601 | 0.169 | -52.17 |
+| slow_hot | 0.278 | 0.597 | 0.698 | 0.562 | 0.195 | -25.83 |
+| fast_cold | 0.316 | 0.669 | 0.762 | 0.640 | 0.160 | -23.31 |
 
 ## Loop stability
 
