@@ -14,7 +14,7 @@ RECORD_JOBS ?= 4
 RECORD_FITS := $(patsubst %,build/records/%/fitted,$(RECORD_CORNERS))
 MISMATCH_PHASES := 0,45,90,135,180,225,270,315
 
-.PHONY: all deps sizing typical pytest layout extract model model-records mismatch hp-records hp-crossings cosim layout-png flow signoff test clean FORCE
+.PHONY: all deps sizing typical pytest layout extract model model-records mismatch hp-records hp-crossings stop-crossings cosim layout-png flow signoff test clean FORCE
 
 all: test
 
@@ -108,6 +108,19 @@ hp-records: layout extract deps
 	done
 	$(PYTHON) -m becsynth.mismatch --mode hp --runs build/hp_records/mismatch --corners $(RECORD_CORNERS) --out doc/mismatch_hp.md
 	$(PYTHON) -m becsynth.hprecords --runs build/hp_records/detector --corners $(RECORD_CORNERS) --out doc/detector_hp.md
+
+# a carrier that stops or fades with pa_en high, both tops at the crossings, run once
+stop-crossings: layout extract deps
+	@mkdir -p build/stop_crossings
+	for corner in $(HP_CROSSINGS); do \
+	    echo "stop-crossings: $$corner"; \
+	    $(SIGNOFF) sim signoff/crossings/hp.toml carrier_stop --corner $$corner --at vdrain=0.9 --at fade_ns=0,20 \
+	        --out build/stop_crossings/$$corner > build/stop_crossings/$$corner.log 2>&1 \
+	        || echo "stop-crossings: $$corner failed (build/stop_crossings/$$corner.log)"; \
+	    $(SIGNOFF) sim signoff/crossings/hp.toml carrier_stop_hp --corner $$corner --at vdrain=1.6 --at fade_ns=0,20 \
+	        --out build/stop_crossings/$${corner}_hp > build/stop_crossings/$${corner}_hp.log 2>&1 \
+	        || echo "stop-crossings: $$corner high-power mode failed (build/stop_crossings/$${corner}_hp.log)"; \
+	done
 
 # high-power mode at the crossings of passive and transistor corners, run once
 hp-crossings: layout extract deps

@@ -19,9 +19,10 @@ XMn2 out mid pgnd pgnd sg13_lv_nmos w=192u l=0.13u ng=24
 * drive sense
 * A small copy of the first stage follows the drive ahead of the hold. Each
 * half-cycle of the copy's output charges one RC timer and resets the other,
-* so either timer trips when its half-cycle outlasts TIMES: with no carrier,
-* after the carrier stops, and while the chain toggles at the 400 MHz of the
-* supply lead's resonance. The copy trips lower than the first stage, so a
+* so either timer trips when its half-cycle outlasts 0.8 ns at fast_cold to
+* 1.2 ns at slow_cold, 1.5 to 2.3 carrier periods: with no carrier, after the
+* carrier stops, and while the chain toggles at the 400 MHz of the supply
+* lead's resonance. The copy trips lower than the first stage, so a
 * chain that hovers near the first stage's trip point at the end of a fading
 * carrier reads as one long half-cycle. A trip sets hold at once. hold
 * falls only after the trips have stopped for about 3 ns, so a chain toggling
@@ -33,7 +34,7 @@ XMsbn sense_b sense pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 
 * high timer, charged while the copy's output is high
 XMtap ta_s sense_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xrta ta_s ta pgnd rppd w=0.5u l=25u       ; 13 kohm
+Xrta ta_s ta pgnd rppd w=0.5u l=25u       ; 13 kohm, three times a carrier half-cycle at fast_cold
 XMtan ta sense_b pgnd pgnd sg13_lv_nmos w=2u l=0.13u
 Xcta ta pgnd cap_cmim w=4u l=4u           ; 24 fF, a MIM so the time rests on rppd and MIM alone
 
