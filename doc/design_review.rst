@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
    * - D3
      - With no carrier the gate idled near 0.4 V, so the idle drain current fast and hot neared 100 uA and failed with mismatch (41 to 294 uA over 30 samples).
      - costs margin, fails with mismatch
-     - A drive sense in ``pa_gate`` holds the reference off until the drive toggles, so with no carrier the gate rests at pgnd and the switch draws only its off-state leakage: 2.13 to 2.14 uA over the 30 samples. Start-up is later by about 20 ns at slow_cold (``doc/failures/gate_bias.md``).
+     - The drive sense in ``pa_driver`` holds the reference off until the drive toggles (``hold``), so with no carrier the gate rests at pgnd and the switch draws only its off-state leakage: 2.13 to 2.14 uA over the 30 samples. Start-up is later by about 20 ns at slow_cold (``doc/failures/gate_bias.md``, ``doc/failures/carrier_stop.md``).
      - idle_drain_current_fast_hot in ``signoff/pa_crossings.toml``; idle_drain_current.
    * - D4
      - MIM devices of 90 x 90 um and 200 x 200 um exceed the kit's 75 x 75 um a device, and the IP held 97 % of a chip's recommended MIM area.

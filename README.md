@@ -31,93 +31,97 @@ The high-power mode, `pa_top_hp`:
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit 337e9df named under Run time, which ended SIGNOFF PASS for every configuration and gave every figure of the base mode below to the digit given as the run of commit f4bb226 did. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit b0f9d5a named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typ (0.8 V) | at least 9 dBm | 10.80 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.80 | 10.67 | 9.98 | 11.19 | `pa_tran` |
-| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.79 | 10.64 | 9.96 | 11.19 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 56.2 | 52.9 | 48.2 | 61.0 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.93 | 2.73 | 3.06 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 51.2 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 6.0 | 2.6 | 6.6 | 7.2 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.060 | 0.175 | 0.119 | 0.165 | `det_acc` |
-| startup | at most 200 ns | 22.1 | 44.6 | 33.3 | 15.9 | `startup` |
-| input_stability | at least 45 deg | 86.3 | 78.2 | 82.3 | 86.7 | `input_loop` |
-| gain_stage_stability | at least 45 deg | 81.5 | 120.5 | 105.1 | 72.2 | `input_loop` |
-| burst_vds_peak (0.9 V) | at most 3.6 V | 3.00 | 2.93 | 2.73 | 3.08 | `startup` |
-| disabled_drain_current | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.34 | `startup` |
+| function_typ (0.8 V) | at least 9 dBm | 10.77 | | | | `pa_tran` |
+| pout (0.8 V) | at least 9 dBm | 10.77 | 10.66 | 9.96 | 11.15 | `pa_tran` |
+| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.77 | 10.64 | 9.98 | 11.16 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.5 | 52.9 | 48.1 | 59.7 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.06 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 51.3 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 5.6 | 2.8 | 6.7 | 6.8 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.063 | 0.177 | 0.114 | 0.182 | `det_acc` |
+| startup | at most 200 ns | 14.4 | 25.1 | 21.0 | 10.3 | `startup` |
+| input_stability | at least 45 deg | 82.8 | 79.2 | 80.5 | 86.0 | `input_loop` |
+| gain_stage_stability | at least 45 deg | 123.4 | 101.2 | 117.5 | 129.8 | `input_loop` |
+| burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | `startup` |
+| carrier_stop_vds_peak (0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | `carrier_stop` |
+| carrier_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | `carrier_stop` |
+| disabled_drain_current | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.279 | 1.260 | 1.242 | 1.327 | `pa_tran` |
-| gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.419 | 1.409 | 1.395 | 1.421 | `pa_tran` |
-| vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.065 | `pa_tran` |
-| lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.327 | `pa_tran` |
-| mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.635 | `pa_tran` |
-| mismatch_vgd_peak | at most 3.3 V | | | | 3.140 | `pa_tran` |
-| mismatch_vgs_peak | at most 3.3 V | | | | 1.447 | `pa_tran` |
-| mismatch_gate_high_level | at most 1.5 V | | | | 1.447 | `pa_tran` |
-| mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.370 | `pa_tran` |
-| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.47 at ss_bcs_cold, 9.88 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.266 | 1.265 | 1.242 | 1.307 | `pa_tran` |
+| gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.421 | 1.405 | 1.391 | 1.428 | `pa_tran` |
+| vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.066 | `pa_tran` |
+| lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.309 | `pa_tran` |
+| mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.653 | `pa_tran` |
+| mismatch_vgd_peak | at most 3.3 V | | | | 3.148 | `pa_tran` |
+| mismatch_vgs_peak | at most 3.3 V | | | | 1.448 | `pa_tran` |
+| mismatch_gate_high_level | at most 1.5 V | | | | 1.448 | `pa_tran` |
+| mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.328 | `pa_tran` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.89 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.46 at ss_bcs_cold, 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
-| drain_efficiency_typ (stretch) | 55 % | 56.2 | | | | `pa_tran`, met |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -42.2 | -31.8 | -32.2 | -32.9 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.155 | 0.305 | 0.341 | 0.109 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
-| driven_switch_ron | at most 2.4 ohm | 1.30 | 1.26 | 2.02 | 0.86 | `model_cmp`, extracted switch |
+| drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
+| model_pout | at most 0.7 dB | 0.216 | 0.302 | 0.350 | 0.200 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
-| ready_after_settling | at least 0 ns | 166.1 | 143.0 | 150.2 | 175.3 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| ready_after_settling | at least 0 ns | 166.6 | 156.3 | 155.3 | 175.8 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.0 mW of vdd and 27.1 mW of vdrain, and the overall efficiency is 29.8 %.
+The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.1 mW of vdd and 27.3 mW of vdrain, and the overall efficiency is 29.5 %.
 
-Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit 69502e3, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.64 V and the gate-drain peak at or under 3.14 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.37 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.16 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
+Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit b0f9d5a, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.35 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
-The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit 88e859c.
+The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit b0f9d5a.
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, drive-range and mismatch tables, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 
 ## High-power mode
 
-`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit 337e9df, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
+`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| hp_pout (1.5 V) | at least 14.5 dBm | 15.87 | 15.99 | 15.07 | 16.14 | `pa_tran_hp` |
-| hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 46.1 | 50.8 | 45.6 | 42.4 | `pa_tran_hp` |
-| hp_overall_efficiency (1.5 V) | at least 30 % | 32.4 | | | | `pa_tran_hp` |
-| hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.959 | 1.841 | 1.855 | 2.042 | `pa_tran_hp` |
-| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.717 | 2.511 | 2.337 | 2.994 | `pa_tran_hp` |
-| hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.303 | 2.089 | 1.932 | 2.586 | `pa_tran_hp` |
-| hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.258 | 1.245 | 1.210 | 1.314 | `pa_tran_hp` |
-| hp_junction_stress (1.6 V) | at most 10 V | 4.12 | 4.23 | 3.85 | 4.31 | `pa_tran_hp` |
-| hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.769, 2.379 | 2.470, 2.262 | 2.309, 1.914 | 3.012, 2.631 | `startup_hp` |
-| hp_startup (1.6 V) | at most 200 ns | 46.2 | 86.7 | 74.4 | 34.9 | `startup_hp` |
-| hp_disabled_drain_current (1.6 V) | at most 10 uA | 1.17 | 1.39 | 0.55 | 2.34 | `startup_hp` |
+| hp_pout (1.5 V) | at least 14.5 dBm | 15.73 | 16.02 | 15.05 | 15.85 | `pa_tran_hp` |
+| hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 47.1 | 50.8 | 45.5 | 44.8 | `pa_tran_hp` |
+| hp_overall_efficiency (1.5 V) | at least 30 % | 32.5 | | | | `pa_tran_hp` |
+| hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.956 | 1.830 | 1.849 | 2.039 | `pa_tran_hp` |
+| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.681 | 2.485 | 2.318 | 2.898 | `pa_tran_hp` |
+| hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.260 | 2.067 | 1.912 | 2.476 | `pa_tran_hp` |
+| hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.260 | 1.243 | 1.209 | 1.317 | `pa_tran_hp` |
+| hp_junction_stress (1.6 V) | at most 10 V | 4.07 | 4.25 | 3.85 | 4.15 | `pa_tran_hp` |
+| hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.690, 2.270 | 2.524, 2.266 | 2.326, 1.920 | 2.903, 2.553 | `startup_hp` |
+| hp_stop_vds_stress, hp_stop_gate_stress (1.6 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.3 V | 2.631, 2.207 | 2.422, 2.236 | 2.160, 1.963 | 2.973, 2.548 | `carrier_stop_hp` |
+| hp_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.52 | 2.18 | 2.11 | 1.13 | `carrier_stop_hp` |
+| hp_startup (1.6 V) | at most 200 ns | 38.5 | 69.2 | 63.1 | 29.7 | `startup_hp` |
+| hp_disabled_drain_current (1.6 V) | at most 10 uA | 1.16 | 1.29 | 0.55 | 2.23 | `startup_hp` |
 | hp_upper_gate_off (1.6 V, pa_en low) | at most 0.1 V | 0.0001 | 0.0002 | 0.0001 | 0.0004 | `startup_hp` |
-| hp_idle_drain_current (1.6 V) | at most 100 uA | 0.12 | 0.003 | 0.22 | 0.09 | `no_drive_hp` |
-| hp_detector_error (no mismatch) | at most 1.5 dB | 0.005 | 0.191 | 0.180 | 0.200 | `det_acc_hp` |
-| hp_mismatch_vds_stress (1.6 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.296 | `pa_tran_hp` |
-| hp_mismatch_gate_stress | at most 3.3 V | | | | 2.880 | `pa_tran_hp` |
-| hp_mismatch_lv_stress | at most 1.5 V | | | | 1.325 | `pa_tran_hp` |
+| hp_idle_drain_current (1.6 V) | at most 100 uA | 0.12 | 0.002 | 0.22 | 0.08 | `no_drive_hp` |
+| hp_detector_error (no mismatch) | at most 1.5 dB | 0.014 | 0.176 | 0.188 | 0.203 | `det_acc_hp` |
+| hp_mismatch_vds_stress (1.6 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.231 | `pa_tran_hp` |
+| hp_mismatch_gate_stress | at most 3.3 V | | | | 2.801 | `pa_tran_hp` |
+| hp_mismatch_lv_stress | at most 1.5 V | | | | 1.320 | `pa_tran_hp` |
 
-The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted bias fault (`tests/faults/casc_bias_pump_phase.patch`) reruns one transient. The network was not sized from the stack's drain charge, and the drain stands at 36 to 60 % of its peak when the lower gate turns on, so the stack does not switch at zero voltage (`signoff/pending`, hp_network_sizing). The detector with 10 mismatch samples, 3:1 at eight phases and the crossings are make targets (`make hp-records`, `make hp-crossings`), recorded in [doc/detector_hp.md](doc/detector_hp.md), [doc/mismatch_hp.md](doc/mismatch_hp.md) and [doc/crossings.md](doc/crossings.md). They hold every limit except one: at the crossing ff_hot_high and 1.4 V the drain efficiency is 39.0 % against 40 %, which stands in `signoff/pending`.
+The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted bias fault (`tests/faults/casc_bias_pump_phase.patch`) reruns one transient. The network was not sized from the stack's drain charge, and the drain stands at 37 to 49 % of its peak when the lower gate turns on, so the stack does not switch at zero voltage (`signoff/pending`, hp_network_sizing). The detector with 10 mismatch samples, 3:1 at eight phases and the crossings are make targets (`make hp-records`, `make hp-crossings`), recorded in [doc/detector_hp.md](doc/detector_hp.md), [doc/mismatch_hp.md](doc/mismatch_hp.md) and [doc/crossings.md](doc/crossings.md). They ran on commit 337e9df, before the drive sense and the input stage's offsets, and were not run again after them. They held every limit except one: at the crossing ff_hot_high and 1.4 V the drain efficiency was 39.0 % against 40 %, which stands in `signoff/pending`.
 
 ## Run time
 
 CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run, both modes together, misses that budget.
 
-| Run (this machine, 8 cores at 2.6 GHz) | User time | Wall time |
+| Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
-| clean-clone `.ci/run`, empty HOME, commit 337e9df | 8,340 s (139.0 core-minutes) | 25 min 59 s |
-| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, seven runs one after another | 55.31 to 56.14 s, median 55.48 s | |
-| ratio | 150 at the median (149 to 151) | |
-| clean-clone `.ci/run`, empty HOME, commit 9fd76e3 (documents and one shared measure helper on top of 337e9df; every row figure the same) | 8,283 s (138.0 core-minutes), 149 times the same median | 25 min 9 s |
-| `make typical` in a fresh clone with an empty HOME, commit 6b8772e, while the last clean-clone `.ci/run` below was starting beside it | 165.7 s | 1 min 54 s |
+| clean-clone `.ci/run`, empty HOME, commit b0f9d5a | 15,838 s (264.0 core-minutes) | 50 min 14 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 89.05 to 100.69 s, median 95.70 s | |
+| ratio | 165 at the median (157 to 178) | |
 
-Each bench's core-seconds below come from one run of its deck at tt from the same CI run, with ngspice on one thread and at most eight runs at a time on the otherwise idle machine, except `pa_tran` (the median above); `model_cmp` is the sum of its three ngspice runs. Eight `pa_tran` runs at a time read 56.4 to 56.8 s, so running them side by side moves these figures by about 2 %. The CI column multiplies them by the runs that CI makes, faults included.
+For most of its time that run shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
+
+The table below is the earlier breakdown, measured on the 2.6 GHz machine at commit 337e9df (8,340 s of user time, 150 times the median `pa_tran` of 55.48 s there), where each bench's core-seconds come from one run of its deck at tt, with ngspice on one thread, except `pa_tran` (the median) and `model_cmp` (the sum of its three ngspice runs). The CI column multiplies them by the runs that CI makes, faults included.
 
 | Bench | Core-seconds, one run at tt | Runs in CI | Core-minutes in CI, at those times |
 |---|---|---|---|
@@ -134,7 +138,7 @@ Each bench's core-seconds below come from one run of its deck at tt from the sam
 | `no_drive_hp` | 11.7 at 1.6 V | 4 | 0.8 |
 | Total of the benches | | | 136.9 |
 
-At those times the benches alone come to 148 `pa_tran` runs, 96 of them the base mode's and 52 the high-power mode's. That total is within 2.1 core-minutes of the whole run's user time, although the run also holds the digital flow, layout, extraction, DRC, LVS and the tests; the benches' runs at the other corners were not timed, and they need not take as long as the tt run. The rest of the run was not timed on its own. The machine of this run is not the 2.0 GHz machine of the earlier runs (126 times there at commit f4bb226), so the two ratios are not one trend. The budget stands open in `signoff/pending`. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
+At those times the benches alone came to 148 `pa_tran` runs. The budget stands open in `signoff/pending`. [doc/bench_time.md](doc/bench_time.md) says what each cut of the benches was checked against.
 
 ## Commands
 
@@ -151,6 +155,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 | `make model-records` | the records too long for CI, on the model: fits it at tt, slow_cold, slow_hot and fast_cold with `model_cmp`, then runs it over the drain supply (0.5 to 0.9 V) and the load (35 to 70 ohm) and writes [doc/model_records.md](doc/model_records.md) and its plot (`RECORD_JOBS`, default 4, model runs at once) |
 | `make mismatch` | 3:1 at eight reflection phases at every corner on the extracted core, written with its misses into [doc/mismatch.md](doc/mismatch.md) (32 transients, 79 core-minutes and 13.5 minutes on the 8 cores of the 2.0 GHz machine) |
 | `make hp-records` | the high-power mode's records too long for CI: the detector with 10 mismatch samples and 3:1 at eight phases, at every corner, written with their misses into [doc/detector_hp.md](doc/detector_hp.md) and [doc/mismatch_hp.md](doc/mismatch_hp.md) |
+| `make stop-crossings` | `carrier_stop` and `carrier_stop_hp`, the carrier stopped or faded with `pa_en` high, at the six crossings, run once; the figures are in [doc/crossings.md](doc/crossings.md) |
 | `make hp-crossings` | the high-power mode's `pa_tran_hp` and `no_drive_hp` at the six crossings of passive and transistor corners at 1.4, 1.5 and 1.6 V, run once; the figures are in [doc/crossings.md](doc/crossings.md) |
 | `make test` | runs the pytest cases, builds and extracts the drawn blocks, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -158,12 +163,12 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap), and `circuits/pa_top_hp.spice` does the same for the high-power mode. Seven blocks of the base mode are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn. The areas are the drawn outlines, whose `BLOCK.area_um2` figures `signoff run signoff/BLOCK.toml` printed in the clean-clone `.ci/run` of commit f4bb226 (the layouts have not changed since). None of the high-power mode's own blocks is drawn yet.
+Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa_top.spice` instantiates them one level down with the three Q 15 inductors of `models/ind_q15.spice` (feed, series arm and second-harmonic trap), and `circuits/pa_top_hp.spice` does the same for the high-power mode. Seven blocks of the base mode are drawn, each by one Magic script from the kit's device generators, and every bench simulates their extracted netlists. Each has a sign-off configuration of kind analog with DRC, LVS and one row on the block alone, and each dropped its estimated wire loads when it was drawn. The areas are the drawn outlines, whose `BLOCK.area_um2` figures `signoff run signoff/BLOCK.toml` printed in the clean-clone `.ci/run` of commit b0f9d5a. None of the high-power mode's own blocks is drawn yet.
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|
-| `pa_input` | `layout/pa_input.tcl` | 79.8 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
-| `pa_driver` | `layout/pa_driver.tcl` | 27.9 x 28.9 um | slower output edge into the last stage, driven rail to rail with 100 ps edges, at most 150 ps (`signoff/pa_driver.toml`) | [doc/layout_pa_driver.md](doc/layout_pa_driver.md) |
+| `pa_input` | `layout/pa_input.tcl` | 78.6 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
+| `pa_driver` | `layout/pa_driver.tcl` | 70.5 x 28.9 um | slower output edge into the last stage, driven rail to rail with 100 ps edges, at most 150 ps (`signoff/pa_driver.toml`) | [doc/layout_pa_driver.md](doc/layout_pa_driver.md) |
 | `pa_drvlast` | `layout/pa_drvlast.tcl` | 282 x 99 um | slower output edge into the gate's load, at most 150 ps (`signoff/pa_drvlast.toml`) | [doc/layout_pa_drvlast.md](doc/layout_pa_drvlast.md) |
 | `pa_gate` | `layout/pa_gate.tcl` | 180.4 x 142.4 um | gate's high level with the last stage driving, at most 1.5 V (`signoff/pa_gate.toml`) | [doc/layout_pa_gate.md](doc/layout_pa_gate.md) |
 | `pa_switch` | `layout/pa_switch.tcl` | 180 x 82 um | on-resistance at a 1.266 V gate, at most 2.4 ohm (`signoff/pa_switch.toml`) | [doc/layout_pa_switch.md](doc/layout_pa_switch.md) |
@@ -175,10 +180,10 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | Block | Function | Ground |
 |---|---|---|
 | `pa_supply` | rsil filter from vdd to `vdd_quiet`, MOS decoupling to vss | vss |
-| `pa_input` | 50 ohm termination, two AC-coupled inverters self-biased through rhigh and stopped by `en`; the second one's output rests about 0.1 V above its trip point | vss |
-| `pa_driver` | tapered sg13_lv inverters | pgnd |
+| `pa_input` | 50 ohm termination, two AC-coupled inverters self-biased through rhigh and stopped by `en`, each offset so that it rests on the switch-off side | vss |
+| `pa_driver` | tapered sg13_lv inverters, drive sense that raises `hold` when a half-cycle outlasts 0.8 to 1.2 ns, and the first stage's header and pull-down that `hold` works | pgnd |
 | `pa_drvlast` | last inverter with its vdd decoupling (MOS) | pgnd |
-| `pa_gate` | 29 pF coupling MIM, clamp that sets the gate's low level from an hv replica and an rppd ratio, drive sense that holds the reference off with no carrier, pull-down while disabled | pgnd |
+| `pa_gate` | 29 pF coupling MIM, clamp that sets the gate's low level from an hv replica and an rppd ratio, reference off and gate pulled to pgnd while `hold` is high, pull-down while disabled | pgnd |
 | `pa_switch` | twenty-eight 100 um sg13_hv NMOS in parallel and the MIM share of the shunt capacitance | pgnd |
 | `pa_outcaps` | series resonator capacitor, the second-harmonic trap's capacitor (the match capacitor), vdrain decoupling (MOS) | pgnd |
 | `det_peak` | MIM divider, bias of the rectifier inputs, hold capacitors, bias currents, enable | vss |
@@ -214,6 +219,7 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 | `det_acc` | detector error after the one-point trim, the stepped run's temperature, each step's settling slope |
 | `startup` | time from the `pa_en` edge to within 1 dB of the settled output, the burst's drain-source peak, the drain current while disabled |
 | `no_drive` | supply currents and gate level with `pa_en` high and no carrier |
+| `carrier_stop` | the carrier stopped at a zero crossing after 120 cycles or faded out over `fade_ns` with `pa_en` high: the switch's drain-source and gate-drain peaks from the stop on, and the time until its gate rests within 0.1 V of pgnd |
 | `input_loop` | phase margins of the self-bias loops of both stages of `pa_input` |
 | `switch_char` | the switch at the gate levels of the whole circuit: r_on, saturation current, peak channel current, shunt capacitance (no row) |
 | `model_cmp` | command bench: fits the Verilog-A model to the extracted switch and the gate waveform of the whole circuit, then the output power of the model and of the transistors at 0.8 V and their difference ([doc/model.md](doc/model.md)) |
@@ -222,6 +228,7 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 | `det_acc_hp` | high-power mode: detector error over the steps 0.8 to 1.6 V after the trim at 1.4 V |
 | `startup_hp` | high-power mode: start-up time, the stack's peaks over the burst, the drain current and the upper gate while disabled |
 | `no_drive_hp` | high-power mode: supply currents with `pa_en` high and no carrier |
+| `carrier_stop_hp` | high-power mode: `carrier_stop` with the stack's peaks of each device |
 
 ## Repository
 

@@ -2,6 +2,30 @@
 
 The crossings are the corners that the specification's ranges allow beyond the four corners of the sign-off: best-case passives against slow transistors and worst-case passives against fast ones, at both ends of the temperature range, and fast transistors at 85 C at both vdd limits. Slow and cold (ss, 1.14 V, -40 C) is the sign-off's own `slow_cold` corner. The kit moves rhigh by 25 %, rppd by 10 % and the MIM by 10 % between its corners, independently of the MOS corner.
 
+## Carrier stopped with pa_en high
+
+`carrier_stop` at 0.9 V and `carrier_stop_hp` at 1.6 V ran once at the six crossings with the commands of `make stop-crossings`, the crossings side by side, on the netlists of commit b0f9d5a (`signoff sim signoff/crossings/hp.toml carrier_stop --corner CROSSING --at vdrain=0.9 --at fade_ns=0,20`, and the same with `carrier_stop_hp` and `--at vdrain=1.6`). The drawn blocks are extracted, and the high-power mode's own blocks are schematics. The carrier stops at a zero crossing after 120 cycles (fade 0) or falls linearly to nothing over 20 ns, and the peaks are read from the stop to 25 ns after the carrier's end. The rest time runs from the carrier's end until the switch's gate stays within 0.1 V of pgnd, and reads 0 when the gate rests before the fade is over.
+
+| Crossing | Drain-source peak, stop (V) | Gate-drain peak, stop (V) | Rest, stop (ns) | Drain-source peak, fade (V) | Gate-drain peak, fade (V) | Rest, fade (ns) |
+|---|---|---|---|---|---|---|
+| ss_bcs_hot | 2.883 | 2.428 | 1.80 | 2.649 | 2.197 | 0.00 |
+| ss_bcs_cold | 3.499 | 3.028 | 1.86 | 2.836 | 2.376 | 0.00 |
+| ff_wcs_cold | 3.192 | 2.720 | 1.34 | 3.304 | 2.826 | 1.37 |
+| ff_wcs_hot | 2.981 | 2.516 | 1.40 | 2.966 | 2.499 | 0.84 |
+| ff_hot_low | 2.889 | 2.448 | 1.31 | 2.840 | 2.399 | 0.29 |
+| ff_hot_high | 2.918 | 2.451 | 1.23 | 2.899 | 2.433 | 0.32 |
+
+| Crossing, high-power mode | Drain-source peak of either device, stop (V) | Gate peak of either device, stop (V) | Rest, stop (ns) | Drain-source peak of either device, fade (V) | Gate peak of either device, fade (V) | Rest, fade (ns) |
+|---|---|---|---|---|---|---|
+| ss_bcs_hot | 2.195 | 2.152 | 1.82 | 2.240 | 1.837 | 0.00 |
+| ss_bcs_cold | 2.886 | 3.113 | 1.89 | 2.340 | 2.168 | 0.00 |
+| ff_wcs_cold | 2.725 | 2.340 | 1.37 | 2.993 | 2.650 | 1.85 |
+| ff_wcs_hot | 2.577 | 2.157 | 1.44 | 2.664 | 2.246 | 0.88 |
+| ff_hot_low | 2.575 | 2.183 | 1.34 | 2.594 | 2.205 | 0.20 |
+| ff_hot_high | 2.725 | 2.306 | 1.20 | 2.764 | 2.349 | 0.31 |
+
+Every figure holds the limits of the four corners' rows (3.6 V at the switch of `pa_top`, 3.3 V at each device of the stack, 3 ns to rest). The highest are those of the stop at ss_bcs_cold, 3.499 V at the switch and 3.113 V from gate to drain or source in the stack.
+
 ## High-power mode
 
 `make hp-crossings` ran `pa_tran_hp` and `no_drive_hp` once at the six crossings, on commit 337e9df with the documents of this page uncommitted, at 1.4, 1.5 and 1.6 V drain supply (`signoff sim signoff/crossings/hp.toml pa_tran_hp no_drive_hp --corner CROSSING --at vdrain=1.4,1.5,1.6`). The mode's own blocks are schematics and the drawn shared blocks are extracted. Each cell gives the figures at 1.4, 1.5 and 1.6 V; the stress columns are the largest of the three.
@@ -16,6 +40,27 @@ The crossings are the corners that the specification's ranges allow beyond the f
 | ff_hot_high | 14.91, 15.58, 16.20 | 39.0 (miss), 41.4, 43.4 | 2.852 | 2.449 | 1.304 | 2.039 | 1.51 |
 
 The output power at 1.5 V holds at least 14.67 dBm (ss_bcs_hot) against the 14.5 dBm of hp_pout, every stress figure stays inside its rating, and the lowest bias is 1.819 V against hp_cascode_bias's 1.8 V. One figure misses: the drain efficiency at ff_hot_high and 1.4 V is 39.0 % against the 40 % of hp_drain_efficiency. Fast devices at 85 C with the high vdd are the worst case for it, and ff_wcs_hot reads 40.4 % there, so the efficiency of the mode's fast and hot corners has little margin at the bottom of its supply range. It was not mended and stands in `signoff/pending` (hp_drain_efficiency_ff_hot_high) and in [failures/hp_crossing_efficiency.md](failures/hp_crossing_efficiency.md).
+
+## Drive path with the carrier-stop mend, at -6 and 0 dBm
+
+With the drive sense in `pa_driver` and the offsets of `pa_input`, `pa_tran` was run at every crossing on the extracted core of commit b0f9d5a at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/crossings/passives.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0` for the four passive crossings, and the same with `signoff/crossings/fast_hot.toml` for ff_hot_low and ff_hot_high).
+
+| Crossing | Drive (dBm) | Output power, 0.8 V (dBm) | Drain efficiency, 0.8 V (%) | Drain-source peak, 0.9 V (V) | Gate-drain peak, 0.9 V (V) | Gate high level, 0.9 V (V) | lv drain-source, 0.9 V (V) |
+|---|---|---|---|---|---|---|---|
+| ss_bcs_cold | 0 | 10.56 | 56.4 | 2.832 | 2.372 | 1.360 | 1.254 |
+| ss_bcs_cold | -6 | 10.46 | 55.7 | 2.821 | 2.358 | 1.361 | 1.246 |
+| ss_bcs_hot | 0 | 9.89 | 52.1 | 2.647 | 2.196 | 1.349 | 1.232 |
+| ss_bcs_hot | -6 | 9.90 | 52.0 | 2.650 | 2.200 | 1.348 | 1.236 |
+| ff_wcs_cold | 0 | 11.21 | 57.5 | 3.140 | 2.667 | 1.472 | 1.320 |
+| ff_wcs_cold | -6 | 11.20 | 57.6 | 3.138 | 2.667 | 1.471 | 1.321 |
+| ff_wcs_hot | 0 | 10.66 | 52.9 | 2.948 | 2.483 | 1.465 | 1.317 |
+| ff_wcs_hot | -6 | 10.66 | 52.9 | 2.948 | 2.485 | 1.464 | 1.319 |
+| ff_hot_low | 0 | 10.45 | 54.7 | 2.826 | 2.385 | 1.307 | 1.197 |
+| ff_hot_low | -6 | 10.47 | 54.8 | 2.828 | 2.390 | 1.305 | 1.200 |
+| ff_hot_high | 0 | 10.63 | 55.5 | 2.881 | 2.414 | 1.423 | 1.311 |
+| ff_hot_high | -6 | 10.66 | 55.8 | 2.885 | 2.421 | 1.421 | 1.315 |
+
+The least output power is 9.89 dBm at ss_bcs_hot, the highest drain-source peak 3.140 V, gate-drain peak 2.667 V and gate high level 1.472 V at ff_wcs_cold, all within their limits.
 
 ## Drive path drawn, at -6 and 0 dBm and into 3:1
 
@@ -136,7 +181,7 @@ The supply power is held to 60 mW by the specification only at tt; at the fast c
 | ff_hot_low | 2.14 uA | 0.7 mV | 2.02 mA |
 | ff_hot_high | 2.14 uA | 0.7 mV | 2.97 mA |
 
-With no carrier the drive sense in `pa_gate` holds the reference off, so the gate rests at pgnd and the idle drain current is the switch's off-state leakage. The row idle_drain_current_fast_hot (10 mismatch samples at ff_hot_low, ff_hot_high and ff_wcs_hot) in `signoff/pa_crossings.toml` gave 2.13 to 2.14 uA in `signoff run signoff/pa_crossings.toml`.
+With no carrier the drive sense in `pa_driver` raises `hold`, which holds the reference in `pa_gate` off, so the gate rests at pgnd and the idle drain current is the switch's off-state leakage. The row idle_drain_current_fast_hot (10 mismatch samples at ff_hot_low, ff_hot_high and ff_wcs_hot) in `signoff/pa_crossings.toml` gave 2.13 to 2.14 uA in `signoff run signoff/pa_crossings.toml`.
 
 ## Before the hv replica
 

@@ -50,60 +50,65 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 
 The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
+The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner (`carrier_stop`). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
+
 ## Absolute maximum ratings
 
 The IP carries no rating beyond those of its devices and the specification. The table sets each limit against the largest figure simulated inside the operating conditions into 50 ohm. No supply above 1.26 V on vdd or 0.9 V on vdrain was simulated, so those are also the highest supplies for which a stress figure exists. The drive range and the 3:1 mismatch have their own tables below.
 
 | Stress | Limit | Extracted core, worst of the four corners | Extracted core, worst of the crossings |
 |---|---|---|---|
-| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.064 V at fast_cold | 3.121 V at ff_wcs_cold |
-| switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.609 V at fast_cold | 2.666 V at ff_wcs_cold |
-| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.082 V at fast_cold (`startup`) | |
-| switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.421 V at fast_cold | 1.465 V at ff_wcs_cold |
+| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.064 V at fast_cold | 3.140 V at ff_wcs_cold |
+| switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.593 V at fast_cold | 2.667 V at ff_wcs_cold |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.106 V at fast_cold (`startup`) | |
+| switch drain-source peak after the carrier stops or fades with pa_en high | 3.6 V (specification) | 3.477 V at slow_cold (`carrier_stop`) | 3.499 V at ss_bcs_cold |
+| switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.428 V at fast_cold | 1.472 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.275 V at fast_cold | |
-| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.327 V at fast_cold | 1.333 V at ff_wcs_cold |
+| lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.307 V at fast_cold | 1.321 V at ff_wcs_cold |
 
 Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V drain-source figure for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
 
-The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`) and `startup` in the clean-clone `.ci/run` of commit f4bb226. The crossing column comes from the `pa_tran` runs at 0 and -6 dBm of [crossings.md](crossings.md) on the extracted core of commit d65454e, before the first inverter of `pa_input` was widened, which does not reach the switch's stresses.
+The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`), `startup` and `carrier_stop` in the clean-clone `.ci/run` of commit b0f9d5a. The crossing column comes from the `pa_tran` runs at 0 and -6 dBm and the `carrier_stop` runs of [crossings.md](crossings.md) on the extracted core of the same commit.
 
 ## Electrical characteristics
 
 The extracted core is the whole circuit with the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and `pa_supply`, `det_peak` and `det_buf` from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-The figures come from the clean-clone `.ci/run` of commit f4bb226, which ended SIGNOFF PASS for every configuration. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
+The figures come from the clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for every configuration. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | 0.8 V | at least 9 dBm | 10.80 | | | | extracted | `pa_tran` |
-| pout | 0.8 V | at least 9 dBm | 10.80 | 10.67 | 9.98 | 11.19 | extracted | `pa_tran` |
-| pout_low_drive | 0.8 V, -6 dBm | at least 9 dBm | 10.79 | 10.64 | 9.96 | 11.19 | extracted | `pa_tran` |
-| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 56.2 | 52.9 | 48.2 | 61.0 | extracted | `pa_tran` |
-| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.93 | 2.73 | 3.06 | extracted | `pa_tran` |
-| zvs | worst of 0.8 and 0.9 V | at most 20 % | 6.0 | 2.6 | 6.6 | 7.2 | extracted | `pa_tran` |
-| supply_power | 0.9 V, detector on | at most 60 mW | 51.2 | | | | extracted | `pa_tran` |
-| detector_error | worst of 10 samples | at most 1.5 dB | 0.060 | 0.175 | 0.119 | 0.165 | extracted | `det_acc` |
-| startup | enable edge to within 1 dB | at most 200 ns | 22.1 | 44.6 | 33.3 | 15.9 | extracted | `startup` |
-| input_stability | phase margin | at least 45 deg | 86.3 | 78.2 | 82.3 | 86.7 | extracted | `input_loop` |
-| gain_stage_stability | phase margin | at least 45 deg | 81.5 | 120.5 | 105.1 | 72.2 | extracted | `input_loop` |
-| burst_vds_peak | 0.9 V | at most 3.6 V | 3.00 | 2.93 | 2.73 | 3.08 | extracted | `startup` |
-| disabled_drain_current | pa_en low | at most 10 uA | 1.27 | 1.66 | 0.45 | 2.34 | extracted | `startup` |
+| function_typ | 0.8 V | at least 9 dBm | 10.77 | | | | extracted | `pa_tran` |
+| pout | 0.8 V | at least 9 dBm | 10.77 | 10.66 | 9.96 | 11.15 | extracted | `pa_tran` |
+| pout_low_drive | 0.8 V, -6 dBm | at least 9 dBm | 10.77 | 10.64 | 9.98 | 11.16 | extracted | `pa_tran` |
+| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.5 | 52.9 | 48.1 | 59.7 | extracted | `pa_tran` |
+| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.06 | extracted | `pa_tran` |
+| zvs | worst of 0.8 and 0.9 V | at most 20 % | 5.6 | 2.8 | 6.7 | 6.8 | extracted | `pa_tran` |
+| supply_power | 0.9 V, detector on | at most 60 mW | 51.3 | | | | extracted | `pa_tran` |
+| detector_error | worst of 10 samples | at most 1.5 dB | 0.063 | 0.177 | 0.114 | 0.182 | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | 14.4 | 25.1 | 21.0 | 10.3 | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | 82.8 | 79.2 | 80.5 | 86.0 | extracted | `input_loop` |
+| gain_stage_stability | phase margin | at least 45 deg | 123.4 | 101.2 | 117.5 | 129.8 | extracted | `input_loop` |
+| burst_vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | extracted | `startup` |
+| carrier_stop_vds_peak | 0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | extracted | `carrier_stop` |
+| carrier_stop_gate_rest | the same runs, worst | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | extracted | `carrier_stop` |
+| disabled_drain_current | pa_en low | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | extracted | `startup` |
 | idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | extracted | `no_drive` |
 | lv_supply_stress | 0.9 V | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | extracted | `pa_tran` |
-| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.279 | 1.260 | 1.242 | 1.327 | extracted | `pa_tran` |
-| gate_high_level | 0.9 V | at most 1.5 V | 1.419 | 1.409 | 1.395 | 1.421 | extracted | `pa_tran` |
-| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 56.2 | | | | extracted | `pa_tran`, met |
-| second_harmonic (stretch) | 0.9 V | below -30 dBc | -42.2 | -31.8 | -32.2 | -32.9 | extracted | `pa_tran`, met |
-| model_pout | 0.8 V | at most 0.7 dB | 0.155 | 0.305 | 0.341 | 0.109 | model against extracted | `model_cmp`, [model.md](model.md) |
-| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.30 | 1.26 | 2.02 | 0.86 | extracted | `model_cmp` |
-| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.1 | 143.0 | 150.2 | 175.3 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.266 | 1.265 | 1.242 | 1.307 | extracted | `pa_tran` |
+| gate_high_level | 0.9 V | at most 1.5 V | 1.421 | 1.405 | 1.391 | 1.428 | extracted | `pa_tran` |
+| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.5 | | | | extracted | `pa_tran`, met |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | extracted | `pa_tran`, met |
+| model_pout | 0.8 V | at most 0.7 dB | 0.216 | 0.302 | 0.350 | 0.200 | model against extracted | `model_cmp`, [model.md](model.md) |
+| driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | extracted | `model_cmp` |
+| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.6 | 156.3 | 155.3 | 175.8 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
 | flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
 
 | Crossing row | Condition | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|---|
-| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.90 | extracted | `pa_tran` in `signoff/pa_crossings.toml` |
-| pout_low_drive_crossing | ss_bcs_cold and ss_bcs_hot, 0.8 V, -6 dBm | at least 9 dBm | 10.47 and 9.88 | extracted | the same |
+| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.89 | extracted | `pa_tran` in `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing | ss_bcs_cold and ss_bcs_hot, 0.8 V, -6 dBm | at least 9 dBm | 10.46 and 9.90 | extracted | the same |
 | idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.14 uA at most | extracted | `no_drive` in `signoff/pa_crossings.toml` |
 
 ### Schematic figures for comparison
@@ -125,21 +130,21 @@ These come from the schematic, before the blocks were drawn and before the secon
 
 ### Typical figures
 
-The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of the sweep command under Typical curves, run on commit f4bb226.
+The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of the sweep command under Typical curves, run on commit b0f9d5a.
 
 | Figure | 0.8 V | 0.9 V | Unit |
 |---|---|---|---|
-| output power into 50 ohm | 10.80 | 11.83 | dBm |
-| drain efficiency | 56.9 | 56.2 | % |
-| power-added efficiency | 26.6 | 29.8 | % |
-| total supply power, detector on | 45.3 | 51.2 | mW |
-| vdd share | 24.1 | 24.0 | mW |
-| vdrain share | 21.1 | 27.1 | mW |
+| output power into 50 ohm | 10.77 | 11.80 | dBm |
+| drain efficiency | 56.1 | 55.5 | % |
+| power-added efficiency | 26.2 | 29.5 | % |
+| total supply power, detector on | 45.5 | 51.3 | mW |
+| vdd share | 24.2 | 24.1 | mW |
+| vdrain share | 21.3 | 27.3 | mW |
 | switch drain-source peak | 2.61 | 2.95 | V |
-| switch gate-drain peak | 2.15 | 2.48 | V |
-| gate-source levels | 0.346 to 1.419 | 0.341 to 1.419 | V |
-| drain-source voltage at turn-on, share of peak | 6.0 | 4.7 | % |
-| second harmonic | -42.5 | -42.2 | dBc |
+| switch gate-drain peak | 2.14 | 2.47 | V |
+| gate-source levels | 0.361 to 1.421 | 0.357 to 1.421 | V |
+| drain-source voltage at turn-on, share of peak | 5.6 | 4.8 | % |
+| second harmonic | -42.1 | -41.8 | dBc |
 
 The second-harmonic trap at rf_out holds the second harmonic near -42 dBc at tt; at the other corners the MIM's corner moves the notch and leaves about -32 dBc ([failures/second_harmonic.md](failures/second_harmonic.md)). The vdd share stays near 24 mW at every drain supply, so the power-added efficiency falls at the lower test steps.
 
@@ -147,15 +152,15 @@ The second-harmonic trap at rf_out holds the second harmonic near -42 dBc at tt;
 
 | Block | Area | Own row | Limit | tt | slow_hot | fast_cold | Note |
 |---|---|---|---|---|---|---|---|
-| `pa_input` | 79.8 x 34.8 um | input reflection at 1.95 GHz | at most -10 dB | -34.5 | -24.9 | -27.9 | [layout_pa_input.md](layout_pa_input.md) |
-| `pa_driver` | 27.9 x 28.9 um | slower output edge into the last stage | at most 150 ps | 65.4 | 84.4 | 49.5 | [layout_pa_driver.md](layout_pa_driver.md) |
+| `pa_input` | 78.6 x 34.8 um | input reflection at 1.95 GHz | at most -10 dB | -52.2 | -25.8 | -23.3 | [layout_pa_input.md](layout_pa_input.md) |
+| `pa_driver` | 70.5 x 28.9 um | slower output edge into the last stage | at most 150 ps | 70.2 | 90.3 | 53.7 | [layout_pa_driver.md](layout_pa_driver.md) |
 | `pa_drvlast` | 282 x 99 um | slower output edge into the gate's load | at most 150 ps | 85.5 | 113.1 | 61.8 | [layout_pa_drvlast.md](layout_pa_drvlast.md) |
-| `pa_gate` | 180.4 x 142.4 um | gate's high level with the last stage driving | at most 1.5 V | 1.322 | 1.268 | 1.343 | [layout_pa_gate.md](layout_pa_gate.md) |
+| `pa_gate` | 180.4 x 142.4 um | gate's high level with the last stage driving | at most 1.5 V | 1.321 | 1.267 | 1.342 | [layout_pa_gate.md](layout_pa_gate.md) |
 | `pa_switch` | 180 x 82 um | on-resistance at a 1.266 V gate | at most 2.4 ohm | 1.535 | 2.184 | 1.016 | [layout_pa_switch.md](layout_pa_switch.md) |
 | `pa_outcaps` | 182.4 x 64.5 um | series arm's capacitance at 1.95 GHz | 1.70 to 2.18 pF | 1.953 | 2.147 | 1.758 | [layout_pa_outcaps.md](layout_pa_outcaps.md) |
 | `det_pair` | 28 x 11 um | pair offset, largest of 10 samples | at most 5 mV | 1.109 | 1.080 | 1.140 | [layout_det_pair.md](layout_det_pair.md) |
 
-Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the clean-clone `.ci/run` of commit f4bb226, which also ran DRC and LVS on each block (0 errors, match).
+Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the clean-clone `.ci/run` of commit b0f9d5a, which also ran DRC and LVS on each block (0 errors, match).
 
 ## Drive range and load mismatch
 
@@ -163,25 +168,25 @@ The PA keeps its output power from -6 dBm of available drive and stays inside it
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
-| -6 dBm | tt | 10.79 | | | clean-clone `.ci/run`, commit f4bb226 |
+| -6 dBm | tt | 10.77 | | | clean-clone `.ci/run`, commit b0f9d5a |
 | -6 dBm | slow_cold | 10.64 | | | the same |
-| -6 dBm | slow_hot | 9.96 | | | the same |
-| -6 dBm | fast_cold | 11.19 | | | the same |
-| -6 dBm | ss_bcs_cold | 10.47 | | | `signoff/pa_crossings.toml` in the same run |
-| -6 dBm | ss_bcs_hot | 9.88 | | | the same |
-| +3 dBm | tt | 11.84 at 0.9 V | 2.949 | 1.278 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, commit d65454e |
-| +3 dBm | slow_cold | 11.71 at 0.9 V | 2.928 | 1.260 | the same |
-| +3 dBm | slow_hot | 10.98 at 0.9 V | 2.729 | 1.242 | the same |
-| +3 dBm | fast_cold | | 3.065 | 1.327 | clean-clone `.ci/run`, commit f4bb226 |
+| -6 dBm | slow_hot | 9.98 | | | the same |
+| -6 dBm | fast_cold | 11.16 | | | the same |
+| -6 dBm | ss_bcs_cold | 10.46 | | | `signoff/pa_crossings.toml` in the same run |
+| -6 dBm | ss_bcs_hot | 9.90 | | | the same |
+| +3 dBm | tt | 11.81 at 0.9 V | 2.947 | 1.267 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, commit b0f9d5a |
+| +3 dBm | slow_cold | 11.70 at 0.9 V | 2.923 | 1.262 | the same |
+| +3 dBm | slow_hot | 10.96 at 0.9 V | 2.722 | 1.242 | the same |
+| +3 dBm | fast_cold | | 3.066 | 1.309 | clean-clone `.ci/run`, commit b0f9d5a |
 
-Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no figure exceeds a rating (`make mismatch` on the netlists of commit 69502e3, [mismatch.md](mismatch.md)).
+Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no figure exceeds a rating (`make mismatch` on the netlists of commit b0f9d5a, [mismatch.md](mismatch.md)).
 
 | Stress into 3:1 | Rating | Worst figure | Where |
 |---|---|---|---|
-| switch drain-source peak | 4.5 V | 3.635 V | fast_cold, 180 deg |
-| switch gate-drain peak | 3.3 V | 3.140 V | fast_cold, 180 deg |
-| gate's high level, the lv clamp's source to bulk | 1.5 V | 1.458 V | slow_cold, 180 deg |
-| every other lv voltage | 1.5 V | 1.370 V | fast_cold, 135 deg |
+| switch drain-source peak | 4.5 V | 3.653 V | fast_cold, 180 deg |
+| switch gate-drain peak | 3.3 V | 3.148 V | fast_cold, 180 deg |
+| gate's high level, the lv clamp's source to bulk | 1.5 V | 1.454 V | slow_cold, 180 deg |
+| every other lv voltage | 1.5 V | 1.344 V | slow_cold, 180 deg |
 
 ## Typical curves
 
@@ -200,37 +205,37 @@ The sweep's `signoff sim` exits non-zero, because the pout rows miss at the 0.5 
 
 ![Switch drain and gate waveforms](plot_waveforms.png)
 
-The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.35 V and 1.42 V, its levels set by the restorer and the clamp in `pa_gate`. The drain rises while the switch is off, peaks at 2.61 V and comes back to about 0.16 V, 6.0 % of its peak, as the gate turns on again.
+The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extracted core, both referred to pgnd. The gate swings between 0.36 V and 1.42 V, its levels set by the restorer and the clamp in `pa_gate`. The drain rises while the switch is off, peaks at 2.61 V and comes back to about 0.15 V, 5.6 % of its peak, as the gate turns on again.
 
 ### Detector reading against output power
 
 ![Detector reading against output power](plot_detector.png)
 
-One `det_acc` run at tt without mismatch, extracted core, commit f4bb226. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt with the second-harmonic trap, before the drive path was mended and drawn. The trim takes up the difference in gain, and the largest error after it is 0.040 dB here (`err_db` of this run, read by `python3 -m becsynth.tester`); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
+One `det_acc` run at tt without mismatch, extracted core, commit b0f9d5a. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt with the second-harmonic trap, before the drive path was mended and drawn. The trim takes up the difference in gain, and the largest error after it is 0.040 dB here (`err_db` of this run, read by `python3 -m becsynth.tester`); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
 
 | vdrain (V) | Output power (dBm) | Reading (mV) | Error after trim (dB) |
 |---|---|---|---|
-| 0.5 | 6.70 | 252.9 | +0.040 |
-| 0.6 | 8.28 | 306.5 | +0.026 |
-| 0.7 | 9.63 | 361.4 | +0.014 |
-| 0.8 | 10.80 | 417.2 | +0.005 |
-| 0.9 | 11.83 | 473.6 | -0.003 |
+| 0.5 | 6.65 | 251.8 | +0.049 |
+| 0.6 | 8.24 | 305.6 | +0.033 |
+| 0.7 | 9.59 | 360.5 | +0.019 |
+| 0.8 | 10.76 | 416.2 | +0.008 |
+| 0.9 | 11.79 | 472.3 | -0.002 |
 
 ### Output power and efficiency against drain supply
 
 ![Output power and drain efficiency against drain supply](plot_supply_sweep.png)
 
-Five `pa_tran` runs at tt on the extracted core, from the sweep command above, commit f4bb226.
+Five `pa_tran` runs at tt on the extracted core, from the sweep command above, commit b0f9d5a.
 
 | vdrain (V) | Output power (dBm) | Drain efficiency (%) | Total supply power (mW) |
 |---|---|---|---|
-| 0.5 | 6.71 | 60.5 | 32.2 |
-| 0.6 | 8.29 | 58.9 | 35.8 |
-| 0.7 | 9.63 | 57.8 | 40.1 |
-| 0.8 | 10.80 | 56.9 | 45.3 |
-| 0.9 | 11.83 | 56.2 | 51.2 |
+| 0.5 | 6.65 | 59.0 | 32.4 |
+| 0.6 | 8.25 | 57.7 | 36.0 |
+| 0.7 | 9.60 | 56.8 | 40.4 |
+| 0.8 | 10.77 | 56.1 | 45.5 |
+| 0.9 | 11.80 | 55.5 | 51.3 |
 
-The output power rises by 5.1 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 60.5 % to 56.2 %.
+The output power rises by 5.1 dB from 0.5 V to 0.9 V, close to 20 log of the supply ratio, and the drain efficiency falls from 59.0 % to 55.5 %.
 
 ### Layouts
 

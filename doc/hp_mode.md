@@ -39,21 +39,21 @@ The tester steps the drain supply from 0.8 to 1.6 V in 0.2 V steps and trims onc
 
 ## Results
 
-The rows of `signoff/pa_hp.toml`, each at every corner, are in the README's table, from the clean-clone `.ci/run` of commit 337e9df (the mode's own blocks as schematics, the drawn shared blocks `pa_input`, `pa_driver` and `det_pair` extracted). The same run's `pa_tran_hp` prints the figures below, which no row holds on its own.
+The rows of `signoff/pa_hp.toml`, each at every corner, are in the README's table, from the clean-clone `.ci/run` of commit b0f9d5a (the mode's own blocks as schematics, the drawn shared blocks `pa_input`, `pa_driver` and `det_pair` extracted). The same run's `pa_tran_hp` prints the figures below, which no row holds on its own.
 
 | Figure | tt, 1.5 V | slow_cold, 1.5 V | slow_hot, 1.5 V | fast_cold, 1.6 V |
 |---|---|---|---|---|
-| Drain peak (V) | 3.82 | 3.93 | 3.59 | 4.31 |
-| Lower device's drain-source peak, the middle node (V) | 2.58 | 2.40 | 2.24 | 2.99 |
-| Upper device's drain-source peak (V) | 1.25 | 1.56 | 1.37 | 1.33 |
-| Lower device's gate-drain peak (V) | 2.17 | 1.98 | 1.84 | 2.59 |
-| Upper device's gate-drain and gate-source peaks (V) | 1.29, 1.65 | 1.70, 1.52 | 1.35, 1.51 | 1.48, 1.74 |
-| Upper gate, lowest and highest (V) | 1.69, 2.55 | 1.56, 2.27 | 1.62, 2.26 | 1.75, 2.85 |
-| Cascode bias, lowest and highest (V) | 1.96, 2.22 | 1.84, 2.05 | 1.85, 2.04 | 2.04, 2.38 |
-| Drain at the lower gate's turn-on, share of its peak (%) | 55 | 36 | 43 | 60 |
-| vdd and vdrain power (mW) | 37.9, 81.1 | 31.6, 77.6 | 31.3, 70.1 | 44.6, 101.1 |
-| Second harmonic (dBc) | -46.5 | -36.7 | -38.1 | -33.6 |
+| Drain peak (V) | 3.76 | 3.95 | 3.58 | 4.15 |
+| Lower device's drain-source peak, the middle node (V) | 2.55 | 2.37 | 2.23 | 2.90 |
+| Upper device's drain-source peak (V) | 1.23 | 1.62 | 1.39 | 1.27 |
+| Lower device's gate-drain peak (V) | 2.13 | 1.96 | 1.82 | 2.48 |
+| Upper device's gate-drain and gate-source peaks (V) | 1.27, 1.64 | 1.77, 1.50 | 1.37, 1.49 | 1.37, 1.72 |
+| Upper gate, lowest and highest (V) | 1.68, 2.52 | 1.53, 2.23 | 1.60, 2.24 | 1.74, 2.80 |
+| Cascode bias, lowest and highest (V) | 1.96, 2.21 | 1.83, 2.04 | 1.85, 2.04 | 2.04, 2.37 |
+| Drain at the lower gate's turn-on, share of its peak (%) | 49 | 37 | 43 | 48 |
+| vdd and vdrain power (mW) | 38.1, 77.1 | 31.8, 78.3 | 31.5, 69.9 | 44.5, 90.7 |
+| Second harmonic (dBc) | -47.5 | -36.6 | -38.0 | -35.2 |
 
-The drain still stands at a third to three fifths of its peak when the lower gate turns on, so the stack does not switch at zero voltage; the lost charge is the reason why the drain efficiency stops near 50 %. The stress figures are read over a window that ends 90 ns after the operating point, where the stack's peaks at the slow corners still rise by about 0.06 V ([bench_time.md](bench_time.md)).
+The drain still stands at about two fifths to one half of its peak when the lower gate turns on, so the stack does not switch at zero voltage; the lost charge is the reason why the drain efficiency stops near 50 %. The stress figures are read over a window that ends 90 ns after the operating point, where the stack's peaks at the slow corners still rise by about 0.06 V ([bench_time.md](bench_time.md)).
 
-`make hp-records` on commit 337e9df (its uncommitted changes were documents only) ran the detector with 10 mismatch samples and 3:1 at eight phases at every corner. The detector's worst error is 0.029, 0.210, 0.182 and 0.209 dB at tt, slow_cold, slow_hot and fast_cold ([detector_hp.md](detector_hp.md)). Into 3:1 at 1.6 V the largest drain-source peak of either device is 3.296 V and the largest gate peak 2.880 V, both at fast_cold and 135 deg, and every lv device stays at or under 1.325 V; no figure is over its limit. The output power then spans 13.2 to 18.4 dBm and the drain efficiency 27.6 to 45.9 % over the phases and corners ([mismatch_hp.md](mismatch_hp.md)). The crossings are in [crossings.md](crossings.md).
+`make hp-records` on commit 337e9df (its uncommitted changes were documents only), before the drive sense and the offsets of the input stage that stop the chain with the carrier, ran the detector with 10 mismatch samples and 3:1 at eight phases at every corner. The detector's worst error is 0.029, 0.210, 0.182 and 0.209 dB at tt, slow_cold, slow_hot and fast_cold ([detector_hp.md](detector_hp.md)). Into 3:1 at 1.6 V the largest drain-source peak of either device is 3.296 V and the largest gate peak 2.880 V, both at fast_cold and 135 deg, and every lv device stays at or under 1.325 V; no figure is over its limit. The output power then spans 13.2 to 18.4 dBm and the drain efficiency 27.6 to 45.9 % over the phases and corners ([mismatch_hp.md](mismatch_hp.md)). These records and the crossings of `make hp-crossings` ([crossings.md](crossings.md)) were not run again after that change; the carrier stop itself was run at the crossings for both modes.

@@ -72,53 +72,53 @@ The bench prints every parameter, the output powers of both simulations and `pou
 
 ## Parameters per corner
 
-The table comes from the `model_cmp` runs of the clean-clone `.ci/run` on commit d65454e, one a corner, on the extracted netlists of the seven drawn blocks and the schematics of `pa_supply`, `det_peak` and `det_buf`.
+The table comes from the `model_cmp` runs of the clean-clone `.ci/run` on commit b0f9d5a, one a corner, on the extracted netlists of the seven drawn blocks and the schematics of `pa_supply`, `det_peak` and `det_buf`.
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gate low plateau (median) | V | 0.458 | 0.4575 | 0.4514 | 0.4497 |
-| gate high plateau (median) | V | 1.371 | 1.335 | 1.311 | 1.387 |
-| gate rise, 10 to 90 % | ps | 58.77 | 61.73 | 67.25 | 45.05 |
-| gate fall, 10 to 90 % | ps | 57.14 | 73.89 | 79.87 | 42.53 |
-| share of the cycle above mid-level |  | 0.4856 | 0.492 | 0.4895 | 0.4873 |
-| V_low | V | 0.4503 | 0.4421 | 0.4312 | 0.448 |
-| V_high | V | 1.381 | 1.352 | 1.335 | 1.389 |
-| offset |  | 0.04532 | 0.02512 | 0.033 | 0.04004 |
-| tau | ps | 23.86 | 28.82 | 31.7 | 16.49 |
-| I_supply | mA | 20.04 | 18.07 | 18.24 | 22.01 |
-| r_on at the high plateau | ohm | 1.304 | 1.262 | 2.016 | 0.8559 |
-| current at 2 V, high plateau | mA | 232 | 186.4 | 141.2 | 344 |
-| V_th | V | 0.7041 | 0.8283 | 0.7347 | 0.6734 |
-| v_round | V | 0.05457 | 0.05773 | 0.06395 | 0.04335 |
-| beta | S/V | 1.152 | 1.561 | 0.8597 | 1.644 |
-| k_sat | mA | 383.5 | 420.3 | 285.1 | 511.2 |
-| alpha |  | 1.561 | 1.415 | 1.551 | 1.51 |
-| lambda | 1/V | 0.06914 | 0.07949 | 0.08105 | 0.06015 |
-| n |  | 2.3 | 2.35 | 2.3 | 2.35 |
-| t_gate | ps | 6.019 | 5.707 | 5.643 | 6.46 |
-| C_oss at 0 V | pF | 1.753 | 1.736 | 1.783 | 1.726 |
-| C_oss at 1 V | pF | 1.573 | 1.582 | 1.588 | 1.559 |
-| C_j0 | pF | 1.741 | 1.734 | 1.771 | 1.718 |
-| phi | V | 2.233 | 3.202 | 1.581 | 3.25 |
-| m |  | 0.2788 | 0.3419 | 0.2252 | 0.3681 |
-| r_j | ohm | 0.7554 | 0.7669 | 0.8203 | 0.6861 |
+| gate low plateau (median) | V | 0.4619 | 0.4583 | 0.4518 | 0.4575 |
+| gate high plateau (median) | V | 1.37 | 1.333 | 1.308 | 1.394 |
+| gate rise, 10 to 90 % | ps | 56.73 | 62.33 | 67.13 | 43.78 |
+| gate fall, 10 to 90 % | ps | 58.59 | 74.53 | 80.73 | 44.23 |
+| share of the cycle above mid-level |  | 0.4568 | 0.4981 | 0.4897 | 0.4359 |
+| V_low | V | 0.4562 | 0.4418 | 0.4314 | 0.4566 |
+| V_high | V | 1.382 | 1.35 | 1.331 | 1.399 |
+| offset |  | 0.1352 | 0.005974 | 0.03224 | 0.2001 |
+| tau | ps | 23.67 | 29.13 | 31.89 | 16.45 |
+| I_supply | mA | 20.16 | 18.44 | 18.56 | 22.17 |
+| r_on at the high plateau | ohm | 1.306 | 1.266 | 2.028 | 0.8479 |
+| current at 2 V, high plateau | mA | 231.5 | 185.3 | 139.8 | 349.3 |
+| V_th | V | 0.7038 | 0.8284 | 0.7348 | 0.6741 |
+| v_round | V | 0.0544 | 0.05726 | 0.06395 | 0.04647 |
+| beta | S/V | 1.151 | 1.562 | 0.8597 | 1.645 |
+| k_sat | mA | 383.3 | 415.6 | 284.9 | 511.8 |
+| alpha |  | 1.561 | 1.402 | 1.551 | 1.506 |
+| lambda | 1/V | 0.06922 | 0.07983 | 0.08148 | 0.05954 |
+| n |  | 2.3 | 2.4 | 2.3 | 2.35 |
+| t_gate | ps | 6.022 | 5.706 | 5.64 | 6.475 |
+| C_oss at 0 V | pF | 1.756 | 1.736 | 1.783 | 1.731 |
+| C_oss at 1 V | pF | 1.573 | 1.582 | 1.588 | 1.56 |
+| C_j0 | pF | 1.742 | 1.734 | 1.771 | 1.72 |
+| phi | V | 2.167 | 3.202 | 1.581 | 3.061 |
+| m |  | 0.2735 | 0.3419 | 0.2252 | 0.3531 |
+| r_j | ohm | 0.7592 | 0.7669 | 0.8205 | 0.695 |
 | shunt MIM alone | pF | 0.3866 | 0.4249 | 0.4251 | 0.3481 |
-| G |  | 0.4045 | 0.4157 | 0.4015 | 0.4073 |
+| G |  | 0.4049 | 0.4157 | 0.4016 | 0.4084 |
 | A_0 | V | 0.06334 | 0.06334 | 0.06334 | 0.06334 |
-| V_cm | V | 0.3176 | 0.2075 | 0.28 | 0.3451 |
+| V_cm | V | 0.316 | 0.2069 | 0.2787 | 0.3434 |
 
 ## Errors against the extracted transistors
 
-From the same `model_cmp` runs (commit d65454e):
+From the same `model_cmp` runs (commit b0f9d5a):
 
 | Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
 |---|---|---|---|
-| tt | 10.80 | 10.96 | 0.153 |
-| slow_cold | 10.66 | 10.97 | 0.308 |
-| slow_hot | 9.98 | 10.33 | 0.344 |
-| fast_cold | 11.19 | 11.30 | 0.107 |
+| tt | 10.77 | 10.98 | 0.216 |
+| slow_cold | 10.66 | 10.96 | 0.302 |
+| slow_hot | 9.96 | 10.31 | 0.350 |
+| fast_cold | 11.15 | 11.35 | 0.200 |
 
-The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed by under 0.05 dB at the two slow corners. With the higher gate levels of the mended restorer the errors fell by about 0.1 dB at every corner against commit f42ac44 (0.243, 0.447, 0.466 and 0.137 dB). The model gives more power than the transistors at every corner, and most at the slow corners.
+The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed by 0.002 and 0.05 dB at the two slow corners. The offsets of the input stage and the drive sense left the gate's share above mid-level at 0.44 to 0.50, and the errors moved by under 0.1 dB against commit d65454e (0.153, 0.308, 0.344 and 0.107 dB). The model gives more power than the transistors at every corner, and most at the slow corners.
 
 The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB, at commit c8f9bb5), because the current now lifts pgnd through its return as in the transistor run. Those two figures were taken before the second-harmonic trap; with the trap in both the model's and the transistors' network, the errors in the table above moved by less than 0.04 dB.
 
@@ -130,11 +130,11 @@ The bench's r_on at the high plateau is judged by the project's row `driven_swit
 
 The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
 
-What the records show, run by `make model-records` at commit 88e859c, after the drive path's mend (model, sets fitted on the extracted core; every run gave its figures):
+What the records show, run by `make model-records` at commit b0f9d5a, after the mend of the carrier stop (model, sets fitted on the extracted core; every run gave its figures):
 
-- Output power rises with the square of the supply, from 6.2 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.11 to 0.34 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.98 dBm at slow_hot, is the one to design with.
-- Drain efficiency barely moves with the supply: 58.0 to 57.5 % at tt, 52.9 to 51.4 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.4 % at slow_hot and 0.9 V, while the transistors give 48.2 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit f4bb226), so the model is about 3 points optimistic where the switch saturates.
-- Overall efficiency (output power over both supplies) rises from 14.1 to 16.4 % at 0.5 V to 28.7 to 32.5 % at 0.9 V, because the vdd current does not scale with the drain supply.
-- Harmonics over every supply: H2 -41.1 to -41.6 dBc at tt (the trap on its notch) and -31.2 to -32.6 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.1 to -34.3 dBc, H4 -39.6 to -41.4 dBc, H5 -47.3 to -51.5 dBc.
-- Against the load, the output power holds within 0.13 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.17 dB at tt. It falls by 0.26 dB at the 35 ohm end at slow_hot and by 0.41 dB at the 70 ohm end at fast_cold. The drain efficiency rises with the load (51.7 % at 35 ohm to 60.8 % at 70 ohm at tt) and the drain peak falls (2.92 V to 2.46 V at tt). The highest drain peak in the load records is 3.01 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.13 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.1 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
-- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.110 dB (fast_cold) to 0.214 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
+- Output power rises with the square of the supply, from 6.2 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.20 to 0.35 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.96 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 57.9 to 57.4 % at tt, 52.8 to 51.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.3 % at slow_hot and 0.9 V, while the transistors give 48.1 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit b0f9d5a), so the model is about 3 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 14.2 to 16.2 % at 0.5 V to 28.4 to 32.2 % at 0.9 V, because the vdd current does not scale with the drain supply.
+- Harmonics over every supply: H2 -41.1 to -41.6 dBc at tt (the trap on its notch) and -31.1 to -32.6 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.5 to -34.4 dBc, H4 -39.6 to -40.7 dBc, H5 -49.4 to -51.5 dBc.
+- Against the load, the output power holds within 0.16 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.25 dB at slow_hot. It falls by 0.28 dB at the 70 ohm end at tt and by 0.58 dB at the 70 ohm end at fast_cold, where it rises by 0.39 dB at 35 ohm. The drain efficiency rises with the load (51.8 % at 35 ohm to 60.8 % at 70 ohm at tt) and the drain peak falls (2.95 V to 2.44 V at tt). The highest drain peak in the load records is 3.06 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.14 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.2 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.076 dB (fast_cold) to 0.215 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
