@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 VDRAIN = 0.8
 LIMIT = 8.0
 TRAN = "tran 2p 90n 79n"
+
+# pa_en edge: the board's enable rises at ENABLE_NS and the run keeps pa_tran's window
+ENABLE_NS = 10
+EDGE_TRAN = "tran 10p 90n 79n"
 PARAMETERS_FILE = "parameters.json"
 NGSPICE_FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.I | re.M)
 CV_VOLTS = [0, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.3, 1.6, 2.0, 2.5, 3.0]
@@ -34,12 +38,16 @@ def top_without_includes():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def board(top, vdrain=VDRAIN, rload=measure.LOAD_OHM):
+def board(top, vdrain=VDRAIN, rload=measure.LOAD_OHM, enable_ns=None):
     fixture = (ROOT / "benches" / "pa_fixture.spice").read_text()
+    if enable_ns is None:
+        enable = "{vdd}"
+    else:
+        enable = f"pwl(0 0 {enable_ns:g}n 0 {enable_ns + 0.1:g}n {{vdd}})"
     return f"""{fixture}
 Vvdd vdd_board 0 {{vdd}}
 Vvdrain vdrain_board 0 {vdrain:g}
-Vpaen pa_en_board 0 {{vdd}}
+Vpaen pa_en_board 0 {enable}
 Vdeten det_en_board 0 {{vdd}}
 Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd {top}
 Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
@@ -153,11 +161,14 @@ def save_name(expression):
     return node if node else f"{source.lower()}#branch"
 
 
-def model_deck(header, parameters, vdrain=VDRAIN, rload=measure.LOAD_OHM, vectors=MODEL_VECTORS, data="model.txt", preload=()):
+def model_deck(header, parameters, vdrain=VDRAIN, rload=measure.LOAD_OHM, vectors=MODEL_VECTORS, data="model.txt", preload=(),
+               enable_ns=None, tran=TRAN):
     """The model in pa_tran's fixture and window.
 
     preload names further OSDI files for a deck run outside signoff, whose
-    ngspice set-up loads the kit's compact models itself."""
+    ngspice set-up loads the kit's compact models itself. With enable_ns the
+    board's pa_en rises at that time instead of standing high from the
+    operating point."""
     osdi = ROOT / "build" / "models" / "pa_model.osdi"
     if not osdi.is_file():
         raise CompareError(f"{osdi} is missing (make model)")
@@ -176,11 +187,11 @@ def model_deck(header, parameters, vdrain=VDRAIN, rload=measure.LOAD_OHM, vector
 .model pa_drive_fit pa_gate_drive vlow={p['vlow']:.6g} vhigh={p['vhigh']:.6g}
 + offset={p['offset']:.6g} limit={LIMIT:g} tau={p['tau']:.6g} isupply={p['isupply']:.6g}
 .model pa_det_fit pa_detector gain={p['det_gain']:.6g} offset={p['det_offset']:.6g} vcm={p['det_vcm']:.6g}
-{board("pa_model_top", vdrain, rload)}
+{board("pa_model_top", vdrain, rload, enable_ns)}
 .control
 set num_threads=1
 save {saves}
-{TRAN}
+{tran}
 {lets}
 wrdata {data} {" ".join(f"w_{name}" for name, _ in vectors)}
 .endc
@@ -299,6 +310,12 @@ def main():
         time, column = measure.read_columns(folder / "model.txt", [name for name, _ in MODEL_VECTORS])
         pout_model, _ = output_power(time, column["rf_out"])
         error = modelfit.pout_error_db(pout_model, pout_circuit)
+
+        # the same model through a pa_en edge
+        run_ngspice(folder, "model_edge", model_deck(header, parameters, data="model_edge.txt", enable_ns=ENABLE_NS, tran=EDGE_TRAN))
+        time, column = measure.read_columns(folder / "model_edge.txt", [name for name, _ in MODEL_VECTORS])
+        pout_edge, _ = output_power(time, column["rf_out"])
+        edge_error = modelfit.pout_error_db(pout_edge, pout_model)
     except (CompareError, measure.MeasureError, modelfit.FitError, tester.ProcedureError, OSError) as error:
         print(f"model_cmp: {error}", file=sys.stderr)
         return 1
@@ -315,6 +332,8 @@ def main():
     print(f"pout_circuit_dbm = {pout_circuit:.6g}")
     print(f"pout_model_dbm = {pout_model:.6g}")
     print(f"pout_err_db = {error:.6g}")
+    print(f"pout_edge_dbm = {pout_edge:.6g}")
+    print(f"edge_err_db = {edge_error:.6g}")
     return 0
 
 

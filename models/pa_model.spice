@@ -7,6 +7,13 @@
 * input termination
 Rin rf_in vss 50
 
+* vdd decoupling of the die
+* The drive's supply current steps with the enable, and without these the
+* step meets the 1 nH vdd lead alone.
+Cdec_vdd vdd pgnd 125p                   ; the MOS decoupling of pa_drvlast
+Rquiet vdd vdd_quiet 10.5                ; pa_supply's filter and its MOS decoupling to vss
+Cquiet vdd_quiet vss 50p
+
 * gate drive and switch
 Ndrive gate pa_en vdd pgnd pa_drive_fit
 Nswitch drain gate pgnd pa_switch_fit
