@@ -67,6 +67,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
 | model_pout | at most 0.7 dB | 0.216 | 0.302 | 0.350 | 0.200 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | EDGE_TT | EDGE_SC | EDGE_SH | EDGE_FC | `model_cmp` |
 | driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |

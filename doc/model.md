@@ -37,7 +37,7 @@ The drive is a sine at 1.95 GHz, limited by a tanh of gain 8 and passed through 
 
 The offset sets the duty cycle, and en is a smooth step at half of vdd on `pa_en`. The drive sits behind 1 ohm.
 
-The drive also carries the supply current of every lv block: it draws i_vdd = en I_supply from vdd into pgnd, where I_supply is the mean vdd current of the transistor run. So the model's overall efficiency counts the driver's power, and the current lifts pgnd through its return as the transistor drive's does. In the transistors the input stage and the detector return to vss; the model returns all of the current to pgnd.
+The drive also carries the supply current of every lv block: it draws i_vdd = en I_supply from vdd into pgnd, where I_supply is the mean vdd current of the transistor run. So the model's overall efficiency counts the driver's power, and the current lifts pgnd through its return as the transistor drive's does. In the transistors the input stage and the detector return to vss; the model returns all of the current to pgnd. `pa_model_top` carries the die's vdd decoupling, 125 pF from vdd to pgnd for the MOS capacitors of `pa_drvlast` and 10.5 ohm with 50 pF from vdd to vss for the filter of `pa_supply`, so the current's step at a `pa_en` edge meets the decoupling and not the 1 nH vdd lead alone.
 
 ### Detector
 
@@ -123,6 +123,8 @@ The locked row `model_pout` allows 0.7 dB at every corner, and every corner meet
 The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB, at commit c8f9bb5), because the current now lifts pgnd through its return as in the transistor run. Those two figures were taken before the second-harmonic trap; with the trap in both the model's and the transistors' network, the errors in the table above moved by less than 0.04 dB.
 
 ## Own row and planted fault
+
+Each `model_cmp` run also runs the fitted model through an enable edge: the board's `pa_en` rises at 10 ns through the board's inverters, with a 10 ps step, and the output power over `pa_tran`'s window is compared with that of the same model enabled from the operating point. The project's row `model_enable_edge` allows 0.1 dB, and the bench fails when that run stops. One `signoff sim signoff/pa.toml model_cmp` at each corner on commit aa2944e gave 0.046, 0.046, 0.052 and 0.036 dB at tt, slow_cold, slow_hot and fast_cold.
 
 The bench's r_on at the high plateau is judged by the project's row `driven_switch_ron` (at most 2.4 ohm, the limit of the drawn switch's own row). The planted fault `fault_circuit_model` (`tests/faults/gate_divider_length.patch`) types the clamp divider's upper resistor as 2.8 um long instead of 28 um, in `circuits/pa_gate.spice` and in `layout/pa_gate.tcl` alike, because `pa_gate` is drawn and every bench simulates its extraction. The fault's build remakes the layouts and their extractions. Both gate plateaus then drop and r_on at slow_hot rises above 2.4 ohm. The fault reruns the row driven_switch_ron_slow_hot, the same figure at slow_hot alone. With the same slip at the earlier length of 31.5 um, one `signoff sim signoff/pa.toml model_cmp --corner slow_hot` on a copy with the patch applied gave 2.67 ohm against 2.02 ohm without it; the clean-clone CI run of commit d65454e caught the fault at 28 um.
 

@@ -10,4 +10,4 @@
 
 `pa_model_top` carries the die's vdd decoupling: 125 pF from vdd to pgnd, and 10.5 ohm with 50 pF from vdd to vss. With it the deck runs through the edge at every corner. The row `model_enable_edge` in `signoff/pa.toml` runs the fitted model through the edge in each `model_cmp` run, and the bench fails when that run stops. It compares the output power over `pa_tran`'s window with that of the same model enabled from the operating point.
 
-FIGURES
+One `signoff sim signoff/pa.toml model_cmp` at each corner on commit aa2944e ran the edge through at every corner. The model's output power after the edge stands within 0.046, 0.046, 0.052 and 0.036 dB of the model enabled from the operating point at tt, slow_cold, slow_hot and fast_cold. The decoupling moved `pout_err_db` by under 0.015 dB (0.225, 0.315, 0.364 and 0.202 dB against 0.216, 0.302, 0.350 and 0.200 dB in the clean-clone run of commit b0f9d5a).
