@@ -66,8 +66,8 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.216 | 0.302 | 0.350 | 0.200 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
-| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | EDGE_TT | EDGE_SC | EDGE_SH | EDGE_FC | `model_cmp` |
+| model_pout | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
+| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | `model_cmp` |
 | driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
@@ -78,7 +78,7 @@ The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_
 
 Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit b0f9d5a, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.35 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
-The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit b0f9d5a.
+The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit ec0a48a.
 
 The datasheet for integrating the IP, with its pins, ratings, figures on the extracted core, drive-range and mismatch tables, typical curves, test-mode procedure and board, is [doc/datasheet.md](doc/datasheet.md).
 

@@ -74,7 +74,7 @@ The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max
 
 The extracted core is the whole circuit with the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and `pa_supply`, `det_peak` and `det_buf` from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-The figures come from the clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for every configuration. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
+The figures come from the clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for every configuration, and the two model rows from that of commit ec0a48a. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,8 @@ The figures come from the clean-clone `.ci/run` of commit b0f9d5a, which ended S
 | gate_high_level | 0.9 V | at most 1.5 V | 1.421 | 1.405 | 1.391 | 1.428 | extracted | `pa_tran` |
 | drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.5 | | | | extracted | `pa_tran`, met |
 | second_harmonic (stretch) | 0.9 V | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | extracted | `pa_tran`, met |
-| model_pout | 0.8 V | at most 0.7 dB | 0.216 | 0.302 | 0.350 | 0.200 | model against extracted | `model_cmp`, [model.md](model.md) |
+| model_pout | 0.8 V | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | model against extracted | `model_cmp`, [model.md](model.md) |
+| model_enable_edge | 0.8 V, pa_en rising at 10 ns | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | model | `model_cmp`, [model.md](model.md) |
 | driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | extracted | `model_cmp` |
 | ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.6 | 156.3 | 155.3 | 175.8 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |

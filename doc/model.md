@@ -109,22 +109,22 @@ The table comes from the `model_cmp` runs of the clean-clone `.ci/run` on commit
 
 ## Errors against the extracted transistors
 
-From the same `model_cmp` runs (commit b0f9d5a):
+From the `model_cmp` runs of the clean-clone `.ci/run` of commit ec0a48a, with the die's vdd decoupling in `pa_model_top` (the fitted parameters above are the same to the digits given):
 
 | Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
 |---|---|---|---|
-| tt | 10.77 | 10.98 | 0.216 |
-| slow_cold | 10.66 | 10.96 | 0.302 |
-| slow_hot | 9.96 | 10.31 | 0.350 |
-| fast_cold | 11.15 | 11.35 | 0.200 |
+| tt | 10.77 | 10.99 | 0.225 |
+| slow_cold | 10.66 | 10.97 | 0.315 |
+| slow_hot | 9.96 | 10.33 | 0.364 |
+| fast_cold | 11.15 | 11.35 | 0.202 |
 
-The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed by 0.002 and 0.05 dB at the two slow corners. The offsets of the input stage and the drive sense left the gate's share above mid-level at 0.44 to 0.50, and the errors moved by under 0.1 dB against commit d65454e (0.153, 0.308, 0.344 and 0.107 dB). The model gives more power than the transistors at every corner, and most at the slow corners.
+The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed by 0.015 and 0.064 dB at the two slow corners. The offsets of the input stage and the drive sense left the gate's share above mid-level at 0.44 to 0.50, and the errors moved by under 0.1 dB against commit d65454e (0.153, 0.308, 0.344 and 0.107 dB). The vdd decoupling of the model's top added under 0.015 dB. The model gives more power than the transistors at every corner, and most at the slow corners.
 
 The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB, at commit c8f9bb5), because the current now lifts pgnd through its return as in the transistor run. Those two figures were taken before the second-harmonic trap; with the trap in both the model's and the transistors' network, the errors in the table above moved by less than 0.04 dB.
 
 ## Own row and planted fault
 
-Each `model_cmp` run also runs the fitted model through an enable edge: the board's `pa_en` rises at 10 ns through the board's inverters, with a 10 ps step, and the output power over `pa_tran`'s window is compared with that of the same model enabled from the operating point. The project's row `model_enable_edge` allows 0.1 dB, and the bench fails when that run stops. One `signoff sim signoff/pa.toml model_cmp` at each corner on commit aa2944e gave 0.046, 0.046, 0.052 and 0.036 dB at tt, slow_cold, slow_hot and fast_cold.
+Each `model_cmp` run also runs the fitted model through an enable edge: the board's `pa_en` rises at 10 ns through the board's inverters, with a 10 ps step, and the output power over `pa_tran`'s window is compared with that of the same model enabled from the operating point. The project's row `model_enable_edge` allows 0.1 dB, and the bench fails when that run stops. The clean-clone `.ci/run` of commit ec0a48a gave 0.046, 0.046, 0.052 and 0.036 dB at tt, slow_cold, slow_hot and fast_cold.
 
 The bench's r_on at the high plateau is judged by the project's row `driven_switch_ron` (at most 2.4 ohm, the limit of the drawn switch's own row). The planted fault `fault_circuit_model` (`tests/faults/gate_divider_length.patch`) types the clamp divider's upper resistor as 2.8 um long instead of 28 um, in `circuits/pa_gate.spice` and in `layout/pa_gate.tcl` alike, because `pa_gate` is drawn and every bench simulates its extraction. The fault's build remakes the layouts and their extractions. Both gate plateaus then drop and r_on at slow_hot rises above 2.4 ohm. The fault reruns the row driven_switch_ron_slow_hot, the same figure at slow_hot alone. With the same slip at the earlier length of 31.5 um, one `signoff sim signoff/pa.toml model_cmp --corner slow_hot` on a copy with the patch applied gave 2.67 ohm against 2.02 ohm without it; the clean-clone CI run of commit d65454e caught the fault at 28 um.
 
@@ -132,11 +132,11 @@ The bench's r_on at the high plateau is judged by the project's row `driven_swit
 
 The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
 
-What the records show, run by `make model-records` at commit b0f9d5a, after the mend of the carrier stop (model, sets fitted on the extracted core; every run gave its figures):
+What the records show, run by `make model-records` at commit ec0a48a, with the die's vdd decoupling in `pa_model_top` (model, sets fitted on the extracted core; every run gave its figures):
 
-- Output power rises with the square of the supply, from 6.2 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.20 to 0.35 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.96 dBm at slow_hot, is the one to design with.
-- Drain efficiency barely moves with the supply: 57.9 to 57.4 % at tt, 52.8 to 51.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.3 % at slow_hot and 0.9 V, while the transistors give 48.1 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit b0f9d5a), so the model is about 3 points optimistic where the switch saturates.
-- Overall efficiency (output power over both supplies) rises from 14.2 to 16.2 % at 0.5 V to 28.4 to 32.2 % at 0.9 V, because the vdd current does not scale with the drain supply.
-- Harmonics over every supply: H2 -41.1 to -41.6 dBc at tt (the trap on its notch) and -31.1 to -32.6 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.5 to -34.4 dBc, H4 -39.6 to -40.7 dBc, H5 -49.4 to -51.5 dBc.
-- Against the load, the output power holds within 0.16 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.25 dB at slow_hot. It falls by 0.28 dB at the 70 ohm end at tt and by 0.58 dB at the 70 ohm end at fast_cold, where it rises by 0.39 dB at 35 ohm. The drain efficiency rises with the load (51.8 % at 35 ohm to 60.8 % at 70 ohm at tt) and the drain peak falls (2.95 V to 2.44 V at tt). The highest drain peak in the load records is 3.06 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.14 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.2 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
-- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.076 dB (fast_cold) to 0.215 dB (slow_hot), worst at the 0.5 V step, against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
+- Output power rises with the square of the supply, from 6.3 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.20 to 0.36 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.96 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 58.1 to 57.5 % at tt, 53.0 to 51.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.3 % at slow_hot and 0.9 V, while the transistors give 48.1 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit b0f9d5a), so the model is about 3 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 14.3 to 16.3 % at 0.5 V to 28.5 to 32.2 % at 0.9 V, because the vdd current does not scale with the drain supply.
+- Harmonics over every supply: H2 -41.3 to -41.8 dBc at tt (the trap on its notch) and -31.1 to -32.9 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.5 to -34.3 dBc, H4 -39.6 to -40.6 dBc, H5 -49.2 to -51.2 dBc.
+- Against the load, the output power holds within 0.15 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.26 dB at slow_hot. It falls by 0.28 dB at the 70 ohm end at tt and by 0.58 dB at the 70 ohm end at fast_cold, where it rises by 0.40 dB at 35 ohm. The drain efficiency rises with the load (51.9 % at 35 ohm to 60.9 % at 70 ohm at tt) and the drain peak falls (2.94 V to 2.44 V at tt). The highest drain peak in the load records is 3.06 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.14 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.4 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.032 dB (fast_cold) to 0.105 dB (slow_hot), against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
