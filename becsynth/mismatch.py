@@ -52,8 +52,11 @@ class Mode:
 MODES = {
     "base": Mode(BASE_COLUMNS, 0.9, "pa_tran", "signoff/pa.toml", "make mismatch", "the extracted core",
                  "The limits are the hv device's ratings: a drain-source peak of 4.5 V (its breakdown is at least 5.3 V), "
-                 "gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for every lv device, the "
-                 "clamp in `pa_gate` among them, whose source is the switch's gate. A figure over its limit is marked as a miss."),
+                 "gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for the lv supplies and the "
+                 "inverter and follower outputs that the lv columns read, the clamp in `pa_gate` among them, whose source is the "
+                 "switch's gate. The detector's rectifier, which the columns do not read, exceeds 1.5 V with `det_en` high. "
+                 "The figures are read over the settled window; from the enable edge into 3:1 the switch's gate-drain exceeds "
+                 "3.3 V for the first cycles at fast_cold. A figure over its limit is marked as a miss."),
     "hp": Mode(HP_COLUMNS, 1.6, "pa_tran_hp", "signoff/pa_hp.toml", "make hp-records",
                "the high-power mode's schematic with the drawn shared blocks extracted",
                "The limits are the hv device's ratings, for each of the two stacked devices: a drain-source peak of 4.5 V "

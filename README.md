@@ -1,6 +1,6 @@
 # becsynth: 1.95 GHz class-E power amplifier on IHP SG13G2
 
-becsynth is a fully integrated, single-ended class-E power amplifier for the transmitter of a low-power radio transceiver, designed at transistor level on IHP SG13G2. It delivers at least 9 dBm into 50 ohm from a 0.8 V drain supply with anything from -6 to +3 dBm of available drive, stays inside every device rating into a 3:1 load mismatch, and carries an on-die power detector that a production tester reads in test mode. A second top, `pa_top_hp`, runs the same chain from a 1.5 V drain supply with a cascoded switch and delivers 15 to 16 dBm ([doc/hp_mode.md](doc/hp_mode.md)).
+becsynth is a fully integrated, single-ended class-E power amplifier for the transmitter of a low-power radio transceiver, designed at transistor level on IHP SG13G2. It delivers at least 9 dBm into 50 ohm from a 0.8 V drain supply with anything from -6 to +3 dBm of available drive, keeps its switch inside its ratings into a settled 3:1 load mismatch, and carries an on-die power detector that a production tester reads in test mode. A second top, `pa_top_hp`, runs the same chain from a 1.5 V drain supply with a cascoded switch and delivers 15 to 16 dBm ([doc/hp_mode.md](doc/hp_mode.md)).
 
 The switch and its load network are sized with the loss-aware class-E algorithm of *Parasitics Accommodation in the Class-E Power Amplifier Design* (Section 3.1), which counts the switch on-resistance, the shunt capacitor's loss and the 0.2 nH ground return that the switch and the shunt capacitor share. `becsynth/classe.py` extends it to a finite DC feed, because an RF choke of Q 15 would drop too much of the supply. The switch's own output capacitance is part of the shunt capacitance, and a MIM capacitor supplies the rest.
 
@@ -76,7 +76,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 
 The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.1 mW of vdd and 27.3 mW of vdrain, and the overall efficiency is 29.5 %.
 
-Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit b0f9d5a, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and every other lv voltage at or under 1.35 V. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
+Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit b0f9d5a, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and the lv supplies and inverter outputs at or under 1.35 V. The figures are settled; from the enable edge into 3:1 the switch's gate-drain exceeds 3.3 V for the first cycles at fast_cold. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
 The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit ec0a48a.
 

@@ -46,7 +46,7 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 | carrier frequency | | 1.95 | | GHz |
 | available input power, 50 ohm source | -6 | 0 | 3 | dBm |
 | load | | 50 | | ohm |
-| load mismatch without damage, any phase | | | 3:1 | VSWR |
+| load mismatch, settled, any phase (the switch's ratings; see Drive range and load mismatch for the start of a burst) | | | 3:1 | VSWR |
 
 The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
@@ -65,6 +65,8 @@ The IP carries no rating beyond those of its devices and the specification. The 
 | switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.428 V at fast_cold | 1.472 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.275 V at fast_cold | |
 | lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.307 V at fast_cold | 1.321 V at ff_wcs_cold |
+
+With `det_en` high and 0.9 V on the drain supply, the rectifier of `det_pair` (gate and drain on node a, bulk on vss) exceeds the lv rating gate-to-bulk and drain-to-bulk: node a rests about 1 V above vss and carries part of the output swing, and reaches 1.69, 1.66, 1.57 and 1.76 V above vss at tt, slow_cold, slow_hot and fast_cold, above the kit's own 1.6 V safe-operating check at all but slow_hot (copies of the `pa_tran` decks of the clean-clone run of commit b0f9d5a with node a saved). With `det_en` low, as in transmit, the detector's devices stay within 1.5 V.
 
 Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V drain-source figure for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
 
@@ -165,7 +167,7 @@ Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the 
 
 ## Drive range and load mismatch
 
-The PA keeps its output power from -6 dBm of available drive and stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses.
+The PA keeps its output power from -6 dBm of available drive, and its switch stays inside its ratings at +3 dBm. Two devices of `pa_input` exceed 1.5 V there. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so the first inverter's NMOS and the feedback switch's NMOS see 1.54 to 1.63 V gate-to-source or gate-to-drain at +3 dBm at tt, slow_cold and fast_cold (1.53 V at fast_cold and 0 dBm), and just after the enable edge up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the same run with the input stage's nodes saved). Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses.
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
@@ -180,14 +182,16 @@ The PA keeps its output power from -6 dBm of available drive and stays inside it
 | +3 dBm | slow_hot | 10.96 at 0.9 V | 2.722 | 1.242 | the same |
 | +3 dBm | fast_cold | | 3.066 | 1.309 | clean-clone `.ci/run`, commit b0f9d5a |
 
-Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no figure exceeds a rating (`make mismatch` on the netlists of commit b0f9d5a, [mismatch.md](mismatch.md)).
+Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no settled figure exceeds a rating (`make mismatch` on the netlists of commit b0f9d5a, [mismatch.md](mismatch.md)).
 
 | Stress into 3:1 | Rating | Worst figure | Where |
 |---|---|---|---|
 | switch drain-source peak | 4.5 V | 3.653 V | fast_cold, 180 deg |
 | switch gate-drain peak | 3.3 V | 3.148 V | fast_cold, 180 deg |
 | gate's high level, the lv clamp's source to bulk | 1.5 V | 1.454 V | slow_cold, 180 deg |
-| every other lv voltage | 1.5 V | 1.344 V | slow_cold, 180 deg |
+| lv supplies and inverter outputs | 1.5 V | 1.344 V | slow_cold, 180 deg |
+
+These are settled figures. From the enable edge into 3:1 at 0.9 V and fast_cold, the switch's gate-drain peaks at 3.45, 3.60 and 3.50 V at 90, 135 and 180 deg, and within 0.02 V of that at +3 dBm, 7 to 11 ns after the edge, over the 3.3 V rating. The drain already swings near its full peak there while the gate's low level is still near pgnd (copies of the `startup` deck of the clean-clone run of commit b0f9d5a into 3:1).
 
 ## Typical curves
 

@@ -56,4 +56,4 @@ The rows of `signoff/pa_hp.toml`, each at every corner, are in the README's tabl
 
 The drain still stands at about two fifths to one half of its peak when the lower gate turns on, so the stack does not switch at zero voltage; the lost charge is the reason why the drain efficiency stops near 50 %. The stress figures are read over a window that ends 90 ns after the operating point, where the stack's peaks at the slow corners still rise by about 0.06 V ([bench_time.md](bench_time.md)).
 
-`make hp-records` on commit 337e9df (its uncommitted changes were documents only), before the drive sense and the offsets of the input stage that stop the chain with the carrier, ran the detector with 10 mismatch samples and 3:1 at eight phases at every corner. The detector's worst error is 0.029, 0.210, 0.182 and 0.209 dB at tt, slow_cold, slow_hot and fast_cold ([detector_hp.md](detector_hp.md)). Into 3:1 at 1.6 V the largest drain-source peak of either device is 3.296 V and the largest gate peak 2.880 V, both at fast_cold and 135 deg, and every lv device stays at or under 1.325 V; no figure is over its limit. The output power then spans 13.2 to 18.4 dBm and the drain efficiency 27.6 to 45.9 % over the phases and corners ([mismatch_hp.md](mismatch_hp.md)). These records and the crossings of `make hp-crossings` ([crossings.md](crossings.md)) were not run again after that change; the carrier stop itself was run at the crossings for both modes.
+`make hp-records` on commit 337e9df (its uncommitted changes were documents only), before the drive sense and the offsets of the input stage that stop the chain with the carrier, ran the detector with 10 mismatch samples and 3:1 at eight phases at every corner. The detector's worst error is 0.029, 0.210, 0.182 and 0.209 dB at tt, slow_cold, slow_hot and fast_cold ([detector_hp.md](detector_hp.md)). Into 3:1 at 1.6 V the largest drain-source peak of either device is 3.296 V and the largest gate peak 2.880 V, both at fast_cold and 135 deg, and the lv supplies, inverter outputs and the doubler's terminals stay at or under 1.325 V; no figure that the records read is over its limit. The detector's rectifier, which they do not read, exceeds 1.5 V with `det_en` high, 1.84 V above vss at tt and 1.5 V into 50 ohm (a copy of the `pa_tran_hp` deck of the clean-clone run of commit b0f9d5a with node a saved). The output power then spans 13.2 to 18.4 dBm and the drain efficiency 27.6 to 45.9 % over the phases and corners ([mismatch_hp.md](mismatch_hp.md)). These records and the crossings of `make hp-crossings` ([crossings.md](crossings.md)) were not run again after that change; the carrier stop itself was run at the crossings for both modes.

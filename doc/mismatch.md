@@ -1,8 +1,8 @@
 # Load mismatch records
 
-The PA drives a 3:1 mismatch at eight reflection phases, at 0.9 V drain supply and 0 dBm of drive, at every corner. The load is a series R-L or R-C at the carrier, with the reflection phase taken against 50 ohm at the pad. Each figure comes from `pa_tran` on the extracted core (`make mismatch`, which runs `signoff sim signoff/pa.toml pa_tran` at each corner), made from commit b0f9d5a with uncommitted changes. The rows of `signoff/pa.toml` hold the phases of 135, 180 and 225 deg at fast_cold; the other cells are records.
+The PA drives a 3:1 mismatch at eight reflection phases, at 0.9 V drain supply and 0 dBm of drive, at every corner. The load is a series R-L or R-C at the carrier, with the reflection phase taken against 50 ohm at the pad. Each figure comes from `pa_tran` on the extracted core (`make mismatch`, which runs `signoff sim signoff/pa.toml pa_tran` at each corner), run on the netlists of commit b0f9d5a. The rows of `signoff/pa.toml` hold the phases of 135, 180 and 225 deg at fast_cold; the other cells are records.
 
-The limits are the hv device's ratings: a drain-source peak of 4.5 V (its breakdown is at least 5.3 V), gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for every lv device, the clamp in `pa_gate` among them, whose source is the switch's gate. A figure over its limit is marked as a miss.
+The limits are the hv device's ratings: a drain-source peak of 4.5 V (its breakdown is at least 5.3 V), gate-drain and gate-source peaks of 3.3 V (its maximum gate voltage), and 1.5 V for the lv supplies and the inverter and follower outputs that the lv columns read, the clamp in `pa_gate` among them, whose source is the switch's gate. The detector's rectifier, which the columns do not read, exceeds 1.5 V with `det_en` high. The figures are read over the settled window; from the enable edge into 3:1 the switch's gate-drain exceeds 3.3 V for the first cycles at fast_cold. A figure over its limit is marked as a miss.
 
 ## tt
 
