@@ -169,7 +169,7 @@ Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the 
 
 The PA keeps its output power from -6 dBm of available drive, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses.
 
-The devices on the first stage's input node x of `pa_input` exceed 1.5 V there. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved).
+The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved).
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
