@@ -120,6 +120,7 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 89.05 to 100.69 s, median 95.70 s | |
 | ratio | 165 at the median (157 to 178) | |
 | clean-clone `.ci/run`, empty HOME, commit ec0a48a (the model's enable-edge run added), beside the next run for most of its time | 16,829 s (280.5 core-minutes), 176 times the same median | 67 min 28 s |
+| clean-clone `.ci/run`, empty HOME, commit a7df3e5 (documents on top of ec0a48a), beside that run for most of its time | 18,315 s (305.3 core-minutes), 191 times the same median | 68 min 17 s |
 
 For most of its time that run shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
 
