@@ -43,7 +43,7 @@ if bias_first lt 0.1 * supply or bias_first gt 0.5 * supply or offset_first lt 0
   echo "error: the first stage has no valid operating point below its trip point"
   quit 1
 end
-if bias_out lt 0.4 * supply or bias_out gt 0.9 * supply or offset_gain lt 0.08 * bias_out or offset_gain gt 0.35 * bias_out
+if bias_out lt 0.2 * supply or bias_out gt 0.8 * supply or offset_gain lt 0.05 * bias_out or offset_gain gt 0.2 * bias_out
   echo "error: the gain stage has no valid operating point above its trip point"
   quit 1
 end

@@ -28,13 +28,13 @@ XMn2 out mid pgnd pgnd sg13_lv_nmos w=192u l=0.13u ng=24
 * falls only after the trips have stopped for about 3 ns, so a chain toggling
 * slower than the carrier keeps it set.
 XMps sense in vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMns sense in pgnd pgnd sg13_lv_nmos w=6u l=0.13u ng=2    ; trips 50 to 80 mV below the first stage
+XMns sense in pgnd pgnd sg13_lv_nmos w=6u l=0.13u ng=2    ; trips 40 to 80 mV below the first stage
 XMsbp sense_b sense vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMsbn sense_b sense pgnd pgnd sg13_lv_nmos w=1u l=0.13u
 
 * high timer, charged while the copy's output is high
 XMtap ta_s sense_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-Xrta ta_s ta pgnd rppd w=0.5u l=25u       ; 13 kohm, three times a carrier half-cycle at fast_cold
+Xrta ta_s ta pgnd rppd w=0.5u l=25u       ; 13 kohm, trips after three carrier half-cycles at fast_cold
 XMtan ta sense_b pgnd pgnd sg13_lv_nmos w=2u l=0.13u
 Xcta ta pgnd cap_cmim w=4u l=4u           ; 24 fF, a MIM so the time rests on rppd and MIM alone
 

@@ -66,7 +66,7 @@ Magic extracts the bodies of the five resistors as floating nodes with their own
 
 The block's own row, `input_match` in `signoff/pa_input.toml`, reads `benches/input_match.spice`. The bench feeds vdd through the 1 nH and 0.1 ohm lead, returns vss through the 0.5 nH of its two bond wires and ties en to vdd. Both stages then bias through their feedback resistors. rf_in is driven by a 1 V AC source through 50 ohm with the 150 fF pad capacitance. out is loaded by 0.2 pF to vss, the gates of the first driver stage, which out drives directly.
 
-The deck first runs an operating point and stops with an error unless both stages are biased. The first stage's output (first) must sit between 10 % and 50 % of vdd, with x above it by at least 10 % of vdd and under 80 % of vdd, because `Xup` holds x above first. The gain stage's output must sit between 40 % and 90 % of vdd, with y below it by 8 % to 35 % of out, because `Xpd` and `Xfb2` divide out down to y. The deck then runs one AC point at 1.95 GHz and prints the reflection 20 log10 |2 v(rf_in) / v(source) - 1| as `s11_db`. The limit is -10 dB, where 10 % of the available power is reflected and the mismatch loss is 0.46 dB.
+The deck first runs an operating point and stops with an error unless both stages are biased. The first stage's output (first) must sit between 10 % and 50 % of vdd, with x above it by at least 10 % of vdd and under 80 % of vdd, because `Xup` holds x above first. The gain stage's output must sit between 20 % and 80 % of vdd, with y below it by 5 % to 20 % of out, because `Xpd` and `Xfb2` divide out down to y. The deck then runs one AC point at 1.95 GHz and prints the reflection 20 log10 |2 v(rf_in) / v(source) - 1| as `s11_db`. The limit is -10 dB, where 10 % of the available power is reflected and the mismatch loss is 0.46 dB.
 
 `signoff run signoff/pa_input.toml` gives these operating points and reflections (extracted layout).
 

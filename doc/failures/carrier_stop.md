@@ -37,7 +37,7 @@ The second group was run on copies of the `carrier_stop` and `pa_tran` decks tha
 ## Fix
 
 - `pa_input` is offset so that each stage rests on the switch-off side. Xup draws a current into fb through Xfb, so x rests above its trip point and first low. Xpd (27 kohm) draws a current out of y, so the gain stage's output rests 0.12 to 0.22 V above the first driver stage's trip point. While disabled, x is held high.
-- `pa_driver` carries the drive sense. A small copy of the first stage feeds two RC timers, one for each half-cycle, and a half-cycle that outlasts the timer sets `hold`, which is released about 3 ns after the last trip. The copy trips 50 to 80 mV below the first stage, so a chain that hovers at the first stage's trip point at the end of a fade reads as one long half-cycle and sets `hold` before the switch takes a long on-pulse. While `hold` is high, a header in series with the first stage's PMOS opens and a small NMOS pulls mid low, so the last stage's output rests low. The first stage's NMOS is 24 um, which lifts its trip point by about 20 mV and gives back the gate duty that the offsets take.
+- `pa_driver` carries the drive sense. A small copy of the first stage feeds two RC timers, one for each half-cycle, and a half-cycle that outlasts the timer sets `hold`, which is released about 3 ns after the last trip. The copy trips 40 to 80 mV below the first stage, so a chain that hovers at the first stage's trip point at the end of a fade reads as one long half-cycle and sets `hold` before the switch takes a long on-pulse. While `hold` is high, a header in series with the first stage's PMOS opens and a small NMOS pulls mid low, so the last stage's output rests low. The first stage's NMOS is 24 um, which lifts its trip point by about 20 mV and gives back the gate duty that the offsets take.
 - `pa_gate` and `pa_gate_hp` take `hold` in place of their own drive sense. It turns the clamp reference off and an lv NMOS pulls the gate to pgnd in about 1 ns.
 
 In the clean-clone `.ci/run` of commit b0f9d5a (extracted blocks), `carrier_stop` at 0.9 V gives a drain-source peak from the stop on of 3.06, 3.48, 2.90 and 3.13 V at tt, slow_cold, slow_hot and fast_cold, worst of the stop and the 20 ns fade, and the gate rests at pgnd within 1.58, 2.24, 2.16 and 1.18 ns of the carrier's end. `carrier_stop_hp` at 1.6 V keeps each device of the stack at or under 2.97 V drain-source and 2.55 V gate, and its gate rests within 2.18 ns. At the six crossings the peaks stay at or under 3.50 V (ss_bcs_cold, stop) and 3.11 V from gate to drain or source in the stack (`doc/crossings.md`). Every row that was met before the change is met in the same run, the -6 dBm drive range at ss_bcs_cold and ss_bcs_hot among them (10.46 and 9.90 dBm).
