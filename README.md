@@ -66,8 +66,8 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | `model_cmp`, the model against the extracted core ([doc/model.md](doc/model.md)) |
-| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | `model_cmp` |
+| model_pout | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | `model_cmp`, the model against the extracted core, clean-clone run of commit ec0a48a ([doc/model.md](doc/model.md)) |
+| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | `model_cmp`, the model alone, clean-clone run of commit ec0a48a |
 | driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
@@ -149,7 +149,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (1 min 54 s of wall time in a fresh clone with an empty HOME, commit 6b8772e) |
+| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (3 min 35 s of wall time and 345.9 s of user time in a fresh clone with an empty HOME, commit be89e56) |
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
