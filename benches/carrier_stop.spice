@@ -6,8 +6,8 @@
 * board supplies, enables raised at 1 ns and left high
 * The carrier stops at a zero crossing after 120 cycles, or falls linearly to
 * nothing over fade_ns from there, as a transmitter ends a burst before it
-* lowers pa_en.
-.param fade_ns=0
+* lowers pa_en. The drive is 0 dBm available unless drive_dbm says otherwise.
+.param fade_ns=0 drive_dbm=0
 .param stop_ns={120/1.95}
 .csparam stop_ns={stop_ns}
 .csparam fade_ns={fade_ns}
@@ -19,7 +19,7 @@ Vdeten det_en_board 0 pwl(0 0 1n 0 1.1n {vdd})
 Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd pa_top
 Xfix rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd
 + vdd_board vdrain_board pa_en_board det_en_board pa_fixture
-+ stop_ns={stop_ns} fade_ns={fade_ns}
++ stop_ns={stop_ns} fade_ns={fade_ns} drive_dbm={drive_dbm}
 
 .control
 save xpa.drain xpa.gate pgnd xpa.last_out vvdrain#branch

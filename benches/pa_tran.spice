@@ -8,11 +8,16 @@
 * detector start biased. The gate's reference starts when the drive toggles
 * and settles in about 15 ns, and the output is within 0.03 dB of its settled
 * value after 38 ns at slow_cold. The window still ends at 90 ns, within
-* 0.001 dB of a 150 ns run at slow_cold.
-.param drive_dbm=0 vswr=1 load_deg=0
+* 0.001 dB of a 150 ns run at slow_cold. With enable_ns at 0 or more, pa_en
+* instead rises at enable_ns while the carrier runs, as pa_ctrl raises it
+* three clock edges after tx_en, and the chain's bias settles from the
+* disabled state.
+.param drive_dbm=0 vswr=1 load_deg=0 enable_ns=-1
+.param en_start = {enable_ns < 0 ? vdd : 0}
+.param en_edge = {max(enable_ns, 0)*1e-9}
 Vvdd vdd_board 0 {vdd}
 Vvdrain vdrain_board 0 {vdrain}
-Vpaen pa_en_board 0 {vdd}
+Vpaen pa_en_board 0 pwl(0 {en_start} {en_edge + 1e-12} {en_start} {en_edge + 0.1e-9} {vdd})
 Vdeten det_en_board 0 {vdd}
 
 Xpa rf_in rf_out pa_en det_en det_p det_n vdd vss vdrain pgnd pa_top

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L10 while the drive path and the output capacitors were drawn. P1 to P5 came from the review of the plan for the high-power mode, P6 to P8 while that mode was built on the schematic, P9 at its crossings, S1 from a run that stopped the carrier while enabled, and M3 from a model run through the enable edge. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
+The plan was reviewed before any circuit was designed, by reading and arithmetic only, and a second set of cases was raised later against the plan and the specification. The cases D1 to D8 were found on the schematic, L1 to L5 while drawing, M1 and M2 on the model, H1 in the harmonic records, C1 in the controller's bench and F1 in its flow. E1 to E4 came from a review of the extracted core outside the bench's exact conditions, I1 from the CI run of the first mend, and L6 to L10 while the drive path and the output capacitors were drawn. P1 to P5 came from the review of the plan for the high-power mode, P6 to P8 while that mode was built on the schematic, P9 at its crossings, S1 from a run that stopped the carrier while enabled, M3 from a model run through the enable edge, and S5 from runs at the low end of the drive range. Each case below has its failing case, its severity, the fix that the design carries (or the reason for none), and the test or run that covers it. No limit of the specification was changed for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -297,5 +297,10 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - blocks model records with an edge
      - 125 pF vdd-pgnd and the supply filter in ``pa_model_top`` (``doc/failures/model_enable_edge.md``).
      - model_enable_edge in ``model_cmp``.
+   * - S5
+     - At -6 dBm a stop leaves a 0.64 ns last on-pulse (3.77 V, slow_cold), and an enable edge at ss_bcs_cold can settle skipping cycles (6.71 dBm).
+     - misses vds_peak and pout at the drive range's low end
+     - None yet (``doc/failures/low_drive_offset.md``).
+     - carrier_stop_vds_peak_low_drive; pout_enable_low_drive_crossing; ``signoff/pending``.
 
 The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back, the edge of ``pa_driver`` at tt reads 74.8 ps against 65.4 ps (limit 150 ps).

@@ -49,6 +49,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | `startup` |
 | carrier_stop_vds_peak (0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | `carrier_stop` |
 | carrier_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | `carrier_stop` |
+| carrier_stop_vds_peak_low_drive (0.9 V, pa_en high, -6 dBm, carrier stopped) | at most 3.6 V | 3.16 | 3.77, not met | 3.09 | 3.18 | `carrier_stop`, `signoff sim` on commit 168f950, open in `signoff/pending` |
 | disabled_drain_current | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
@@ -63,6 +64,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.328 | `pa_tran` |
 | pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.89 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.46 at ss_bcs_cold, 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing (ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier) | at least 9 dBm, 35 % | 6.71 dBm and 34.7 % at one phase, 10.46 dBm and 55.7 % at the others, not met | | | | `pa_tran`, `signoff sim` on commit 168f950, open in `signoff/pending` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
@@ -218,11 +220,11 @@ The benches are plain ngspice decks in `benches/`. Each one places the die in `b
 
 | Bench | Prints |
 |---|---|
-| `pa_tran` | output power delivered to the load, drain and overall efficiency, drain-source and gate-drain peaks, gate-source extremes and peak, supply powers, turn-on voltage share, second harmonic, largest lv supply and drain-source voltages; takes `drive_dbm`, `vswr` and `load_deg` |
+| `pa_tran` | output power delivered to the load, drain and overall efficiency, drain-source and gate-drain peaks, gate-source extremes and peak, supply powers, turn-on voltage share, second harmonic, largest lv supply and drain-source voltages; takes `drive_dbm`, `vswr` and `load_deg`, and `enable_ns`, at which pa_en rises while the carrier runs in place of being high from the start |
 | `det_acc` | detector error after the one-point trim, the stepped run's temperature, each step's settling slope |
 | `startup` | time from the `pa_en` edge to within 1 dB of the settled output, the burst's drain-source peak, the drain current while disabled |
 | `no_drive` | supply currents and gate level with `pa_en` high and no carrier |
-| `carrier_stop` | the carrier stopped at a zero crossing after 120 cycles or faded out over `fade_ns` with `pa_en` high: the switch's drain-source and gate-drain peaks from the stop on, and the time until its gate rests within 0.1 V of pgnd |
+| `carrier_stop` | the carrier stopped at a zero crossing after 120 cycles or faded out over `fade_ns` with `pa_en` high: the switch's drain-source and gate-drain peaks from the stop on, and the time until its gate rests within 0.1 V of pgnd; takes `drive_dbm` |
 | `input_loop` | phase margins of the self-bias loops of both stages of `pa_input` |
 | `switch_char` | the switch at the gate levels of the whole circuit: r_on, saturation current, peak channel current, shunt capacitance (no row) |
 | `model_cmp` | command bench: fits the Verilog-A model to the extracted switch and the gate waveform of the whole circuit, then the output power of the model and of the transistors at 0.8 V and their difference ([doc/model.md](doc/model.md)) |
