@@ -51,6 +51,17 @@ The larger inverter moves the trade but does not leave it: where the stop holds,
 
 A replica bias was tried too: both feedback resistors fed from a diode-connected 8.8/4 um inverter of the same ratio, with the offsets set by Xup and Xpd against it, so that the bias no longer follows the output's average. With nominal offsets of 50 mV at x and 50 mV at y, from the resistor ratios at a 0.57 V trip point, the stop gave 3.35 V, but the first inverter's high pulses reached only 0.5 V at slow_cold and at ss_bcs_cold the drive sense held the chain (-25.1 to -3.9 dBm over four phases). The replica sets its DC trip point, while the stage's threshold for a 1.95 GHz pulse lies elsewhere, which self-bias follows and a replica does not. Nominal offsets of 20 to 30 mV at x and 40 to 60 mV at y gave 3.12 to 3.77 V after the stop and 10.22 to 10.63 dBm at -6 dBm, and 15 and 80 mV stopped the chain at both corners (-13.5 dBm at ss_bcs_cold); with 30 and 30 mV or 40 and 40 mV the peak fell to 2.29 and 2.39 V, but in the second of those runs the driven cycles before the stop had already lost the gate's high level (1.0 V) and the class-E waveform (peaks of 1.6 to 1.9 V), and the first was not looked at.
 
+A class-AB bias of the first inverter was tried last, on the same edited netlists: the PMOS's gate taken off x onto its own node, coupled from x by a 20 x 20 um MIM and biased a quarter of fb below it, the gate on the tap (10 and 30 kohm of rhigh from fb to vss, a 2 um PMOS holding it at vdd while disabled), so that both devices carry 0.40 mA at their operating point at ss and -40 C against 0.12 mA, and 2.6 against 1.6 mA at ff and 85 C (DC operating point of the pair alone, self-biased without the offset). With Xup at 2.6 um, a 30 x 30 um MIM and 5 kohm between the divider and the gate, that alone gave 3.76 V after the stop and 10.59 dBm at -7.5 dBm; the larger gain then takes a larger offset:
+
+| Class-AB first inverter, shift fb/4 | Stop peak | -6 dBm | -7.5 dBm |
+|---|---|---|---|
+| Xup 1.6 um, 30 x 30 um MIM, 5 kohm to the gate | 3.603 V | 10.57 dBm | 10.57 dBm |
+| Xup 1.2 um, 30 x 30 um MIM | 3.310 V | 10.57 dBm | 10.55 dBm |
+| Xup 1.2 um, 20 x 20 um MIM | 3.332 V | 10.56 dBm | 10.54 dBm |
+| Xup 1 um, 30 x 30 um MIM | 3.167 V | 10.56 dBm | 10.46 dBm |
+
+With the 20 x 20 um MIM and Xup at 1.2 um, the stop at slow_cold gave 3.25, 3.18 and 3.11 V at -3, 0 and +3 dBm, tt, slow_hot and fast_cold at most 3.05, 2.88 and 3.12 V at -6 and +3 dBm, the fades at most 3.08 V, and the gate rested within 2.22 ns at slow_cold; the enable edge at ss_bcs_cold gave 10.56 dBm at all four phases at -6 dBm and 10.54 dBm at -7.5 dBm; `pa_tran` at tt, slow_cold, slow_hot and fast_cold at -6 and +3 dBm, 0.8 and 0.9 V, moved the output power by at most 0.03 dB, the drain efficiency by at most 0.3 points and the drain-source peak by at most 3 mV, and ss_bcs_hot gave 9.90 dBm at -6 dBm. A second PMOS on the shifted node beside the first inverter's PMOS, in place of the split gate, lost -7.5 dBm at 24 um. The split gate needs the first inverter's gates apart and a third MIM in `pa_input`'s drawing, which is not done, and the drawn extraction of the larger inverter above shows how much its wiring can move these figures; no run was made of the input match, the loop margin, the idle and disabled currents or the start-up with it.
+
 ## State
 
-Not mended. The circuit stays as it was, and the three rows stand in `signoff/pending` with their figures. The runs point at more small-signal gain at slow_cold ahead of the gain stage, at the same input capacitance, as the way out, rather than another offset: the first inverter runs at 0.12 mA at its trip point at ss and -40 C.
+Not mended. The circuit stays as it was, and the three rows stand in `signoff/pending` with their figures. The runs point at more small-signal gain at slow_cold ahead of the gain stage, at the same input capacitance, rather than another offset: the first inverter runs at 0.12 mA at its trip point at ss and -40 C, and the class-AB bias above is the sizing that met both rows on the edited netlists.
