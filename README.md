@@ -31,7 +31,7 @@ The high-power mode, `pa_top_hp`:
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit b0f9d5a named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit b0f9d5a named under Run time, which ended SIGNOFF PASS for every configuration, except the three low-drive rows, which come from the clean-clone run of commit d516813. That run ended SIGNOFF OPEN for `signoff/pa.toml` and `signoff/pa_crossings.toml`, whose only failed items are those three rows, listed in `signoff/pending`, and SIGNOFF PASS for the other eight configurations; for the rows compared (output power, drain efficiency, the carrier stop at 0 dBm, the loop margin, the burst, the disabled and idle currents, the model, the controller and the second harmonic) it gave the figures of the table. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | `startup` |
 | carrier_stop_vds_peak (0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | `carrier_stop` |
 | carrier_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | `carrier_stop` |
-| carrier_stop_vds_peak_low_drive (0.9 V, pa_en high, -6 dBm, carrier stopped) | at most 3.6 V | 3.16 | 3.77, not met | 3.09 | 3.18 | `carrier_stop`, `signoff sim` on commit 168f950, open in `signoff/pending` |
+| carrier_stop_vds_peak_low_drive (0.9 V, pa_en high, -6 dBm, carrier stopped) | at most 3.6 V | 3.16 | 3.77, not met | 3.09 | 3.18 | `carrier_stop`, clean-clone run of commit d516813, open in `signoff/pending` |
 | disabled_drain_current | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
 | lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
@@ -64,7 +64,7 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.328 | `pa_tran` |
 | pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.89 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.46 at ss_bcs_cold, 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing (ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier) | at least 9 dBm, 35 % | 6.71 dBm and 34.7 % at one phase, 10.46 dBm and 55.7 % at the others, not met | | | | `pa_tran`, `signoff sim` on commit 168f950, open in `signoff/pending` |
+| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing (ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier) | at least 9 dBm, 35 % | 6.71 dBm and 34.7 % at one phase, 10.46 dBm and 55.7 % at the others, not met | | | | `pa_tran`, `signoff/pa_crossings.toml`, clean-clone run of commit d516813, open in `signoff/pending` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
@@ -114,7 +114,7 @@ The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted b
 
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run, both modes together, misses that budget.
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run, both modes together, misses that budget (167 times, commit d516813).
 
 | Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
@@ -123,8 +123,11 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | ratio | 165 at the median (157 to 178) | |
 | clean-clone `.ci/run`, empty HOME, commit ec0a48a (the model's enable-edge run added), beside the next run for most of its time | 16,829 s (280.5 core-minutes), 176 times the same median | 67 min 28 s |
 | clean-clone `.ci/run`, empty HOME, commit a7df3e5 (documents on top of ec0a48a), beside that run for most of its time | 18,315 s (305.3 core-minutes), 191 times the same median | 68 min 17 s |
+| clean-clone `.ci/run`, empty HOME, commit d516813 (the low-drive rows added: 4 `pa_tran` and 4 `carrier_stop` runs), alone on the machine but for a check of a few seconds at its start | 12,615 s (210.3 core-minutes) | 36 min 42 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 74.38 to 77.22 s, median 75.33 s | |
+| ratio | 167 at the median (163 to 170) | |
 
-For most of its time that run shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
+For most of its time the run of commit b0f9d5a shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
 
 The table below is the earlier breakdown, measured on the 2.6 GHz machine at commit 337e9df (8,340 s of user time, 150 times the median `pa_tran` of 55.48 s there), where each bench's core-seconds come from one run of its deck at tt, with ngspice on one thread, except `pa_tran` (the median) and `model_cmp` (the sum of its three ngspice runs). The CI column multiplies them by the runs that CI makes, faults included.
 

@@ -50,7 +50,7 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 
 The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
-The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and at 0 dBm the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner (`carrier_stop`). At -6 dBm a stop at slow_cold takes 2.45 ns, and its last on-pulse rings the drain to 3.774 V, over the 3.6 V limit; this stands open in `signoff/pending` ([failures/low_drive_offset.md](failures/low_drive_offset.md)). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
+The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and at 0 dBm the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner (`carrier_stop`). At -6 dBm a stop at slow_cold takes 2.45 ns, and its last on-pulse rings the drain to 3.774 V, over the 3.6 V limit; this stands open in `signoff/pending` (clean-clone `.ci/run` of commit d516813, [failures/low_drive_offset.md](failures/low_drive_offset.md)). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
 
 ## Absolute maximum ratings
 
@@ -62,7 +62,7 @@ The IP carries no rating beyond those of its devices and the specification. The 
 | switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.593 V at fast_cold | 2.667 V at ff_wcs_cold |
 | switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.106 V at fast_cold (`startup`) | |
 | switch drain-source peak after the carrier stops or fades with pa_en high | 3.6 V (specification) | 3.477 V at slow_cold (`carrier_stop`) | 3.499 V at ss_bcs_cold |
-| the same at -6 dBm, the carrier stopped | 3.6 V (specification) | 3.774 V at slow_cold, over the limit (`signoff sim` on commit 168f950, open in `signoff/pending`) | not run |
+| the same at -6 dBm, the carrier stopped | 3.6 V (specification) | 3.774 V at slow_cold, over the limit (clean-clone `.ci/run` of commit d516813, open in `signoff/pending`) | not run |
 | switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.428 V at fast_cold | 1.472 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.275 V at fast_cold | |
 | lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.307 V at fast_cold | 1.321 V at ff_wcs_cold |
@@ -168,7 +168,7 @@ Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the 
 
 ## Drive range and load mismatch
 
-The PA keeps its output power from -6 dBm of available drive with `pa_en` high from the start, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses. With `pa_en` raised while a -6 dBm carrier runs, ss_bcs_cold gives 6.71 dBm and 34.7 % at one of four phases of the carrier at the edge (10.46 dBm at the other three), against 9 dBm and 35 %, and at -7.5 dBm -5.88 dBm; this stands open in `signoff/pending` ([failures/low_drive_offset.md](failures/low_drive_offset.md)).
+The PA keeps its output power from -6 dBm of available drive with `pa_en` high from the start, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses. With `pa_en` raised while a -6 dBm carrier runs, ss_bcs_cold gives 6.71 dBm and 34.7 % at one of four phases of the carrier at the edge (10.46 dBm at the other three), against 9 dBm and 35 %, and at -7.5 dBm -5.88 dBm (the first figures from the clean-clone `.ci/run` of commit d516813, the last from a `signoff sim` run on commit 168f950); this stands open in `signoff/pending` ([failures/low_drive_offset.md](failures/low_drive_offset.md)).
 
 The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved).
 
