@@ -6,9 +6,20 @@ Xterm rf_in vss vss rppd w=20u l=3.6u   ; 50 ohm with its contacts
 Xcin x rf_in cap_cmim w=32u l=32u       ; 1.5 pF
 
 * first inverter, self-biased just above its trip point
-XMp first x vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13   ; drives Xcc, the gain stage and the drawn wiring on first from -6 dBm at ss_bcs_cold
+XMp first pb vdd vdd sg13_lv_pmos w=52u l=0.13u ng=13  ; drives Xcc, the gain stage and the drawn wiring on first from -6 dBm at ss_bcs_cold
 XMn first x vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 Xfb first fb vss rhigh w=0.5u l=1.5u      ; 5 kohm, so x settles within a few ns as the carrier fades
+
+* class-AB bias of the PMOS
+* Its gate follows x through Xcp and rests a quarter of x's level below it,
+* so both devices conduct well at the operating point: the pair alone,
+* self-biased, carries 0.40 mA at ss and -40 C against 0.12 mA with the gates
+* joined. The gain that this adds lets Xup set an offset that ends the last
+* on-pulse promptly when the carrier stops, while -6 dBm still switches the
+* stage at ss_bcs_cold. While disabled, pb follows x up and the PMOS is off.
+Xcp x pb cap_cmim w=20u l=20u           ; 0.6 pF, several times the PMOS gate
+Xrs x pb vss rhigh w=0.5u l=7.25u       ; 20 kohm, a small load on x against the offset
+Xrk pb vss vss rhigh w=0.5u l=22.6u     ; 60 kohm, the same rhigh as Xrs, so the shift rests on their ratio
 
 * offset of the self-bias
 * A current from vdd into fb holds x above the trip point by the ratio of Xfb
@@ -16,7 +27,7 @@ Xfb first fb vss rhigh w=0.5u l=1.5u      ; 5 kohm, so x settles within a few ns
 * carrier stops at any phase, first falls at once and the chain ends with the
 * switch off. The offset sits on fb, behind the feedback switch, so it rests
 * on the ratio of like resistors and not on the switch's resistance.
-Xup vdd fb vss rhigh w=0.5u l=2.6u        ; 7 kohm
+Xup vdd fb vss rhigh w=0.5u l=1.2u        ; 4 kohm; 7 kohm with the gates joined left the last pulse 0.64 ns long at -6 dBm
 
 * feedback switch
 * Both devices pass a mid-rail level with little overdrive. At 1 um the pair

@@ -136,7 +136,7 @@ proc plate_drop {plate_right x1 x2 track} {
 
 # Route an inverter of the lower tier. Its drain bands join beside the NMOS,
 # outside the gap, so the output does not cross the input track.
-proc route_inverter {x nf_n nf_p track p_end} {
+proc route_inverter {x nf_n nf_p track p_end {pmos_track {}}} {
     global y_rail y_gap1 y_p1
 
     # tie the sources
@@ -149,8 +149,15 @@ proc route_inverter {x nf_n nf_p track p_end} {
     set gate_n [expr {$y_gap1 - 0.795}]
     set gate_p [expr {$y_p1 + 0.795}]
     set gate_east [expr {$x + 2.905}]
+    # With a track of its own, the PMOS gate stops short of the input track
+    # and meets its own track higher in the gap.
     rect m2 [expr {$x + 0.51}] $gate_n [expr {min($gate_east, [strip_x $x $nf_n])}] [expr {$y_gap1 + 1.0}]
-    rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 0.5}] [expr {min($gate_east, [strip_x $x $nf_p])}] $gate_p
+    if {[llength $pmos_track]} {
+        rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 1.5}] [expr {min($gate_east, [strip_x $x $nf_p])}] $gate_p
+        rect via2 [expr {$x + 0.61}] [expr {[lindex $pmos_track 0] + 0.1}] [expr {$x + 2.45}] [expr {[lindex $pmos_track 1] - 0.1}]
+    } else {
+        rect m2 [expr {$x + 0.51}] [expr {$y_gap1 + 0.5}] [expr {min($gate_east, [strip_x $x $nf_p])}] $gate_p
+    }
     rect via2 [expr {$x + 0.61}] [expr {[lindex $track 0] + 0.1}] [expr {$x + 2.45}] [expr {[lindex $track 1] - 0.1}]
 
     # take the drains up to the bands
@@ -221,9 +228,11 @@ proc route_hold {x track rail_top} {
 
 # set the resistor lengths, which the geometry below follows
 set fb_length 1.5
-set up_length 2.6
+set up_length 1.2
 set fb2_length 1.5
 set pd_length 10.0
+set rs_length 7.25
+set rk_length 22.6
 
 # set the geometry of the first stage
 # The termination lies under the MIM, whose bottom plate is its rf_in end.
@@ -305,6 +314,20 @@ set en_b_track [list [expr {$y_gap2 + 0.2}] [expr {$y_gap2 + 0.6}]]
 set en_track [list [expr {$y_gap2 + 0.9}] [expr {$y_gap2 + 1.3}]]
 set x_track2 [list [expr {$y_gap2 + 1.6}] [expr {$y_gap2 + 2.4}]]
 set gain_track1 $x_track1
+set pb_track [list [expr {$y_gap1 + 1.7}] [expr {$y_gap1 + 2.5}]]
+
+# set the geometry of the first inverter's PMOS bias, west of Xcin
+# Xcp's top plate meets Xcin's on TopMetal1, its bottom plate is pb, and the
+# divider Xrs and Xrk lies below it, each resistor running west to east.
+set x_cp -24.2
+set y_cp 9.6
+set cp_size 20.0
+set cp_right [expr {$x_cp + $cp_size + 1.2}]
+set x_rk -30.0
+set y_rk 2.0
+set x_rs -15.0
+set y_rs 5.0
+set x_west -31.0
 set gain_track2 $x_track2
 
 # add the resistor implants
@@ -316,7 +339,9 @@ set rhigh_blocks [list \
     [list [expr {$x_rhigh + 0.38}] [expr {$y_rail + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_rail + $fb_length + 1.6}]] \
     [list [expr {$x_rhigh + 0.38}] [expr {$y_up + 0.38}] [expr {$x_rhigh + 1.24}] [expr {$y_up + $up_length + 1.6}]] \
     [list [expr {$x_fb2_ring + 0.38}] [expr {$y_fb2 + 0.38}] [expr {$x_fb2_ring + $fb2_length + 1.6}] [expr {$y_fb2 + 1.24}]] \
-    [list [expr {$x_pd_ring + 0.38}] [expr {$y_pd + 0.38}] [expr {$x_pd_ring + $pd_length + 1.6}] [expr {$y_pd + 1.24}]]]
+    [list [expr {$x_pd_ring + 0.38}] [expr {$y_pd + 0.38}] [expr {$x_pd_ring + $pd_length + 1.6}] [expr {$y_pd + 1.24}]] \
+    [list [expr {$x_rs + 0.38}] [expr {$y_rs + 0.38}] [expr {$x_rs + $rs_length + 1.6}] [expr {$y_rs + 1.24}]] \
+    [list [expr {$x_rk + 0.38}] [expr {$y_rk + 0.38}] [expr {$x_rk + $rk_length + 1.6}] [expr {$y_rk + 1.24}]]]
 set implants [list [list 111 0 {*}$rppd_block]]
 foreach block $rhigh_blocks {
     lappend implants [list 111 0 {*}$block] [list 7 0 {*}$block]
@@ -441,8 +466,8 @@ rect m3 $x_stack1 [lindex $x_track1 0] [expr {$x_inv + 2.9}] [lindex $x_track1 1
 rect m3 $x_gain_stack1 [lindex $gain_track1 0] [expr {$x_inv2 + 2.9}] [lindex $gain_track1 1]
 
 # route both inverters, first into the gain stage's MIM and out to the edge
-foreach suffix {"" 2} x [list $x_inv $x_inv2] track [list $x_track1 $gain_track1] p_end [list $x_cc $right] {
-    route_inverter $x {*}[dict get $inverter_fingers $suffix] $track $p_end
+foreach suffix {"" 2} x [list $x_inv $x_inv2] track [list $x_track1 $gain_track1] p_end [list $x_cc $right] pmos_track [list $pb_track {}] {
+    route_inverter $x {*}[dict get $inverter_fingers $suffix] $track $p_end $pmos_track
 }
 set p_band [list [expr {$y_p1 + 1.1}] [expr {$y_p1 + 4.65}]]
 lassign $p_band band1 band2
@@ -561,6 +586,53 @@ rect m5 [lindex $column_head 0] [expr {$y_fb2_head - 0.3}] $right [expr {$y_fb2_
 rect m5 [lindex $strap 0] $band1 [lindex $strap 1] [expr {$y_fb2_head + 0.5}]
 rect via4 [expr {[lindex $strap 0] + 0.1}] [expr {$band1 + 0.1}] [expr {[lindex $strap 1] - 0.1}] [expr {$band2 - 0.1}]
 
+# place the first inverter's PMOS bias
+puts "pa_input: placing and routing the PMOS bias"
+box ${x_cp}um ${y_cp}um ${x_cp}um ${y_cp}um
+magic::gencell sg13g2::cap_cmim Xcp w $cp_size l $cp_size wmax 75 lmax 75 doports 0
+resistor_across Xrk $rk_length $x_rk $y_rk
+resistor_across Xrs $rs_length $x_rs $y_rs
+box 0um 0um 0um 0um
+
+# run the vss rail on west under the divider
+rect m2 $x_west 0 0 [expr {$y_rail + 0.145}]
+rect m3 $x_west 0 0 [expr {$y_rail - 0.2}]
+rect via2 [expr {$x_west + 0.1}] 0.1 -0.1 [expr {$y_rail - 0.3}]
+
+# join Xcp's top plate to Xcin's on TopMetal1
+rect metal6 [expr {$cp_right - 1.5}] [expr {$y_cp + 3.4}] 1.5 [expr {$y_cp + 17.4}]
+
+# take Xcp's bottom plate down to the pb track, which runs under Xcin to the
+# first inverter's PMOS gate
+set pb_strip [list [expr {[lindex $pb_track 0] - 0.15}] $y_cp]
+rect m5 $x_cp [lindex $pb_strip 0] $cp_right [expr {$y_cp + 0.1}]
+rect m4 [expr {$x_cp + 0.2}] [expr {[lindex $pb_track 0] - 0.1}] [expr {$cp_right - 0.2}] [expr {[lindex $pb_track 1] + 0.1}]
+rect via3 [expr {$x_cp + 0.4}] [expr {[lindex $pb_track 0] + 0.1}] [expr {$cp_right - 0.4}] [expr {[lindex $pb_track 1] - 0.1}]
+rect via4 [expr {$x_cp + 0.4}] [expr {[lindex $pb_track 0] + 0.1}] [expr {$cp_right - 0.4}] [expr {[lindex $pb_track 1] - 0.1}]
+rect m3 [expr {$x_rk + 0.45}] [lindex $pb_track 0] [expr {$x_inv + 2.6}] [lindex $pb_track 1]
+
+# run the x track on west under Xcin to the divider's x end
+rect m3 [expr {$x_rs + $rs_length + 0.75}] [lindex $x_track1 0] $x_stack1 [lindex $x_track1 1]
+
+# tie the divider's rings to the vss rail on metal2
+foreach x [list $x_rk $x_rs] y [list $y_rk $y_rs] {
+    rect m2 [expr {$x - 0.145}] 1.0 [expr {$x + 0.145}] [expr {$y + 1.52}]
+}
+
+# connect the divider's heads: Xrk from pb to vss, Xrs from pb to x
+# Each head is the generator's Metal2 square at 0.81 um above the ring's
+# contact row, 0.75 um in from the west ring or 1.23 um past the length.
+proc head_riser {xh y_head y_to track} {
+    rect m2 [expr {$xh - 0.185}] [expr {$y_head - 0.18}] [expr {$xh + 0.185}] $y_to
+    if {[llength $track]} {
+        rect via2 [expr {$xh - 0.1}] [expr {[lindex $track 0] + 0.1}] [expr {$xh + 0.1}] [expr {[lindex $track 1] - 0.1}]
+    }
+}
+head_riser [expr {$x_rk + 0.75}] [expr {$y_rk + 0.81}] [lindex $pb_track 1] $pb_track
+rect m2 [expr {$x_rk + $rk_length + 1.23 - 0.185}] 1.0 [expr {$x_rk + $rk_length + 1.23 + 0.185}] [expr {$y_rk + 0.99}]
+head_riser [expr {$x_rs + 0.75}] [expr {$y_rs + 0.81}] [lindex $pb_track 1] $pb_track
+head_riser [expr {$x_rs + $rs_length + 1.23}] [expr {$y_rs + 0.81}] [lindex $x_track1 1] $x_track1
+
 # place the implant cell
 box 0um 0um 0um 0um
 getcell pa_input_implants child 0 0 parent 0 0
@@ -581,6 +653,7 @@ tag x metal3 [expr {$x_stack2 + 0.2}] [lindex $x_track1 0] [expr {$x_stack2 + 1.
 tag first metal4 [expr {$x_inv + 5.0}] $band1 [expr {$x_inv + 6.0}] $band2
 tag y metal3 [expr {$x_gain_stack2 + 0.2}] [lindex $gain_track1 0] [expr {$x_gain_stack2 + 1.2}] [lindex $gain_track1 1]
 tag en_b metal3 [expr {$x_tg - 1.0}] [lindex $en_b_track 0] $x_tg [lindex $en_b_track 1]
+tag pb metal3 [expr {$x_cp + 1.0}] [lindex $pb_track 0] [expr {$x_cp + 2.0}] [lindex $pb_track 1]
 tag fb metal2 $x_fb1 [expr {$y_p2 + 2.0}] $x_fb2 [expr {$y_p2 + 3.0}]
 tag fb2 metal2 [lindex $column_fb2 0] [expr {$y_n2 + 3.0}] [lindex $column_fb2 1] [expr {$y_n2 + 4.0}]
 
