@@ -298,9 +298,9 @@ The plan was reviewed before any circuit was designed, by reading and arithmetic
      - 125 pF vdd-pgnd and the supply filter in ``pa_model_top`` (``doc/failures/model_enable_edge.md``).
      - model_enable_edge in ``model_cmp``.
    * - S5
-     - At -6 dBm a stop leaves a 0.64 ns last on-pulse (3.77 V, slow_cold), and an enable edge at ss_bcs_cold can settle skipping cycles (6.71 dBm).
+     - At -6 dBm a stop left a 0.64 ns last on-pulse (3.77 V, slow_cold), and an enable edge at ss_bcs_cold could settle skipping cycles (6.71 dBm).
      - misses vds_peak and pout at the drive range's low end
-     - None yet (``doc/failures/low_drive_offset.md``).
-     - carrier_stop_vds_peak_low_drive; pout_enable_low_drive_crossing; ``signoff/pending``.
+     - Class-AB bias of the first inverter's PMOS and a larger offset (``doc/failures/low_drive_offset.md``).
+     - carrier_stop_vds_peak_low_drive; pout_enable_low_drive_crossing.
 
 The drive path's drawing also raised one question that needed no change. The merged extractions set ``pre_layout=0`` on every device, which takes the kit's overlap and fringe allowance out of the model. The kit's own Magic extraction writes ``pre_layout=0`` on every device it extracts, so the project keeps the kit's convention; with ``pre_layout=1`` put back, the edge of ``pa_driver`` at tt reads 74.8 ps against 65.4 ps (limit 150 ps).

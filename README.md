@@ -31,54 +31,54 @@ The high-power mode, `pa_top_hp`:
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit b0f9d5a named under Run time, which ended SIGNOFF PASS for every configuration, except the three low-drive rows, which come from the clean-clone run of commit d516813. That run ended SIGNOFF OPEN for `signoff/pa.toml` and `signoff/pa_crossings.toml`, whose only failed items are those three rows, listed in `signoff/pending`, and SIGNOFF PASS for the other eight configurations; for the rows compared (output power, drain efficiency, the carrier stop at 0 dBm, the loop margin, the burst, the disabled and idle currents, the model, the controller and the second harmonic) it gave the figures of the table. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit 7ec6453 named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
 | function_typ (0.8 V) | at least 9 dBm | 10.77 | | | | `pa_tran` |
-| pout (0.8 V) | at least 9 dBm | 10.77 | 10.66 | 9.96 | 11.15 | `pa_tran` |
-| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.77 | 10.64 | 9.98 | 11.16 | `pa_tran` |
-| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.5 | 52.9 | 48.1 | 59.7 | `pa_tran` |
-| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.06 | `pa_tran` |
-| supply_power (0.9 V) | at most 60 mW | 51.3 | | | | `pa_tran` |
-| zvs (worst) | at most 20 % | 5.6 | 2.8 | 6.7 | 6.8 | `pa_tran` |
-| detector_error (worst of 10 samples) | at most 1.5 dB | 0.063 | 0.177 | 0.114 | 0.182 | `det_acc` |
-| startup | at most 200 ns | 14.4 | 25.1 | 21.0 | 10.3 | `startup` |
-| input_stability | at least 45 deg | 82.8 | 79.2 | 80.5 | 86.0 | `input_loop` |
-| gain_stage_stability | at least 45 deg | 123.4 | 101.2 | 117.5 | 129.8 | `input_loop` |
+| pout (0.8 V) | at least 9 dBm | 10.77 | 10.66 | 9.99 | 11.15 | `pa_tran` |
+| pout_low_drive (0.8 V, -6 dBm available) | at least 9 dBm | 10.76 | 10.65 | 9.97 | 11.15 | `pa_tran` |
+| drain_efficiency (0.8 and 0.9 V, worst) | at least 35 % | 55.6 | 53.0 | 48.3 | 59.8 | `pa_tran` |
+| vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.07 | `pa_tran` |
+| supply_power (0.9 V) | at most 60 mW | 51.7 | | | | `pa_tran` |
+| zvs (worst) | at most 20 % | 5.4 | 2.9 | 6.9 | 6.4 | `pa_tran` |
+| detector_error (worst of 10 samples) | at most 1.5 dB | 0.061 | 0.175 | 0.108 | 0.179 | `det_acc` |
+| startup | at most 200 ns | 13.3 | 22.1 | 19.0 | 8.7 | `startup` |
+| input_stability | at least 45 deg | 110.2 | 94.5 | 104.6 | 113.7 | `input_loop` |
+| gain_stage_stability | at least 45 deg | 107.9 | 111.2 | 112.8 | 108.2 | `input_loop` |
 | burst_vds_peak (0.9 V) | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | `startup` |
-| carrier_stop_vds_peak (0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | `carrier_stop` |
-| carrier_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | `carrier_stop` |
-| carrier_stop_vds_peak_low_drive (0.9 V, pa_en high, -6 dBm, carrier stopped) | at most 3.6 V | 3.16 | 3.77, not met | 3.09 | 3.18 | `carrier_stop`, clean-clone run of commit d516813, open in `signoff/pending` |
-| disabled_drain_current | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | `startup` |
+| carrier_stop_vds_peak (0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.6 V | 3.02 | 3.20 | 2.84 | 3.10 | `carrier_stop` |
+| carrier_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.55 | 2.13 | 2.12 | 1.17 | `carrier_stop` |
+| carrier_stop_vds_peak_low_drive (0.9 V, pa_en high, -6 dBm, carrier stopped) | at most 3.6 V | 3.05 | 3.31 | 2.89 | 3.12 | `carrier_stop` |
+| disabled_drain_current | at most 10 uA | 1.31 | 1.43 | 0.47 | 2.00 | `startup` |
 | idle_drain_current | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | `no_drive` |
-| lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | `pa_tran` |
-| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.266 | 1.265 | 1.242 | 1.307 | `pa_tran` |
-| gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.421 | 1.405 | 1.391 | 1.428 | `pa_tran` |
-| vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.066 | `pa_tran` |
-| lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.309 | `pa_tran` |
-| mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.653 | `pa_tran` |
+| lv_supply_stress (0.9 V) | at most 1.5 V | 1.212 | 1.151 | 1.150 | 1.275 | `pa_tran` |
+| lv_drain_source_stress (0.9 V) | at most 1.5 V | 1.268 | 1.268 | 1.245 | 1.309 | `pa_tran` |
+| gate_high_level (0.9 V, the lv clamp's source to bulk) | at most 1.5 V | 1.420 | 1.405 | 1.391 | 1.426 | `pa_tran` |
+| vds_peak_high_drive (0.9 V, +3 dBm) | at most 3.6 V | | | | 3.067 | `pa_tran` |
+| lv_supply_stress_high_drive, lv_drain_source_stress_high_drive (0.9 V, +3 dBm) | at most 1.5 V | | | | 1.275, 1.312 | `pa_tran` |
+| mismatch_vds_peak (0.9 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.652 | `pa_tran` |
 | mismatch_vgd_peak | at most 3.3 V | | | | 3.148 | `pa_tran` |
-| mismatch_vgs_peak | at most 3.3 V | | | | 1.448 | `pa_tran` |
-| mismatch_gate_high_level | at most 1.5 V | | | | 1.448 | `pa_tran` |
+| mismatch_vgs_peak | at most 3.3 V | | | | 1.447 | `pa_tran` |
+| mismatch_gate_high_level | at most 1.5 V | | | | 1.447 | `pa_tran` |
 | mismatch_lv_supply_stress, mismatch_lv_drain_source_stress | at most 1.5 V | | | | 1.274, 1.328 | `pa_tran` |
-| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.89 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.46 at ss_bcs_cold, 9.90 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
-| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing (ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier) | at least 9 dBm, 35 % | 6.71 dBm and 34.7 % at one phase, 10.46 dBm and 55.7 % at the others, not met | | | | `pa_tran`, `signoff/pa_crossings.toml`, clean-clone run of commit d516813, open in `signoff/pending` |
+| pout_passive_crossing (ss, bcs, 85 C, 0.8 V) | at least 9 dBm | 9.92 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing (0.8 V, -6 dBm available) | at least 9 dBm | 10.56 at ss_bcs_cold, 9.91 at ss_bcs_hot | | | | `pa_tran`, `signoff/pa_crossings.toml` |
+| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing (ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier) | at least 9 dBm, 35 % | 10.56 dBm and 56.4 % at each of the four phases | | | | `pa_tran`, `signoff/pa_crossings.toml` |
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
-| drain_efficiency_typ (stretch) | 55 % | 55.5 | | | | `pa_tran`, met |
-| second_harmonic (0.9 V, stretch) | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | `model_cmp`, the model against the extracted core, clean-clone run of commit ec0a48a ([doc/model.md](doc/model.md)) |
-| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | `model_cmp`, the model alone, clean-clone run of commit ec0a48a |
+| drain_efficiency_typ (stretch) | 55 % | 55.6 | | | | `pa_tran`, met |
+| second_harmonic (0.9 V, stretch) | below -30 dBc | -41.9 | -32.0 | -32.5 | -33.0 | `pa_tran`, met |
+| model_pout | at most 0.7 dB | 0.216 | 0.297 | 0.339 | 0.200 | `model_cmp`, the model against the extracted core, clean-clone run of commit 7ec6453 ([doc/model.md](doc/model.md)) |
+| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.043 | 0.043 | 0.050 | 0.036 | `model_cmp`, the model alone, clean-clone run of commit 7ec6453 |
 | driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
-| ready_after_settling | at least 0 ns | 166.6 | 156.3 | 155.3 | 175.8 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
+| ready_after_settling | at least 0 ns | 166.6 | 156.8 | 155.3 | 175.8 | `ctrl_cosim`, RTL in Icarus driving the extracted core ([doc/pa_ctrl.md](doc/pa_ctrl.md)) |
 | flow_violations, setup and hold slacks at slow and fast | 0 violations, slacks at least 0 ns | 0; setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns (slow, fast) | | | | `logic_flow`, routed standard-cell layout with its extracted parasitics ([doc/flow.md](doc/flow.md)) |
 
-The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.1 mW of vdd and 27.3 mW of vdrain, and the overall efficiency is 29.5 %.
+The two rows zvs_typ and driven_switch_ron_slow_hot repeat zvs at tt and driven_switch_ron at slow_hot, so that the planted faults rerun one simulation each. In the same `pa_tran` run at tt and 0.9 V (extracted core), the supply power splits into 24.5 mW of vdd and 27.3 mW of vdrain, and the overall efficiency is 29.3 %.
 
-Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit b0f9d5a, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and the lv supplies and inverter outputs at or under 1.35 V. The figures are settled; from the enable edge into 3:1 the switch's gate-drain exceeds 3.3 V for the first cycles at fast_cold. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
+Into 3:1 at eight phases and every corner (`make mismatch` on the netlists of commit 7ec6453, extracted core, [doc/mismatch.md](doc/mismatch.md)), the drain-source peak stays at or under 3.66 V and the gate-drain peak at or under 3.15 V (fast_cold, 180 deg), the gate's high level, which the lv clamp in `pa_gate` sees from source to bulk, at or under 1.46 V (slow_cold, 180 deg), and the lv supplies and inverter outputs at or under 1.35 V. The figures are settled; from the enable edge into 3:1 the switch's gate-drain exceeds 3.3 V for the first cycles at fast_cold. The 3.3 V maximum gate voltage of the hv device is the tightest rating, with 0.15 V to spare. The 0.45 um switch channel is kept because a 0.6 um switch of the same r_on needs a third more width, so its output capacitance would take most of the shunt capacitance. The match capacitor is the capacitor of a series trap at 3.9 GHz, which takes the second harmonic from about -17 dBc to about -42 dBc at tt and about -32 dBc where the MIM sits at a corner ([doc/failures/second_harmonic.md](doc/failures/second_harmonic.md)).
 
 The model's long records (output power, drain and overall efficiency against the drain supply at four corners, the harmonics to the fifth, output power against the load from 35 to 70 ohm, and the detector reading against output power) are in [doc/model_records.md](doc/model_records.md), made by `make model-records` on the model at commit ec0a48a.
 
@@ -86,35 +86,35 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## High-power mode
 
-`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
+`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit 7ec6453, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| hp_pout (1.5 V) | at least 14.5 dBm | 15.73 | 16.02 | 15.05 | 15.85 | `pa_tran_hp` |
-| hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 47.1 | 50.8 | 45.5 | 44.8 | `pa_tran_hp` |
-| hp_overall_efficiency (1.5 V) | at least 30 % | 32.5 | | | | `pa_tran_hp` |
-| hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.956 | 1.830 | 1.849 | 2.039 | `pa_tran_hp` |
-| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.681 | 2.485 | 2.318 | 2.898 | `pa_tran_hp` |
-| hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.260 | 2.067 | 1.912 | 2.476 | `pa_tran_hp` |
-| hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.260 | 1.243 | 1.209 | 1.317 | `pa_tran_hp` |
-| hp_junction_stress (1.6 V) | at most 10 V | 4.07 | 4.25 | 3.85 | 4.15 | `pa_tran_hp` |
-| hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.690, 2.270 | 2.524, 2.266 | 2.326, 1.920 | 2.903, 2.553 | `startup_hp` |
-| hp_stop_vds_stress, hp_stop_gate_stress (1.6 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.3 V | 2.631, 2.207 | 2.422, 2.236 | 2.160, 1.963 | 2.973, 2.548 | `carrier_stop_hp` |
-| hp_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.52 | 2.18 | 2.11 | 1.13 | `carrier_stop_hp` |
-| hp_startup (1.6 V) | at most 200 ns | 38.5 | 69.2 | 63.1 | 29.7 | `startup_hp` |
-| hp_disabled_drain_current (1.6 V) | at most 10 uA | 1.16 | 1.29 | 0.55 | 2.23 | `startup_hp` |
+| hp_pout (1.5 V) | at least 14.5 dBm | 15.77 | 16.06 | 15.10 | 15.88 | `pa_tran_hp` |
+| hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 46.9 | 50.8 | 45.4 | 44.6 | `pa_tran_hp` |
+| hp_overall_efficiency (1.5 V) | at least 30 % | 32.4 |  |  |  | `pa_tran_hp` |
+| hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.956 | 1.829 | 1.849 | 2.039 | `pa_tran_hp` |
+| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.688 | 2.489 | 2.321 | 2.907 | `pa_tran_hp` |
+| hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.269 | 2.072 | 1.920 | 2.487 | `pa_tran_hp` |
+| hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.260 | 1.242 | 1.208 | 1.317 | `pa_tran_hp` |
+| hp_junction_stress (1.6 V) | at most 10 V | 4.08 | 4.25 | 3.86 | 4.17 | `pa_tran_hp` |
+| hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.698, 2.279 | 2.534, 2.269 | 2.332, 1.931 | 2.914, 2.548 | `startup_hp` |
+| hp_stop_vds_stress, hp_stop_gate_stress (1.6 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.3 V | 2.612, 2.188 | 2.391, 2.250 | 2.112, 1.932 | 2.877, 2.452 | `carrier_stop_hp` |
+| hp_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.49 | 2.06 | 2.06 | 1.12 | `carrier_stop_hp` |
+| hp_startup (1.6 V) | at most 200 ns | 37.9 | 65.6 | 61.5 | 28.7 | `startup_hp` |
+| hp_disabled_drain_current (1.6 V) | at most 10 uA | 0.80 | 1.17 | 0.18 | 1.89 | `startup_hp` |
 | hp_upper_gate_off (1.6 V, pa_en low) | at most 0.1 V | 0.0001 | 0.0002 | 0.0001 | 0.0004 | `startup_hp` |
 | hp_idle_drain_current (1.6 V) | at most 100 uA | 0.12 | 0.002 | 0.22 | 0.08 | `no_drive_hp` |
-| hp_detector_error (no mismatch) | at most 1.5 dB | 0.014 | 0.176 | 0.188 | 0.203 | `det_acc_hp` |
-| hp_mismatch_vds_stress (1.6 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V | | | | 3.231 | `pa_tran_hp` |
-| hp_mismatch_gate_stress | at most 3.3 V | | | | 2.801 | `pa_tran_hp` |
-| hp_mismatch_lv_stress | at most 1.5 V | | | | 1.320 | `pa_tran_hp` |
+| hp_detector_error (no mismatch) | at most 1.5 dB | 0.013 | 0.202 | 0.176 | 0.206 | `det_acc_hp` |
+| hp_mismatch_vds_stress (1.6 V, 3:1 at 135, 180 and 225 deg) | at most 4.5 V |  |  |  | 3.237 | `pa_tran_hp` |
+| hp_mismatch_gate_stress | at most 3.3 V |  |  |  | 2.808 | `pa_tran_hp` |
+| hp_mismatch_lv_stress | at most 1.5 V |  |  |  | 1.321 | `pa_tran_hp` |
 
-The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted bias fault (`tests/faults/casc_bias_pump_phase.patch`) reruns one transient. The network was not sized from the stack's drain charge, and the drain stands at 37 to 49 % of its peak when the lower gate turns on, so the stack does not switch at zero voltage (`signoff/pending`, hp_network_sizing). The detector with 10 mismatch samples, 3:1 at eight phases and the crossings are make targets (`make hp-records`, `make hp-crossings`), recorded in [doc/detector_hp.md](doc/detector_hp.md), [doc/mismatch_hp.md](doc/mismatch_hp.md) and [doc/crossings.md](doc/crossings.md). They ran on commit 337e9df, before the drive sense and the input stage's offsets, and were not run again after them. They held every limit except one: at the crossing ff_hot_high and 1.4 V the drain efficiency was 39.0 % against 40 %, which stands in `signoff/pending`.
+The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted bias fault (`tests/faults/casc_bias_pump_phase.patch`) reruns one transient. The network was not sized from the stack's drain charge, and the drain stands at 37 to 49 % of its peak when the lower gate turns on, so the stack does not switch at zero voltage (`signoff/pending`, hp_network_sizing). The detector with 10 mismatch samples, 3:1 at eight phases and the crossings are make targets (`make hp-records`, `make hp-crossings`), recorded in [doc/detector_hp.md](doc/detector_hp.md), [doc/mismatch_hp.md](doc/mismatch_hp.md) and [doc/crossings.md](doc/crossings.md). They ran on commit 337e9df, before the drive sense, the input stage's offsets and its class-AB bias, and were not run again after them. They held every limit except one: at the crossing ff_hot_high and 1.4 V the drain efficiency was 39.0 % against 40 %, which stands in `signoff/pending`.
 
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The last clean-clone run, both modes together, misses that budget (167 times, commit d516813).
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The clean-clone runs, both modes together, miss that budget: 167 times at commit d516813 alone on the machine, 202 times at commit 7ec6453 beside the records.
 
 | Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
@@ -126,6 +126,9 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | clean-clone `.ci/run`, empty HOME, commit d516813 (the low-drive rows added: 4 `pa_tran` and 4 `carrier_stop` runs), alone on the machine but for a check of a few seconds at its start | 12,615 s (210.3 core-minutes) | 36 min 42 s |
 | one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 74.38 to 77.22 s, median 75.33 s | |
 | ratio | 167 at the median (163 to 170) | |
+| clean-clone `.ci/run`, empty HOME, commit 7ec6453 (the input stage's class-AB bias), beside `make model-records`, `make mismatch`, `make stop-crossings` and 35 crossing runs for most of its time | 17,647 s (294.1 core-minutes) | 69 min 44 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 86.79 to 101.59 s, median 87.38 s | |
+| ratio | 202 at the median (174 to 203) | |
 
 For most of its time the run of commit b0f9d5a shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
 
@@ -175,7 +178,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 
 | Drawn block | Script | Area | Own row | Note |
 |---|---|---|---|---|
-| `pa_input` | `layout/pa_input.tcl` | 78.6 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
+| `pa_input` | `layout/pa_input.tcl` | 109.6 x 34.8 um | input reflection at 1.95 GHz, at most -10 dB (`signoff/pa_input.toml`) | [doc/layout_pa_input.md](doc/layout_pa_input.md) |
 | `pa_driver` | `layout/pa_driver.tcl` | 70.5 x 28.9 um | slower output edge into the last stage, driven rail to rail with 100 ps edges, at most 150 ps (`signoff/pa_driver.toml`) | [doc/layout_pa_driver.md](doc/layout_pa_driver.md) |
 | `pa_drvlast` | `layout/pa_drvlast.tcl` | 282 x 99 um | slower output edge into the gate's load, at most 150 ps (`signoff/pa_drvlast.toml`) | [doc/layout_pa_drvlast.md](doc/layout_pa_drvlast.md) |
 | `pa_gate` | `layout/pa_gate.tcl` | 180.4 x 142.4 um | gate's high level with the last stage driving, at most 1.5 V (`signoff/pa_gate.toml`) | [doc/layout_pa_gate.md](doc/layout_pa_gate.md) |
@@ -188,7 +191,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`, and `circuits/pa
 | Block | Function | Ground |
 |---|---|---|
 | `pa_supply` | rsil filter from vdd to `vdd_quiet`, MOS decoupling to vss | vss |
-| `pa_input` | 50 ohm termination, two AC-coupled inverters self-biased through rhigh and stopped by `en`, each offset so that it rests on the switch-off side | vss |
+| `pa_input` | 50 ohm termination, two AC-coupled inverters self-biased through rhigh and stopped by `en`, each offset so that it rests on the switch-off side; the first inverter's PMOS gate coupled and biased apart from its NMOS gate, so the pair runs in class AB | vss |
 | `pa_driver` | tapered sg13_lv inverters, drive sense that raises `hold` when a half-cycle outlasts 0.8 to 1.2 ns, and the first stage's header and pull-down that `hold` works | pgnd |
 | `pa_drvlast` | last inverter with its vdd decoupling (MOS) | pgnd |
 | `pa_gate` | 29 pF coupling MIM, clamp that sets the gate's low level from an hv replica and an rppd ratio, reference off and gate pulled to pgnd while `hold` is high, pull-down while disabled | pgnd |

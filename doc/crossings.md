@@ -4,27 +4,27 @@ The crossings are the corners that the specification's ranges allow beyond the f
 
 ## Carrier stopped with pa_en high
 
-`carrier_stop` at 0.9 V and `carrier_stop_hp` at 1.6 V ran once at the six crossings with the commands of `make stop-crossings`, the crossings side by side, on the netlists of commit b0f9d5a (`signoff sim signoff/crossings/hp.toml carrier_stop --corner CROSSING --at vdrain=0.9 --at fade_ns=0,20`, and the same with `carrier_stop_hp` and `--at vdrain=1.6`). The drawn blocks are extracted, and the high-power mode's own blocks are schematics. The carrier stops at a zero crossing after 120 cycles (fade 0) or falls linearly to nothing over 20 ns, and the peaks are read from the stop to 25 ns after the carrier's end. The rest time runs from the carrier's end until the switch's gate stays within 0.1 V of pgnd, and reads 0 when the gate rests before the fade is over.
+`carrier_stop` at 0.9 V and `carrier_stop_hp` at 1.6 V ran once at the six crossings with the commands of `make stop-crossings`, the crossings side by side, on the netlists of commit 7ec6453 (`signoff sim signoff/crossings/hp.toml carrier_stop --corner CROSSING --at vdrain=0.9 --at fade_ns=0,20`, and the same with `carrier_stop_hp` and `--at vdrain=1.6`). The drawn blocks are extracted, and the high-power mode's own blocks are schematics. The carrier stops at a zero crossing after 120 cycles (fade 0) or falls linearly to nothing over 20 ns, and the peaks are read from the stop to 25 ns after the carrier's end. The rest time runs from the carrier's end until the switch's gate stays within 0.1 V of pgnd, and reads 0 when the gate rests before the fade is over.
 
 | Crossing | Drain-source peak, stop (V) | Gate-drain peak, stop (V) | Rest, stop (ns) | Drain-source peak, fade (V) | Gate-drain peak, fade (V) | Rest, fade (ns) |
 |---|---|---|---|---|---|---|
-| ss_bcs_hot | 2.883 | 2.428 | 1.80 | 2.649 | 2.197 | 0.00 |
-| ss_bcs_cold | 3.499 | 3.028 | 1.86 | 2.836 | 2.376 | 0.00 |
-| ff_wcs_cold | 3.192 | 2.720 | 1.34 | 3.304 | 2.826 | 1.37 |
-| ff_wcs_hot | 2.981 | 2.516 | 1.40 | 2.966 | 2.499 | 0.84 |
-| ff_hot_low | 2.889 | 2.448 | 1.31 | 2.840 | 2.399 | 0.29 |
-| ff_hot_high | 2.918 | 2.451 | 1.23 | 2.899 | 2.433 | 0.32 |
+| ss_bcs_hot | 2.823 | 2.371 | 1.76 | 2.650 | 2.201 | 0.00 |
+| ss_bcs_cold | 3.204 | 2.738 | 1.77 | 2.833 | 2.374 | 0.00 |
+| ff_wcs_cold | 3.169 | 2.698 | 1.32 | 3.147 | 2.669 | 0.07 |
+| ff_wcs_hot | 2.972 | 2.507 | 1.39 | 2.953 | 2.483 | 0.00 |
+| ff_hot_low | 2.881 | 2.442 | 1.31 | 2.828 | 2.390 | 0.00 |
+| ff_hot_high | 2.913 | 2.447 | 1.23 | 2.889 | 2.421 | 0.00 |
 
 | Crossing, high-power mode | Drain-source peak of either device, stop (V) | Gate peak of either device, stop (V) | Rest, stop (ns) | Drain-source peak of either device, fade (V) | Gate peak of either device, fade (V) | Rest, fade (ns) |
 |---|---|---|---|---|---|---|
-| ss_bcs_hot | 2.195 | 2.152 | 1.82 | 2.240 | 1.837 | 0.00 |
-| ss_bcs_cold | 2.886 | 3.113 | 1.89 | 2.340 | 2.168 | 0.00 |
-| ff_wcs_cold | 2.725 | 2.340 | 1.37 | 2.993 | 2.650 | 1.85 |
-| ff_wcs_hot | 2.577 | 2.157 | 1.44 | 2.664 | 2.246 | 0.88 |
-| ff_hot_low | 2.575 | 2.183 | 1.34 | 2.594 | 2.205 | 0.20 |
-| ff_hot_high | 2.725 | 2.306 | 1.20 | 2.764 | 2.349 | 0.31 |
+| ss_bcs_hot | 2.199 | 2.054 | 1.77 | 2.253 | 1.851 | 0.00 |
+| ss_bcs_cold | 2.501 | 2.813 | 1.78 | 2.405 | 2.149 | 0.00 |
+| ff_wcs_cold | 2.719 | 2.292 | 1.36 | 2.745 | 2.314 | 0.20 |
+| ff_wcs_hot | 2.581 | 2.163 | 1.43 | 2.637 | 2.216 | 0.01 |
+| ff_hot_low | 2.574 | 2.186 | 1.32 | 2.576 | 2.185 | 0.00 |
+| ff_hot_high | 2.726 | 2.309 | 1.19 | 2.743 | 2.326 | 0.00 |
 
-Every figure holds the limits of the four corners' rows (3.6 V at the switch of `pa_top`, 3.3 V at each device of the stack, 3 ns to rest). The highest are those of the stop at ss_bcs_cold, 3.499 V at the switch and 3.113 V from gate to drain or source in the stack.
+Every figure holds the limits of the four corners' rows (3.6 V at the switch of `pa_top`, 3.3 V at each device of the stack, 3 ns to rest). The highest are 3.204 V at the switch (the stop at ss_bcs_cold) and 2.813 V from gate to drain or source in the stack (the same stop).
 
 ## High-power mode
 
@@ -41,26 +41,26 @@ Every figure holds the limits of the four corners' rows (3.6 V at the switch of 
 
 The output power at 1.5 V holds at least 14.67 dBm (ss_bcs_hot) against the 14.5 dBm of hp_pout, every stress figure stays inside its rating, and the lowest bias is 1.819 V against hp_cascode_bias's 1.8 V. One figure misses: the drain efficiency at ff_hot_high and 1.4 V is 39.0 % against the 40 % of hp_drain_efficiency. Fast devices at 85 C with the high vdd are the worst case for it, and ff_wcs_hot reads 40.4 % there, so the efficiency of the mode's fast and hot corners has little margin at the bottom of its supply range. It was not mended and stands in `signoff/pending` (hp_drain_efficiency_ff_hot_high) and in [failures/hp_crossing_efficiency.md](failures/hp_crossing_efficiency.md).
 
-## Drive path with the carrier-stop mend, at -6 and 0 dBm
+## Drive path with the class-AB input stage, at -6 and 0 dBm
 
-With the drive sense in `pa_driver` and the offsets of `pa_input`, `pa_tran` was run at every crossing on the extracted core of commit b0f9d5a at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/crossings/passives.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0` for the four passive crossings, and the same with `signoff/crossings/fast_hot.toml` for ff_hot_low and ff_hot_high).
+With the drive sense in `pa_driver`, the offsets of `pa_input` and its first inverter in class AB, `pa_tran` was run at every crossing on the extracted core of commit 7ec6453 at 0.8 V and 0.9 V and at 0 and -6 dBm of available drive (`signoff sim signoff/crossings/passives.toml pa_tran --corner CROSSING --at vdrain=0.8,0.9 --at drive_dbm=0,-6 --at vswr=1 --at load_deg=0` for the four passive crossings, and the same with `signoff/crossings/fast_hot.toml` for ff_hot_low and ff_hot_high).
 
 | Crossing | Drive (dBm) | Output power, 0.8 V (dBm) | Drain efficiency, 0.8 V (%) | Drain-source peak, 0.9 V (V) | Gate-drain peak, 0.9 V (V) | Gate high level, 0.9 V (V) | lv drain-source, 0.9 V (V) |
 |---|---|---|---|---|---|---|---|
-| ss_bcs_cold | 0 | 10.56 | 56.4 | 2.832 | 2.372 | 1.360 | 1.254 |
-| ss_bcs_cold | -6 | 10.46 | 55.7 | 2.821 | 2.358 | 1.361 | 1.246 |
-| ss_bcs_hot | 0 | 9.89 | 52.1 | 2.647 | 2.196 | 1.349 | 1.232 |
-| ss_bcs_hot | -6 | 9.90 | 52.0 | 2.650 | 2.200 | 1.348 | 1.236 |
-| ff_wcs_cold | 0 | 11.21 | 57.5 | 3.140 | 2.667 | 1.472 | 1.320 |
-| ff_wcs_cold | -6 | 11.20 | 57.6 | 3.138 | 2.667 | 1.471 | 1.321 |
-| ff_wcs_hot | 0 | 10.66 | 52.9 | 2.948 | 2.483 | 1.465 | 1.317 |
-| ff_wcs_hot | -6 | 10.66 | 52.9 | 2.948 | 2.485 | 1.464 | 1.319 |
-| ff_hot_low | 0 | 10.45 | 54.7 | 2.826 | 2.385 | 1.307 | 1.197 |
-| ff_hot_low | -6 | 10.47 | 54.8 | 2.828 | 2.390 | 1.305 | 1.200 |
-| ff_hot_high | 0 | 10.63 | 55.5 | 2.881 | 2.414 | 1.423 | 1.311 |
-| ff_hot_high | -6 | 10.66 | 55.8 | 2.885 | 2.421 | 1.421 | 1.315 |
+| ss_bcs_cold | 0 | 10.56 | 56.4 | 2.833 | 2.374 | 1.360 | 1.253 |
+| ss_bcs_cold | -6 | 10.56 | 56.4 | 2.834 | 2.376 | 1.359 | 1.259 |
+| ss_bcs_hot | 0 | 9.92 | 52.3 | 2.651 | 2.202 | 1.349 | 1.235 |
+| ss_bcs_hot | -6 | 9.91 | 52.1 | 2.651 | 2.201 | 1.347 | 1.236 |
+| ff_wcs_cold | 0 | 11.20 | 57.5 | 3.139 | 2.667 | 1.472 | 1.321 |
+| ff_wcs_cold | -6 | 11.21 | 57.4 | 3.139 | 2.667 | 1.471 | 1.320 |
+| ff_wcs_hot | 0 | 10.66 | 52.9 | 2.948 | 2.484 | 1.465 | 1.318 |
+| ff_wcs_hot | -6 | 10.66 | 52.9 | 2.948 | 2.483 | 1.464 | 1.318 |
+| ff_hot_low | 0 | 10.47 | 54.9 | 2.829 | 2.391 | 1.306 | 1.200 |
+| ff_hot_low | -6 | 10.46 | 54.7 | 2.827 | 2.388 | 1.305 | 1.199 |
+| ff_hot_high | 0 | 10.64 | 55.6 | 2.883 | 2.418 | 1.422 | 1.313 |
+| ff_hot_high | -6 | 10.64 | 55.7 | 2.883 | 2.419 | 1.421 | 1.314 |
 
-The least output power is 9.89 dBm at ss_bcs_hot, the highest drain-source peak 3.140 V, gate-drain peak 2.667 V and gate high level 1.472 V at ff_wcs_cold, all within their limits.
+The least output power is 9.91 dBm at ss_bcs_hot, the highest drain-source peak 3.139 V, gate-drain peak 2.667 V and gate high level 1.472 V at ff_wcs_cold, all within their limits. Before the class-AB bias (commit b0f9d5a) the same runs gave 9.89 dBm, 3.140 V, 2.667 V and 1.472 V.
 
 ## Drive path drawn, at -6 and 0 dBm and into 3:1
 

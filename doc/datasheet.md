@@ -50,7 +50,7 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 
 The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
-The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and at 0 dBm the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner (`carrier_stop`). At -6 dBm a stop at slow_cold takes 2.45 ns, and its last on-pulse rings the drain to 3.774 V, over the 3.6 V limit; this stands open in `signoff/pending` (clean-clone `.ci/run` of commit d516813, [failures/low_drive_offset.md](failures/low_drive_offset.md)). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
+The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner, at 0 dBm and at -6 dBm (`carrier_stop`, clean-clone `.ci/run` of commit 7ec6453). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
 
 ## Absolute maximum ratings
 
@@ -58,12 +58,12 @@ The IP carries no rating beyond those of its devices and the specification. The 
 
 | Stress | Limit | Extracted core, worst of the four corners | Extracted core, worst of the crossings |
 |---|---|---|---|
-| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.064 V at fast_cold | 3.140 V at ff_wcs_cold |
-| switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.593 V at fast_cold | 2.667 V at ff_wcs_cold |
-| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.106 V at fast_cold (`startup`) | |
-| switch drain-source peak after the carrier stops or fades with pa_en high | 3.6 V (specification) | 3.477 V at slow_cold (`carrier_stop`) | 3.499 V at ss_bcs_cold |
-| the same at -6 dBm, the carrier stopped | 3.6 V (specification) | 3.774 V at slow_cold, over the limit (clean-clone `.ci/run` of commit d516813, open in `signoff/pending`) | not run |
-| switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.428 V at fast_cold | 1.472 V at ff_wcs_cold |
+| switch drain-source peak, 0.9 V drain supply | 3.3 V for the sg13_hv NMOS with a 0.6 um channel (process specification), 3.6 V (specification) | 3.065 V at fast_cold | 3.139 V at ff_wcs_cold |
+| switch gate-drain peak, 0.9 V drain supply | 3.3 V maximum gate voltage of the hv device | 2.595 V at fast_cold | 2.667 V at ff_wcs_cold |
+| switch drain-source peak over a burst, enable to disable | 3.6 V (specification) | 3.114 V at fast_cold (`startup`) | |
+| switch drain-source peak after the carrier stops or fades with pa_en high | 3.6 V (specification) | 3.195 V at slow_cold (`carrier_stop`) | 3.204 V at ss_bcs_cold |
+| the same at -6 dBm, the carrier stopped | 3.6 V (specification) | 3.306 V at slow_cold (`carrier_stop`) | not run |
+| switch gate-source high level | 1.5 V of the lv clamp device, source to bulk | 1.426 V at fast_cold | 1.472 V at ff_wcs_cold |
 | lv supply to ground on die (vdd - pgnd, vdd_quiet - vss) | 1.5 V of the lv card | 1.275 V at fast_cold | |
 | lv drain-source at the inverter and follower outputs | 1.5 V of the lv card | 1.307 V at fast_cold | 1.321 V at ff_wcs_cold |
 
@@ -71,48 +71,50 @@ With `det_en` high and 0.9 V on the drain supply, the rectifier of `det_pair` (g
 
 Note that the switch uses a 0.45 um channel, and the process specification states the 3.3 V drain-source figure for a 0.6 um channel. The shorter channel is kept because a 0.6 um switch of the same on-resistance needs a third more width, and its output capacitance would then take most of the shunt capacitance.
 
-The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`), `startup` and `carrier_stop` in the clean-clone `.ci/run` of commit b0f9d5a. The crossing column comes from the `pa_tran` runs at 0 and -6 dBm and the `carrier_stop` runs of [crossings.md](crossings.md) on the extracted core of the same commit.
+The corner column comes from `pa_tran` (figures `vds_peak`, `vgd_peak`, `vgs_max`, `vdd_vss_max` and `lv_vds_max`), `startup` and `carrier_stop` in the clean-clone `.ci/run` of commit 7ec6453. The crossing column comes from the `pa_tran` runs at 0 and -6 dBm and the `carrier_stop` runs of [crossings.md](crossings.md) on the extracted core of the same commit.
 
 ## Electrical characteristics
 
 The extracted core is the whole circuit with the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) taken from their extracted layouts, with the fingers merged into the schematic's devices (`build/reduced/`, written by `make extract`), and `pa_supply`, `det_peak` and `det_buf` from their schematics. Every bench places the die on the test board of `benches/pa_fixture.spice`. The summary line of `signoff sim` names the blocks that ran from their schematics, and each run's `cells.spice` shows the netlist of every block.
 
-The figures come from the clean-clone `.ci/run` of commit b0f9d5a, which ended SIGNOFF PASS for every configuration, and the two model rows from that of commit ec0a48a. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
+The figures come from the clean-clone `.ci/run` of commit 7ec6453, which ended SIGNOFF PASS for every configuration. The figures hold for 0 dBm of available drive into 50 ohm unless the condition names another.
 
 | Row | Condition | Limit | tt | slow_cold | slow_hot | fast_cold | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | 0.8 V | at least 9 dBm | 10.77 | | | | extracted | `pa_tran` |
-| pout | 0.8 V | at least 9 dBm | 10.77 | 10.66 | 9.96 | 11.15 | extracted | `pa_tran` |
-| pout_low_drive | 0.8 V, -6 dBm | at least 9 dBm | 10.77 | 10.64 | 9.98 | 11.16 | extracted | `pa_tran` |
-| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.5 | 52.9 | 48.1 | 59.7 | extracted | `pa_tran` |
-| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.06 | extracted | `pa_tran` |
-| zvs | worst of 0.8 and 0.9 V | at most 20 % | 5.6 | 2.8 | 6.7 | 6.8 | extracted | `pa_tran` |
-| supply_power | 0.9 V, detector on | at most 60 mW | 51.3 | | | | extracted | `pa_tran` |
-| detector_error | worst of 10 samples | at most 1.5 dB | 0.063 | 0.177 | 0.114 | 0.182 | extracted | `det_acc` |
-| startup | enable edge to within 1 dB | at most 200 ns | 14.4 | 25.1 | 21.0 | 10.3 | extracted | `startup` |
-| input_stability | phase margin | at least 45 deg | 82.8 | 79.2 | 80.5 | 86.0 | extracted | `input_loop` |
-| gain_stage_stability | phase margin | at least 45 deg | 123.4 | 101.2 | 117.5 | 129.8 | extracted | `input_loop` |
+| function_typ | 0.8 V | at least 9 dBm | 10.77 |  |  |  | extracted | `pa_tran` |
+| pout | 0.8 V | at least 9 dBm | 10.77 | 10.66 | 9.99 | 11.15 | extracted | `pa_tran` |
+| pout_low_drive | 0.8 V, -6 dBm | at least 9 dBm | 10.76 | 10.65 | 9.97 | 11.15 | extracted | `pa_tran` |
+| drain_efficiency | worst of 0.8 and 0.9 V | at least 35 % | 55.6 | 53.0 | 48.3 | 59.8 | extracted | `pa_tran` |
+| vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.07 | extracted | `pa_tran` |
+| zvs | worst of 0.8 and 0.9 V | at most 20 % | 5.4 | 2.9 | 6.9 | 6.4 | extracted | `pa_tran` |
+| supply_power | 0.9 V, detector on | at most 60 mW | 51.7 |  |  |  | extracted | `pa_tran` |
+| detector_error | worst of 10 samples | at most 1.5 dB | 0.061 | 0.175 | 0.108 | 0.179 | extracted | `det_acc` |
+| startup | enable edge to within 1 dB | at most 200 ns | 13.3 | 22.1 | 19.0 | 8.7 | extracted | `startup` |
+| input_stability | phase margin | at least 45 deg | 110.2 | 94.5 | 104.6 | 113.7 | extracted | `input_loop` |
+| gain_stage_stability | phase margin | at least 45 deg | 107.9 | 111.2 | 112.8 | 108.2 | extracted | `input_loop` |
 | burst_vds_peak | 0.9 V | at most 3.6 V | 2.95 | 2.92 | 2.72 | 3.11 | extracted | `startup` |
-| carrier_stop_vds_peak | 0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst | at most 3.6 V | 3.06 | 3.48 | 2.90 | 3.13 | extracted | `carrier_stop` |
-| carrier_stop_gate_rest | the same runs, worst | at most 3 ns | 1.58 | 2.24 | 2.16 | 1.18 | extracted | `carrier_stop` |
-| disabled_drain_current | pa_en low | at most 10 uA | 1.18 | 1.46 | 0.48 | 2.18 | extracted | `startup` |
+| carrier_stop_vds_peak | 0.9 V, pa_en high, carrier stopped or faded over 20 ns, worst | at most 3.6 V | 3.02 | 3.20 | 2.84 | 3.10 | extracted | `carrier_stop` |
+| carrier_stop_gate_rest | the same runs, worst | at most 3 ns | 1.55 | 2.13 | 2.12 | 1.17 | extracted | `carrier_stop` |
+| carrier_stop_vds_peak_low_drive | 0.9 V, pa_en high, -6 dBm, carrier stopped | at most 3.6 V | 3.05 | 3.31 | 2.89 | 3.12 | extracted | `carrier_stop` |
+| disabled_drain_current | pa_en low | at most 10 uA | 1.31 | 1.43 | 0.47 | 2.00 | extracted | `startup` |
 | idle_drain_current | pa_en high, no carrier | at most 100 uA | 0.27 | 0.03 | 0.07 | 0.84 | extracted | `no_drive` |
-| lv_supply_stress | 0.9 V | at most 1.5 V | 1.212 | 1.151 | 1.151 | 1.275 | extracted | `pa_tran` |
-| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.266 | 1.265 | 1.242 | 1.307 | extracted | `pa_tran` |
-| gate_high_level | 0.9 V | at most 1.5 V | 1.421 | 1.405 | 1.391 | 1.428 | extracted | `pa_tran` |
-| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.5 | | | | extracted | `pa_tran`, met |
-| second_harmonic (stretch) | 0.9 V | below -30 dBc | -41.8 | -31.9 | -32.3 | -33.1 | extracted | `pa_tran`, met |
-| model_pout | 0.8 V | at most 0.7 dB | 0.225 | 0.315 | 0.364 | 0.202 | model against extracted | `model_cmp`, [model.md](model.md) |
-| model_enable_edge | 0.8 V, pa_en rising at 10 ns | at most 0.1 dB | 0.046 | 0.046 | 0.052 | 0.036 | model | `model_cmp`, [model.md](model.md) |
+| lv_supply_stress | 0.9 V | at most 1.5 V | 1.212 | 1.151 | 1.150 | 1.275 | extracted | `pa_tran` |
+| lv_drain_source_stress | 0.9 V | at most 1.5 V | 1.268 | 1.268 | 1.245 | 1.309 | extracted | `pa_tran` |
+| gate_high_level | 0.9 V | at most 1.5 V | 1.420 | 1.405 | 1.391 | 1.426 | extracted | `pa_tran` |
+| drain_efficiency_typ (stretch) | worst of 0.8 and 0.9 V | at least 55 % | 55.6 |  |  |  | extracted | `pa_tran`, met |
+| second_harmonic (stretch) | 0.9 V | below -30 dBc | -41.9 | -32.0 | -32.5 | -33.0 | extracted | `pa_tran`, met |
+| model_pout | 0.8 V | at most 0.7 dB | 0.216 | 0.297 | 0.339 | 0.200 | model against extracted | `model_cmp`, [model.md](model.md) |
+| model_enable_edge | 0.8 V, pa_en rising at 10 ns | at most 0.1 dB | 0.043 | 0.043 | 0.050 | 0.036 | model | `model_cmp`, [model.md](model.md) |
 | driven_switch_ron | gate at the driven high plateau | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | extracted | `model_cmp` |
-| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.6 | 156.3 | 155.3 | 175.8 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
+| ready_after_settling | pa_ctrl in d_cosim | at least 0 ns | 166.6 | 156.8 | 155.3 | 175.8 | extracted, RTL in Icarus | `ctrl_cosim`, [pa_ctrl.md](pa_ctrl.md) |
 | logic_bench, logic_reset | | 0 failed checks, 0 unknown outputs | 0, 0 | | | | RTL in Icarus | `logic_sim` |
 | flow_violations and slacks | slow and fast Liberty corners | 0 violations, slacks at least 0 ns | 0, setup 15.04 and 15.49 ns, hold 0.297 and 0.129 ns | | | | routed layout | `logic_flow`, [flow.md](flow.md) |
 
 | Crossing row | Condition | Limit | Figure | Netlist | Run |
 |---|---|---|---|---|---|
-| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.89 | extracted | `pa_tran` in `signoff/pa_crossings.toml` |
-| pout_low_drive_crossing | ss_bcs_cold and ss_bcs_hot, 0.8 V, -6 dBm | at least 9 dBm | 10.46 and 9.90 | extracted | the same |
+| pout_passive_crossing | ss_bcs_hot, 0.8 V | at least 9 dBm | 9.92 | extracted | `pa_tran` in `signoff/pa_crossings.toml` |
+| pout_low_drive_crossing | ss_bcs_cold and ss_bcs_hot, 0.8 V, -6 dBm | at least 9 dBm | 10.56 and 9.91 | extracted | the same |
+| pout_enable_low_drive_crossing, drain_efficiency_enable_low_drive_crossing | ss_bcs_cold, 0.8 V, -6 dBm, pa_en raised at four phases of the carrier | at least 9 dBm, 35 % | 10.56 dBm and 56.4 % at each phase | extracted | the same |
 | idle_drain_current_fast_hot | 10 samples at ff_hot_low, ff_hot_high and ff_wcs_hot | at most 100 uA | 2.14 uA at most | extracted | `no_drive` in `signoff/pa_crossings.toml` |
 
 ### Schematic figures for comparison
@@ -134,7 +136,7 @@ These come from the schematic, before the blocks were drawn and before the secon
 
 ### Typical figures
 
-The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of the sweep command under Typical curves, run on commit b0f9d5a.
+The table gives every figure that `pa_tran` prints at tt on the extracted core, from the 0.8 V and 0.9 V points of the sweep command under Typical curves, run on commit b0f9d5a, before the input stage's class-AB bias; the rows of the clean-clone run of commit 7ec6453 above moved by at most 0.03 dB, 0.2 points of efficiency and 3 mV of peak against that run's, and this table was not run again.
 
 | Figure | 0.8 V | 0.9 V | Unit |
 |---|---|---|---|
@@ -156,7 +158,7 @@ The second-harmonic trap at rf_out holds the second harmonic near -42 dBc at tt;
 
 | Block | Area | Own row | Limit | tt | slow_hot | fast_cold | Note |
 |---|---|---|---|---|---|---|---|
-| `pa_input` | 78.6 x 34.8 um | input reflection at 1.95 GHz | at most -10 dB | -52.2 | -25.8 | -23.3 | [layout_pa_input.md](layout_pa_input.md) |
+| `pa_input` | 109.6 x 34.8 um | input reflection at 1.95 GHz | at most -10 dB | -34.9 | -25.6 | -24.1 | [layout_pa_input.md](layout_pa_input.md) |
 | `pa_driver` | 70.5 x 28.9 um | slower output edge into the last stage | at most 150 ps | 70.2 | 90.3 | 53.7 | [layout_pa_driver.md](layout_pa_driver.md) |
 | `pa_drvlast` | 282 x 99 um | slower output edge into the gate's load | at most 150 ps | 85.5 | 113.1 | 61.8 | [layout_pa_drvlast.md](layout_pa_drvlast.md) |
 | `pa_gate` | 180.4 x 142.4 um | gate's high level with the last stage driving | at most 1.5 V | 1.321 | 1.267 | 1.342 | [layout_pa_gate.md](layout_pa_gate.md) |
@@ -164,35 +166,35 @@ The second-harmonic trap at rf_out holds the second harmonic near -42 dBc at tt;
 | `pa_outcaps` | 182.4 x 64.5 um | series arm's capacitance at 1.95 GHz | 1.70 to 2.18 pF | 1.953 | 2.147 | 1.758 | [layout_pa_outcaps.md](layout_pa_outcaps.md) |
 | `det_pair` | 28 x 11 um | pair offset, largest of 10 samples | at most 5 mV | 1.109 | 1.080 | 1.140 | [layout_det_pair.md](layout_det_pair.md) |
 
-Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the clean-clone `.ci/run` of commit b0f9d5a, which also ran DRC and LVS on each block (0 errors, match).
+Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the clean-clone `.ci/run` of commit 7ec6453, which also ran DRC and LVS on each block (0 errors, match).
 
 ## Drive range and load mismatch
 
-The PA keeps its output power from -6 dBm of available drive with `pa_en` high from the start, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses. With `pa_en` raised while a -6 dBm carrier runs, ss_bcs_cold gives 6.71 dBm and 34.7 % at one of four phases of the carrier at the edge (10.46 dBm at the other three), against 9 dBm and 35 %, and at -7.5 dBm -5.88 dBm (the first figures from the clean-clone `.ci/run` of commit d516813, the last from a `signoff sim` run on commit 168f950); this stands open in `signoff/pending` ([failures/low_drive_offset.md](failures/low_drive_offset.md)).
+The PA keeps its output power from -6 dBm of available drive, with `pa_en` high from the start or raised while the carrier runs, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses. With `pa_en` raised at four phases of a -6 dBm carrier, ss_bcs_cold gives 10.56 dBm and 56.4 % at each (clean-clone `.ci/run` of commit 7ec6453), and 10.55 dBm at -7.5 dBm (a `signoff sim` deck with the same netlists, [failures/low_drive_offset.md](failures/low_drive_offset.md)).
 
-The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved).
+The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved). Those runs came before the first inverter's PMOS gate left x for pb, which rests a quarter of x's level lower and follows x through a 0.6 pF MIM; the input stage's nodes were not run again since, so these figures stand for the NMOS, the hold-up and the feedback switch, and the PMOS was not checked.
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
-| -6 dBm | tt | 10.77 | | | clean-clone `.ci/run`, commit b0f9d5a |
-| -6 dBm | slow_cold | 10.64 | | | the same |
-| -6 dBm | slow_hot | 9.98 | | | the same |
-| -6 dBm | fast_cold | 11.16 | | | the same |
-| -6 dBm | ss_bcs_cold | 10.46 | | | `signoff/pa_crossings.toml` in the same run |
-| -6 dBm | ss_bcs_hot | 9.90 | | | the same |
-| +3 dBm | tt | 11.81 at 0.9 V | 2.947 | 1.267 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, commit b0f9d5a |
-| +3 dBm | slow_cold | 11.70 at 0.9 V | 2.923 | 1.262 | the same |
-| +3 dBm | slow_hot | 10.96 at 0.9 V | 2.722 | 1.242 | the same |
-| +3 dBm | fast_cold | | 3.066 | 1.309 | clean-clone `.ci/run`, commit b0f9d5a |
+| -6 dBm | tt | 10.76 | | | clean-clone `.ci/run`, commit 7ec6453 |
+| -6 dBm | slow_cold | 10.65 | | | the same |
+| -6 dBm | slow_hot | 9.97 | | | the same |
+| -6 dBm | fast_cold | 11.15 | | | the same |
+| -6 dBm | ss_bcs_cold | 10.56 | | | `signoff/pa_crossings.toml` in the same run |
+| -6 dBm | ss_bcs_hot | 9.91 | | | the same |
+| +3 dBm | tt | 11.82 at 0.9 V | 2.947 | 1.270 | `signoff sim signoff/pa.toml pa_tran --at vdrain=0.9 --at drive_dbm=3 --at vswr=1 --at load_deg=0` at each corner, netlists of commit 7ec6453 |
+| +3 dBm | slow_cold | 11.71 at 0.9 V | 2.924 | 1.268 | the same |
+| +3 dBm | slow_hot | 10.99 at 0.9 V | 2.724 | 1.246 | the same |
+| +3 dBm | fast_cold | | 3.067 | 1.312 | clean-clone `.ci/run`, commit 7ec6453 |
 
-Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no settled figure exceeds a rating (`make mismatch` on the netlists of commit b0f9d5a, [mismatch.md](mismatch.md)).
+Into a 3:1 mismatch at eight reflection phases and every corner, at 0.9 V and 0 dBm, no settled figure exceeds a rating (`make mismatch` on the netlists of commit 7ec6453, [mismatch.md](mismatch.md)).
 
 | Stress into 3:1 | Rating | Worst figure | Where |
 |---|---|---|---|
-| switch drain-source peak | 4.5 V | 3.653 V | fast_cold, 180 deg |
+| switch drain-source peak | 4.5 V | 3.652 V | fast_cold, 180 deg |
 | switch gate-drain peak | 3.3 V | 3.148 V | fast_cold, 180 deg |
-| gate's high level, the lv clamp's source to bulk | 1.5 V | 1.454 V | slow_cold, 180 deg |
-| lv supplies and inverter outputs | 1.5 V | 1.344 V | slow_cold, 180 deg |
+| gate's high level, the lv clamp's source to bulk | 1.5 V | 1.453 V | slow_cold, 180 deg |
+| lv supplies and inverter outputs | 1.5 V | 1.343 V | fast_cold, 90 deg |
 
 These are settled figures. From the enable edge into 3:1 at 0.9 V and fast_cold, the switch's gate-drain peaks at 3.45, 3.60 and 3.50 V at 90, 135 and 180 deg, and within 0.02 V of that at +3 dBm, 7 to 11 ns after the edge, over the 3.3 V rating. The drain already swings near its full peak there while the gate's low level is still near pgnd (copies of the `startup` deck of the clean-clone run of commit b0f9d5a into 3:1).
 
@@ -219,7 +221,7 @@ The last three carrier cycles of `pa_tran` at tt and 0.8 V drain supply, extract
 
 ![Detector reading against output power](plot_detector.png)
 
-One `det_acc` run at tt without mismatch, extracted core, commit b0f9d5a. The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt with the second-harmonic trap, before the drive path was mended and drawn. The trim takes up the difference in gain, and the largest error after it is 0.040 dB here (`err_db` of this run, read by `python3 -m becsynth.tester`); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
+One `det_acc` run at tt without mismatch, extracted core, commit b0f9d5a, before the input stage's class-AB bias (not run again). The points are the five drain supply steps and the trim run at 27 C, 1.2 V and 0.8 V. The dashed line is the detector law of `becsynth/detector_law.csv`, which `python3 -m becsynth.detlaw` made from a run of the same bench at tt with the second-harmonic trap, before the drive path was mended and drawn. The trim takes up the difference in gain, and the largest error after it is 0.040 dB here (`err_db` of this run, read by `python3 -m becsynth.tester`); the errors at the other corners, with mismatch, are in the table of electrical characteristics.
 
 | vdrain (V) | Output power (dBm) | Reading (mV) | Error after trim (dB) |
 |---|---|---|---|
@@ -233,7 +235,7 @@ One `det_acc` run at tt without mismatch, extracted core, commit b0f9d5a. The po
 
 ![Output power and drain efficiency against drain supply](plot_supply_sweep.png)
 
-Five `pa_tran` runs at tt on the extracted core, from the sweep command above, commit b0f9d5a.
+Five `pa_tran` runs at tt on the extracted core, from the sweep command above, commit b0f9d5a, before the input stage's class-AB bias (not run again).
 
 | vdrain (V) | Output power (dBm) | Drain efficiency (%) | Total supply power (mW) |
 |---|---|---|---|

@@ -2,25 +2,27 @@
 
 ![pa_input layout](layout_pa_input.png)
 
-`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 13 and 6 fingers of 4 um), the 5 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 1.5 um), the 7 kohm offset resistor `Xup` (rhigh, 0.5 x 2.6 um) from vdd to fb, the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the PMOS hold-up `XMoff` (w = 2 um), which pulls x to vdd while en is low. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the feedback resistor `Xfb2` (rhigh, 0.5 x 1.5 um), the pull-down `Xpd` (rhigh, 0.5 x 10 um), the feedback switch `XMfbn2` and `XMfbp2` and the NMOS hold-down `XMoff2`. Both stages share the enable inverter.
+`layout/pa_input.tcl` draws `pa_input` from the kit's Magic generators, one generator instance for each device of `circuits/pa_input.spice`. The first stage holds the 50 ohm termination `Xterm` (rppd, w = 20 um, l = 3.6 um), the 1.5 pF coupling MIM `Xcin` (cap_cmim, 32 x 32 um), the inverter `XMp` and `XMn` (sg13_lv, l = 0.13 um, 13 and 6 fingers of 4 um), whose PMOS gate is pb, the PMOS bias (the 0.6 pF MIM `Xcp` from x to pb, cap_cmim, 20 x 20 um, and the divider `Xrs` from x to pb and `Xrk` from pb to vss, rhigh, 0.5 x 7.25 um and 0.5 x 22.6 um), the 5 kohm feedback resistor `Xfb` (rhigh, w = 0.5 um, l = 1.5 um), the 4 kohm offset resistor `Xup` (rhigh, 0.5 x 1.2 um) from vdd to fb, the feedback switch `XMfbn` and `XMfbp`, the enable inverter `XMenn` and `XMenp` and the PMOS hold-up `XMoff` (w = 2 um), which pulls x to vdd while en is low. The gain stage repeats it behind the 0.6 pF MIM `Xcc` (cap_cmim, 20 x 20 um), with the inverter `XMp2` and `XMn2` (sg13_lv, l = 0.13 um, 9 and 4 fingers of 4 um), the feedback resistor `Xfb2` (rhigh, 0.5 x 1.5 um), the pull-down `Xpd` (rhigh, 0.5 x 10 um), the feedback switch `XMfbn2` and `XMfbp2` and the NMOS hold-down `XMoff2`. Both stages share the enable inverter.
 
-The four rhigh lengths are the variables `fb_length`, `up_length`, `fb2_length` and `pd_length` at the head of the script's geometry. The resistors, their implant rectangles and the wiring to their heads follow them, so you change a length there alone. All four lengths 0.3 um shorter, all four 0.3 um longer, and `Xfb2` and `Xpd` 0.6 um longer were each built once. Each build had no DRC violation, and the match found no difference but the lengths (scratch builds checked with `signoff run signoff/pa_input.toml --only drc` and `signoff extract signoff/extract/blocks.toml pa_input`, not kept).
+The rhigh lengths are the variables `fb_length`, `up_length`, `fb2_length`, `pd_length`, `rs_length` and `rk_length` at the head of the script's geometry. The resistors, their implant rectangles and the wiring to their heads follow them, so you change a length there alone. With `Xup` at 2.6 um, the first four lengths 0.3 um shorter, all four 0.3 um longer, and `Xfb2` and `Xpd` 0.6 um longer were each built once; `Xup` at 1.2 um and the divider's two lengths were built only as they stand. Each build had no DRC violation, and the match found no difference but the lengths (scratch builds checked with `signoff run signoff/pa_input.toml --only drc` and `signoff extract signoff/extract/blocks.toml pa_input`, not kept).
 
 You build the layout with `make build/layout/pa_input.gds`, which writes `build/layout/pa_input.gds`, and `make build/reduced/pa_input.spice` extracts it and merges the inverters' fingers into the schematic's devices. `make layout-png` draws the picture above.
 
 ## Placement
 
-The signal runs from west to east. `Xcin` takes the west end of the block and the termination lies under it. The MIM's bottom plate is the rf_in node itself, so the termination's rf_in end rises to the plate through a via stack along its whole 20 um contact, and its vss end is tied to its guard ring and the vss rail along the same width. The rf_in port is on the bottom plate at the west edge, directly above the termination.
+The signal runs from west to east. `Xcin` takes the west end of the block and the termination lies under it. The MIM's bottom plate is the rf_in node itself, so the termination's rf_in end rises to the plate through a via stack along its whole 20 um contact, and its vss end is tied to its guard ring and the vss rail along the same width. The rf_in port is on the bottom plate at the plate's west end, directly above the termination, 31 um in from the block's west edge, where the PMOS bias lies.
 
 The first stage's transistors stand east of `Xcin` in two tiers that share one vdd rail. The lower tier holds the inverter with its PMOS above its NMOS, and east of it a column of two resistors. `Xfb` stands at the bottom and `Xup` directly above it, both upright, so that the ratio that sets the offset holds over the rhigh corners. The upper ring row of `Xfb` is the lower ring row of `Xup`, and their fb heads face each other across it. The upper tier is mirrored about the vdd rail and holds, from west to east, the hold-up, the enable inverter and the feedback switch. The hold-up is a PMOS and stands below the upper gap like the enable inverter's PMOS, with the NMOS row above it left empty. The first inverter's 13-finger PMOS reaches 1.5 um past the feedback switch, so the switch's fb side jogs 5 um east on Metal2 to the fb strap beside the resistor column. `Xcc` follows the first stage and spans both tiers, and the gain stage repeats the two tiers east of it. Its lower tier is the inverter alone, and its upper tier holds the feedback switch and, east of it, the hold-down. Every transistor has its own guard ring, p+ to vss around the NMOS and the resistors, n+ to vdd around the PMOS. The n-wells of each feedback switch and its inverter are joined across the vdd rail.
 
+The PMOS bias takes a strip of its own west of `Xcin`. `Xcp` stands in its upper part, and its top plate meets the top plate of `Xcin` through a 6 um TopMetal1 bridge across the 3 um between their bottom plates, so x needs no other route to it. Below it the divider runs west to east in two rows over a westward run of the vss rail, `Xrk` in the lower row and `Xrs` above it at the east end, both 0.5 um wide, so their ratio holds over the rhigh corners. Each ring is tied to the rail by a Metal2 strap from its via bar.
+
 `Xfb2` and `Xpd` set the rest level of the gain stage by their ratio, so they are drawn as a pair along the top edge, both 0.5 um wide and running west to east. `Xfb2` lies directly above the east end of `Xpd`, 2.13 um apart centre to centre, and their east heads line up. `Xfb2`'s west head sits over the fb2 column, so the pair lies over the gain stage's upper tier, and `Xpd` reaches back over the east half of `Xcc`, where its west head is tied to its ring at vss. The generator draws rhigh upright, so the script turns both resistors clockwise after it places them.
 
-The east edge lies 0.5 um beyond the outermost ring of the gain stage, which is the PMOS of its inverter while `Xfb2` is short. The block is 78.63 um wide and 34.80 um high, 2,736.3 um2 (`pa_input.area_um2` of `signoff run signoff/pa_input.toml`). The two MIMs with their bottom plates take 1,552 um2 of this, 1,102 um2 for `Xcin` and 449 um2 for `Xcc`.
+The east edge lies 0.5 um beyond the outermost ring of the gain stage, which is the PMOS of its inverter while `Xfb2` is short. The block is 109.63 um wide and 34.80 um high, 3,815.1 um2 (`pa_input.area_um2` of `signoff run signoff/pa_input.toml`, and the GDS's bounding box). The three MIMs with their bottom plates take 2,001 um2 of this, 1,102 um2 for `Xcin` and 449 um2 each for `Xcc` and `Xcp`.
 
 | Port | Layer | Place |
 |---|---|---|
-| rf_in | Metal5 | west edge, the bottom plate of `Xcin` over the termination |
+| rf_in | Metal5 | the bottom plate of `Xcin` at its west end, over the termination |
 | en | Metal4 | top edge, above the hold-up |
 | out | Metal4 | east edge, the gain stage's PMOS drain band (y = 10.65 to 14.20 um) |
 | vdd | Metal3 | east end of the rail between the tiers |
@@ -30,7 +32,7 @@ A Metal5 strap continues out up the east edge to y = 34.25 um, so the driver's i
 
 ## Routing
 
-The top plate of each MIM (TopMetal1) reaches past the MIM's east edge at the height of each tier's gap, and a stack of TopVia1 and Via4 to Via3 takes it down to a Metal3 track. For `Xcin` that is x, and for `Xcc` it is y. In each lower tier the track runs a few micrometres to the inverter's joined gate bars. In each upper tier it feeds the input side of the feedback switch and the drain of the hold-up or hold-down. Metal3 covers only the track under each stack, so that en and en_b can pass under the gain stage's stack.
+The top plate of each MIM (TopMetal1) reaches past the MIM's east edge at the height of each tier's gap, and a stack of TopVia1 and Via4 to Via3 takes it down to a Metal3 track. For `Xcin` that is x, and for `Xcc` it is y. In the gain stage's lower tier the track runs a few micrometres to the inverter's joined gate bars. In the first stage's lower tier it runs to the NMOS gate bar alone, and on west under `Xcin` to the x head of `Xrs`. The PMOS gate bar stops 0.5 um above it and meets the pb track, which runs higher in the same gap from the bottom plate of `Xcp` under `Xcin`; the plate comes down to it through Via4 and Via3 from a Metal5 strip along its south edge, and the pb heads of `Xrs` and `Xrk` rise to it on Metal2. In each upper tier it feeds the input side of the feedback switch and the drain of the hold-up or hold-down. Metal3 covers only the track under each stack, so that en and en_b can pass under the gain stage's stack.
 
 Each inverter's drains rise through Via2 to a Metal3 band over each device, doubled on Metal4. The two bands are joined by a vertical strap beside the NMOS, outside the gap, so the output does not cross the input track. The first stage's PMOS band (first) runs on under the west edge of `Xcc` and rises through Via4 into its bottom plate, so first needs no route of its own. The NMOS band of the first stage ends on the bottom head of `Xfb`. Its top head and the bottom head of `Xup` are both fb and are joined on Metal2 across the shared ring row, which carries no via bar there. fb rises from the top head of `Xfb` on a Metal5 strap over the first band and the vdd rail. It drops to Metal2 above the upper gap, so en and en_b pass under it on Metal3. The top head of `Xup` reaches the vdd rail on a Metal2 strip under the first band. The gain stage's PMOS band continues to the east edge as the out port and the Metal5 strap.
 
@@ -40,27 +42,28 @@ In the gain stage, the feedback switch's fb2 side jogs west to a Metal2 column t
 
 The en track runs in the upper gap from the hold-up to the gain stage, under `Xcc`, and the en_b track runs beside it from the enable inverter. en leaves on Metal4 straight up to the top edge. en drives the hold-up, the enable inverter and the NMOS of both feedback switches. The enable inverter's drains join on Metal2 and reach en_b, which drives the hold-down and the PMOS of both feedback switches.
 
-The vss rail runs along the whole bottom edge on Metal2 and Metal3 and carries the guard rings of the termination, both NMOS of the inverters and `Xfb`, whose ring `Xup` shares. A second vss rail closes the first stage's upper tier and is tied to the bottom one by a Metal2 strap under the x stacks. It continues east on Metal3 over `Xcc` to the via bar on the west side of the ring of `Xpd`. The gain stage's upper tier has a short Metal2 rail of its own, and it reaches vss only through the ring of `Xpd`. A Metal1 bridge ties that ring to the ring of the feedback switch's NMOS, and another ties it to the ring of `Xfb2`. The vdd rail between the tiers is 1.6 um wide on Metal2, doubled on Metal3, and runs from the first stage under `Xcc` to the east edge. The block draws 1.09 mA from vdd at its bias point at tt, 0.56 mA at slow_hot and 1.92 mA at fast_cold (operating point of the `input_match` deck with its supply current printed, extracted layout, from a scratch copy of the deck that is not kept), so the rails are far from any current limit.
+The vss rail runs along the whole bottom edge on Metal2 and Metal3, west under the divider too, and carries the guard rings of the termination, both NMOS of the inverters, `Xfb`, whose ring `Xup` shares, `Xrk` and `Xrs`. A second vss rail closes the first stage's upper tier and is tied to the bottom one by a Metal2 strap under the x stacks. It continues east on Metal3 over `Xcc` to the via bar on the west side of the ring of `Xpd`. The gain stage's upper tier has a short Metal2 rail of its own, and it reaches vss only through the ring of `Xpd`. A Metal1 bridge ties that ring to the ring of the feedback switch's NMOS, and another ties it to the ring of `Xfb2`. The vdd rail between the tiers is 1.6 um wide on Metal2, doubled on Metal3, and runs from the first stage under `Xcc` to the east edge. Before the PMOS bias was added, the block drew 1.09 mA from vdd at its bias point at tt, 0.56 mA at slow_hot and 1.92 mA at fast_cold (operating point of the `input_match` deck with its supply current printed, extracted layout, from a scratch copy of the deck that is not kept); with it, the first inverter alone, self-biased without the offset, draws 0.40 mA at ss and -40 C and 2.6 mA at ff and 85 C against 0.12 and 1.6 mA (its DC operating point), and the block's own current was not run again. The rails stay far from any current limit.
 
 ## Extracted capacitance
 
-`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 150.0 fF in all, which is also the figure `pa_input.wiring_fF` in the report of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout, from the same run).
+`make build/reduced/pa_input.spice` runs `signoff extract signoff/extract/blocks.toml pa_input`, which writes `build/extracted/pa_input.spice`. Its wiring capacitance is 180.4 fF in all, which is also the figure `pa_input.wiring_fF` in the report of `signoff run signoff/pa_input.toml`. The table lists each net's total and its largest terms (capacitance only, extracted layout, from the same extraction in the build of commit 7ec6453).
 
 | Net | Total (fF) | Largest terms (fF) |
 |---|---|---|
-| rf_in | 25.4 | 19.3 to vss, 3.4 to x, 2.5 to the termination's body |
-| x | 24.9 | 10.1 to vss, 5.0 to vdd, 3.4 to rf_in, 2.8 to first, 1.8 to en |
-| first | 35.3 | 13.3 to vss, 13.1 to vdd, 2.8 to x, 2.6 to y, 1.9 to fb |
+| rf_in | 30.4 | 17.7 to vss, 8.0 to x, 2.5 to the termination's body, 2.0 to pb |
+| x | 33.2 | 13.1 to vss, 8.0 to rf_in, 5.6 to pb, 1.9 to vdd, 1.8 to en |
+| pb | 24.4 | 11.7 to vss, 5.6 to x, 3.1 to vdd, 2.0 to rf_in, 1.8 to first |
+| first | 35.3 | 13.3 to vss, 13.2 to vdd, 2.6 to y, 1.9 to fb, 1.8 to pb |
 | y | 20.2 | 8.3 to vss, 3.1 to vdd, 2.6 to first, 2.3 to out, 1.8 to fb2 |
 | out | 17.9 | 7.9 to vss, 7.5 to vdd, 2.3 to y |
-| vdd | 39.1 | 13.1 to first, 7.5 to out, 6.5 to vss, 5.0 to x, 3.1 to y |
-| vss | 85.9 | 19.3 to rf_in, 13.3 to first, 10.1 to x, 8.4 to the termination's body, 8.3 to y |
+| vdd | 39.3 | 13.2 to first, 7.5 to out, 6.5 to vss, 3.1 to pb, 3.1 to y |
+| vss | 103.7 | 17.7 to rf_in, 13.3 to first, 13.1 to x, 11.7 to pb, 8.4 to the termination's body |
 | en | 13.4 | 5.8 to en_b, 3.0 to vss, 1.8 to x, 1.1 to y |
 | en_b | 11.1 | 5.8 to en, 1.7 to vss, 1.4 to vdd |
 | fb | 8.2 | 3.1 to vss, 1.9 to first, 1.4 to x, 1.0 to vdd |
 | fb2 | 5.1 | 1.9 to vss, 1.8 to y, 0.8 to vdd |
 
-Magic extracts the bodies of the five resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 25 fF of wiring against the 150 fF of its pad. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.8 fF from x to first and the 2.3 fF from y to out add to each inverter's own gate-drain capacitance and are multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
+Magic extracts the bodies of the seven resistors as floating nodes with their own capacitance, which `signoff extract` ties to ground through 1e15 ohm. The schematic carries no estimated wire loads, so nothing was removed. rf_in carries 30 fF of wiring against the 150 fF of its pad. The x and pb tracks run side by side under `Xcin`, so 5.6 fF joins them, in parallel with `Xcp`. The bottom plate of `Xcc` is first, so the plate's own capacitance loads the first stage, which drives it. y carries 20 fF of wiring against the 0.6 pF of `Xcc`, which costs about 3 % of the swing at y. The 2.3 fF from y to out adds to the gain stage's own gate-drain capacitance and is multiplied by its gain at the input, which is why the drain bands are joined away from the input tracks.
 
 ## Input match
 
@@ -68,13 +71,13 @@ The block's own row, `input_match` in `signoff/pa_input.toml`, reads `benches/in
 
 The deck first runs an operating point and stops with an error unless both stages are biased. The first stage's output (first) must sit between 10 % and 50 % of vdd, with x above it by at least 10 % of vdd and under 80 % of vdd, because `Xup` holds x above first. The gain stage's output must sit between 20 % and 80 % of vdd, with y below it by 5 % to 20 % of out, because `Xpd` and `Xfb2` divide out down to y. The deck then runs one AC point at 1.95 GHz and prints the reflection 20 log10 |2 v(rf_in) / v(source) - 1| as `s11_db`. The limit is -10 dB, where 10 % of the available power is reflected and the mismatch loss is 0.46 dB.
 
-`signoff run signoff/pa_input.toml` gives these operating points and reflections (extracted layout).
+`signoff sim signoff/pa_input.toml input_match` on the layout of commit 7ec6453 gives these operating points and reflections (extracted layout); the reflections are those of the clean-clone `.ci/run` of that commit.
 
 | Corner | first (V) | x (V) | out (V) | y (V) | (out - y) / out | s11 (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.296 | 0.632 | 0.723 | 0.601 | 0.169 | -52.17 |
-| slow_hot | 0.278 | 0.597 | 0.698 | 0.562 | 0.195 | -25.83 |
-| fast_cold | 0.316 | 0.669 | 0.762 | 0.640 | 0.160 | -23.31 |
+| tt | 0.217 | 0.730 | 0.723 | 0.601 | 0.169 | -34.92 |
+| slow_hot | 0.204 | 0.688 | 0.698 | 0.562 | 0.195 | -25.59 |
+| fast_cold | 0.242 | 0.775 | 0.762 | 0.640 | 0.160 | -24.13 |
 
 ## Loop stability
 
@@ -82,10 +85,10 @@ The phase margins of both self-bias loops are rows of the whole PA, `input_stabi
 
 | Corner | Input loop UGF (MHz) | Input loop margin (deg) | Gain stage UGF (MHz) | Gain stage margin (deg) |
 |---|---|---|---|---|
-| tt | 122.5 | 82.8 | 998.3 | 122.6 |
-| slow_cold | 38.1 | 79.3 | 506.5 | 102.9 |
-| slow_hot | 75.2 | 80.5 | 652.9 | 116.5 |
-| fast_cold | 183.0 | 85.7 | 1628.6 | 129.1 |
+| tt | 62.8 | 110.2 | 460.3 | 107.9 |
+| slow_cold | 52.1 | 94.5 | 237.0 | 111.2 |
+| slow_hot | 49.8 | 104.6 | 311.3 | 112.8 |
+| fast_cold | 81.8 | 113.7 | 643.7 | 108.2 |
 
 ## Failures met while drawing
 

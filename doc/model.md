@@ -72,53 +72,53 @@ The bench prints every parameter, the output powers of both simulations and `pou
 
 ## Parameters per corner
 
-The table comes from the `model_cmp` runs of the clean-clone `.ci/run` on commit b0f9d5a, one a corner, on the extracted netlists of the seven drawn blocks and the schematics of `pa_supply`, `det_peak` and `det_buf`.
+The table comes from the `model_cmp` runs of `make model-records` on commit 7ec6453, one a corner, the same command and netlists as CI's, on the extracted netlists of the seven drawn blocks and the schematics of `pa_supply`, `det_peak` and `det_buf`.
 
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| gate low plateau (median) | V | 0.4619 | 0.4583 | 0.4518 | 0.4575 |
-| gate high plateau (median) | V | 1.37 | 1.333 | 1.308 | 1.394 |
-| gate rise, 10 to 90 % | ps | 56.73 | 62.33 | 67.13 | 43.78 |
-| gate fall, 10 to 90 % | ps | 58.59 | 74.53 | 80.73 | 44.23 |
-| share of the cycle above mid-level |  | 0.4568 | 0.4981 | 0.4897 | 0.4359 |
-| V_low | V | 0.4562 | 0.4418 | 0.4314 | 0.4566 |
-| V_high | V | 1.382 | 1.35 | 1.331 | 1.399 |
-| offset |  | 0.1352 | 0.005974 | 0.03224 | 0.2001 |
-| tau | ps | 23.67 | 29.13 | 31.89 | 16.45 |
-| I_supply | mA | 20.16 | 18.44 | 18.56 | 22.17 |
-| r_on at the high plateau | ohm | 1.306 | 1.266 | 2.028 | 0.8479 |
-| current at 2 V, high plateau | mA | 231.5 | 185.3 | 139.8 | 349.3 |
-| V_th | V | 0.7038 | 0.8284 | 0.7348 | 0.6741 |
-| v_round | V | 0.0544 | 0.05726 | 0.06395 | 0.04647 |
-| beta | S/V | 1.151 | 1.562 | 0.8597 | 1.645 |
-| k_sat | mA | 383.3 | 415.6 | 284.9 | 511.8 |
-| alpha |  | 1.561 | 1.402 | 1.551 | 1.506 |
-| lambda | 1/V | 0.06922 | 0.07983 | 0.08148 | 0.05954 |
-| n |  | 2.3 | 2.4 | 2.3 | 2.35 |
-| t_gate | ps | 6.022 | 5.706 | 5.64 | 6.475 |
-| C_oss at 0 V | pF | 1.756 | 1.736 | 1.783 | 1.731 |
+| gate low plateau (median) | V | 0.4613 | 0.4581 | 0.4512 | 0.457 |
+| gate high plateau (median) | V | 1.369 | 1.333 | 1.308 | 1.393 |
+| gate rise, 10 to 90 % | ps | 57.13 | 62.95 | 68.19 | 43.82 |
+| gate fall, 10 to 90 % | ps | 58.45 | 74.2 | 80.38 | 44.15 |
+| share of the cycle above mid-level |  | 0.4631 | 0.5026 | 0.497 | 0.441 |
+| V_low | V | 0.4552 | 0.4409 | 0.4293 | 0.456 |
+| V_high | V | 1.382 | 1.35 | 1.331 | 1.398 |
+| offset |  | 0.1158 | -0.008271 | 0.009419 | 0.1842 |
+| tau | ps | 23.75 | 29.2 | 32.07 | 16.47 |
+| I_supply | mA | 20.5 | 18.63 | 18.82 | 22.73 |
+| r_on at the high plateau | ohm | 1.306 | 1.265 | 2.026 | 0.8487 |
+| current at 2 V, high plateau | mA | 231.4 | 185.5 | 140.1 | 348.8 |
+| V_th | V | 0.7039 | 0.8254 | 0.7348 | 0.6742 |
+| v_round | V | 0.05446 | 0.05319 | 0.06395 | 0.04647 |
+| beta | S/V | 1.151 | 1.551 | 0.8598 | 1.645 |
+| k_sat | mA | 383.3 | 419.3 | 284.9 | 511.7 |
+| alpha |  | 1.561 | 1.424 | 1.55 | 1.506 |
+| lambda | 1/V | 0.06924 | 0.07976 | 0.08141 | 0.0596 |
+| n |  | 2.3 | 2.35 | 2.3 | 2.35 |
+| t_gate | ps | 6.021 | 5.706 | 5.64 | 6.474 |
+| C_oss at 0 V | pF | 1.755 | 1.736 | 1.783 | 1.731 |
 | C_oss at 1 V | pF | 1.573 | 1.582 | 1.588 | 1.56 |
 | C_j0 | pF | 1.742 | 1.734 | 1.771 | 1.72 |
-| phi | V | 2.167 | 3.202 | 1.581 | 3.061 |
-| m |  | 0.2735 | 0.3419 | 0.2252 | 0.3531 |
-| r_j | ohm | 0.7592 | 0.7669 | 0.8205 | 0.695 |
+| phi | V | 2.2 | 3.202 | 1.581 | 3.061 |
+| m |  | 0.2763 | 0.3419 | 0.2252 | 0.353 |
+| r_j | ohm | 0.7585 | 0.7669 | 0.8202 | 0.6943 |
 | shunt MIM alone | pF | 0.3866 | 0.4249 | 0.4251 | 0.3481 |
-| G |  | 0.4049 | 0.4157 | 0.4016 | 0.4084 |
+| G |  | 0.4042 | 0.415 | 0.4012 | 0.4081 |
 | A_0 | V | 0.06334 | 0.06334 | 0.06334 | 0.06334 |
-| V_cm | V | 0.316 | 0.2069 | 0.2787 | 0.3434 |
+| V_cm | V | 0.3141 | 0.2056 | 0.2773 | 0.3406 |
 
 ## Errors against the extracted transistors
 
-From the `model_cmp` runs of the clean-clone `.ci/run` of commit ec0a48a, with the die's vdd decoupling in `pa_model_top` (the fitted parameters above are the same to the digits given):
+From the same `model_cmp` runs:
 
 | Corner | Transistors (dBm) | Model (dBm) | pout_err_db (dB) |
 |---|---|---|---|
-| tt | 10.77 | 10.99 | 0.225 |
-| slow_cold | 10.66 | 10.97 | 0.315 |
-| slow_hot | 9.96 | 10.33 | 0.364 |
-| fast_cold | 11.15 | 11.35 | 0.202 |
+| tt | 10.77 | 10.99 | 0.216 |
+| slow_cold | 10.66 | 10.96 | 0.297 |
+| slow_hot | 9.99 | 10.33 | 0.339 |
+| fast_cold | 11.15 | 11.35 | 0.200 |
 
-The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt and fast_cold and missed by 0.015 and 0.064 dB at the two slow corners. The offsets of the input stage and the drive sense left the gate's share above mid-level at 0.44 to 0.50, and the errors moved by under 0.1 dB against commit d65454e (0.153, 0.308, 0.344 and 0.107 dB). The vdd decoupling of the model's top added under 0.015 dB. The model gives more power than the transistors at every corner, and most at the slow corners.
+The locked row `model_pout` allows 0.7 dB at every corner, and every corner meets it. The aim of 0.3 dB is met at tt, slow_cold and fast_cold and missed by 0.039 dB at slow_hot. The gate's share above mid-level stands at 0.44 to 0.50, and the errors moved by under 0.1 dB against commit d65454e (0.153, 0.308, 0.344 and 0.107 dB) and by under 0.03 dB against the input stage before its class-AB bias (0.225, 0.315, 0.364 and 0.202 dB at commit ec0a48a). The model gives more power than the transistors at every corner, and most at the slow corners.
 
 The error sits in the switch. These checks were run at tt by hand on the model deck of the tt run, before r_j was added, when the tt error was 0.36 dB. Driven by the transistor gate's own waveform (one cycle repeated as a PWL source), the model switch still gave 0.36 dB more than the circuit, while the extracted switch on that same waveform and in the same network gave 10.71 dBm against the circuit's 10.76 dBm. The model's drain rose about 20 ps earlier after turn-off than the transistor's. The fitted t_gate (5 to 6 ps) does not account for that. A t_gate of 25 ps, set by hand, brought the error down to 0.28 dB, but no measurement of the switch gives that value, so the model keeps the measured one. Adding r_j took about 0.1 dB off the error at tt and slow_hot, and the rounded threshold moved it by less than 0.02 dB. Carrying the vdd current on the drive (I_supply) took a further 0.03 to 0.04 dB off at every corner (tt 0.273 to 0.235 dB, slow_hot 0.530 to 0.498 dB, at commit c8f9bb5), because the current now lifts pgnd through its return as in the transistor run. Those two figures were taken before the second-harmonic trap; with the trap in both the model's and the transistors' network, the errors in the table above moved by less than 0.04 dB.
 
@@ -132,11 +132,11 @@ The bench's r_on at the high plateau is judged by the project's row `driven_swit
 
 The records that are too long for CI run on the model: `make model-records` fits the model at tt, slow_cold, slow_hot and fast_cold by `model_cmp` (in `build/records/CORNER`), then runs the model in `pa_tran`'s fixture and window at drain supplies from 0.5 to 0.9 V in 50 mV steps (50 ohm load) and at loads from 35 to 70 ohm in 5 ohm steps (0.8 V), 64 runs of about 7 s each. `python3 -m becsynth.modelrecords` writes every figure, and any run that failed, into [model_records.md](model_records.md) and draws [plot_model_records.png](plot_model_records.png). The crossings of `signoff/pa_crossings.toml` are not run on the model, because `model_cmp` fits only at the four corners of `signoff/pa.toml`.
 
-What the records show, run by `make model-records` at commit ec0a48a, with the die's vdd decoupling in `pa_model_top` (model, sets fitted on the extracted core; every run gave its figures):
+What the records show, run by `make model-records` at commit 7ec6453, with the die's vdd decoupling in `pa_model_top` (model, sets fitted on the extracted core; every run gave its figures):
 
-- Output power rises with the square of the supply, from 6.3 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.20 to 0.36 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.96 dBm at slow_hot, is the one to design with.
-- Drain efficiency barely moves with the supply: 58.1 to 57.5 % at tt, 53.0 to 51.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.3 % at slow_hot and 0.9 V, while the transistors give 48.1 % there (the binding row's worst figure in the clean-clone `.ci/run` of commit b0f9d5a), so the model is about 3 points optimistic where the switch saturates.
-- Overall efficiency (output power over both supplies) rises from 14.3 to 16.3 % at 0.5 V to 28.5 to 32.2 % at 0.9 V, because the vdd current does not scale with the drain supply.
-- Harmonics over every supply: H2 -41.3 to -41.8 dBc at tt (the trap on its notch) and -31.1 to -32.9 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.5 to -34.3 dBc, H4 -39.6 to -40.6 dBc, H5 -49.2 to -51.2 dBc.
-- Against the load, the output power holds within 0.15 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.26 dB at slow_hot. It falls by 0.28 dB at the 70 ohm end at tt and by 0.58 dB at the 70 ohm end at fast_cold, where it rises by 0.40 dB at 35 ohm. The drain efficiency rises with the load (51.9 % at 35 ohm to 60.9 % at 70 ohm at tt) and the drain peak falls (2.94 V to 2.44 V at tt). The highest drain peak in the load records is 3.06 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.14 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.4 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
-- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.032 dB (fast_cold) to 0.105 dB (slow_hot), against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.
+- Output power rises with the square of the supply, from 6.3 to 7.1 dBm at 0.5 V to 11.3 to 12.4 dBm at 0.9 V over the four corners. The model's figures sit 0.20 to 0.34 dB above the transistors' (see the errors above), so the lowest transistor figure at 0.8 V, 9.99 dBm at slow_hot, is the one to design with.
+- Drain efficiency barely moves with the supply: 58.1 to 57.5 % at tt, 53.0 to 51.3 % at slow_hot from 0.5 to 0.9 V. At slow_hot it falls with the supply, because the switch's saturation current is closest to the peak current there. The model gives 51.3 % at slow_hot and 0.9 V, while the transistors give 48.2 % there (`pa_tran` on the extracted core at 0.9 V and -6 dBm, drawn input stage of commit 7ec6453), so the model is about 3 points optimistic where the switch saturates.
+- Overall efficiency (output power over both supplies) rises from 14.0 to 16.1 % at 0.5 V to 28.3 to 32.0 % at 0.9 V, because the vdd current does not scale with the drain supply.
+- Harmonics over every supply: H2 -41.3 to -41.8 dBc at tt (the trap on its notch) and -31.1 to -32.9 dBc at the other corners, where the MIM's corner detunes the trap; H3 -32.5 to -34.2 dBc, H4 -39.6 to -40.6 dBc, H5 -49.1 to -50.8 dBc.
+- Against the load, the output power holds within 0.17 dB of its 50 ohm figure from 35 to 70 ohm at slow_cold and within 0.28 dB at slow_hot. It falls by 0.26 dB at the 70 ohm end at tt and by 0.56 dB at the 70 ohm end at fast_cold, where it rises by 0.38 dB at 35 ohm. The drain efficiency rises with the load (51.8 % at 35 ohm to 60.9 % at 70 ohm at tt) and the drain peak falls (2.94 V to 2.45 V at tt). The highest drain peak in the load records is 3.05 V at 35 ohm, fast_cold, 0.8 V; at 0.9 V the supply records give 3.14 V into 50 ohm at fast_cold, and a 35 ohm load at 0.9 V was not run. Below 50 ohm the second harmonic rises: at 35 ohm it reaches -28.4 to -29.4 dBc at slow_cold, slow_hot and fast_cold, above the -30 dBc that the stretch row asks at 50 ohm.
+- Detector: with the typical law and the one-point trim at 0.8 V, the model's reading gives the step powers within 0.031 dB (fast_cold) to 0.109 dB (slow_hot), against the 1.5 dB of `detector_error`. The model's detector is a straight line in the carrier amplitude, so this record shows how far the typical law's curvature stands from a straight detector at each corner; the transistor detector's own shape is judged by `det_acc`.

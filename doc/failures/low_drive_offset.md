@@ -1,6 +1,6 @@
 # Input stage's offset at the low end of the drive range
 
-With -6 dBm available at rf_in, the low end of the drive range, `pa_top` (extracted blocks on the test board of `benches/pa_fixture.spice`, `det_en` high) misses two rows that no bench had run before.
+With -6 dBm available at rf_in, the low end of the drive range, `pa_top` (extracted blocks on the test board of `benches/pa_fixture.spice`, `det_en` high) missed two rows that no bench had run before, until the fix below.
 
 - At ss_bcs_cold and 0.8 V, with `pa_en` raised through the board's inverter while the carrier runs, the switch's gate pulses on only 14 or 15 of every 19 carrier cycles, for as long as the PA stays enabled. Whether the chain lands there depends on the carrier's phase at the edge: `pa_tran` with `enable_ns` at 1.0, 1.1282, 1.2564 and 1.3846 ns (a quarter-period apart) gives 10.46, 6.71, 10.46 and 10.46 dBm and 55.7, 34.7, 55.7 and 55.7 % drain efficiency, against 9 dBm and 35 %; at 1.1923 and 1.3205 ns it gives 6.71 dBm too. With `pa_en` high from the operating point, as `pa_tran` and pout_low_drive_crossing run it, the same corner gives 10.46 dBm. At 1.1923 ns and -7.5 dBm it gives -5.88 dBm, so the drive range at this corner ends less than 1.5 dB below -6 dBm.
 - At slow_cold and 0.9 V, when the carrier stops at a zero crossing after 120 cycles while `pa_en` stays high, the switch's last on-pulse lasts 0.64 ns at the gate's 0.7 V level, against 0.29 ns in the cycles before, and the drain then rings to 3.77 V against 3.6 V. The same stop gives 3.68 V at -3 dBm, 3.48 V at 0 dBm and 3.32 V at +3 dBm; at -6 dBm tt, slow_hot and fast_cold give 3.16, 3.09 and 3.18 V.
@@ -51,17 +51,22 @@ The larger inverter moves the trade but does not leave it: where the stop holds,
 
 A replica bias was tried too: both feedback resistors fed from a diode-connected 8.8/4 um inverter of the same ratio, with the offsets set by Xup and Xpd against it, so that the bias no longer follows the output's average. With nominal offsets of 50 mV at x and 50 mV at y, from the resistor ratios at a 0.57 V trip point, the stop gave 3.35 V, but the first inverter's high pulses reached only 0.5 V at slow_cold and at ss_bcs_cold the drive sense held the chain (-25.1 to -3.9 dBm over four phases). The replica sets its DC trip point, while the stage's threshold for a 1.95 GHz pulse lies elsewhere, which self-bias follows and a replica does not. Nominal offsets of 20 to 30 mV at x and 40 to 60 mV at y gave 3.12 to 3.77 V after the stop and 10.22 to 10.63 dBm at -6 dBm, and 15 and 80 mV stopped the chain at both corners (-13.5 dBm at ss_bcs_cold); with 30 and 30 mV or 40 and 40 mV the peak fell to 2.29 and 2.39 V, but in the second of those runs the driven cycles before the stop had already lost the gate's high level (1.0 V) and the class-E waveform (peaks of 1.6 to 1.9 V), and the first was not looked at.
 
-A class-AB bias of the first inverter was tried last, on the same edited netlists: the PMOS's gate taken off x onto its own node, coupled from x by a 20 x 20 um MIM and biased a quarter of fb below it, the gate on the tap (10 and 30 kohm of rhigh from fb to vss, a 2 um PMOS holding it at vdd while disabled), so that both devices carry 0.40 mA at their operating point at ss and -40 C against 0.12 mA, and 2.6 against 1.6 mA at ff and 85 C (DC operating point of the pair alone, self-biased without the offset). With Xup at 2.6 um, a 30 x 30 um MIM and 5 kohm between the divider and the gate, that alone gave 3.76 V after the stop and 10.59 dBm at -7.5 dBm; the larger gain then takes a larger offset:
+## Fix
 
-| Class-AB first inverter, shift fb/4 | Stop peak | -6 dBm | -7.5 dBm |
+`pa_input`'s first inverter is biased in class AB. Its PMOS gate leaves x for its own node pb, which follows x through the 0.6 pF MIM `Xcp` and rests a quarter of x's level below it (`Xrs`, 20 kohm from x to pb, and `Xrk`, 60 kohm from pb to vss, rhigh of one width). Both devices then conduct well at the operating point: the pair alone, self-biased, carries 0.40 mA at ss and -40 C against 0.12 mA with the gates joined, and 2.6 against 1.6 mA at ff and 85 C (DC operating point). The gain this adds lets `Xup` go from 7 to 4 kohm (0.5 x 1.2 um), a larger offset at x, which ends the last on-pulse promptly, while -6 dBm still switches the stage at ss_bcs_cold. While disabled, pb follows x up and the PMOS is off. The parts are drawn west of `Xcin` (`doc/layout_pa_input.md`; DRC 0, LVS match).
+
+The sizes came from edited netlists of the drawn block, as in the tables above (Xup 2.6 um with a 30 x 30 um MIM and 5 kohm to the gate: 3.76 V and 10.59 dBm at -7.5 dBm; then the larger offset):
+
+| Class-AB first inverter, shift x/4 | Stop peak | -6 dBm | -7.5 dBm |
 |---|---|---|---|
-| Xup 1.6 um, 30 x 30 um MIM, 5 kohm to the gate | 3.603 V | 10.57 dBm | 10.57 dBm |
-| Xup 1.2 um, 30 x 30 um MIM | 3.310 V | 10.57 dBm | 10.55 dBm |
-| Xup 1.2 um, 20 x 20 um MIM | 3.332 V | 10.56 dBm | 10.54 dBm |
-| Xup 1 um, 30 x 30 um MIM | 3.167 V | 10.56 dBm | 10.46 dBm |
+| Xup 1.6 um, 30 x 30 um MIM, 5 kohm to the gate, shift from fb | 3.603 V | 10.57 dBm | 10.57 dBm |
+| Xup 1.2 um, 30 x 30 um MIM, shift from fb | 3.310 V | 10.57 dBm | 10.55 dBm |
+| Xup 1.2 um, 20 x 20 um MIM, shift from fb | 3.332 V | 10.56 dBm | 10.54 dBm |
+| Xup 1 um, 30 x 30 um MIM, shift from fb | 3.167 V | 10.56 dBm | 10.46 dBm |
+| Xup 1.2 um, 20 x 20 um MIM, shift from x (40 and 120 kohm) | 3.272 V | 10.56 dBm | 10.55 dBm |
 
-With the 20 x 20 um MIM and Xup at 1.2 um, the stop at slow_cold gave 3.25, 3.18 and 3.11 V at -3, 0 and +3 dBm, tt, slow_hot and fast_cold at most 3.05, 2.88 and 3.12 V at -6 and +3 dBm, the fades at most 3.08 V, and the gate rested within 2.22 ns at slow_cold; the enable edge at ss_bcs_cold gave 10.56 dBm at all four phases at -6 dBm and 10.54 dBm at -7.5 dBm; `pa_tran` at tt, slow_cold, slow_hot and fast_cold at -6 and +3 dBm, 0.8 and 0.9 V, moved the output power by at most 0.03 dB, the drain efficiency by at most 0.3 points and the drain-source peak by at most 3 mV, and ss_bcs_hot gave 9.90 dBm at -6 dBm. A second PMOS on the shifted node beside the first inverter's PMOS, in place of the split gate, lost -7.5 dBm at 24 um. The split gate needs the first inverter's gates apart and a third MIM in `pa_input`'s drawing, which is not done, and the drawn extraction of the larger inverter above shows how much its wiring can move these figures; no run was made of the input match, the loop margin, the idle and disabled currents or the start-up with it.
+A second PMOS on the shifted node beside the first inverter's PMOS, in place of the split gate, lost -7.5 dBm at 24 um (-6.45 dBm). The shift is taken from x rather than fb because both ends of the divider then lie beside `Xcp`.
 
-## State
+On the drawn block's extraction, in `signoff sim` decks with the rest of the core extracted: the stop at -6 dBm and slow_cold gives 3.306 V (was 3.774 V) and 3.219, 3.195 and 3.119 V at -3, 0 and +3 dBm; every other corner and the 20 ns fades stay at or under 3.123 V; the gate rests within 2.20 ns at slow_cold; `pa_en` raised at ss_bcs_cold gives 10.56 dBm at all four phases at -6 dBm and 10.55 dBm at -7.5 dBm; `pa_tran` at the four corners at -6 and +3 dBm stays within 0.03 dB and 0.3 points of drain efficiency of its earlier figures.
 
-Not mended. The circuit stays as it was, and the three rows stand in `signoff/pending` with their figures. The runs point at more small-signal gain at slow_cold ahead of the gain stage, at the same input capacitance, rather than another offset: the first inverter runs at 0.12 mA at its trip point at ss and -40 C, and the class-AB bias above is the sizing that met both rows on the edited netlists.
+In the clean-clone `.ci/run` of commit 7ec6453 (extracted core), carrier_stop_vds_peak_low_drive gives 3.05, 3.31, 2.89 and 3.12 V at tt, slow_cold, slow_hot and fast_cold, pout_enable_low_drive_crossing 10.56 dBm and drain_efficiency_enable_low_drive_crossing 56.4 % at each of the four phases, and every row that was met before is met in the same run, the carrier stop at 0 dBm (3.20 V at slow_cold, was 3.48 V) and the -6 dBm drive rows (10.56 dBm at ss_bcs_cold, 9.91 dBm at ss_bcs_hot) among them.
