@@ -50,7 +50,7 @@ The subcircuit is `pa_top` in `circuits/pa_top.spice`, with the ports in this or
 
 The process corners are the sign-off's four (`tt`, `slow_cold`, `slow_hot`, `fast_cold`, defined in `signoff/pa.limits.toml`) and six crossings of best-case passives against slow devices, worst-case passives against fast devices and fast devices hot at both vdd limits ([crossings.md](crossings.md)). The figures below hold for 0 dBm available at rf_in unless a row names another drive. The drive-range and mismatch tables give the other drive levels and loads.
 
-The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner, at 0 dBm and at -6 dBm (`carrier_stop`, clean-clone `.ci/run` of commit 7ec6453). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
+The carrier may stop or fade while `pa_en` is high. The drive sense in `pa_driver` then raises `hold` once a half-cycle outlasts 0.8 to 1.2 ns, and the switch's gate rests at pgnd within 2.3 ns of the carrier's end at every corner, at 0 dBm and at -6 dBm (`carrier_stop`, clean-clone `.ci/run` of commit 7ec6453). A stop at a zero crossing rings the drain to at most 3.31 V at -6 dBm, 3.22 V at -3 dBm, 3.20 V at 0 dBm and 3.12 V at +3 dBm, each at slow_cold and 0.9 V (the -3 and +3 dBm figures from `signoff sim signoff/pa.toml carrier_stop --at vdrain=0.9 --at fade_ns=0 --at drive_dbm=-3,3` at the four corners, netlists of commit 7ec6453). With no carrier the PA draws its idle current, as with `pa_en` high from the start.
 
 ## Absolute maximum ratings
 

@@ -2,7 +2,7 @@
 
 With -6 dBm available at rf_in, the low end of the drive range, `pa_top` (extracted blocks on the test board of `benches/pa_fixture.spice`, `det_en` high) missed two rows that no bench had run before, until the fix below.
 
-- At ss_bcs_cold and 0.8 V, with `pa_en` raised through the board's inverter while the carrier runs, the switch's gate pulses on only 14 or 15 of every 19 carrier cycles, for as long as the PA stays enabled. Whether the chain lands there depends on the carrier's phase at the edge: `pa_tran` with `enable_ns` at 1.0, 1.1282, 1.2564 and 1.3846 ns (a quarter-period apart) gives 10.46, 6.71, 10.46 and 10.46 dBm and 55.7, 34.7, 55.7 and 55.7 % drain efficiency, against 9 dBm and 35 %; at 1.1923 and 1.3205 ns it gives 6.71 dBm too. With `pa_en` high from the operating point, as `pa_tran` and pout_low_drive_crossing run it, the same corner gives 10.46 dBm. At 1.1923 ns and -7.5 dBm it gives -5.88 dBm, so the drive range at this corner ends less than 1.5 dB below -6 dBm.
+- At ss_bcs_cold and 0.8 V, with `pa_en` raised through the board's inverter while the carrier runs, the switch's gate skipped about one carrier cycle in four to the end of the 90 ns run (waveforms of one such run looked at from 70 to 80 ns). Whether the chain lands there depends on the carrier's phase at the edge: `pa_tran` with `enable_ns` at 1.0, 1.1282, 1.2564 and 1.3846 ns (a quarter-period apart) gives 10.46, 6.71, 10.46 and 10.46 dBm and 55.7, 34.7, 55.7 and 55.7 % drain efficiency, against 9 dBm and 35 %; at 1.1923 and 1.3205 ns it gives 6.71 dBm too. With `pa_en` high from the operating point, as `pa_tran` and pout_low_drive_crossing run it, the same corner gives 10.46 dBm. At 1.1923 ns and -7.5 dBm it gives -5.88 dBm, so the drive range at this corner ends less than 1.5 dB below -6 dBm.
 - At slow_cold and 0.9 V, when the carrier stops at a zero crossing after 120 cycles while `pa_en` stays high, the switch's last on-pulse lasts 0.64 ns at the gate's 0.7 V level, against 0.29 ns in the cycles before, and the drain then rings to 3.77 V against 3.6 V. The same stop gives 3.68 V at -3 dBm, 3.48 V at 0 dBm and 3.32 V at +3 dBm; at -6 dBm tt, slow_hot and fast_cold give 3.16, 3.09 and 3.18 V.
 
 These figures are from `signoff sim` runs of `carrier_stop` and `pa_tran` on commit 168f950 with the benches' new `drive_dbm` and `enable_ns` parameters, extracted blocks; they are the rows carrier_stop_vds_peak_low_drive (`signoff/pa.toml`) and pout_enable_low_drive_crossing and drain_efficiency_enable_low_drive_crossing (`signoff/pa_crossings.toml`).
