@@ -27,7 +27,7 @@ Xrk pb vss vss rhigh w=0.5u l=22.6u     ; 60 kohm, the same rhigh as Xrs, so the
 * carrier stops at any phase, first falls at once and the chain ends with the
 * switch off. The offset sits on fb, behind the feedback switch, so it rests
 * on the ratio of like resistors and not on the switch's resistance.
-Xup vdd fb vss rhigh w=0.5u l=1.2u        ; 4 kohm; 7 kohm with the gates joined left the last pulse 0.64 ns long at -6 dBm
+Xup vdd fb vss rhigh w=0.5u l=1.2u        ; 4 kohm, enough offset to end the last on-pulse at -6 dBm at slow_cold
 
 * feedback switch
 * Both devices pass a mid-rail level with little overdrive. At 1 um the pair

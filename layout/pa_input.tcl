@@ -314,6 +314,7 @@ set en_b_track [list [expr {$y_gap2 + 0.2}] [expr {$y_gap2 + 0.6}]]
 set en_track [list [expr {$y_gap2 + 0.9}] [expr {$y_gap2 + 1.3}]]
 set x_track2 [list [expr {$y_gap2 + 1.6}] [expr {$y_gap2 + 2.4}]]
 set gain_track1 $x_track1
+set gain_track2 $x_track2
 set pb_track [list [expr {$y_gap1 + 1.7}] [expr {$y_gap1 + 2.5}]]
 
 # set the geometry of the first inverter's PMOS bias, west of Xcin
@@ -328,7 +329,6 @@ set y_rk 2.0
 set x_rs -15.0
 set y_rs 5.0
 set x_west -31.0
-set gain_track2 $x_track2
 
 # add the resistor implants
 # Magic's GDS output has no EXTBlock on rppd and rhigh and no nSD on rhigh,
