@@ -172,7 +172,7 @@ Each comes from `signoff run signoff/BLOCK.toml` on the extracted layout in the 
 
 The PA keeps its output power from -6 dBm of available drive, with `pa_en` high from the start or raised while the carrier runs, and its switch stays inside its ratings at +3 dBm. Each figure is `pa_tran` on the extracted core, at 0.8 V drain supply for the output power and 0.9 V for the stresses. With `pa_en` raised at four phases of a -6 dBm carrier, ss_bcs_cold gives 10.56 dBm and 56.4 % at each (clean-clone `.ci/run` of commit 7ec6453), and 10.55 dBm at -7.5 dBm (a `signoff sim` deck with the same netlists, [failures/low_drive_offset.md](failures/low_drive_offset.md)).
 
-The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved). Those runs came before the first inverter's PMOS gate left x for pb, which rests a quarter of x's level lower and follows x through a 0.6 pF MIM; the input stage's nodes were not run again since, so these figures stand for the NMOS, the hold-up and the feedback switch, and the PMOS was not checked.
+The devices on the first stage's input node x of `pa_input` exceed 1.5 V at +3 dBm. While `pa_en` is low, x is held at vdd and the carrier swings it beyond, so at +3 dBm the first inverter's NMOS (gate to source) and PMOS (gate to drain), the hold-up PMOS (gate to drain) and the feedback switch's NMOS (gate to source, and source to bulk) see 1.54 to 1.63 V at tt, slow_cold and fast_cold, and at fast_cold up to 1.53 V at 0 dBm. Just after the enable edge the first inverter and the feedback switch still see up to 1.54 V at +3 dBm at tt and fast_cold (copies of the `startup` deck of the clean-clone run of commit b0f9d5a with the input stage's nodes saved). Those runs came before the first inverter's PMOS gate left x for pb, which rests a quarter of x's level lower and follows x through a 0.6 pF MIM; those startup copies were not run again since. A `pa_tran` deck at fast_cold, 0.9 V and +3 dBm with `pa_en` low throughout (`--at enable_ns=200`, netlists of commit 7ec6453, the input stage's nodes saved) gives x up to 1.559 V above vss, in line with the figures above, while the PMOS's gate pb reaches 1.232 V above first and 0.696 V below vdd_quiet, inside 1.5 V; the switch's gate stays at pgnd.
 
 | Drive | Corner | Output power (dBm) | Drain-source peak (V) | lv drain-source (V) | Run |
 |---|---|---|---|---|---|
