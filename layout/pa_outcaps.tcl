@@ -98,11 +98,14 @@ foreach y $dec_rows {
 }
 
 # top rails over the rows, vdrain on the south half and pgnd on the north half
+# The rails are 28.65 um wide and run 139 um side by side, so they stand
+# 5.2 um apart, clear of the 5 um of the kit's TM2.bR.
 set bottom [expr {$y_dec1 - 2.2}]
 set top [expr {[lindex $dec_rows end] + $dec_height + 2.0}]
 set middle [expr {($bottom + $top) / 2.0}]
-set vdrain_rail [list [expr {$bottom + 1.0}] [expr {$middle - 2.0}]]
-set pgnd_rail [list [expr {$middle + 2.0}] [expr {$top - 1.0}]]
+set rail_gap 5.2
+set vdrain_rail [list [expr {$bottom + 1.0}] [expr {$middle - $rail_gap / 2.0}]]
+set pgnd_rail [list [expr {$middle + $rail_gap / 2.0}] [expr {$top - 1.0}]]
 foreach rail [list $vdrain_rail $pgnd_rail] {
     lassign $rail y1 y2
     rect m6 $x_dec $y1 $x_end $y2

@@ -19,7 +19,7 @@ Every transistor and resistor has its own guard ring, p+ to `pgnd` around the NM
 Each net takes the following route.
 
 - `in` is a Metal3 track 0.7 um wide across the sense gap from the west edge, which meets the replica's gate join. A Metal4 bridge takes it over the header to the first stage's 1 um gap track and gate join.
-- `p1` leaves the header's drains on a Metal3 band over the west halves of the strips, and a Metal4 bridge 1.67 um wide takes it over the header's source band to a Metal3 band over the upper halves of the strips of `XMp1`. The header's sources reach the `vdd` rail through a Metal3 band over the east halves of their strips, and they are tied to the ring as well.
+- `p1` leaves the header's drains on a Metal3 band over the west halves of the strips, and a Metal4 bridge 1.61 um wide takes it over the header's source band to a Metal3 band over the upper halves of the strips of `XMp1`. That band and the `mid` band below it, both wider than 0.39 um and side by side for 6.1 um, stand 0.29 um apart, clear of the 0.24 um of the kit's rule M3.e; the space was read off the written GDS. The header's sources reach the `vdd` rail through a Metal3 band over the east halves of their strips, and they are tied to the ring as well.
 - `mid` is the first stage's NMOS band, which also takes the drains of `XMn1h`, and the PMOS band over the lower halves of the strips of `XMp1`, joined by a 1 um Metal3 column east of the stage. One Metal3 track in the gap takes it to the second stage's gate join. It carries a label in the top cell, so a bench can probe it as `v(xdut.mid)`.
 - `out` is the second stage's two drain bands, each doubled on Metal4 through a Via3 array, and a 3 um strap on Metal3, Metal4 and Metal5 along the east edge.
 - `hold` leaves the drain band of `XMi3n` on a 0.5 um Metal3 track just above the `pgnd` rail, which runs east under the header and both stages to the east edge. The drain band of `XMi3p` runs east into a Metal3 line over the header's widened gate bar, which joins the same track. The gate of `XMn1h` reaches the track through a Metal4 riser.
@@ -49,16 +49,16 @@ Magic's GDS output has no EXTBlock over rppd and rhigh and no nSD over rhigh. Th
 
 ## Extracted capacitance
 
-`make build/reduced/pa_driver.spice` runs `signoff extract signoff/extract/blocks.toml pa_driver` and `layout/reduce.py`, which writes `build/reduced/pa_driver.spice` with the schematic's 29 transistors, the resistor bars and MIMs as extracted, and every extracted wiring capacitance (capacitance only). The schematic holds no estimated wire loads, so nothing was removed. `signoff run signoff/pa_driver.toml` reports 350.8 fF of wiring in all (`pa_driver.wiring_fF`). The table gives each net's total in the merged netlist of the same layout and its largest terms.
+`make build/reduced/pa_driver.spice` runs `signoff extract signoff/extract/blocks.toml pa_driver` and `layout/reduce.py`, which writes `build/reduced/pa_driver.spice` with the schematic's 29 transistors, the resistor bars and MIMs as extracted, and every extracted wiring capacitance (capacitance only). The schematic holds no estimated wire loads, so nothing was removed. `signoff run signoff/pa_driver.toml` reports 350.5 fF of wiring in all (`pa_driver.wiring_fF`). The table gives each net's total in the merged netlist of the same layout and its largest terms.
 
 | Net | Extracted wiring | Largest terms |
 |---|---|---|
 | in | 18.5 fF | 4.6 fF to pgnd, 3.6 fF to vdd, 2.0 fF to mid |
-| mid | 49.2 fF | 17.2 fF to pgnd, 10.5 fF to out, 10.1 fF to vdd, 8.4 fF to p1 |
+| mid | 48.9 fF | 17.2 fF to pgnd, 10.5 fF to out, 10.1 fF to vdd, 8.1 fF to p1 |
 | out | 94.9 fF | 43.0 fF to vdd, 38.6 fF to pgnd, 10.5 fF to mid |
-| p1 | 78.8 fF | 60.1 fF to vdd, 8.4 fF to mid, 8.4 fF to hold |
+| p1 | 78.5 fF | 60.0 fF to vdd, 8.4 fF to hold, 8.1 fF to mid |
 | hold | 49.7 fF | 20.3 fF to vdd, 14.8 fF to pgnd, 8.4 fF to p1 |
-| vdd | 165.1 fF | 60.1 fF to p1, 43.0 fF to out, 20.3 fF to hold |
+| vdd | 165.1 fF | 60.0 fF to p1, 43.0 fF to out, 20.3 fF to hold |
 | pgnd | 126.9 fF | 38.6 fF to out, 17.2 fF to mid, 14.8 fF to hold |
 | sense | 12.7 fF | 5.4 fF to pgnd, 2.1 fF to sense_b, 1.8 fF to vdd |
 | sense_b | 7.2 fF | 2.1 fF to sense, 1.7 fF to pgnd, 1.1 fF to vdd |
@@ -72,7 +72,7 @@ Magic's GDS output has no EXTBlock over rppd and rhigh and no nSD over rhigh. Th
 | b1 | 9.4 fF | 2.9 fF to vdd, 1.7 fF to pgnd, 1.3 fF to b2 |
 | b2 | 14.6 fF | 5.7 fF to vdd, 4.1 fF to pgnd, 2.3 fF to hold |
 
-`a1` and `c1` carry 2.1 fF or less each. `ta_s` and `tb_s` carry more than the other small nets because their tracks run east to the timers' east pads, but they lie between the charging PMOS and the resistor, not on the timer node. Magic extracts the bodies of the four resistor bars as floating nodes of 2.5 to 4.4 fF each, which `signoff extract` ties to ground through 1e15 ohm. The 94.9 fF on `out` add under a tenth to the roughly 1 pF of gate capacitance of `pa_drvlast`, which the second stage drives. The 60.1 fF from `p1` to `vdd` lie across the header, between its drain and source bands. The 9.2 and 9.4 fF on the timer nodes come on top of their 24 fF MIMs, and the 10.9 fF on `h` on top of its 30 fF MIM, 36 to 39 % more than each MIM alone. The timers should therefore trip, and `h` release, later on the extracted layout than on the schematic, and no run of this block measures by how much.
+`a1` and `c1` carry 2.1 fF or less each. `ta_s` and `tb_s` carry more than the other small nets because their tracks run east to the timers' east pads, but they lie between the charging PMOS and the resistor, not on the timer node. Magic extracts the bodies of the four resistor bars as floating nodes of 2.5 to 4.4 fF each, which `signoff extract` ties to ground through 1e15 ohm. The 94.9 fF on `out` add under a tenth to the roughly 1 pF of gate capacitance of `pa_drvlast`, which the second stage drives. The 60.0 fF from `p1` to `vdd` lie across the header, between its drain and source bands. The 9.2 and 9.4 fF on the timer nodes come on top of their 24 fF MIMs, and the 10.9 fF on `h` on top of its 30 fF MIM, 36 to 39 % more than each MIM alone. The timers should therefore trip, and `h` release, later on the extracted layout than on the schematic, and no run of this block measures by how much.
 
 The two bars of `Xrh` in series carry two more contact heads than one 30 um bar would, which adds 0.4 % to its resistance. LVS merges them and compares `Xrh` at its full length. `Xrta` and `Xrtb` are single bars and match the schematic directly.
 
@@ -87,7 +87,7 @@ The limit is 150 ps. The row of `pa_drvlast` takes input ramps of about 90 to 13
 | Corner | Schematic: rise, fall, time above mid-swing | Extracted: rise (ps) | Extracted: fall (ps) | Extracted: time above mid-swing | edge_ps |
 |---|---|---|---|---|---|
 | tt | 76.9 ps, 56.2 ps, 50.3 % | 70.2 | 47.3 | 49.2 % | 70.2 |
-| slow_hot | 99.6 ps, 73.6 ps, 52.2 % | 90.3 | 62.3 | 49.2 % | 90.3 |
+| slow_hot | 99.6 ps, 73.6 ps, 52.2 % | 90.2 | 62.3 | 49.2 % | 90.2 |
 | fast_cold | 59.7 ps, 43.9 ps, 49.5 % | 53.7 | 37.1 | 48.8 % | 53.7 |
 
 The extracted columns come from `signoff run signoff/pa_driver.toml`, on the merged netlist `build/reduced/pa_driver.spice`. The schematic column comes from `signoff sim signoff/pa_driver.toml driver_edge --corner CORNER --schematic`. The extracted edges are faster than the schematic's because the merged netlist sets `pre_layout=0` on every transistor, which takes the model's allowance for layout (a longer gate overlap) out of the devices, and only Magic's wiring capacitance comes in its place.

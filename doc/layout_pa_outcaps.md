@@ -21,7 +21,7 @@ The RF nets are the capacitor plates themselves:
 - `rf_out` is the TopMetal1 top plate of `XCt` with a 10 um wide tab to the west edge.
 - `trap` is the Metal5 bottom plate of `XCt`, reached on its west edge.
 
-Each decoupling row has a `vdrain` rail on Metal2 and Metal3 below it, carried from its gate bar, and a `pgnd` rail on Metal2 and Metal3 on its upper guard ring. Fourteen Metal4 straps of 4 um at a 10 um pitch cross all four rows, alternately `pgnd` and `vdrain`, and take their own net's row rails through Via3. Two top rails lie over the rows, `vdrain` over the southern half and `pgnd` over the northern half, each on TopMetal1 and TopMetal2 joined by TopVia2 and 29.25 um wide, under the 30 um that needs slits. Each strap climbs through Via4, a Metal5 landing and TopVia1 to its own top rail. The rails end at the west end of the rows, away from the plates.
+Each decoupling row has a `vdrain` rail on Metal2 and Metal3 below it, carried from its gate bar, and a `pgnd` rail on Metal2 and Metal3 on its upper guard ring. Fourteen Metal4 straps of 4 um at a 10 um pitch cross all four rows, alternately `pgnd` and `vdrain`, and take their own net's row rails through Via3. Two top rails lie over the rows, `vdrain` over the southern half and `pgnd` over the northern half, each on TopMetal1 and TopMetal2 joined by TopVia2 and 28.65 um wide, under the 30 um that needs slits. The two rails run 139 um side by side, so they stand 5.2 um apart, clear of the 5 um that the kit's rule TM2.bR asks beside a TopMetal2 line wider than 5 um over a run of more than 50 um. The space was read off the written GDS. Each strap climbs through Via4, a Metal5 landing and TopVia1 to its own top rail. The rails end at the west end of the rows, away from the plates.
 
 The guard rings of the decoupling rows are the block's only substrate taps, and all of them are `pgnd`. The MIMs have no tap of their own, because no active device lies near them.
 
@@ -38,11 +38,11 @@ The block takes 11,765 um2 (`pa_outcaps.area_um2` of `signoff run signoff/pa_out
 
 ## Extracted capacitance
 
-`make extract` runs `signoff extract signoff/extract/blocks.toml pa_outcaps` and `layout/reduce.py`, which writes `build/reduced/pa_outcaps.spice` with the schematic's four devices and every extracted wiring capacitance. The schematic of `pa_outcaps` holds no estimated wire loads. The table lists the wiring capacitances of the extracted layout, and `signoff run signoff/pa_outcaps.toml` reports 1,151 fF in all (`pa_outcaps.wiring_fF`).
+`make extract` runs `signoff extract signoff/extract/blocks.toml pa_outcaps` and `layout/reduce.py`, which writes `build/reduced/pa_outcaps.spice` with the schematic's four devices and every extracted wiring capacitance. The schematic of `pa_outcaps` holds no estimated wire loads. The table lists the wiring capacitances of the extracted layout, and `signoff run signoff/pa_outcaps.toml` reports 1,147 fF in all (`pa_outcaps.wiring_fF`).
 
 | Between | Extracted |
 |---|---|
-| drain and pgnd | 3.9 fF |
+| drain and pgnd | 4.0 fF |
 | drain and ns | 2.8 fF |
 | drain and vdrain | 0.7 fF |
 | drain and rf_out | 0.7 fF |
@@ -50,20 +50,20 @@ The block takes 11,765 um2 (`pa_outcaps.area_um2` of `signoff run signoff/pa_out
 | rf_out and pgnd | 2.5 fF |
 | rf_out and trap | 1.7 fF |
 | trap and pgnd | 5.8 fF |
-| vdrain and pgnd | 1,119 fF |
+| vdrain and pgnd | 1,115 fF |
 
 Each port net carries in all:
 
 | Net | Extracted wiring |
 |---|---|
 | drain | 8.2 fF |
-| ns | 16.9 fF |
+| ns | 16.8 fF |
 | rf_out | 4.9 fF |
 | trap | 7.9 fF |
-| vdrain | 1,120 fF |
-| pgnd | 1,144 fF |
+| vdrain | 1,116 fF |
+| pgnd | 1,140 fF |
 
-The `drain` node carries 8.2 fF, of which 3.9 fF go to `pgnd` and add to the class-E shunt capacitance. That is 1 % of the 411 fF that the drawn switch already puts on the same node. The 2.8 fF between `drain` and `ns` add to the series capacitor, and the `vdrain` to `pgnd` wiring adds to the 49 pF of decoupling.
+The `drain` node carries 8.2 fF, of which 4.0 fF go to `pgnd` and add to the class-E shunt capacitance. That is 1 % of the 411 fF that the drawn switch already puts on the same node. The 2.8 fF between `drain` and `ns` add to the series capacitor, and the `vdrain` to `pgnd` wiring adds to the 49 pF of decoupling.
 
 ## Series capacitance
 
