@@ -31,7 +31,7 @@ The high-power mode, `pa_top_hp`:
 
 ## Results
 
-Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit 7ec6453 named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
+Every figure below comes from a transistor-level simulation of the extracted core: the seven drawn blocks (`pa_input`, `pa_driver`, `pa_drvlast`, `pa_gate`, `pa_switch`, `pa_outcaps`, `det_pair`) are their extracted netlists, capacitance only with the drawn fingers merged into the schematic's devices, and `pa_supply`, `det_peak` and `det_buf` are schematics. signoff words such a mix as met on the schematic, because three blocks are not drawn. The figures come from the clean-clone `.ci/run` on commit de5959b named under Run time, which ended SIGNOFF PASS for every configuration. `make mismatch` and the crossings name their own runs. The limits are the specification's, and the rows below the specification's are the project's own. A row that is not met stands in `signoff/pending`. The crossings (best-case passives against slow transistors, worst-case against fast ones, fast and hot at both vdd limits) are in [doc/crossings.md](doc/crossings.md), and 3:1 at eight phases and every corner in [doc/mismatch.md](doc/mismatch.md).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -68,8 +68,8 @@ Every figure below comes from a transistor-level simulation of the extracted cor
 | idle_drain_current_fast_hot (10 samples) | at most 100 uA | 2.14 over ff_hot_low, ff_hot_high and ff_wcs_hot | | | | `no_drive`, `signoff/pa_crossings.toml` |
 | drain_efficiency_typ (stretch) | 55 % | 55.6 | | | | `pa_tran`, met |
 | second_harmonic (0.9 V, stretch) | below -30 dBc | -41.9 | -32.0 | -32.5 | -33.0 | `pa_tran`, met |
-| model_pout | at most 0.7 dB | 0.216 | 0.297 | 0.339 | 0.200 | `model_cmp`, the model against the extracted core, clean-clone run of commit 7ec6453 ([doc/model.md](doc/model.md)) |
-| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.043 | 0.043 | 0.050 | 0.036 | `model_cmp`, the model alone, clean-clone run of commit 7ec6453 |
+| model_pout | at most 0.7 dB | 0.217 | 0.296 | 0.339 | 0.200 | `model_cmp`, the model against the extracted core, clean-clone run of commit de5959b ([doc/model.md](doc/model.md)) |
+| model_enable_edge (the model through a pa_en edge, against the model enabled from the start) | at most 0.1 dB | 0.043 | 0.042 | 0.050 | 0.037 | `model_cmp`, the model alone, clean-clone run of commit de5959b |
 | driven_switch_ron | at most 2.4 ohm | 1.31 | 1.27 | 2.03 | 0.85 | `model_cmp`, extracted switch |
 | logic_bench (failed checks) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus against a behavioural PA |
 | logic_reset (unknown outputs after reset) | at most 0 | 0 | | | | `logic_sim`, RTL in Icarus |
@@ -86,7 +86,7 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 
 ## High-power mode
 
-`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit 7ec6453, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
+`pa_top_hp` (`signoff/pa_hp.toml`) shares the input stage, the first driver stages and the detector's pair and followers with `pa_top`. Its own blocks are schematics, and the drawn shared blocks are extracted. Its corners are the base mode's with the mode's drain supply (1.5 V at tt, 1.4 V at the slow corners, 1.6 V at fast_cold), and every row is the project's own. The figures come from the same clean-clone `.ci/run` of commit de5959b, which ended SIGNOFF PASS for `signoff/pa_hp.toml`, its planted bias fault included.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
@@ -94,14 +94,14 @@ The datasheet for integrating the IP, with its pins, ratings, figures on the ext
 | hp_drain_efficiency (1.4 and 1.6 V, worst) | at least 40 % | 46.9 | 50.8 | 45.4 | 44.6 | `pa_tran_hp` |
 | hp_overall_efficiency (1.5 V) | at least 30 % | 32.4 |  |  |  | `pa_tran_hp` |
 | hp_cascode_bias (1.5 V, lowest in the window) | at least 1.8 V | 1.956 | 1.829 | 1.849 | 2.039 | `pa_tran_hp` |
-| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.688 | 2.489 | 2.321 | 2.907 | `pa_tran_hp` |
+| hp_vds_stress (1.6 V, either device) | at most 3.3 V | 2.688 | 2.489 | 2.321 | 2.908 | `pa_tran_hp` |
 | hp_gate_stress (1.6 V, gate-drain or gate-source of either device) | at most 3.3 V | 2.269 | 2.072 | 1.920 | 2.487 | `pa_tran_hp` |
 | hp_lv_stress (1.6 V, doubler included) | at most 1.5 V | 1.260 | 1.242 | 1.208 | 1.317 | `pa_tran_hp` |
 | hp_junction_stress (1.6 V) | at most 10 V | 4.08 | 4.25 | 3.86 | 4.17 | `pa_tran_hp` |
 | hp_burst_vds_stress, hp_burst_gate_stress (1.6 V) | at most 3.3 V | 2.698, 2.279 | 2.534, 2.269 | 2.332, 1.931 | 2.914, 2.548 | `startup_hp` |
 | hp_stop_vds_stress, hp_stop_gate_stress (1.6 V, pa_en high, carrier stopped or faded over 20 ns, worst) | at most 3.3 V | 2.612, 2.188 | 2.391, 2.250 | 2.112, 1.932 | 2.877, 2.452 | `carrier_stop_hp` |
 | hp_stop_gate_rest (the same runs, worst) | at most 3 ns | 1.49 | 2.06 | 2.06 | 1.12 | `carrier_stop_hp` |
-| hp_startup (1.6 V) | at most 200 ns | 37.9 | 65.6 | 61.5 | 28.7 | `startup_hp` |
+| hp_startup (1.6 V) | at most 200 ns | 37.4 | 65.6 | 62.1 | 28.7 | `startup_hp` |
 | hp_disabled_drain_current (1.6 V) | at most 10 uA | 0.80 | 1.17 | 0.18 | 1.89 | `startup_hp` |
 | hp_upper_gate_off (1.6 V, pa_en low) | at most 0.1 V | 0.0001 | 0.0002 | 0.0001 | 0.0004 | `startup_hp` |
 | hp_idle_drain_current (1.6 V) | at most 100 uA | 0.12 | 0.002 | 0.22 | 0.08 | `no_drive_hp` |
@@ -114,7 +114,7 @@ The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted b
 
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The clean-clone runs, both modes together, miss that budget: 167 times at commit d516813 alone on the machine, 202 times at commit 7ec6453 beside the records.
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The clean-clone runs, both modes together, miss that budget: 167 times at commit d516813 alone on the machine, 202 times at commit 7ec6453 beside the records, 175 times at commit de5959b alone on the machine.
 
 | Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
@@ -129,6 +129,9 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | clean-clone `.ci/run`, empty HOME, commit 7ec6453 (the input stage's class-AB bias), beside `make model-records`, `make mismatch`, `make stop-crossings` and 35 crossing runs for most of its time | 17,647 s (294.1 core-minutes) | 69 min 44 s |
 | one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 86.79 to 101.59 s, median 87.38 s | |
 | ratio | 202 at the median (174 to 203) | |
+| clean-clone `.ci/run`, empty HOME, commit de5959b (wide-line spaces in the layouts of `pa_driver` and `pa_outcaps`), alone on the machine | 14,017 s (233.6 core-minutes) | 40 min 9 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 74.79 to 86.34 s, median 80.19 s | |
+| ratio | 175 at the median (162 to 187) | |
 
 For most of its time the run of commit b0f9d5a shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
 
