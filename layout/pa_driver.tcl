@@ -545,7 +545,7 @@ rect m3 [expr {$x_header + 1.1}] [expr {$y_header + 0.3}] [expr {$x_header + 4.6
 rect m3 [expr {$x_header + 5.1}] [expr {$y_header + 0.8}] [expr {$x_header + 8.65}] [expr {$y_pt + 0.8}]
 
 # XMp1's drains (mid) on the lower half of its strips, its sources (p1) on
-# the upper half. Both bands are wider than 0.39 um and run 6 um side by
+# the upper half. Both bands are wider than 0.39 um and run 6.1 um side by
 # side, so they stand 0.29 um apart, clear of the 0.24 um of the kit's M3.e.
 set mid_band [list [expr {$y_p + 1.1}] [expr {$y_p + 2.75}]]
 set p1_band [list [expr {$y_p + 3.04}] [expr {$y_p + 4.65}]]

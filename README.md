@@ -160,7 +160,7 @@ You need the tools of the kit on PATH (ngspice 45 with the IHP SG13G2 models und
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (3 min 39 s of wall time and 266.4 s of user time in a fresh clone with an empty HOME, commit ba8098f, beside a clean-clone `.ci/run`) |
+| `make typical` | installs the Python packages, runs the sizing script, draws and extracts the drawn blocks, then simulates the whole circuit at the typical corner at 0.8 V and 0.9 V drain supply (2 min 4 s of wall time and 199.6 s of user time in a fresh clone with an empty HOME, commit 0bfcc8b, alone on the machine) |
 | `make layout` | runs each block's Magic script in `layout/` and writes its GDS under `build/layout/` |
 | `make extract` | extracts each drawn block with `signoff extract` and merges its fingers into the schematic's devices (`build/reduced/`) |
 | `make layout-png` | draws the layout pictures in `doc/` with KLayout (`$PYTHON_EXE`) |
