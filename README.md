@@ -114,7 +114,7 @@ The row hp_cascode_bias_typ repeats hp_cascode_bias at tt, so that the planted b
 
 ## Run time
 
-CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The clean-clone runs, both modes together, miss that budget: 167 times at commit d516813 alone on the machine, 202 times at commit 7ec6453 beside the records, 175 times at commit de5959b alone on the machine.
+CI is sized by a ratio that holds on any machine: the user time of a clean-clone `.ci/run` must stay under 100 times the user time of one `pa_tran` run at tt and 0.8 V, measured alone on the same machine. The clean-clone runs, both modes together, miss that budget: 167 times at commit d516813 alone on the machine, 202 times at commit 7ec6453 beside the records, 175 times at commit de5959b and 128 times at commit 0bfcc8b, each alone on the machine; one `pa_tran` on the same deck took 74.79 to 86.34 s after the first of those two runs and 105.89 to 115.76 s after the second, so the ratio moves with the machine's speed as much as with the benches.
 
 | Run (this machine, 8 cores at 2.0 GHz) | User time | Wall time |
 |---|---|---|
@@ -132,6 +132,9 @@ CI is sized by a ratio that holds on any machine: the user time of a clean-clone
 | clean-clone `.ci/run`, empty HOME, commit de5959b (wide-line spaces in the layouts of `pa_driver` and `pa_outcaps`), alone on the machine | 14,017 s (233.6 core-minutes) | 40 min 9 s |
 | one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 74.79 to 86.34 s, median 80.19 s | |
 | ratio | 175 at the median (162 to 187) | |
+| clean-clone `.ci/run`, empty HOME, commit 0bfcc8b (documents on top of de5959b), alone on the machine | 14,426 s (240.4 core-minutes) | 42 min 58 s |
+| one `pa_tran` run at tt and 0.8 V alone, on that run's deck, three runs one after another | 105.89 to 115.76 s, median 112.38 s | |
+| ratio | 128 at the median (125 to 136) | |
 
 For most of its time the run of commit b0f9d5a shared the machine with other simulations started beside it (the crossings of the carrier stop, the model's records and `make mismatch`), up to 20 runnable processes on the 8 cores, so its user time stands above what the machine gives it alone. The two benches that it added were timed alone at tt on its decks: `carrier_stop` 64.6 s (8 runs in CI, fade 0 and 20 ns at four corners) and `carrier_stop_hp` 120.2 s (8 runs), together about 25 core-minutes at those times.
 
